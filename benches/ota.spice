@@ -18,6 +18,10 @@ Cload vref 0    10p
 Xcore    vdd vgp vcp na nb vref 0 core
 Xota     vdd inp inn bias enb vgp 0 ota
 Xstartup vdd en enb vgp vcp na 0 startup
+Xwna     na  0 cparasitic c=20f
+Xwnb     nb  0 cparasitic c=20f
+Xwvgp    vgp 0 cparasitic c=40f
+Xwvcp    vcp 0 cparasitic c=20f
 
 * The inductors close the loop at DC and open it above a few mHz, and the
 * capacitors carry the differential drive onto the OTA side only. The bias

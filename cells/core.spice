@@ -5,6 +5,4 @@
 Xptat   na  nb  vss ptat
 Xmirror vdd vgp vcp na na nb vref vss mirror
 Xctat   vref vss ctat
-XCWA    na  vss cparasitic c=20f
-XCWB    nb  vss cparasitic c=20f
 .ends core

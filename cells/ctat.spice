@@ -33,7 +33,4 @@ XRS24  rs24  ns    vss rppd w=1.2u l=30u
 * 80u/2u sets the zero-slope output near 0.53 V, mid-window
 XMD  vss  vss  ns   vss sg13_lv_pmos w=80u l=2u ng=1
 
-* wire load
-XCWS ns   vss  cparasitic c=20f
-
 .ends ctat

@@ -20,8 +20,4 @@ XC3  o3  vcp p3  vdd sg13_lv_pmos w=10u l=1u ng=1
 XPB  vcp vcp vdd vdd sg13_lv_pmos w=1u l=10u ng=1
 XNB  vcp na  vss vss sg13_lv_nmos w=1.5u l=4u ng=1
 
-* wire loads
-XCW1 vgp vss cparasitic c=40f
-XCW2 vcp vss cparasitic c=20f
-
 .ends mirror

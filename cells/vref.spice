@@ -12,4 +12,10 @@ Xota     vdd nb na na enb vgp vss ota
 * start-up and power-down
 Xstartup vdd en enb vgp vcp na vss startup
 
+* estimated wiring from the drawn core to the OTA and the start-up block
+Xwna     na  vss cparasitic c=20f
+Xwnb     nb  vss cparasitic c=20f
+Xwvgp    vgp vss cparasitic c=40f
+Xwvcp    vcp vss cparasitic c=20f
+
 .ends vref

@@ -14,6 +14,10 @@ Cload   vref   0   10p
 Xcore    vdd vgp vcp_ota na nb vref 0 core
 Xota     vdd nb na na enb vgp 0 ota
 Xstartup vdd en enb vgp vcp na 0 startup
+Xwna     na  0 cparasitic c=20f
+Xwnb     nb  0 cparasitic c=20f
+Xwvgp    vgp 0 cparasitic c=40f
+Xwvcp    vcp 0 cparasitic c=20f
 
 * Tian probe, from the OTA output into vgp
 Vprobe vcp_ota vcp dc 0 ac 0
