@@ -26,6 +26,9 @@ RAMP_END = 11.0e-6       # supply ramp runs from 1 us to 11 us
 R_SENSE = 50.9e3         # start-up sense resistor, 200 squares of rppd
 EN_FALL = 100.0e-6
 EN_RISE = 1.2e-3
+M2_UNITS = "abcdefgh"    # the eight unit instances of M2
+STACK_SUPPLY = 0.9       # supply at which the OTA tail headroom is reported
+BOLTZMANN_OVER_Q = 8.617333262e-5
 
 
 class MeasureError(Exception):
@@ -318,6 +321,58 @@ def ota_figures(table):
     return figures
 
 
+def thermal_voltage():
+    """kT/q at the corner's temperature, which signoff passes as SIGNOFF_TEMP."""
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise MeasureError("SIGNOFF_TEMP is not set")
+    try:
+        celsius = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TEMP {text!r} is not a number")
+    if not -273.15 < celsius < 500:
+        raise MeasureError(f"SIGNOFF_TEMP {celsius:g} C is out of range")
+    return BOLTZMANN_OVER_Q * (celsius + 273.15)
+
+
+def inversion_figures(table):
+    ut = thermal_voltage()
+
+    def gm_ut_id(name):
+        current = column(table, "id_" + name)[0]
+        if current <= 0:
+            raise MeasureError(f"{name} carries no drain current")
+        return column(table, "gm_" + name)[0] * ut / current
+
+    figures = {}
+    figures["gm_ut_id_m1"] = gm_ut_id("m1")
+    figures["gm_ut_id_m2"] = min(gm_ut_id("m2" + unit) for unit in M2_UNITS)
+    figures["vds2_ut"] = column(table, "vds2")[0] / ut
+    return figures
+
+
+def stack_figures(table):
+    supplies = column(table, "vsupply")
+    if min(supplies) > STACK_SUPPLY or max(supplies) < STACK_SUPPLY:
+        raise MeasureError(f"the sweep does not reach {STACK_SUPPLY:g} V")
+    margins = [vsd - vsat for vsd, vsat in zip(column(table, "tail_vsd"), column(table, "tail_vsat"))]
+    figures = {}
+    figures["stack_margin_mv"] = interpolate(supplies, margins, STACK_SUPPLY) * 1e3
+    figures["stack_supply_min"] = zero_crossing(supplies, margins)
+    return figures
+
+
+def zero_crossing(xs, ys):
+    """x at which y first falls through zero, walking from the largest x down."""
+    pairs = sorted(zip(xs, ys), reverse=True)
+    if pairs[0][1] <= 0:
+        raise MeasureError("the margin is not positive at the top of the sweep")
+    for (x0, y0), (x1, y1) in zip(pairs, pairs[1:]):
+        if y1 <= 0 < y0:
+            return x0 + (x1 - x0) * y0 / (y0 - y1)
+    raise MeasureError("the margin never falls through zero in the sweep")
+
+
 def droop_figures(table):
     time = column(table, "time")
     figures = {}
@@ -352,6 +407,10 @@ def core_at_operating_point(table):
     return core_current_ua(column(table, "vr1")[0])
 
 
+def core_at_stack_supply(table):
+    return core_current_ua(interpolate(column(table, "vsupply"), column(table, "vr1"), STACK_SUPPLY))
+
+
 BENCHES = {
     "startup": (core_at_end, startup_figures),
     "enable": (core_before_and_after_enable, enable_figures),
@@ -361,6 +420,8 @@ BENCHES = {
     "loop": (core_at_operating_point, loop_figures),
     "ota": (core_at_operating_point, ota_figures),
     "droop": (core_at_end, droop_figures),
+    "inversion": (core_at_operating_point, inversion_figures),
+    "stack": (core_at_stack_supply, stack_figures),
 }
 
 

@@ -41,9 +41,9 @@ def table_of(columns, rows):
     return measure.read_table(write_table(columns, rows))
 
 
-def run_main(bench, path):
+def run_main(bench, path, environment=None):
     result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), bench, path],
-                            capture_output=True, text=True)
+                            capture_output=True, text=True, env=environment)
     figures = {}
     for line in result.stdout.splitlines():
         name, _, value = line.partition(" = ")
@@ -301,6 +301,73 @@ def test_enable_figures_of_a_known_record():
     close(figures["idd_off1_ua"], 0.002, 1e-6)
     close(figures["idd_off2_ua"], 0.001, 1e-6)
     close(figures["settle_on_us"], 2.0 * math.log(100), 0.11)
+
+
+def inversion_table(m2_ratios):
+    """One operating point: M1 at gm UT / ID 0.5 and the M2 units at the given ratios, 27 C."""
+    ut = 8.617333262e-5 * 300.15
+    columns, row = ["vr1", "vds2", "gm_m1", "id_m1"], [0.078, 0.1, 0.5 * 1e-6 / ut, 1e-6]
+    for unit, ratio in zip("abcdefgh", m2_ratios):
+        columns += ["gm_m2" + unit, "id_m2" + unit]
+        row += [ratio * 1.25e-7 / ut, 1.25e-7]
+    return columns, [row]
+
+
+def with_temperature(text):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_TEMP", None)
+    if text is not None:
+        environment["SIGNOFF_TEMP"] = text
+    return environment
+
+
+def test_inversion_figures_with_the_weakest_unit_first_and_last():
+    for ratios in ([0.70] + [0.75] * 7, [0.75] * 7 + [0.70]):
+        code, figures = run_main("inversion", write_table(*inversion_table(ratios)), with_temperature("27"))
+        assert code == 0
+        close(figures["gm_ut_id_m1"], 0.5, 1e-6)
+        close(figures["gm_ut_id_m2"], 0.70, 1e-6)
+        close(figures["vds2_ut"], 0.1 / (8.617333262e-5 * 300.15), 1e-4)
+
+
+def test_inversion_follows_the_corner_temperature():
+    code, figures = run_main("inversion", write_table(*inversion_table([0.75] * 8)), with_temperature("85"))
+    assert code == 0
+    close(figures["gm_ut_id_m1"], 0.5 * 358.15 / 300.15, 1e-6)
+
+
+def test_inversion_without_a_usable_temperature_fails():
+    for text in (None, "warm", "1e4"):
+        code, figures = run_main("inversion", write_table(*inversion_table([0.75] * 8)), with_temperature(text))
+        assert code != 0 and not figures, text
+
+
+def test_inversion_with_a_missing_unit_fails():
+    columns, rows = inversion_table([0.75] * 7)
+    code, figures = run_main("inversion", write_table(columns, rows), with_temperature("27"))
+    assert code != 0 and not figures
+
+
+def stack_rows(top=1.32, bottom=0.7, step=0.01):
+    rows, supply = [], top
+    while supply > bottom - 1e-9:
+        rows.append((supply, supply, 0.078, supply - 0.7, 0.1))
+        supply -= step
+    return rows
+
+
+def test_stack_margin_and_lowest_supply_in_both_sweep_orders():
+    for rows in (stack_rows(), stack_rows()[::-1]):
+        code, figures = run_main("stack", write_table(["v-sweep", "vsupply", "vr1", "tail_vsd", "tail_vsat"], rows))
+        assert code == 0
+        close(figures["stack_margin_mv"], 100.0, 1e-6)
+        close(figures["stack_supply_min"], 0.8, 1e-9)
+
+
+def test_stack_margin_that_never_closes_fails():
+    code, figures = run_main("stack", write_table(["v-sweep", "vsupply", "vr1", "tail_vsd", "tail_vsat"],
+                                                  stack_rows(bottom=0.85)))
+    assert code != 0
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,31 @@
+stack -- headroom of the OTA input stack against supply
+* ==============================================================================
+* stack.spice -- OTA tail headroom over a falling supply
+* ==============================================================================
+.include cells/vref.spice
+
+* swept supply, enable and load
+Vsupply supply 0 dc 1.32
+Rsupply supply vdd 10
+Ren     vdd    en  10k
+Xdut    vdd en vref 0 vref
+Cload   vref 0 10p
+
+.nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.vcp)=0.3 v(xdut.vgp)=0.8
+
+.option reltol=1e-4
+
+* The tail's saturation voltage is a device probe, so this bench needs the
+* schematic core.
+.control
+save v(supply) v(xdut.xcore.xptat.ns1) @n.xdut.xota.xpt.nsg13_lv_pmos[vds] @n.xdut.xota.xpt.nsg13_lv_pmos[vdss]
+dc vsupply 1.32 0.7 -0.01
+let vsupply = v(supply)
+let vr1 = v(xdut.xcore.xptat.ns1)
+let tail_vsd = abs(@n.xdut.xota.xpt.nsg13_lv_pmos[vds])
+let tail_vsat = abs(@n.xdut.xota.xpt.nsg13_lv_pmos[vdss])
+set wr_vecnames
+set wr_singlescale
+wrdata stack.dat vsupply vr1 tail_vsd tail_vsat
+.endc
+.end
