@@ -17,6 +17,47 @@ The first pair used 20u/2u units. V(R1) rose from 49 mV at -40 C and then fell b
 
 With a 20u/2u DTMOS the flattest drift came with 20 RS units, at an output of only 0.43 V. The PTAT core current makes the DTMOS slope shallower than it is at a fixed current, and the zero-slope output follows. A sweep of the DTMOS width (40u, 80u, 120u at 2u) moved the zero-slope output to 0.49, 0.53 and 0.55 V. The 80u/2u device with RS/R1 = 2 centres the output at 0.533 V.
 
+1.3 PTAT pair held out of weak inversion by the mismatch row
+------------------------------------------------------------
+
+The 4u/4u unit leaves M1 in moderate inversion, with gm UT / ID of 0.48, 0.51 and 0.44 at typical, slow_cold and fast_hot, while M2's drain-source voltage is only 3.7 UT at fast_hot. The target was gm UT / ID of at least 0.6 on M1 and every M2 unit at every corner, with M2's drain-source voltage at least 4 UT at fast_hot. Three shorter units with a larger aspect ratio were tried, each with R1 cut to nine units for about 1 uA and with RS and the DTMOS set again for a flat drift. Every copy of M1 (OTA bias, vcp sink, sense load) was rescaled with the unit. The figures in the table below come from the schematic, by ``signoff sim signoff/vref.toml inversion --schematic`` and ``temp --at vdd=0.9`` at the three corners and by ``startup --samples 30 --at vdd=0.9`` at typical, run on a copy of the project holding each attempt's cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit
+     - RS, DTMOS
+     - gm UT / ID, M1 and M2 (least)
+     - VDS2 at fast_hot
+     - Drift at 0.9 V (typical, slow_cold, fast_hot)
+     - Mismatch sigma over mean
+   * - 8u/0.13u
+     - 30 units, 40u/2u
+     - 0.698, 0.715
+     - 4.73 UT
+     - 96, 894, 120 ppm/C
+     - 2.65 %
+   * - 8u/0.25u
+     - 30 units, 40u/2u
+     - 0.738, 0.769
+     - 2.42 UT
+     - 95, 72, 202 ppm/C
+     - 1.84 %
+   * - 6u/1u
+     - 27 units, 60u/2u
+     - 0.664, 0.785
+     - 2.08 UT
+     - 74, 53, 232 ppm/C
+     - 0.96 %
+   * - 4u/4u (kept)
+     - 24 units, 80u/2u
+     - 0.437, 0.698
+     - 3.66 UT
+     - 28, 42, 64 ppm/C
+     - 0.71 %
+
+Only the shortest unit reaches 4 UT at fast_hot, because only channels near the minimum length raise the threshold enough (in a plain ngspice run at typical, the gate-source voltage of a 4 um wide NMOS diode at 1 uA rises by 91 mV from 4 um to 0.13 um long). Its gate area of 1 um2 and the kit's length mismatch, which does not shrink with area, take the output sigma to 2.65 %, over the limit of 2 %. A larger area at that length lowers the current density and with it VDS2 (3.4 UT and 2.39 % at 16u/0.13u, in plain ngspice operating-point runs with the same seeds). The longer units keep their mismatch but leave M2 at about 2 UT at fast_hot, where its drain-source voltage no longer saturates the diode. V(R1) then bends down at 85 C. In plain ngspice sweeps of the 6u/1u unit over RS of 24 to 33 units and DTMOS widths of 30u to 60u, the drift at fast_hot lay between 191 and 306 ppm/C, and the one setting under 200 ppm/C put the typical output at 0.576 V, too near the top of the window for the start-up mismatch row. The 4u/4u unit is kept, because it holds every row with margin. M1's inversion stays open in the pending list as ptat_inversion, with the figures of the kept design. A higher unit current would lift both limits together, but the supply row leaves no room for it.
+
 2 OTA
 =====
 
