@@ -3,21 +3,33 @@
 # ==============================================================================
 SIGNOFF ?= signoff
 PYTHON  ?= python3
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all startup test tools
+.PHONY: all layout startup test tools
 
 all: startup
 
 tools:
-	@for tool in $(SIGNOFF) ngspice $(PYTHON) patch; do \
+	@for tool in $(SIGNOFF) ngspice $(PYTHON) patch $(KLAYOUT); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+layout: tools
+	@mkdir -p build/layout
+	@rm -f build/layout/core.gds
+	$(KLAYOUT) -zz -r layout/core.py
+	@test -s build/layout/core.gds || { echo "layout/core.py wrote no build/layout/core.gds" >&2; exit 1; }
+
+# ------------------------------------------------------------------------------
 # Main job: power-up at the typical corner
 # ------------------------------------------------------------------------------
-startup: tools
+startup: layout
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/vref.toml startup --corner typical --samples 0 > build/startup.log 2>&1 || { cat build/startup.log; exit 1; }
 	@figures=$$(grep '^startup typical temp=27 vdd=1.2:' build/startup.log | tr ' ,' '\n\n' | grep -E '^(vref|settle_us|idd_ua)='); \
@@ -27,7 +39,7 @@ startup: tools
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: tools
+test: layout
 	$(PYTHON) tests/run_tests.py
 	@status=0; \
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
