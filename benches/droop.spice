@@ -16,7 +16,7 @@ Xdut  vdd  en   vref 0 vref
 Cload vref 0    10p
 
 .option method=gear reltol=1e-4
-.save v(vref) v(xdut.xcore.xptat.ns1)
+.save v(vref) v(xdut.xcore.ns1)
 .tran 20n 250u 0 50n
 
 * ------------------------------------------------------------------------------
@@ -24,7 +24,7 @@ Cload vref 0    10p
 * ------------------------------------------------------------------------------
 .control
 run
-let vr1 = v(xdut.xcore.xptat.ns1)
+let vr1 = v(xdut.xcore.ns1)
 set wr_vecnames
 set wr_singlescale
 wrdata droop.dat vref vr1

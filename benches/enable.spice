@@ -20,7 +20,7 @@ Cload vref 0 10p
 .control
 tran 50n 1.4m
 let idd = -i(vsupply)
-let vr1 = v(xdut.xcore.xptat.ns1)
+let vr1 = v(xdut.xcore.ns1)
 set wr_vecnames
 set wr_singlescale
 wrdata enable.dat vref idd vr1

@@ -18,8 +18,8 @@ Cload   vref 0 10p
 * Device probes need the schematic core, because extraction renumbers devices.
 .control
 op
-let vr1 = v(xdut.xcore.xptat.ns1)
-let vds2 = v(xdut.nb) - v(xdut.xcore.xptat.ns1)
+let vr1 = v(xdut.xcore.ns1)
+let vds2 = v(xdut.nb) - v(xdut.xcore.ns1)
 let gm_m1  = @n.xdut.xcore.xptat.xm1.nsg13_lv_nmos[gm]
 let id_m1  = @n.xdut.xcore.xptat.xm1.nsg13_lv_nmos[ids]
 let gm_m2a = @n.xdut.xcore.xptat.xm2a.nsg13_lv_nmos[gm]

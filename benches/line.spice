@@ -18,7 +18,7 @@ Cload   vref 0 10p
 .control
 dc vsupply 1.32 0.9 -0.01
 let vsupply = v(supply)
-let vr1 = v(xdut.xcore.xptat.ns1)
+let vr1 = v(xdut.xcore.ns1)
 set wr_vecnames
 set wr_singlescale
 wrdata line.dat vsupply vref vr1

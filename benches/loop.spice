@@ -28,7 +28,7 @@ Iprobe 0       vgp dc 0 ac 0
 
 .control
 op
-set vr1_value = "$&v(xcore.xptat.ns1)"
+set vr1_value = "$&v(xcore.ns1)"
 
 alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0

@@ -45,7 +45,7 @@ Vdn   drn  0    dc 0 ac -0.5
 * ------------------------------------------------------------------------------
 .control
 op
-let vr1_op  = v(xcore.xptat.ns1)
+let vr1_op  = v(xcore.ns1)
 ac dec 20 1 100meg
 let vr1     = 0 * real(frequency) + op1.vr1_op
 let gain    = v(vgp) / (v(inp) - v(inn))

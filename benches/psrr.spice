@@ -17,7 +17,7 @@ Cload   vref 0 10p
 
 .control
 op
-let vr1_op = v(xdut.xcore.xptat.ns1)
+let vr1_op = v(xdut.xcore.ns1)
 set vr1_value = "$&vr1_op"
 ac dec 20 10 10meg
 let vref_re = real(v(vref))

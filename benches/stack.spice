@@ -18,10 +18,10 @@ Cload   vref 0 10p
 * The tail's saturation voltage is a device probe, so this bench needs the
 * schematic core.
 .control
-save v(supply) v(xdut.xcore.xptat.ns1) @n.xdut.xota.xpt.nsg13_lv_pmos[vds] @n.xdut.xota.xpt.nsg13_lv_pmos[vdss]
+save v(supply) v(xdut.xcore.ns1) @n.xdut.xota.xpt.nsg13_lv_pmos[vds] @n.xdut.xota.xpt.nsg13_lv_pmos[vdss]
 dc vsupply 1.32 0.7 -0.01
 let vsupply = v(supply)
-let vr1 = v(xdut.xcore.xptat.ns1)
+let vr1 = v(xdut.xcore.ns1)
 let tail_vsd = abs(@n.xdut.xota.xpt.nsg13_lv_pmos[vds])
 let tail_vsat = abs(@n.xdut.xota.xpt.nsg13_lv_pmos[vdss])
 set wr_vecnames

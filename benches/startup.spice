@@ -19,7 +19,7 @@ Cload vref 0 10p
 .control
 tran 20n 150u
 let idd = -i(vsupply)
-let vr1 = v(xdut.xcore.xptat.ns1)
+let vr1 = v(xdut.xcore.ns1)
 let na  = v(xdut.na)
 let vcp = v(xdut.vcp)
 let sn  = v(xdut.xstartup.sn)

@@ -18,7 +18,7 @@ Cload   vref 0 10p
 
 .control
 dc temp -40 85 5
-let vr1 = v(xdut.xcore.xptat.ns1)
+let vr1 = v(xdut.xcore.ns1)
 set wr_vecnames
 set wr_singlescale
 wrdata temp.dat vref vr1

@@ -1,7 +1,7 @@
 * ==============================================================================
 * ctat.spice -- summing resistor RS and DTMOS
 * ==============================================================================
-.subckt ctat vref vss
+.subckt ctat vref ns vss
 
 * RS, 24 units of the R1 unit, RS/R1 = 2 for the flattest box drift at typical
 XRS1   vref  rs2   vss rppd w=1.2u l=30u

@@ -1,7 +1,7 @@
 * ==============================================================================
 * ptat.spice -- weak-inversion PTAT pair and R1
 * ==============================================================================
-.subckt ptat na nb vss
+.subckt ptat na nb ns1 vss
 
 * M1, one unit
 * 4u/4u keeps VGS near 0.25 V, so M2 stays saturated with 95 mV on R1 at 85 C

@@ -30,7 +30,7 @@ The plan was reviewed by reading, against the specification, before design work.
      - A kick on vgp alone cannot reach the cascode bias, because vcp follows vdd at power-up.
      - Serious
      - The kick injects 0.3 to 1 uA into na, so the copy of M1 that biases vcp conducts. The sense leg copies the mirror through its own cascode on vgp and vcp.
-     - The startup bench prints vcp_drop (0.54 V at slow_cold) and t_na90_us (9.9 us at slow_cold). Rows settle (23 us worst) and startup_mismatch are met. The en toggle and droop crossings are still open (pending item crossings).
+     - The startup bench prints vcp_drop (0.54 V at slow_cold) and t_na90_us (9.9 us at slow_cold). Rows settle (23 us worst) and startup_mismatch are met. At the crossings (runs/crossings.md) every start-up, en toggle after 1.1 ms low at ss -40 C and droop run met its row.
    * - R4
      - With en low the Miller capacitor lifts the OTA first stage with vgp, and the second stage conducts against the vgp switch.
      - Serious
@@ -71,3 +71,33 @@ One case of the second reading of the plan held in part, as entered below.
      - Serious
      - A 2.2 pF cap_cmim from vdd to the OTA's mirror diode draws the Miller current while vdd falls, so the mirror hands the same current to the first-stage output and vgp follows vdd. It adds no quiescent current. Without it the dip was 3.5 to 4.7 %, and the mirror stayed on.
      - Own row droop (dip at most 2 %), 0.43 % worst at slow_cold.
+
+3 Review of the first circuit and of the drawn core
+===================================================
+
+The first circuit was reviewed again, with the plan for the drawn core and the model. Its three findings are entered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the circuit
+     - Test or run, result now
+   * - D1
+     - M1 of the PTAT pair sits in moderate inversion (gm UT / ID 0.44 at fast_hot), and M2's drain-source voltage is 3.7 UT at fast_hot.
+     - Serious
+     - Three shorter units were tried (design notes, section 1.3). The one that met both targets missed the mismatch row (2.65 %), and the others missed the drift row at fast_hot. The 4u/4u unit is kept, and the finding stays open as ptat_inversion in signoff/pending.
+     - The inversion bench (``signoff sim signoff/vref.toml inversion --schematic`` at each corner) prints gm_ut_id_m1 0.476, 0.510 and 0.437, gm_ut_id_m2 0.727, 0.744 and 0.698, and vds2_ut 6.97, 12.7 and 3.66 at typical, slow_cold and fast_hot. The stack bench at slow_cold prints a tail margin of 101 mV at 0.9 V, and the tail leaves saturation below 0.797 V.
+   * - D2
+     - Under a layout fault only nets labelled in the drawn core's top cell resolve, so the core-current probe of every bench would crash the faulted run.
+     - Serious
+     - D2_FIX
+     - D2_TEST
+   * - D3
+     - A model fitted again on a faulted circuit absorbs a resistor-ratio fault.
+     - Serious
+     - This finding belongs to the real-number model, which is not built yet. The model must hold N, RS/R1 and the mirror ratio as design constants.
+     - Open with the model (pending items model and model_fault).

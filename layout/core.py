@@ -49,9 +49,8 @@ taps = []
 risers = {}
 RISERS = ["vss", "vdd", "vgp", "vcp", "na", "nb", "vref", "ns1", "ns"]
 
-# The probed inner nets are labelled with their extracted names, so that they
-# keep those names when the layout no longer matches the schematic.
-LABELS = {"ns1": "xptat_ns1", "ns": "xctat_ns"}
+# ns1 and ns are labelled like the ports because benches probe them, and under
+# a layout fault only labelled nets keep their names.
 
 
 def riser_x(net):
@@ -284,7 +283,7 @@ y = row(y + 1.0, LEG_W, ["p1", "p2", "p3", "na", "nb", "vref"], ["vdd", "vgp", "
 for net, ys in risers.items():
     x = riser_x(net)
     box(METAL[4], x - WIDE / 2, min(ys) - WIDE / 2, x + WIDE / 2, max(max(ys), min(ys) + 0.4) + WIDE / 2)
-    top.shapes(LABEL4).insert(pya.DText(LABELS.get(net, net), pya.DTrans(x, max(ys))))
+    top.shapes(LABEL4).insert(pya.DText(net, pya.DTrans(x, max(ys))))
 
 os.makedirs("build/layout", exist_ok=True)
 layout.write("build/layout/core.gds")
