@@ -8,7 +8,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout startup test tools
+.PHONY: all layout rules startup test tools
 
 all: startup
 
@@ -26,6 +26,10 @@ layout: tools
 	$(KLAYOUT) -zz -r layout/core.py
 	@test -s build/layout/core.gds || { echo "layout/core.py wrote no build/layout/core.gds" >&2; exit 1; }
 
+# LU.b and wide-metal spacing, measured by the project's own script
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/core.gds
+
 # ------------------------------------------------------------------------------
 # Main job: power-up at the typical corner
 # ------------------------------------------------------------------------------
@@ -39,7 +43,7 @@ startup: layout
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: layout
+test: rules
 	$(PYTHON) tests/run_tests.py
 	@status=0; \
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
