@@ -58,6 +58,11 @@ The 4u/4u unit leaves M1 in moderate inversion, with gm UT / ID of 0.48, 0.51 an
 
 Only the shortest unit reaches 4 UT at fast_hot, because only channels near the minimum length raise the threshold enough (in a plain ngspice run at typical, the gate-source voltage of a 4 um wide NMOS diode at 1 uA rises by 91 mV from 4 um to 0.13 um long). Its gate area of 1 um2 and the kit's length mismatch, which does not shrink with area, take the output sigma to 2.65 %, over the limit of 2 %. A larger area at that length lowers the current density and with it VDS2 (3.4 UT and 2.39 % at 16u/0.13u, in plain ngspice operating-point runs with the same seeds). The longer units keep their mismatch but leave M2 at about 2 UT at fast_hot, where its drain-source voltage no longer saturates the diode. V(R1) then bends down at 85 C. In plain ngspice sweeps of the 6u/1u unit over RS of 24 to 33 units and DTMOS widths of 30u to 60u, the drift at fast_hot lay between 191 and 306 ppm/C, and the one setting under 200 ppm/C put the typical output at 0.576 V, too near the top of the window for the start-up mismatch row. The 4u/4u unit is kept, because it holds every row with margin. M1's inversion stays open in the pending list as ptat_inversion, with the figures of the kept design. A higher unit current would lift both limits together, but the supply row leaves no room for it.
 
+1.4 DTMOS drawn with fingers
+----------------------------
+
+The first drawing split the 80u/2u DTMOS into eight fingers of 10 um. In the kit's model the output at typical then fell from 0.534 V (one finger) to 0.485, 0.411 and 0.403 V with two, four and eight fingers (``signoff sim`` of the startup bench on the schematic). The finger count changes the source and drain junction areas that the model computes, and the source-to-well junction of this device is forward biased by about 0.38 V. The device is drawn as one 80 um finger, laid on its side over its own n-well tie, and extracts as one device of that width.
+
 2 OTA
 =====
 

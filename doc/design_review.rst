@@ -94,8 +94,8 @@ The first circuit was reviewed again, with the plan for the drawn core and the m
    * - D2
      - Under a layout fault only nets labelled in the drawn core's top cell resolve, so the core-current probe of every bench would crash the faulted run.
      - Serious
-     - D2_FIX
-     - D2_TEST
+     - The probed nets ns1 and ns are nets of the core cell itself (ports of ptat and ctat), and the drawing labels them on Metal4 in the core's top cell, like the ports. The benches probe v(xdut.xcore.ns1), or v(xcore.ns1) where they wire the blocks themselves.
+     - The layout fault r1_unit_left_out (one R1 unit left out of the chain) fails LVS in ``signoff run signoff/core.toml`` (faults check). On a copy with that patch, ``signoff sim signoff/vref.toml startup --corner typical`` resolves the probe and prints vref 0.555 V.
    * - D3
      - A model fitted again on a faulted circuit absorbs a resistor-ratio fault.
      - Serious
