@@ -106,3 +106,47 @@ The release was first taken where the kick gate crossed half of the final vdd. T
 ------------------------------------
 
 The first interpolation in measure.py assumed a rising sweep, so a temperature sweep from hot to cold raised an error instead of giving V(R1) at 27 C. The test of both sweep orders found it, and the interpolation now reverses a falling sweep first.
+
+5 Schematic against extracted core
+==================================
+
+The table below gives the worst figure of each row before and after the core was drawn. The schematic column comes from ``signoff run signoff/vref.toml`` on commit 1fbff94, whose cells carry estimated wire loads. The extracted column comes from the same command on commit ed52f2c, where the core is the netlist extracted from the drawn layout (capacitance only, 412 fF of wiring) and the OTA and start-up block stay schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic
+     - Extracted core
+   * - Output voltage, every corner
+     - 0.499 to 0.566 V
+     - 0.499 to 0.566 V
+   * - Temperature drift, 0.9 V
+     - 64.2 ppm/C
+     - 64.3 ppm/C
+   * - Line regulation
+     - 0.389 %/V
+     - 0.388 %/V
+   * - Mismatch sigma over mean
+     - 0.71 %
+     - 0.78 %
+   * - Start-up of every mismatch sample
+     - 0.484 to 0.576 V
+     - 0.486 to 0.576 V
+   * - Supply rejection at 1 kHz
+     - 55.9 dB
+     - 55.9 dB
+   * - Settling after a 10 us ramp to 0.9 V
+     - 23.1 us
+     - 25.0 us
+   * - Supply current, typical
+     - 6.08 uA
+     - 6.08 uA
+   * - OTA loop phase margin
+     - 62.7 deg
+     - 59.1 deg
+   * - Output dip in the droop bench
+     - 0.43 %
+     - 0.44 %
+
+The extracted wiring of the core (412 fF) is larger than the 120 fF of wire loads that the core cells carried before, which costs 3.6 deg of phase margin at fast_hot and 1.9 us of settling at slow_cold. Capacitance cannot move a DC figure, so the change of the mismatch sigma comes from the netlist itself. Each mirror leg and cascode is now two halves, drawn in the order 1 2 3 3 2 1, and each half takes its own mismatch draw from the 30 fixed seeds.

@@ -1,6 +1,6 @@
 # Aitlow voltage reference
 
-Aitlow is a MOS-only voltage reference for the always-on domain of a power-management chip on IHP SG13G2. It delivers about 0.53 V from a 0.9 to 1.32 V supply, untrimmed, with no junction in its signal path, so it keeps working as the 1.2 V rail droops. A dynamic-threshold PMOS, whose n-well is tied to its gate, gives a source-gate voltage that falls with temperature. A PTAT current from two weakly inverted NMOS at a current-density ratio of 8 adds a rising drop across a summing resistor, and the two slopes cancel. A two-stage Miller OTA holds the PTAT pair's drain nodes equal through a low-voltage cascode PMOS mirror. The circuit is hand-written SPICE on sg13_lv devices, rppd resistors and cap_cmim capacitors, and draws about 6 uA.
+Aitlow is a MOS-only voltage reference for the always-on domain of a power-management chip on IHP SG13G2. It delivers about 0.53 V from a 0.9 to 1.32 V supply, untrimmed, with no junction in its signal path, so it keeps working as the 1.2 V rail droops. A dynamic-threshold PMOS, whose n-well is tied to its gate, gives a source-gate voltage that falls with temperature. A PTAT current from two NMOS at a current-density ratio of 8 adds a rising drop across a summing resistor, and the two slopes cancel. The sparser device, M2, is weakly inverted, while the denser M1 sits in moderate inversion (gm UT / ID of 0.44 to 0.51). A two-stage Miller OTA holds the PTAT pair's drain nodes equal through a low-voltage cascode PMOS mirror. The circuit is hand-written SPICE on sg13_lv devices, rppd resistors and cap_cmim capacitors, and draws about 6 uA. The core (PTAT pair, mirror, summing resistor and DTMOS) is drawn by one KLayout script with the kit's cells, and every binding run simulates its extracted netlist.
 
 ## 1 Block diagram
 
@@ -35,37 +35,58 @@ The reference has the four ports in the table below.
 
 ## 3 Results
 
-The table below gives the worst figure of each row of the specification over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 0.9 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every figure comes from the schematic with estimated wire loads, because the core is not drawn yet. They were made by `signoff run signoff/vref.toml` on commit 322d08e, whose table is kept in runs/signoff-table.md.
+The table below gives the worst figure of each row of the specification over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 0.9 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every figure comes from transistors with the core extracted from its drawn layout (capacitance only) and the OTA and start-up block as schematic with estimated wire loads. signoff marks these rows "met on the schematic", because the OTA and the start-up block are not drawn. The figures were made by `signoff run signoff/vref.toml` on commit ed52f2c, whose table is kept in runs/signoff-table.md. The design notes (section 5) set them beside the schematic figures.
 
-| Row | Limit | Worst (schematic) | Where |
+| Row | Limit | Worst (extracted core) | Where |
 |---|---|---|---|
 | Output voltage, typical | 0.45 to 0.60 V | 0.534 V | typical |
 | Output voltage, every corner | 0.45 to 0.60 V | 0.499 to 0.566 V | fast_hot, slow_cold |
-| Temperature drift, 0.9 V | at most 200 ppm/C | 64 ppm/C | fast_hot |
-| Temperature drift, 0.8 V (stretch) | at most 200 ppm/C | 62 ppm/C | fast_hot |
-| Temperature drift, tight (stretch) | at most 100 ppm/C | 64 ppm/C | fast_hot |
+| Temperature drift, 0.9 V | at most 200 ppm/C | 64.3 ppm/C | fast_hot |
+| Temperature drift, 0.8 V (stretch) | at most 200 ppm/C | 62.1 ppm/C | fast_hot |
+| Temperature drift, tight (stretch) | at most 100 ppm/C | 64.3 ppm/C | fast_hot |
 | Line regulation | at most 2 %/V | 0.39 %/V | fast_hot |
-| Mismatch sigma over mean, 30 samples | at most 2 % | 0.71 % | typical, 27 C, 0.9 V |
-| Start-up of every mismatch sample | 0.45 to 0.60 V | 0.484 to 0.576 V | slow_cold and fast_hot, -40 and 85 C |
+| Mismatch sigma over mean, 30 samples | at most 2 % | 0.78 % | typical, 27 C, 0.9 V |
+| Start-up of every mismatch sample | 0.45 to 0.60 V | 0.486 to 0.576 V | slow_cold and fast_hot, -40 and 85 C |
 | Supply rejection at 1 kHz | at least 30 dB | 55.9 dB | fast_hot |
-| Settling after a 10 us ramp to 0.9 V | at most 50 us | 23.1 us | slow_cold |
+| Settling after a 10 us ramp to 0.9 V | at most 50 us | 25.0 us | slow_cold |
 | Supply current, 1.2 V, 27 C | at most 8 uA | 6.08 uA | typical |
-| OTA loop phase margin | at least 45 deg | 62.7 deg | fast_hot |
-| Output dip, supply falling 1.32 to 0.9 V in 10 us (own row) | at most 2 % | 0.43 % | slow_cold |
+| OTA loop phase margin | at least 45 deg | 59.1 deg | fast_hot |
+| Output dip, supply falling 1.32 to 0.9 V in 10 us (own row) | at most 2 % | 0.44 % | slow_cold |
 | Model against transistors | at most 2 mV | not built | |
 
-The run ends in SIGNOFF OPEN, because the real-number model and the drawn core are still open. They stand in signoff/pending with every other part that is not built yet.
+The drawn core is judged by `signoff run signoff/core.toml` on the same commit, and its own rule script by `make rules`. Their figures are given below.
+
+| Check | Result |
+|---|---|
+| DRC, kit deck | no violation |
+| LVS | 60 devices and 7 ports match |
+| Area | 9074 um2 |
+| Extracted wiring | 412 fF |
+| LU.b, worst distance to a substrate tie | 14.9 um (at most 20) |
+| Wide-metal spacing violations | 0 |
+| Output voltage with the extracted core (vref_core) | 0.499 to 0.566 V, open |
+| Planted layout fault (one R1 unit left out) | caught by LVS |
+
+Both runs end in SIGNOFF OPEN. The real-number model, its fault and the datasheet are still open. Row vref_core is open because signoff judges a row of an analog configuration only when every block of its bench is drawn, and the power-up bench also needs the OTA and the start-up block. The PTAT pair's M1 is still in moderate inversion (gm UT / ID of 0.44 at fast_hot), because three shorter units each missed the mismatch or the drift row (design notes, section 1.3). All of these stand in signoff/pending.
+
+The crossings of process, supply, temperature and passives were run once outside CI, each block's shortest bench at each crossing, and every run met its row (runs/crossings.md). The loop and supply rejection were run with 30 mismatch samples at slow_cold and fast_hot (runs/mismatch-loop-psrr.md). Both records come from the schematic core.
 
 ## 4 Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, KLayout (with its Python module), Magic, Netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-The two commands below are the whole set-up.
+The commands below are the whole set-up.
 
 | Command | Action |
 |---|---|
-| `make` | power-up bench at the typical corner, prints vref, settling time and supply current |
-| `make test` | the project's own tests, `signoff run` on every configuration in signoff/, then the pending list |
+| `make` | draws the core, runs the power-up bench at the typical corner and prints vref, settling time and supply current |
+| `make layout` | draws the core into build/layout/core.gds with layout/core.py |
+| `make rules` | measures LU.b and the wide-metal spacing on the drawn core with layout/rules.py |
+| `make test` | the project's own tests, the rule script, `signoff run` on every configuration in signoff/, then the pending list |
+
+The design benches inversion (gm UT / ID of the PTAT pair and M2's drain-source voltage) and stack (headroom of the OTA input stack against supply) probe devices, so they run on the schematic core, for example `signoff sim signoff/vref.toml inversion --corner fast_hot --schematic`.
+
+`make test` took TEST_TIME on this machine (8 cores) against the 30-minute aim for CI.
 
 ## 5 Repository
 
@@ -75,7 +96,8 @@ The folders hold the parts listed below.
 |---|---|
 | cells | one subcircuit a file: ptat, mirror, ctat, core, ota, startup and the top level vref |
 | benches | ngspice testbenches and measure.py, which turns their tables into figures |
-| signoff | vref.toml, the locked vref.limits.toml and the pending list |
-| tests | tests of measure.py and of the loop bench wiring, test cases and planted faults |
-| doc | design review and design notes |
-| runs | recorded results of runs outside CI |
+| layout | core.py, which draws the core, rules.py, which measures two kit rules, and plot.py, which draws doc/figures/core_layout.png |
+| signoff | vref.toml and core.toml, the locked limits they include, and the pending list |
+| tests | tests of measure.py, of the rule script and of the loop bench wiring, test cases and planted faults |
+| doc | design review, design notes and figures |
+| runs | recorded results of runs outside CI, and runs/crossings.toml, which holds the crossing corners |
