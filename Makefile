@@ -8,7 +8,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all layout rules startup test tools
+.PHONY: all figures layout rules startup test tools
 
 all: startup
 
@@ -25,6 +25,10 @@ layout: tools
 	@rm -f build/layout/core.gds
 	$(KLAYOUT) -zz -r layout/core.py
 	@test -s build/layout/core.gds || { echo "layout/core.py wrote no build/layout/core.gds" >&2; exit 1; }
+
+# layout picture for the documents
+figures: layout
+	$(KLAYOUT) -zz -r layout/plot.py
 
 # LU.b and wide-metal spacing, measured by the project's own script
 rules: layout

@@ -2,7 +2,7 @@
 # plot.py -- PNG of the drawn core for the documents
 # ==============================================================================
 # Generates doc/figures/core_layout.png from build/layout/core.gds.
-# Run: klayout -zz -r layout/plot.py, after layout/core.py.
+# Run by make figures.
 import os
 import pya
 

@@ -81,6 +81,7 @@ The commands below are the whole set-up.
 |---|---|
 | `make` | draws the core, runs the power-up bench at the typical corner and prints vref, settling time and supply current |
 | `make layout` | draws the core into build/layout/core.gds with layout/core.py |
+| `make figures` | redraws doc/figures/core_layout.png from the drawn core with layout/plot.py |
 | `make rules` | measures LU.b and the wide-metal spacing on the drawn core with layout/rules.py |
 | `make test` | the project's own tests, the rule script, `signoff run` on every configuration in signoff/, then the pending list |
 
