@@ -63,6 +63,11 @@ Only the shortest unit reaches 4 UT at fast_hot, because only channels near the 
 
 The first drawing split the 80u/2u DTMOS into eight fingers of 10 um. In the kit's model the output at typical then fell from 0.534 V (one finger) to 0.485, 0.411 and 0.403 V with two, four and eight fingers (``signoff sim`` of the startup bench on the schematic). The finger count changes the source and drain junction areas that the model computes, and the source-to-well junction of this device is forward biased by about 0.38 V. The device is drawn as one 80 um finger, laid on its side over its own n-well tie, and extracts as one device of that width.
 
+1.5 Inner probes lost in the extracted core
+-------------------------------------------
+
+Every bench read the core current from v(xdut.xcore.xptat.ns1), a net inside the ptat cell. With the extracted core in place, ngspice stopped with "no such vector vr1", because the flat extracted netlist names that net xptat_ns1 and signoff renames a probe only where its path starts at the drawn cell's own instance in the deck, which vref.spice hides. ns1 and ns are now ports of ptat and ctat and nets of the core itself, labelled like the ports, and the benches probe v(xdut.xcore.ns1). The same name then resolves in the schematic, in the extracted core and under a layout fault.
+
 2 OTA
 =====
 

@@ -166,9 +166,9 @@ def resistors(y):
 # ------------------------------------------------------------------------------
 # DTMOS
 # ------------------------------------------------------------------------------
-# One 80 um finger, as simulated. In the kit's model the source-gate voltage
-# falls with the finger width, so eight 10 um fingers would lower vref by
-# about 0.13 V. The finger lies on its side over a well tie of its own.
+# One 80 um finger, as simulated. Eight 10 um fingers took vref from 0.534 V
+# to 0.403 V at typical in the kit's model. The finger lies on its side over
+# a well tie of its own.
 DT_W, DT_L = 80.0, 2.0
 
 
