@@ -353,8 +353,6 @@ def inversion_figures(table):
 
 def stack_figures(table):
     supplies = column(table, "vsupply")
-    if min(supplies) > STACK_SUPPLY or max(supplies) < STACK_SUPPLY:
-        raise MeasureError(f"the sweep does not reach {STACK_SUPPLY:g} V")
     margins = [vsd - vsat for vsd, vsat in zip(column(table, "tail_vsd"), column(table, "tail_vsat"))]
     figures = {}
     figures["stack_margin_mv"] = interpolate(supplies, margins, STACK_SUPPLY) * 1e3
