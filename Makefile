@@ -1,19 +1,21 @@
 # ==============================================================================
 # Makefile -- Aitlow voltage reference
 # ==============================================================================
-SIGNOFF ?= signoff
-PYTHON  ?= python3
-KLAYOUT ?= klayout
+SIGNOFF  ?= signoff
+PYTHON   ?= python3
+KLAYOUT  ?= klayout
+IVERILOG ?= iverilog
+VVP      ?= vvp
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all figures layout rules startup test tools
+.PHONY: all figures layout model rules startup test tools
 
 all: startup
 
 tools:
-	@for tool in $(SIGNOFF) ngspice $(PYTHON) patch $(KLAYOUT); do \
+	@for tool in $(SIGNOFF) ngspice $(PYTHON) patch $(KLAYOUT) $(IVERILOG) $(VVP); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 
@@ -45,9 +47,20 @@ startup: layout
 	[ "$$(echo "$$figures" | grep -c =)" -eq 3 ] || { cat build/startup.log; echo "startup figures missing" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Real-number model
+# ------------------------------------------------------------------------------
+model: tools
+	@mkdir -p build/model
+	$(IVERILOG) -g2012 -s tb_vref_model -o build/model/tb_vref_model model/vref_model.sv model/tb_vref_model.sv
+	@$(VVP) -n build/model/tb_vref_model > build/model/tb_vref_model.log 2>&1; status=$$?; \
+	cat build/model/tb_vref_model.log; \
+	[ $$status -eq 0 ] && tail -n 1 build/model/tb_vref_model.log | grep -Eqx '[0-9]+ passed, 0 failed' \
+	  || { echo "the model testbench did not end in 'N passed, 0 failed'" >&2; exit 1; }
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: rules
+test: rules model
 	$(PYTHON) tests/run_tests.py
 	@status=0; \
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \

@@ -1,0 +1,280 @@
+// =============================================================================
+// tb_vref_model.sv -- self-checking testbench of the reference model
+// =============================================================================
+`timescale 1ns/1ps
+
+module tb_vref_model;
+
+  // ---------------------------------------------------------------------------
+  // Design constants and limits
+  // ---------------------------------------------------------------------------
+  localparam real N_DESIGN         = 8.0;
+  localparam real RS_R1_DESIGN     = 2.0;
+  localparam real K_DESIGN         = 1.0;
+  localparam real BOLTZMANN_OVER_Q = 8.617333262e-5;  // V/K
+  localparam real EXACT            = 1.0e-9;          // V, no settle residue
+  localparam real LINE_TOLERANCE   = 1.0e-6;          // V
+  localparam real BAND             = 0.01;            // share of the static value
+  localparam real SUPPLY_LOW       = 0.9;             // V, specified range
+  localparam real SUPPLY_HIGH      = 1.32;            // V
+
+  // terms of a second model, with every fitted term in use
+  localparam real FIT_T0_C       = 25.0;
+  localparam real FIT_G0         = 1.012;
+  localparam real FIT_G1         = 0.031;
+  localparam real FIT_G2         = -0.017;
+  localparam real FIT_VX         = 0.93;
+  localparam real FIT_VSG0       = 0.405;
+  localparam real FIT_ETA        = 1.6;
+  localparam real FIT_LINE_SLOPE = 0.0035;
+  localparam real FIT_VDD_FIT    = 1.1;
+
+  // ---------------------------------------------------------------------------
+  // Models under test
+  // ---------------------------------------------------------------------------
+  real  vdd    = 0.0;
+  real  temp_c = 27.0;
+  logic en     = 1'b0;
+  real  vref;
+  real  vref_fitted;
+
+  vref_model dut (.vdd(vdd), .temp_c(temp_c), .en(en), .vref(vref));
+
+  vref_model #(
+    .T0_C(FIT_T0_C), .VR1_G0(FIT_G0), .VR1_G1(FIT_G1), .VR1_G2(FIT_G2),
+    .VSG_VX(FIT_VX), .VSG_VSG0(FIT_VSG0), .VSG_ETA(FIT_ETA),
+    .LINE_SLOPE(FIT_LINE_SLOPE), .VDD_FIT(FIT_VDD_FIT),
+    .DELAY_NS(1000.0), .TAU_NS(500.0)
+  ) fitted (.vdd(vdd), .temp_c(temp_c), .en(en), .vref(vref_fitted));
+
+  // ---------------------------------------------------------------------------
+  // Reference equation
+  // ---------------------------------------------------------------------------
+  function automatic real equation(
+    input real celsius, input real supply, input real t0_c,
+    input real g0, input real g1, input real g2,
+    input real vx, input real vsg0, input real eta,
+    input real line_slope, input real vdd_fit
+  );
+    real kelvin, kelvin_fit, x, ut, drop, source_gate;
+    kelvin      = celsius + 273.15;
+    kelvin_fit  = t0_c + 273.15;
+    x           = kelvin / kelvin_fit - 1.0;
+    ut          = BOLTZMANN_OVER_Q * kelvin;
+    drop        = ut * $ln(N_DESIGN) * (g0 + x * (g1 + x * g2));
+    source_gate = vx - (vx - vsg0) * kelvin / kelvin_fit - eta * ut * ($ln(kelvin) - $ln(kelvin_fit));
+    return source_gate + K_DESIGN * RS_R1_DESIGN * drop + line_slope * (supply - vdd_fit);
+  endfunction
+
+  function automatic real expected_static(input real celsius, input real supply);
+    return equation(celsius, supply, dut.T0_C, dut.VR1_G0, dut.VR1_G1, dut.VR1_G2,
+                    dut.VSG_VX, dut.VSG_VSG0, dut.VSG_ETA, dut.LINE_SLOPE, dut.VDD_FIT);
+  endfunction
+
+  function automatic real expected_fitted(input real celsius, input real supply);
+    return equation(celsius, supply, FIT_T0_C, FIT_G0, FIT_G1, FIT_G2,
+                    FIT_VX, FIT_VSG0, FIT_ETA, FIT_LINE_SLOPE, FIT_VDD_FIT);
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // Checks
+  // ---------------------------------------------------------------------------
+  int passed = 0;
+  int failed = 0;
+
+  // inf - inf and NaN - NaN are both NaN, which equals nothing
+  function automatic bit finite(input real value);
+    return value - value == 0.0;
+  endfunction
+
+  function automatic real distance(input real a, input real b);
+    return a > b ? a - b : b - a;
+  endfunction
+
+  task automatic check(input string name, input bit ok, input string detail);
+    if (ok) begin
+      passed++;
+      $display("PASS %s", name);
+    end else begin
+      failed++;
+      $display("FAIL %s: %s", name, detail);
+    end
+  endtask
+
+  task automatic check_output(input string name, input real value, input real expected,
+                             input real tolerance);
+    check(name, finite(value) && distance(value, expected) <= tolerance,
+          $sformatf("vref %0.9f V, expected %0.9f V within %0.1e V", value, expected, tolerance));
+  endtask
+
+  task automatic check_vref(input string name, input real expected, input real tolerance);
+    check_output(name, vref, expected, tolerance);
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Output monitor
+  // ---------------------------------------------------------------------------
+  // Sample halfway between whole nanoseconds. Stimulus moves on whole
+  // nanoseconds only, so every sample sees the model's answer to it.
+  int samples        = 0;
+  int nonfinite      = 0;
+  int live_while_off = 0;
+
+  initial begin
+    #0.5;
+    forever begin
+      samples++;
+      if (!finite(vref) || !finite(vref_fitted))
+        nonfinite++;
+      if ((en !== 1'b1 || vdd < dut.VDD_MIN) && vref != 0.0)
+        live_while_off++;
+      #1;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Stimulus helpers
+  // ---------------------------------------------------------------------------
+  real settled_ns;
+
+  task automatic wait_until(input real time_ns);
+    if ($ceil(time_ns) > $realtime)
+      #($ceil(time_ns) - $realtime);
+  endtask
+
+  task automatic hold(input real duration_ns);
+    wait_until($realtime + duration_ns);
+  endtask
+
+  // vdd from its present value to target in 100 steps over 10 us, recording
+  // the step at which vdd reaches VDD_MIN
+  task automatic ramp_vdd(input real target, output real crossed_ns);
+    real first;
+    first      = vdd;
+    crossed_ns = -1.0;
+    for (int step = 1; step <= 100; step++) begin
+      hold(100.0);
+      vdd = first + (target - first) * step / 100.0;
+      if (crossed_ns < 0.0 && vdd >= dut.VDD_MIN)
+        crossed_ns = $realtime;
+    end
+  endtask
+
+  // delay, rise, 1 % band and final value after the sequence began at start_ns
+  task automatic check_start_up(input string name, input real start_ns);
+    real value;
+    value = expected_static(temp_c, vdd);
+
+    wait_until(start_ns + dut.DELAY_NS / 2.0);
+    check_vref({name, "_delay_zero"}, 0.0, 0.0);
+    wait_until(start_ns + $floor(dut.DELAY_NS) - 1.0);
+    check_vref({name, "_delay_end_zero"}, 0.0, 0.0);
+
+    wait_until(start_ns + dut.DELAY_NS + dut.TAU_NS);
+    check_vref({name, "_rise"}, value * (1.0 - $exp(-1.0)), BAND * value);
+    wait_until(start_ns + dut.DELAY_NS + 5.0 * dut.TAU_NS);
+    check_vref({name, "_band"}, value, BAND * value);
+    wait_until(start_ns + settled_ns);
+    check_vref({name, "_settled"}, value, EXACT);
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Sequence
+  // ---------------------------------------------------------------------------
+  real crossed_ns;
+  real vref_at_fit;
+
+  initial begin
+    settled_ns = dut.DELAY_NS + dut.SETTLED_TAUS * dut.TAU_NS + 100.0;
+
+    check("design_constants",
+          dut.N == N_DESIGN && dut.RS_R1 == RS_R1_DESIGN && dut.K == K_DESIGN,
+          $sformatf("N %0g, RS_R1 %0g, K %0g", dut.N, dut.RS_R1, dut.K));
+
+    // power-up with en low
+    hold(1.0);
+    check_vref("power_up_zero", 0.0, 0.0);
+    ramp_vdd(dut.VDD_FIT, crossed_ns);
+    hold(settled_ns);
+    check_vref("en_low_zero", 0.0, 0.0);
+
+    // enable
+    en = 1'b1;
+    check_start_up("enable", $realtime);
+
+    // line
+    vref_at_fit = vref;
+    vdd = SUPPLY_HIGH;
+    hold(1.0);
+    check_vref("line_high", vref_at_fit + dut.LINE_SLOPE * (SUPPLY_HIGH - dut.VDD_FIT), LINE_TOLERANCE);
+    vdd = SUPPLY_LOW;
+    hold(1.0);
+    check_vref("line_low", vref_at_fit + dut.LINE_SLOPE * (SUPPLY_LOW - dut.VDD_FIT), LINE_TOLERANCE);
+    vdd = dut.VDD_FIT;
+    hold(1.0);
+    check_vref("line_fit", vref_at_fit, EXACT);
+
+    // temperature
+    temp_c = -40.0;
+    hold(1.0);
+    check_vref("temperature_cold", expected_static(-40.0, dut.VDD_FIT), EXACT);
+    temp_c = 85.0;
+    hold(1.0);
+    check_vref("temperature_hot", expected_static(85.0, dut.VDD_FIT), EXACT);
+    temp_c = -40.0;
+    hold(1.0);
+    check_output("fitted_terms_cold", vref_fitted, expected_fitted(-40.0, dut.VDD_FIT), EXACT);
+    temp_c = 85.0;
+    hold(1.0);
+    check_output("fitted_terms_hot", vref_fitted, expected_fitted(85.0, dut.VDD_FIT), EXACT);
+    temp_c = 27.0;
+    hold(1.0);
+
+    // supply below VDD_MIN and back
+    vdd = dut.VDD_MIN - 0.05;
+    hold(1.0);
+    check_vref("supply_low_zero", 0.0, 0.0);
+    vdd = 0.0;
+    hold(settled_ns);
+    check_vref("supply_off_zero", 0.0, 0.0);
+    ramp_vdd(dut.VDD_FIT, crossed_ns);
+    check("supply_return_crossed", crossed_ns > 0.0, "vdd never reached VDD_MIN");
+    check_start_up("supply_return", crossed_ns);
+
+    // en low and high again
+    en = 1'b0;
+    hold(1.0);
+    check_vref("en_fall_zero", 0.0, 0.0);
+    hold(settled_ns);
+    check_vref("en_held_low_zero", 0.0, 0.0);
+    en = 1'b1;
+    check_start_up("enable_again", $realtime);
+
+    // unknown en
+    en = 1'bx;
+    hold(1.0);
+    check_vref("en_x_zero", 0.0, 0.0);
+    hold(settled_ns);
+    check_vref("en_x_held_zero", 0.0, 0.0);
+    en = 1'bz;
+    hold(1.0);
+    check_vref("en_z_zero", 0.0, 0.0);
+    hold(settled_ns);
+    check_vref("en_z_held_zero", 0.0, 0.0);
+    en = 1'b1;
+    check_start_up("enable_after_z", $realtime);
+
+    // monitor totals
+    hold(1.0);
+    check("no_nonfinite_output", samples > 0 && nonfinite == 0,
+          $sformatf("%0d of %0d samples were NaN or infinite", nonfinite, samples));
+    check("zero_while_disabled", live_while_off == 0,
+          $sformatf("%0d samples nonzero with en not high or vdd under VDD_MIN", live_while_off));
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed > 0)
+      $fatal(1, "%0d checks of the reference model failed", failed);
+    $finish(0);
+  end
+
+endmodule

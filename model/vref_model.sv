@@ -1,0 +1,103 @@
+// =============================================================================
+// vref_model.sv -- real-number model of the Aitlow reference
+// =============================================================================
+`timescale 1ns/1ps
+
+module vref_model #(
+  // design constants, never fitted
+  parameter real N          = 8.0,
+  parameter real RS_R1      = 2.0,
+  parameter real K          = 1.0,
+
+  // temperature of the fit
+  parameter real T0_C       = 27.0,
+
+  // device terms, fitted per corner
+  parameter real VR1_G0     = 1.0,
+  parameter real VR1_G1     = 0.0,
+  parameter real VR1_G2     = 0.0,
+  parameter real VSG_VX     = 0.9,
+  parameter real VSG_VSG0   = 0.42,
+  parameter real VSG_ETA    = 1.0,
+  parameter real LINE_SLOPE = 0.002,
+  parameter real VDD_FIT    = 1.2,
+  parameter real VDD_MIN    = 0.75,
+  parameter real DELAY_NS   = 15000.0,
+  parameter real TAU_NS     = 3000.0
+) (
+  input  real  vdd,
+  input  real  temp_c,
+  input  logic en,
+  output real  vref
+);
+
+  // ---------------------------------------------------------------------------
+  // Constants
+  // ---------------------------------------------------------------------------
+  localparam real BOLTZMANN    = 1.380649e-23;     // J/K
+  localparam real CHARGE       = 1.602176634e-19;  // C
+  localparam real ZERO_CELSIUS = 273.15;           // K
+  localparam real T0           = T0_C + ZERO_CELSIUS;
+  localparam real STEP_NS      = 10.0;
+  localparam real SETTLED_TAUS = 10.0;
+
+  // ---------------------------------------------------------------------------
+  // Static output
+  // ---------------------------------------------------------------------------
+  function automatic real thermal_voltage(input real kelvin);
+    return BOLTZMANN * kelvin / CHARGE;
+  endfunction
+
+  // drop across R1
+  function automatic real r1_drop(input real kelvin);
+    real x;
+    x = (kelvin - T0) / T0;
+    return thermal_voltage(kelvin) * $ln(N) * (VR1_G0 + VR1_G1 * x + VR1_G2 * x * x);
+  endfunction
+
+  // DTMOS source-gate voltage
+  function automatic real source_gate(input real kelvin);
+    real ratio;
+    ratio = kelvin / T0;
+    return VSG_VX * (1.0 - ratio) + VSG_VSG0 * ratio
+           - VSG_ETA * thermal_voltage(kelvin) * $ln(ratio);
+  endfunction
+
+  function automatic real static_value(input real celsius, input real supply);
+    real kelvin;
+    kelvin = celsius + ZERO_CELSIUS;
+    return source_gate(kelvin) + K * RS_R1 * r1_drop(kelvin)
+           + LINE_SLOPE * (supply - VDD_FIT);
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // Enable, supply and start-up
+  // ---------------------------------------------------------------------------
+  logic running  = 1'b0;
+  real  start_ns = 0.0;
+
+  // An en of x or z counts as low, so that vref reads 0 V instead of NaN or
+  // a stale value.
+  task automatic update();
+    logic enabled;
+    real  elapsed;
+    enabled = en === 1'b1 && vdd >= VDD_MIN;
+    if (enabled && !running)
+      start_ns = $realtime;
+    running = enabled;
+
+    elapsed = $realtime - start_ns - DELAY_NS;
+    if (!enabled || elapsed < 0.0)
+      vref = 0.0;
+    else if (elapsed >= SETTLED_TAUS * TAU_NS)
+      vref = static_value(temp_c, vdd);
+    else
+      vref = static_value(temp_c, vdd) * (1.0 - $exp(-elapsed / TAU_NS));
+  endtask
+
+  // Input changes reach vref at once. The fixed 10 ns step only draws the
+  // settle, which spans microseconds.
+  always @(vdd, temp_c, en) update();
+  always #STEP_NS update();
+
+endmodule
