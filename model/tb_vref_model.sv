@@ -146,14 +146,15 @@ module tb_vref_model;
     wait_until($realtime + duration_ns);
   endtask
 
-  // vdd from its present value to target in 100 steps over 10 us, recording
-  // the step at which vdd reaches VDD_MIN
+  // vdd from its present value to target in 100 steps over a quarter of the
+  // start-up delay, so the ramp ends before the delay checks, recording the
+  // step at which vdd reaches VDD_MIN
   task automatic ramp_vdd(input real target, output real crossed_ns);
     real first;
     first      = vdd;
     crossed_ns = -1.0;
     for (int step = 1; step <= 100; step++) begin
-      hold(100.0);
+      hold(dut.DELAY_NS / 400.0);
       vdd = first + (target - first) * step / 100.0;
       if (crossed_ns < 0.0 && vdd >= dut.VDD_MIN)
         crossed_ns = $realtime;

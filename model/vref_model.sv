@@ -12,18 +12,19 @@ module vref_model #(
   // temperature of the fit
   parameter real T0_C       = 27.0,
 
-  // device terms, fitted per corner
-  parameter real VR1_G0     = 1.0,
-  parameter real VR1_G1     = 0.0,
-  parameter real VR1_G2     = 0.0,
-  parameter real VSG_VX     = 0.9,
-  parameter real VSG_VSG0   = 0.42,
-  parameter real VSG_ETA    = 1.0,
-  parameter real LINE_SLOPE = 0.002,
+  // device terms, fitted per corner; defaults from the typical corner's fit
+  // (benches/model.py on the extracted core)
+  parameter real VR1_G0     = 1.433,
+  parameter real VR1_G1     = 0.1819,
+  parameter real VR1_G2     = 0.2368,
+  parameter real VSG_VX     = 0.3962,
+  parameter real VSG_VSG0   = 0.3800,
+  parameter real VSG_ETA    = 6.152,
+  parameter real LINE_SLOPE = 0.00127,
   parameter real VDD_FIT    = 1.2,
-  parameter real VDD_MIN    = 0.75,
-  parameter real DELAY_NS   = 15000.0,
-  parameter real TAU_NS     = 3000.0
+  parameter real VDD_MIN    = 0.665,
+  parameter real DELAY_NS   = 1880.0,
+  parameter real TAU_NS     = 2310.0
 ) (
   input  real  vdd,
   input  real  temp_c,

@@ -1,0 +1,359 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model.py -- fit and check of the real-number model
+# ==============================================================================
+"""Fits the device terms of model/vref_model.sv at one corner and compares the
+model with a transistor temperature sweep of the same circuit.
+
+Run by signoff as a command bench: the decks include $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, so the core is the extracted one whenever it is drawn. The
+script prints error_mv and the fitted terms, and exits non-zero when a
+simulation, the fit or Icarus fails.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Fit and sweep settings
+# ------------------------------------------------------------------------------
+MODEL = "model/vref_model.sv"
+SWEEP_TOP = "model/sweep_vref_model.sv"
+FIT_TEMPS = (-40.0, 27.0, 85.0)
+SWEEP_TEMPS = [float(t) for t in range(-40, 90, 5)]
+SUPPLY_HIGH, SUPPLY_LOW = 1.32, 0.9
+SUPPLY_FLOOR = 0.5
+EN_RISE = 5.0e-6
+STOP = 100.0e-6
+CONSTANTS = ("N", "RS_R1", "K", "T0_C")
+
+
+class ModelError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Design constants, read from the model itself
+# ------------------------------------------------------------------------------
+def model_constants(path=MODEL):
+    """The design constants as the model's parameter defaults state them."""
+    with open(path) as handle:
+        text = handle.read()
+    constants = {}
+    for name in CONSTANTS:
+        match = re.search(r"parameter\s+real\s+" + name + r"\s*=\s*([-+0-9.eE]+)", text)
+        if not match:
+            match = re.search(r"\b" + name + r"\s*=\s*([-+0-9.eE]+)\s*[,;)]", text)
+        if not match:
+            raise ModelError(f"{path} states no value for {name}")
+        constants[name] = float(match.group(1))
+    return constants
+
+
+# ------------------------------------------------------------------------------
+# Model terms
+# ------------------------------------------------------------------------------
+def kelvin(celsius):
+    return celsius + 273.15
+
+
+def thermal_voltage(celsius):
+    return measure.BOLTZMANN_OVER_Q * kelvin(celsius)
+
+
+def r1_basis(celsius, constants):
+    """V(R1) = UT ln N (G0 + G1 x + G2 x^2), x = (T - T0) / T0."""
+    scale = thermal_voltage(celsius) * math.log(constants["N"])
+    x = (kelvin(celsius) - kelvin(constants["T0_C"])) / kelvin(constants["T0_C"])
+    return [scale, scale * x, scale * x * x]
+
+
+def vsg_basis(celsius, constants):
+    """VSG,DT = VX (1 - T/T0) + VSG0 T/T0 - ETA UT ln(T/T0)."""
+    ratio = kelvin(celsius) / kelvin(constants["T0_C"])
+    return [1.0 - ratio, ratio, -thermal_voltage(celsius) * math.log(ratio)]
+
+
+def solve(matrix, values):
+    """Gaussian elimination with partial pivoting."""
+    size = len(values)
+    rows = [list(row) + [value] for row, value in zip(matrix, values)]
+    for col in range(size):
+        pivot = max(range(col, size), key=lambda r: abs(rows[r][col]))
+        if abs(rows[pivot][col]) < 1e-15:
+            raise ModelError("the fit's equations are singular")
+        rows[col], rows[pivot] = rows[pivot], rows[col]
+        for r in range(size):
+            if r != col:
+                factor = rows[r][col] / rows[col][col]
+                rows[r] = [a - factor * b for a, b in zip(rows[r], rows[col])]
+    return [rows[i][size] / rows[i][i] for i in range(size)]
+
+
+def fit_temperature_terms(probes, constants):
+    """Device terms through the probes at the fit temperatures."""
+    temps = sorted(probes)
+    r1 = solve([r1_basis(t, constants) for t in temps], [probes[t]["vr1"] for t in temps])
+    vsg = solve([vsg_basis(t, constants) for t in temps], [probes[t]["vsg"] for t in temps])
+    return {"VR1_G0": r1[0], "VR1_G1": r1[1], "VR1_G2": r1[2],
+            "VSG_VX": vsg[0], "VSG_VSG0": vsg[1], "VSG_ETA": vsg[2]}
+
+
+def static_vref(terms, constants, celsius):
+    """The model's settled output at VDD_FIT, for the tests of this script."""
+    r1 = sum(a * b for a, b in zip(r1_basis(celsius, constants),
+                                   (terms["VR1_G0"], terms["VR1_G1"], terms["VR1_G2"])))
+    vsg = sum(a * b for a, b in zip(vsg_basis(celsius, constants),
+                                    (terms["VSG_VX"], terms["VSG_VSG0"], terms["VSG_ETA"])))
+    return vsg + constants["K"] * constants["RS_R1"] * r1
+
+
+def line_slope(supplies, vref):
+    """Slope over the specified supply range, its two ends."""
+    return ((measure.interpolate(supplies, vref, SUPPLY_HIGH) - measure.interpolate(supplies, vref, SUPPLY_LOW))
+            / (SUPPLY_HIGH - SUPPLY_LOW))
+
+
+def minimum_supply(supplies, vref, band=measure.BAND):
+    """Highest supply under 0.9 V at which vref leaves the band around its 0.9 V value."""
+    reference = measure.interpolate(supplies, vref, SUPPLY_LOW)
+    points = sorted(zip(supplies, vref), reverse=True)
+    previous = None
+    for supply, value in points:
+        if supply <= SUPPLY_LOW:
+            if abs(value - reference) > band * reference:
+                if previous is None:
+                    raise ModelError("vref is out of its band at 0.9 V")
+                (upper, upper_value) = previous
+                limit = reference * (1.0 - band) if value < reference else reference * (1.0 + band)
+                return upper + (supply - upper) * (limit - upper_value) / (value - upper_value)
+            previous = (supply, value)
+    raise ModelError(f"vref stays within its band down to {points[-1][0]:.3f} V")
+
+
+def startup_terms(time, en, vref, supply):
+    """Delay and time constant of a first-order rise through the 10 % and 90 % points.
+
+    The points are taken on the swing from the level at en's rise, because
+    leakage holds vref some tens of mV above vss while en is low.
+    """
+    enabled = measure.first_crossing(time, en, 0.5 * supply)
+    final = measure.settled(time, vref)
+    if not measure.VREF_WINDOW[0] <= final <= measure.VREF_WINDOW[1]:
+        raise ModelError(f"vref settles at {final:.4f} V after en rises")
+    start = measure.interpolate(time, vref, enabled)
+    t10 = measure.first_crossing(time, vref, start + 0.1 * (final - start), enabled)
+    t90 = measure.first_crossing(time, vref, start + 0.9 * (final - start), enabled)
+    tau = (t90 - t10) / math.log(9.0)
+    delay = t10 - enabled - tau * math.log(1.0 / 0.9)
+    if delay < 0.0:
+        raise ModelError("vref rises before en")
+    return {"DELAY_NS": delay * 1e9, "TAU_NS": tau * 1e9}
+
+
+# ------------------------------------------------------------------------------
+# Transistor runs
+# ------------------------------------------------------------------------------
+def deck(title, body, stimulus, control):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    top = os.path.join(os.getcwd(), "cells", "vref.spice")
+    return "\n".join([
+        f"model -- {title}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {top}",
+        stimulus,
+        "Xdut  vdd en vref 0 vref",
+        "Cload vref 0 10p",
+        body,
+        ".control",
+        control,
+        ".endc",
+        ".end",
+        ""])
+
+
+def run_deck(folder, name, text):
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        raise ModelError(f"ngspice exited with {result.returncode} on {name}.sp")
+    errors = [line for line in log.splitlines() if re.match(r"\s*Error\b", line, re.IGNORECASE)]
+    if errors:
+        raise ModelError(f"{name}.sp: {errors[0].strip()}")
+    return log
+
+
+LIVE = ".nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.vcp)=0.3 v(xdut.vgp)={vdd-0.5}"
+DC_SUPPLY = "Vsupply supply 0 dc {vdd}\nRsupply supply vdd 10\nRen     vdd    en  10k"
+
+
+def run_probes(folder):
+    control = "\n".join([
+        f"foreach t {' '.join(f'{t:g}' for t in FIT_TEMPS)}",
+        "  option temp=$t",
+        "  op",
+        "  let probe_vr1 = v(xdut.xcore.ns1)",
+        "  let probe_vsg = v(xdut.xcore.ns)",
+        "  let probe_vref = v(vref)",
+        '  echo "probe temp=$t vr1=$&probe_vr1 vsg=$&probe_vsg vref=$&probe_vref"',
+        "  destroy all",
+        "end"])
+    log = run_deck(folder, "probes", deck("device probes", LIVE, DC_SUPPLY, control))
+    probes = {}
+    pattern = re.compile(r"^probe temp=(\S+) vr1=(\S+) vsg=(\S+) vref=(\S+)\s*$")
+    for line in log.splitlines():
+        match = pattern.match(line.strip())
+        if match:
+            temp, vr1, vsg, vref = (float(value) for value in match.groups())
+            probes[temp] = {"vr1": vr1, "vsg": vsg, "vref": vref}
+    if sorted(probes) != sorted(FIT_TEMPS):
+        raise ModelError(f"probes.sp printed {len(probes)} of {len(FIT_TEMPS)} probe lines")
+    for temp, values in probes.items():
+        if not measure.alive(measure.core_current_ua(values["vr1"])):
+            raise ModelError(f"the core is off in the probe at {temp:g} C")
+    return probes
+
+
+def run_table(folder, name, title, body, stimulus, analysis, vectors):
+    control = "\n".join([analysis, "let vr1 = v(xdut.xcore.ns1)", "let vsupply = v(supply)",
+                         "set wr_vecnames", "set wr_singlescale", f"wrdata {name}.dat {vectors}"])
+    run_deck(folder, name, deck(title, body, stimulus, control))
+    return measure.read_table(os.path.join(folder, name + ".dat"))
+
+
+def run_sweep(folder):
+    table = run_table(folder, "sweep", "temperature sweep", LIVE, DC_SUPPLY,
+                      "dc temp -40 85 5", "vref vr1")
+    if not measure.alive(measure.core_over_sweep(table)):
+        raise ModelError("the core is off somewhere in the temperature sweep")
+    return dict(zip(measure.column(table, "temp-sweep"), measure.column(table, "vref")))
+
+
+def run_supply(folder):
+    body = ".nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.vcp)=0.3 v(xdut.vgp)=0.8"
+    stimulus = "Vsupply supply 0 dc 1.32\nRsupply supply vdd 10\nRen     vdd    en  10k"
+    table = run_table(folder, "supply", "supply sweep", body, stimulus,
+                      f"dc vsupply {SUPPLY_HIGH} {SUPPLY_FLOOR} -0.005", "vsupply vref vr1")
+    supplies = measure.column(table, "vsupply")
+    vref = measure.column(table, "vref")
+    if not measure.alive(measure.core_current_ua(measure.interpolate(supplies, measure.column(table, "vr1"),
+                                                                     SUPPLY_LOW))):
+        raise ModelError("the core is off at 0.9 V in the supply sweep")
+    return {"LINE_SLOPE": line_slope(supplies, vref), "VDD_MIN": minimum_supply(supplies, vref)}
+
+
+def run_enable(folder, supply):
+    stimulus = "\n".join([
+        "Vsupply supply 0      dc {vdd}",
+        "Rsupply supply vdd    10",
+        f"Venable enable 0      pwl(0 0 {EN_RISE:g} 0 {EN_RISE + 0.1e-6:g} {{vdd}})",
+        "Ren     enable en     10k",
+        "Cen     en     0      50f"])
+    table = run_table(folder, "enable", "start-up after en rises", "", stimulus,
+                      f"tran 20n {STOP:g}", "vref en")
+    return startup_terms(measure.column(table, "time"), measure.column(table, "en"),
+                         measure.column(table, "vref"), supply)
+
+
+# ------------------------------------------------------------------------------
+# Model run
+# ------------------------------------------------------------------------------
+def write_fit(folder, terms):
+    """The fitted terms as the override list that the sweep top takes."""
+    overrides = ", ".join(f".{name}({value:.9g})" for name, value in terms.items())
+    path = os.path.join(folder, "vref_fit.svh")
+    with open(path, "w") as handle:
+        handle.write("// Written by benches/model.py: device terms fitted at corner "
+                     f"{os.environ.get('SIGNOFF_CORNER', '?')}\n")
+        handle.write(f"`define VREF_FIT {overrides}\n")
+    return path
+
+
+def run_model(folder, fit_path):
+    binary = os.path.join(folder, "sweep_vref_model.vvp")
+    compile_command = ["iverilog", "-g2012", "-s", "sweep_vref_model", "-o", binary, fit_path, MODEL, SWEEP_TOP]
+    result = subprocess.run(compile_command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError("iverilog failed: " + (result.stderr or result.stdout).strip()[:400])
+    result = subprocess.run(["vvp", "-n", binary], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "model.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ModelError(f"vvp exited with {result.returncode}")
+    return parse_model_sweep(result.stdout)
+
+
+def parse_model_sweep(text):
+    sweep = {}
+    done = False
+    for line in text.splitlines():
+        line = line.strip()
+        match = re.match(r"^temp=(\S+) vref=(\S+)$", line)
+        if match:
+            sweep[float(match.group(1))] = float(match.group(2))
+        elif line == "sweep done":
+            done = True
+    if not done:
+        raise ModelError("the model sweep did not finish")
+    if sorted(sweep) != SWEEP_TEMPS:
+        raise ModelError(f"the model sweep printed {len(sweep)} of {len(SWEEP_TEMPS)} temperatures")
+    for temp, value in sweep.items():
+        if not math.isfinite(value):
+            raise ModelError(f"the model gives {value} at {temp:g} C")
+    return sweep
+
+
+def largest_error_mv(model, transistors):
+    errors = []
+    for temp in SWEEP_TEMPS:
+        matches = [value for t, value in transistors.items() if abs(t - temp) < 1e-6]
+        if len(matches) != 1:
+            raise ModelError(f"the transistor sweep has no single point at {temp:g} C")
+        errors.append(abs(model[temp] - matches[0]) * 1e3)
+    return max(errors)
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not os.environ.get("SIGNOFF_HEADER") or not os.environ.get("SIGNOFF_NETLIST"):
+        print("model.py: run it as a signoff command bench (SIGNOFF_DIR, _HEADER, _NETLIST)", file=sys.stderr)
+        return 2
+    supply = float(os.environ["SIGNOFF_VDD"])
+    try:
+        constants = model_constants()
+        probes = run_probes(folder)
+        terms = fit_temperature_terms(probes, constants)
+        terms.update(run_supply(folder))
+        terms["VDD_FIT"] = supply
+        terms.update(run_enable(folder, supply))
+        transistors = run_sweep(folder)
+        model = run_model(folder, write_fit(folder, terms))
+        error = largest_error_mv(model, transistors)
+    except (ModelError, measure.MeasureError, OSError) as error:
+        print(f"model.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in terms.items():
+        print(f"{name.lower()} = {value:.6g}")
+    print(f"i_core_ua = {measure.core_current_ua(probes[27.0]['vr1']):.6g}")
+    print(f"error_mv = {error:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,160 @@
+# ==============================================================================
+# test_model_fit.py -- known-answer tests of the model's fit
+# ==============================================================================
+import math
+import os
+import subprocess
+import sys
+
+import model
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONSTANTS = {"N": 8.0, "RS_R1": 2.0, "K": 1.0, "T0_C": 27.0}
+TERMS = {"VR1_G0": 1.43, "VR1_G1": 0.18, "VR1_G2": 0.24,
+         "VSG_VX": 0.40, "VSG_VSG0": 0.38, "VSG_ETA": 6.2}
+
+
+def close(value, expected, tolerance):
+    assert abs(value - expected) <= tolerance, f"{value} is not {expected} within {tolerance}"
+
+
+def raises(function, *args):
+    try:
+        function(*args)
+    except model.ModelError:
+        return
+    raise AssertionError(f"{function.__name__} accepted bad input")
+
+
+def probes_of(terms):
+    probes = {}
+    for temp in model.FIT_TEMPS:
+        vr1 = sum(a * b for a, b in zip(model.r1_basis(temp, CONSTANTS),
+                                        (terms["VR1_G0"], terms["VR1_G1"], terms["VR1_G2"])))
+        vsg = sum(a * b for a, b in zip(model.vsg_basis(temp, CONSTANTS),
+                                        (terms["VSG_VX"], terms["VSG_VSG0"], terms["VSG_ETA"])))
+        probes[temp] = {"vr1": vr1, "vsg": vsg}
+    return probes
+
+
+# ------------------------------------------------------------------------------
+# Constants and fit
+# ------------------------------------------------------------------------------
+def test_constants_read_from_the_model():
+    constants = model.model_constants(os.path.join(ROOT, model.MODEL))
+    assert constants == CONSTANTS, constants
+
+
+def test_constants_missing_fail(tmp=os.path.join(ROOT, "build", "test_model_fit")):
+    os.makedirs(tmp, exist_ok=True)
+    path = os.path.join(tmp, "no_constants.sv")
+    with open(path, "w") as handle:
+        handle.write("module vref_model #(parameter real N = 8.0) ();\nendmodule\n")
+    raises(model.model_constants, path)
+
+
+def test_fit_recovers_the_terms():
+    fitted = model.fit_temperature_terms(probes_of(TERMS), CONSTANTS)
+    for name, value in TERMS.items():
+        close(fitted[name], value, 1e-9)
+
+
+def test_fit_passes_through_the_probes():
+    probes = probes_of(TERMS)
+    fitted = model.fit_temperature_terms(probes, CONSTANTS)
+    for temp, values in probes.items():
+        close(model.static_vref(fitted, CONSTANTS, temp), values["vsg"] + 2.0 * values["vr1"], 1e-12)
+
+
+def test_ratio_slip_shows_as_error():
+    # RS of 22 units: the circuit sums 11/6 V(R1), the model keeps RS/R1 = 2
+    probes = probes_of(TERMS)
+    fitted = model.fit_temperature_terms(probes, CONSTANTS)
+    circuit = probes[27.0]["vsg"] + 22.0 / 12.0 * probes[27.0]["vr1"]
+    assert abs(model.static_vref(fitted, CONSTANTS, 27.0) - circuit) > 2e-3
+
+
+# ------------------------------------------------------------------------------
+# Supply and start-up terms
+# ------------------------------------------------------------------------------
+def test_line_slope():
+    supplies = [1.32 - 0.01 * k for k in range(50)]
+    vref = [0.53 + 0.002 * (s - 1.2) for s in supplies]
+    close(model.line_slope(supplies, vref), 0.002, 1e-9)
+
+
+def test_minimum_supply_interpolates_the_exit():
+    supplies = [1.32 - 0.01 * k for k in range(80)]
+    vref = [0.53 if s >= 0.70 else 0.53 - 0.1 * (0.70 - s) for s in supplies]
+    # 1 % of 0.53 V is lost 53 mV below 0.70 V
+    close(model.minimum_supply(supplies, vref), 0.70 - 0.053, 1e-6)
+
+
+def test_minimum_supply_needs_an_exit():
+    supplies = [1.32 - 0.01 * k for k in range(50)]
+    raises(model.minimum_supply, supplies, [0.53] * len(supplies))
+
+
+def test_startup_terms_of_a_first_order_rise():
+    delay, tau, start = 2e-6, 3e-6, 5e-6
+    time = [k * 20e-9 for k in range(5000)]
+    en = [0.0 if t < start else 1.2 for t in time]
+    vref = [0.07 if t < start + delay else 0.07 + 0.46 * (1 - math.exp(-(t - start - delay) / tau)) for t in time]
+    terms = model.startup_terms(time, en, vref, 1.2)
+    close(terms["DELAY_NS"], delay * 1e9, 30.0)
+    close(terms["TAU_NS"], tau * 1e9, 30.0)
+
+
+def test_startup_terms_refuse_a_dead_output():
+    time = [k * 20e-9 for k in range(5000)]
+    en = [0.0 if t < 5e-6 else 1.2 for t in time]
+    raises(model.startup_terms, time, en, [0.07] * len(time), 1.2)
+
+
+# ------------------------------------------------------------------------------
+# Model output
+# ------------------------------------------------------------------------------
+def sweep_text(temps):
+    return "\n".join(f"temp={t:.1f} vref=0.534000000" for t in temps) + "\nsweep done\n"
+
+
+def test_model_sweep_parsed():
+    sweep = model.parse_model_sweep(sweep_text(model.SWEEP_TEMPS))
+    assert sorted(sweep) == model.SWEEP_TEMPS
+
+
+def test_model_sweep_short_or_unfinished_fails():
+    raises(model.parse_model_sweep, sweep_text(model.SWEEP_TEMPS[:-1]))
+    raises(model.parse_model_sweep, sweep_text(model.SWEEP_TEMPS).replace("sweep done", ""))
+    raises(model.parse_model_sweep, sweep_text(model.SWEEP_TEMPS).replace("vref=0.534000000", "vref=nan", 1))
+
+
+def test_largest_error():
+    transistors = {t: 0.534 for t in model.SWEEP_TEMPS}
+    sweep = dict(transistors)
+    sweep[60.0] = 0.5355
+    close(model.largest_error_mv(sweep, transistors), 1.5, 1e-9)
+    del transistors[60.0]
+    raises(model.largest_error_mv, sweep, transistors)
+
+
+def test_fit_file_compiles_into_the_sweep():
+    # the override list that write_fit writes must compile and take effect
+    folder = os.path.join(ROOT, "build", "test_model_fit")
+    os.makedirs(folder, exist_ok=True)
+    terms = dict(TERMS, LINE_SLOPE=0.001, VDD_FIT=1.2, VDD_MIN=0.66, DELAY_NS=2000.0, TAU_NS=2300.0)
+    cwd = os.getcwd()
+    os.chdir(ROOT)
+    try:
+        sweep = model.run_model(folder, model.write_fit(folder, terms))
+    finally:
+        os.chdir(cwd)
+    for temp in model.SWEEP_TEMPS:
+        close(sweep[temp], model.static_vref(terms, CONSTANTS, temp), 2e-9)
+
+
+def test_command_refuses_to_run_outside_signoff():
+    environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "model.py")],
+                            capture_output=True, text=True, env=environment, cwd=ROOT)
+    assert result.returncode != 0
