@@ -6,6 +6,8 @@
 
 Usage: measure.py BENCH [FILE]   FILE defaults to $SIGNOFF_DIR/BENCH.dat
 
+The noise bench also reads the noise sources that its deck printed beside FILE.
+
 A figure that cannot be computed is not printed, and the script exits non-zero,
 so that a garbled or missing table never reads as a pass.
 """
@@ -29,6 +31,13 @@ EN_RISE = 1.2e-3
 M2_UNITS = "abcdefgh"    # the eight unit instances of M2
 STACK_SUPPLY = 0.9       # supply at which the OTA tail headroom is reported
 BOLTZMANN_OVER_Q = 8.617333262e-5
+MINSUPPLY_TOP = 0.9      # V, the output there is the reference of the band
+LOW_BAND = (0.1, 10.0)   # Hz
+HIGH_BAND = (10.0, 100.0e3)
+SPOT_FREQUENCY = 1.0e3
+NOISE_SOURCES = "noise_sources.txt"
+RPPD_ELEMENT = ".nr1_"   # the r3_cmc element inside the kit's rppd subcircuit
+TOTAL_TOLERANCE = 0.02   # sources against ngspice's total, share of the power
 
 
 class MeasureError(Exception):
@@ -219,6 +228,88 @@ def phase_margin(freqs, loop_gains):
 
 
 # ------------------------------------------------------------------------------
+# Noise helpers
+# ------------------------------------------------------------------------------
+def band_power(freqs, densities, low, high):
+    """Integral of density squared from low to high, power law between points.
+
+    The power law is exact for white and 1/f segments, and is the rule that
+    ngspice itself integrates by.
+    """
+    if len(freqs) < 2 or any(f1 <= f0 for f0, f1 in zip(freqs, freqs[1:])):
+        raise MeasureError("the frequencies do not rise")
+    if freqs[0] <= 0:
+        raise MeasureError("the sweep starts at a frequency that is not positive")
+    slack = 1e-9
+    if low < freqs[0] * (1 - slack) or high > freqs[-1] * (1 + slack) or high <= low:
+        raise MeasureError(f"the band {low:g} to {high:g} Hz lies outside the sweep")
+    total = 0.0
+    for index in range(1, len(freqs)):
+        f0, f1 = freqs[index - 1], freqs[index]
+        p0, p1 = densities[index - 1] ** 2, densities[index] ** 2
+        start, stop = max(f0, low), min(f1, high)
+        if stop <= start:
+            continue
+        if p0 <= 0 or p1 <= 0:
+            raise MeasureError(f"the density is not positive near {f0:g} Hz")
+        exponent = math.log(p1 / p0) / math.log(f1 / f0)
+        at_start = p0 * (start / f0) ** exponent
+        if abs(exponent + 1.0) < 1e-9:
+            total += at_start * start * math.log(stop / start)
+        else:
+            total += at_start * start / (exponent + 1.0) * ((stop / start) ** (exponent + 1.0) - 1.0)
+    return total
+
+
+def read_noise_sources(path):
+    """ngspice's output noise total and its sources, from 'print all' of noise2.
+
+    Returns (total, [(name, value)]). A device also gets a line of its own,
+    whose name the names of its sources extend with '_'. Those lines are
+    dropped, because ngspice fills them wrongly for OSDI devices. A list keeps
+    repeated names, which the PSP model prints for its two flicker sources.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line.strip() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    total = None
+    entries = []
+    for number, line in enumerate(lines, start=1):
+        name, equals, text = line.rpartition(" = ")
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unparsed line {line!r}")
+        if not equals or not math.isfinite(value) or value < 0:
+            raise MeasureError(f"{path}:{number}: unparsed line {line!r}")
+        if name == "onoise_total":
+            total = value
+        elif name.startswith("onoise_total_"):
+            entries.append((name[len("onoise_total_"):], value))
+    if total is None or not entries:
+        raise MeasureError(f"{path} holds no output noise total or no sources")
+    names = {name for name, _ in entries}
+    devices = {name for name in names if any(other.startswith(name + "_") for other in names)}
+    return total, [(name, value) for name, value in entries if name not in devices]
+
+
+def rppd_share(total, sources):
+    """Share of the output noise power that the rppd resistors make."""
+    power = sum(value ** 2 for _, value in sources)
+    if total <= 0 or abs(power - total ** 2) > TOTAL_TOLERANCE * total ** 2:
+        raise MeasureError("the noise sources do not add up to ngspice's total")
+    resistors = [value for name, value in sources if RPPD_ELEMENT in name]
+    if not resistors:
+        raise MeasureError("no rppd noise source was found")
+    share = sum(value ** 2 for value in resistors) / power
+    if share <= 0:
+        raise MeasureError("the rppd resistors make no noise")
+    return share
+
+
+# ------------------------------------------------------------------------------
 # Bench figures
 # ------------------------------------------------------------------------------
 def startup_figures(table):
@@ -384,6 +475,50 @@ def droop_figures(table):
 DROOP_START = 150.0e-6   # supply falls from 1.32 V to 0.9 V over 150 to 160 us
 
 
+def minsupply_figures(table):
+    supplies, vref = column(table, "vsupply"), column(table, "vref")
+    if max(supplies) < MINSUPPLY_TOP - 1e-9:
+        raise MeasureError(f"the sweep does not reach {MINSUPPLY_TOP:g} V")
+    reference = interpolate(supplies, vref, MINSUPPLY_TOP)
+    figures = {}
+    figures["vref_0v9"] = reference
+    figures["vdd_min_v"] = band_exit(supplies, vref, MINSUPPLY_TOP, reference)
+    return figures
+
+
+def band_exit(supplies, values, top, reference, band=BAND):
+    """Highest supply below top at which values leave the band around reference.
+
+    The walk runs down from top, stops at the first point outside the band and
+    interpolates the edge that it crossed.
+    """
+    limit = abs(reference) * band
+    pairs = [(top, reference)]
+    pairs += sorted(((s, v) for s, v in zip(supplies, values) if s < top), key=lambda pair: -pair[0])
+    for (s0, v0), (s1, v1) in zip(pairs, pairs[1:]):
+        if abs(v1 - reference) > limit:
+            edge = reference + math.copysign(limit, v1 - reference)
+            return s0 + (s1 - s0) * (edge - v0) / (v1 - v0)
+    raise MeasureError("the output never leaves the band in the sweep")
+
+
+def noise_figures(table, folder):
+    freqs, density = column(table, "frequency"), column(table, "onoise")
+    figures = {}
+    figures["noise_lf_uv"] = math.sqrt(band_power(freqs, density, *LOW_BAND)) * 1e6
+    high_power = band_power(freqs, density, *HIGH_BAND)
+    figures["noise_hf_uv"] = math.sqrt(high_power) * 1e6
+    figures["noise_1k_nv"] = log_interpolate(freqs, density, SPOT_FREQUENCY) * 1e9
+
+    # The sources come from their own run over the high band, so its total
+    # must match the spectrum's.
+    total, sources = read_noise_sources(os.path.join(folder, NOISE_SOURCES))
+    if abs(total ** 2 - high_power) > TOTAL_TOLERANCE * high_power:
+        raise MeasureError("the noise sources and the spectrum disagree on the high band")
+    figures["rppd_share_pct"] = rppd_share(total, sources) * 100.0
+    return figures
+
+
 # ------------------------------------------------------------------------------
 # Core current of each kind of run
 # ------------------------------------------------------------------------------
@@ -405,6 +540,10 @@ def core_at_operating_point(table):
     return core_current_ua(column(table, "vr1")[0])
 
 
+def core_at_top_supply(table):
+    return core_current_ua(interpolate(column(table, "vsupply"), column(table, "vr1"), MINSUPPLY_TOP))
+
+
 def core_at_stack_supply(table):
     return core_current_ua(interpolate(column(table, "vsupply"), column(table, "vr1"), STACK_SUPPLY))
 
@@ -420,15 +559,23 @@ BENCHES = {
     "droop": (core_at_end, droop_figures),
     "inversion": (core_at_operating_point, inversion_figures),
     "stack": (core_at_stack_supply, stack_figures),
+    "minsupply": (core_at_top_supply, minsupply_figures),
+    "noise": (core_at_operating_point, noise_figures),
 }
 
+# benches whose figures also read other files of their run folder
+READS_FOLDER = {"noise"}
 
-def bench_figures(bench, table):
+
+def bench_figures(bench, table, folder="."):
     """The core current, and every other figure only while the core is alive."""
     core, figures_of = BENCHES[bench]
     figures = {"i_core_ua": core(table)}
     if alive(figures["i_core_ua"]):
-        figures.update(figures_of(table))
+        if bench in READS_FOLDER:
+            figures.update(figures_of(table, folder))
+        else:
+            figures.update(figures_of(table))
     return figures
 
 
@@ -446,7 +593,7 @@ def main(argv):
             return 2
         path = os.path.join(folder, bench + ".dat")
     try:
-        figures = bench_figures(bench, read_table(path))
+        figures = bench_figures(bench, read_table(path), os.path.dirname(path) or ".")
     except MeasureError as error:
         print(f"measure.py: {bench}: {error}", file=sys.stderr)
         return 1

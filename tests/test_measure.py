@@ -370,6 +370,182 @@ def test_stack_margin_that_never_closes_fails():
     assert code != 0
 
 
+def minsupply_rows(vref_of, top=0.9, bottom=0.5, step=0.001):
+    rows, supply = [], top
+    while supply > bottom - 1e-9:
+        rows.append((supply, supply, vref_of(supply), 0.078))
+        supply -= step
+    return rows
+
+
+def run_minsupply(rows):
+    return run_main("minsupply", write_table(["v-sweep", "vsupply", "vref", "vr1"], rows))
+
+
+def test_minsupply_of_a_falling_output_in_both_sweep_orders():
+    rows = minsupply_rows(lambda s: 0.53 - 0.5 * max(0.0, 0.7 - s))
+    for ordered in (rows, rows[::-1]):
+        code, figures = run_minsupply(ordered)
+        assert code == 0
+        close(figures["vref_0v9"], 0.53, 1e-9)
+        close(figures["vdd_min_v"], 0.7 - 0.0053 / 0.5, 1e-6)
+        close(figures["i_core_ua"], 1.0, 1e-6)
+
+
+def test_minsupply_of_a_rising_output():
+    code, figures = run_minsupply(minsupply_rows(lambda s: 0.53 + 0.25 * max(0.0, 0.8 - s)))
+    assert code == 0
+    close(figures["vdd_min_v"], 0.8 - 0.0053 / 0.25, 1e-6)
+
+
+def test_minsupply_takes_the_first_exit_walking_down():
+    def vref_of(supply):
+        if abs(supply - 0.8) < 1e-6:
+            return 0.53 + 2 * 0.0053
+        return 0.53 - 0.5 * max(0.0, 0.7 - supply)
+    code, figures = run_minsupply(minsupply_rows(vref_of))
+    assert code == 0
+    close(figures["vdd_min_v"], 0.8005, 1e-6)
+
+
+def test_minsupply_that_never_leaves_the_band_fails():
+    code, figures = run_minsupply(minsupply_rows(lambda s: 0.53 - 0.005 * (0.9 - s)))
+    assert code != 0 and not figures
+
+
+def test_minsupply_sweep_below_the_top_fails():
+    code, figures = run_minsupply(minsupply_rows(lambda s: 0.53 - 0.5 * max(0.0, 0.7 - s), top=0.85))
+    assert code != 0 and not figures
+
+
+def test_minsupply_voids_its_figures_on_a_dead_core():
+    rows = [(s, s, v, 0.005) for s, s, v, _ in minsupply_rows(lambda s: 0.0)]
+    code, figures = run_minsupply(rows)
+    assert code == 0
+    assert set(figures) == {"i_core_ua"}
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+WHITE = 100e-9 ** 2       # V^2/Hz
+FLICKER = 1e-6 ** 2       # V^2/Hz at 1 Hz
+
+
+def noise_density(frequency):
+    return math.sqrt(WHITE + FLICKER / frequency)
+
+
+def flicker_and_white_power(low, high):
+    return WHITE * (high - low) + FLICKER * math.log(high / low)
+
+
+def noise_folder(vr1=0.078, rppd_power_share=0.3, source_lines=None, total_scale=1.0):
+    """A noise run folder with a known spectrum and known noise sources."""
+    folder = tempfile.mkdtemp()
+    frequencies = [0.1 * 10 ** (k / 20) for k in range(121)]
+    with open(os.path.join(folder, "noise.dat"), "w") as handle:
+        handle.write("frequency onoise vr1\n")
+        for frequency in frequencies:
+            handle.write(f"{frequency:.10e} {noise_density(frequency):.10e} {vr1:.10e}\n")
+    power = flicker_and_white_power(10.0, 100e3)
+    resistor = math.sqrt(rppd_power_share * power / 2)
+    transistor = math.sqrt((1 - rppd_power_share) * power / 3)
+    if source_lines is None:
+        source_lines = [
+            ("n.xdut.xcore.x2.nr1", 9.9e-4),
+            ("n.xdut.xcore.x2.nr1_body thermal noise", resistor),
+            ("n.xdut.xcore.x2.nr1_body 1/f noise", resistor),
+            ("n.xdut.xcore.x2.nr1_end 1 parasitic shot noise", 0.0),
+            ("n.xdut.xota.xpa.nsg13_lv_pmos", 1.2e-3),
+            ("n.xdut.xota.xpa.nsg13_lv_pmos_flicker", transistor),
+            ("n.xdut.xota.xpa.nsg13_lv_pmos_flicker", transistor),
+            ("n.xdut.xota.xpa.nsg13_lv_pmos_idid", transistor),
+        ]
+    with open(os.path.join(folder, measure.NOISE_SOURCES), "w") as handle:
+        handle.write("inoise_total = 7.0e-02\n")
+        handle.write("inoise_total_n.xdut.xcore.x2.nr1 = 3.0e-03\n")
+        handle.write(f"onoise_total = {math.sqrt(power) * total_scale:.10e}\n")
+        for name, value in source_lines:
+            handle.write(f"onoise_total_{name} = {value:.10e}\n")
+    return folder
+
+
+def run_noise(folder):
+    return run_main("noise", os.path.join(folder, "noise.dat"))
+
+
+def test_band_power_of_white_and_flicker_noise():
+    frequencies = [0.1 * 10 ** (k / 10) for k in range(61)]
+    white = [100e-9] * len(frequencies)
+    close(measure.band_power(frequencies, white, 10.0, 100e3), WHITE * (100e3 - 10.0), 1e-9 * WHITE * 1e5)
+    flicker = [1e-6 / math.sqrt(f) for f in frequencies]
+    close(measure.band_power(frequencies, flicker, 0.1, 10.0), FLICKER * math.log(100.0), 1e-9 * FLICKER)
+    close(measure.band_power(frequencies, flicker, 0.15, 7.0), FLICKER * math.log(7.0 / 0.15), 1e-9 * FLICKER)
+
+
+def test_band_power_outside_the_sweep_fails():
+    frequencies = [1.0, 10.0, 100.0]
+    raises(measure.band_power, frequencies, [1.0, 1.0, 1.0], 0.1, 10.0)
+    raises(measure.band_power, frequencies, [1.0, 1.0, 1.0], 10.0, 1e3)
+    raises(measure.band_power, frequencies[::-1], [1.0, 1.0, 1.0], 1.0, 10.0)
+
+
+def test_noise_figures_of_a_known_spectrum():
+    code, figures = run_noise(noise_folder())
+    assert code == 0
+    close(figures["noise_lf_uv"], math.sqrt(flicker_and_white_power(0.1, 10.0)) * 1e6, 0.005)
+    close(figures["noise_hf_uv"], math.sqrt(flicker_and_white_power(10.0, 100e3)) * 1e6, 0.005)
+    close(figures["noise_1k_nv"], noise_density(1e3) * 1e9, 0.05)
+    close(figures["rppd_share_pct"], 30.0, 0.01)
+    close(figures["i_core_ua"], 1.0, 1e-6)
+
+
+def test_noise_share_follows_the_resistors():
+    code, figures = run_noise(noise_folder(rppd_power_share=0.8))
+    assert code == 0
+    close(figures["rppd_share_pct"], 80.0, 0.01)
+
+
+def test_noise_without_rppd_noise_fails():
+    for share in (0.0, None):
+        if share is None:
+            power = flicker_and_white_power(10.0, 100e3)
+            lines = [("n.xdut.xota.xpa.nsg13_lv_pmos_idid", math.sqrt(power))]
+            folder = noise_folder(source_lines=lines)
+        else:
+            folder = noise_folder(rppd_power_share=share)
+        code, figures = run_noise(folder)
+        assert code != 0 and not figures, share
+
+
+def test_noise_sources_that_miss_the_total_fail():
+    for scale in (0.5, 2.0):
+        code, figures = run_noise(noise_folder(total_scale=scale))
+        assert code != 0 and not figures, scale
+
+
+def test_noise_with_a_missing_or_garbled_source_list_fails():
+    folder = noise_folder()
+    os.remove(os.path.join(folder, measure.NOISE_SOURCES))
+    code, figures = run_noise(folder)
+    assert code != 0 and not figures
+
+    folder = noise_folder()
+    with open(os.path.join(folder, measure.NOISE_SOURCES), "a") as handle:
+        handle.write("onoise_total_n.xdut.xota.xpb.nsg13_lv_pmos_idid = abc\n")
+    code, figures = run_noise(folder)
+    assert code != 0 and not figures
+
+
+def test_noise_voids_its_figures_on_a_dead_core():
+    folder = noise_folder(vr1=0.005)
+    os.remove(os.path.join(folder, measure.NOISE_SOURCES))
+    code, figures = run_noise(folder)
+    assert code == 0
+    assert set(figures) == {"i_core_ua"}
+
+
 # ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------

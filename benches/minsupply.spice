@@ -1,0 +1,28 @@
+minsupply -- lowest supply that holds the output
+* ==============================================================================
+* minsupply.spice -- output against a supply falling from 0.9 V
+* ==============================================================================
+.include cells/vref.spice
+
+* swept supply, enable and load
+Vsupply supply 0 dc 0.9
+Rsupply supply vdd 10
+Ren     vdd    en  10k
+Xdut    vdd en vref 0 vref
+Cload   vref 0 10p
+
+.nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.vcp)=0.3 v(xdut.vgp)=0.4
+
+.option reltol=1e-4
+
+* 1 mV steps keep the interpolation error of the drop-out point far below the
+* spread between corners.
+.control
+dc vsupply 0.9 0.5 -0.001
+let vsupply = v(supply)
+let vr1 = v(xdut.xcore.ns1)
+set wr_vecnames
+set wr_singlescale
+wrdata minsupply.dat vsupply vref vr1
+.endc
+.end
