@@ -26,9 +26,10 @@ layout: tools
 	$(KLAYOUT) -zz -r layout/core.py
 	@test -s build/layout/core.gds || { echo "layout/core.py wrote no build/layout/core.gds" >&2; exit 1; }
 
-# layout picture for the documents
+# layout picture and datasheet curves (doc/curves.py needs a PYTHON with matplotlib)
 figures: layout
 	$(KLAYOUT) -zz -r layout/plot.py
+	$(PYTHON) doc/curves.py
 
 # LU.b and wide-metal spacing, measured by the project's own script
 rules: layout
