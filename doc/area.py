@@ -256,11 +256,10 @@ def report(library, drawn_area, drawn_source):
     factor = overhead_factor(drawn_area, sums[DRAWN_BLOCK])
     core_active = sums[DRAWN_BLOCK]["mos"] + sums[DRAWN_BLOCK]["resistor"]
     lines = [
-        f"Drawn core area      {drawn_area:9.1f} um2  ({drawn_source})",
-        f"Core MOS + resistor  {core_active:9.1f} um2  (schematic netlists)",
-        f"Overhead factor      {factor:9.2f}      (drawn core over its own device area,",
-        "                                  applied to MOS and resistor area)",
-        f"Capacitors           at the outline of the kit's cmim cell, plate + {CAPACITOR_EDGE_UM} um a side",
+        f"Drawn core area      {drawn_area:9.1f} um2  {drawn_source}",
+        f"Core MOS + resistor  {core_active:9.1f} um2  schematic netlists",
+        f"Overhead factor      {factor:9.2f}      ratio of the two, applied to MOS and resistor area",
+        f"Capacitor edge       {CAPACITOR_EDGE_UM:9.1f} um   outline of the kit's cmim cell beyond the plate",
         "",
         f"{'Block':<8} {'MOS':>9} {'Resistor':>9} {'Capacitor':>10} {'Sum':>9} {'Drawn':>9}  Basis",
         f"{'':<8} {'um2':>9} {'um2':>9} {'um2':>10} {'um2':>9} {'um2':>9}",
