@@ -120,23 +120,6 @@ def line_slope(supplies, vref):
             / (SUPPLY_HIGH - SUPPLY_LOW))
 
 
-def minimum_supply(supplies, vref, band=measure.BAND):
-    """Highest supply under 0.9 V at which vref leaves the band around its 0.9 V value."""
-    reference = measure.interpolate(supplies, vref, SUPPLY_LOW)
-    points = sorted(zip(supplies, vref), reverse=True)
-    previous = None
-    for supply, value in points:
-        if supply <= SUPPLY_LOW:
-            if abs(value - reference) > band * reference:
-                if previous is None:
-                    raise ModelError("vref is out of its band at 0.9 V")
-                (upper, upper_value) = previous
-                limit = reference * (1.0 - band) if value < reference else reference * (1.0 + band)
-                return upper + (supply - upper) * (limit - upper_value) / (value - upper_value)
-            previous = (supply, value)
-    raise ModelError(f"vref stays within its band down to {points[-1][0]:.3f} V")
-
-
 def startup_terms(time, en, vref, supply):
     """Delay and time constant of a first-order rise through the 10 % and 90 % points.
 
@@ -246,13 +229,15 @@ def run_supply(folder):
     body = ".nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.vcp)=0.3 v(xdut.vgp)=0.8"
     stimulus = "Vsupply supply 0 dc 1.32\nRsupply supply vdd 10\nRen     vdd    en  10k"
     table = run_table(folder, "supply", "supply sweep", body, stimulus,
-                      f"dc vsupply {SUPPLY_HIGH} {SUPPLY_FLOOR} -0.005", "vsupply vref vr1")
+                      f"dc vsupply {SUPPLY_HIGH} {SUPPLY_FLOOR} -0.001", "vsupply vref vr1")
     supplies = measure.column(table, "vsupply")
     vref = measure.column(table, "vref")
     if not measure.alive(measure.core_current_ua(measure.interpolate(supplies, measure.column(table, "vr1"),
                                                                      SUPPLY_LOW))):
         raise ModelError("the core is off at 0.9 V in the supply sweep")
-    return {"LINE_SLOPE": line_slope(supplies, vref), "VDD_MIN": minimum_supply(supplies, vref)}
+    reference = measure.interpolate(supplies, vref, SUPPLY_LOW)
+    return {"LINE_SLOPE": line_slope(supplies, vref),
+            "VDD_MIN": measure.band_exit(supplies, vref, SUPPLY_LOW, reference)}
 
 
 def run_enable(folder, supply):

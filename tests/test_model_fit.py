@@ -83,18 +83,6 @@ def test_line_slope():
     close(model.line_slope(supplies, vref), 0.002, 1e-9)
 
 
-def test_minimum_supply_interpolates_the_exit():
-    supplies = [1.32 - 0.01 * k for k in range(80)]
-    vref = [0.53 if s >= 0.70 else 0.53 - 0.1 * (0.70 - s) for s in supplies]
-    # 1 % of 0.53 V is lost 53 mV below 0.70 V
-    close(model.minimum_supply(supplies, vref), 0.70 - 0.053, 1e-6)
-
-
-def test_minimum_supply_needs_an_exit():
-    supplies = [1.32 - 0.01 * k for k in range(50)]
-    raises(model.minimum_supply, supplies, [0.53] * len(supplies))
-
-
 def test_startup_terms_of_a_first_order_rise():
     delay, tau, start = 2e-6, 3e-6, 5e-6
     time = [k * 20e-9 for k in range(5000)]
