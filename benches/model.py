@@ -301,6 +301,15 @@ def parse_model_sweep(text):
     return sweep
 
 
+def write_comparison(folder, model, transistors):
+    """Model and transistors side by side, for the datasheet's curve."""
+    with open(os.path.join(folder, "model.dat"), "w") as handle:
+        handle.write("temp transistors model\n")
+        for temp in SWEEP_TEMPS:
+            match = next(value for t, value in transistors.items() if abs(t - temp) < 1e-6)
+            handle.write(f"{temp:g} {match:.9e} {model[temp]:.9e}\n")
+
+
 def largest_error_mv(model, transistors):
     errors = []
     for temp in SWEEP_TEMPS:
@@ -330,6 +339,7 @@ def main():
         transistors = run_sweep(folder)
         model = run_model(folder, write_fit(folder, terms))
         error = largest_error_mv(model, transistors)
+        write_comparison(folder, model, transistors)
     except (ModelError, measure.MeasureError, OSError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1

@@ -49,6 +49,7 @@ CURVES = {
     "loop":    ("loop",    "loop_gain.png"),
     "startup": ("startup", "startup.png"),
     "noise":   ("noise",   "noise_density.png"),
+    "model":   ("model",   "model_error.png"),
 }
 
 # The startup bench also runs the 30-sample mismatch rows, which take minutes
@@ -97,7 +98,7 @@ def listed_benches():
             config = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CurveError(f"cannot read {CONFIG}: {error}")
-    return {bench["name"]: bench.get("deck") for bench in config.get("bench", [])}
+    return {bench["name"]: bench.get("deck") or bench.get("command") for bench in config.get("bench", [])}
 
 
 def check_benches(curves):
@@ -108,8 +109,10 @@ def check_benches(curves):
             raise CurveError(f"the {curve} curve needs the {bench} bench, which {CONFIG} does not list; "
                              f"leave the curve out with --only")
         deck = benches[bench]
+        if deck and deck.startswith("python3 "):
+            deck = deck.split()[1]
         if not deck or not os.path.isfile(os.path.join(ROOT, deck)):
-            raise CurveError(f"the {bench} bench's deck {deck} is missing")
+            raise CurveError(f"the {bench} bench's deck or script {deck} is missing")
 
 
 def check_tools(schematic):
@@ -136,8 +139,29 @@ def commit_label():
 # ------------------------------------------------------------------------------
 # Bench runs
 # ------------------------------------------------------------------------------
+def command_header(path):
+    """Process, supply, temperature and passives from a command bench's header.spice."""
+    found = {}
+    patterns = {"process": r"^\.lib \S*cornerMOSlv\.lib mos_(\w+)", "passives": r"^\.lib \S*cornerRES\.lib res_(\w+)",
+                "temperature": r"^\.temp (\S+)", "supply": r"^\.param vdd=(\S+)"}
+    try:
+        with open(path) as handle:
+            for line in handle:
+                for key, pattern in patterns.items():
+                    match = re.match(pattern, line.strip())
+                    if match:
+                        found[key] = match.group(1)
+    except OSError as error:
+        raise CurveError(f"cannot read {path}: {error}")
+    if len(found) != len(patterns):
+        raise CurveError(f"{path}: no {', '.join(sorted(set(patterns) - set(found)))}")
+    return found["process"], float(found["supply"]), float(found["temperature"]), found["passives"]
+
+
 def run_header(folder):
     """Process, supply, temperature and passives from the first line of run.sp."""
+    if os.path.isfile(os.path.join(folder, "header.spice")):
+        return command_header(os.path.join(folder, "header.spice"))
     path = os.path.join(folder, "run.sp")
     try:
         with open(path) as handle:
@@ -353,7 +377,20 @@ def plot_noise(pyplot, runs, commit):
     save(pyplot, figure, "noise", "Output noise density, 10 pF load", runs, commit)
 
 
-PLOTS = {"temp": plot_temp, "line": plot_line, "psrr": plot_psrr,
+def plot_model(pyplot, runs, commit):
+    figure, (axes,) = new_figure(pyplot)
+    for corner, run in runs.items():
+        temps = measure.column(run.table, "temp")
+        errors = [(model - transistors) * 1e3 for model, transistors in
+                  zip(measure.column(run.table, "model"), measure.column(run.table, "transistors"))]
+        label = f"{corner_label(corner, run)}, largest {max(abs(e) for e in errors):.2f} mV"
+        axes.plot(temps, errors, color=COLOURS[corner], marker=".", label=label)
+    axes.axhline(0.0, color="gray", linewidth=0.6)
+    finish_axes(axes, "Temperature (C)", "Model minus transistors (mV)", headroom=0.3)
+    save(pyplot, figure, "model", "Real-number model against the transistors", runs, commit)
+
+
+PLOTS = {"model": plot_model, "temp": plot_temp, "line": plot_line, "psrr": plot_psrr,
          "loop": plot_loop, "startup": plot_startup, "noise": plot_noise}
 
 
