@@ -12,7 +12,7 @@ Cload   vref   0   10p
 * reference as wired in vref.spice, the OTA output opened by the probe
 Xcore    vdd vgp     vcp na nb vref 0 core
 Xota     vdd nb na na enb vgp_ota 0 ota
-Xstartup vdd en enb vgp vcp na 0 startup
+Xstartup vdd en enb vgp vcp na vref 0 startup
 Xwna     na  0 cparasitic c=20f
 Xwnb     nb  0 cparasitic c=20f
 Xwvgp    vgp 0 cparasitic c=40f

@@ -353,6 +353,7 @@ def enable_figures(table):
     figures["idd_off1_ua"] = average(time, idd, 110e-6, 150e-6) * 1e6
     figures["idd_off2_ua"] = average(time, idd, 1.0e-3, 1.1e-3) * 1e6
     vref = column(table, "vref")
+    figures["vref_off_mv"] = average(time, vref, 1.0e-3, 1.1e-3) * 1e3
     final = settled(time, vref)
     figures["vref_on"] = final
     figures["settle_on_us"] = settling_time(time, vref, EN_RISE, final) * 1e6

@@ -17,7 +17,7 @@ Cload vref 0    10p
 * ------------------------------------------------------------------------------
 Xcore    vdd vgp vcp na nb vref 0 core
 Xota     vdd inp inn bias enb vgp 0 ota
-Xstartup vdd en enb vgp vcp na 0 startup
+Xstartup vdd en enb vgp vcp na vref 0 startup
 Xwna     na  0 cparasitic c=20f
 Xwnb     nb  0 cparasitic c=20f
 Xwvgp    vgp 0 cparasitic c=40f

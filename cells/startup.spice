@@ -1,7 +1,7 @@
 * ==============================================================================
 * startup.spice -- start-up kick, sense leg and power-down switches
 * ==============================================================================
-.subckt startup vdd en enb vgp vcp na vss
+.subckt startup vdd en enb vgp vcp na vref vss
 
 * EN inverter
 XIP  enb  en   vdd  vdd  sg13_lv_pmos w=0.5u l=1u   ng=1
@@ -11,6 +11,12 @@ XIN  enb  en   vss  vss  sg13_lv_nmos w=0.5u l=1u   ng=1
 XSG  vgp  en   vdd  vdd  sg13_lv_pmos w=1u   l=0.5u ng=1
 XSA  na   enb  vss  vss  sg13_lv_nmos w=1u   l=1u   ng=1
 XSR  sn   enb  vss  vss  sg13_lv_nmos w=0.5u l=1u   ng=1
+
+* Output pull-down. Without it the 10 pF load drains only through RS and the
+* DTMOS and still holds 65 to 290 mV after 1 ms. A thick-oxide device is used
+* because an lv NMOS leaks 2 to 6 nA at ff and 85 C into the 300 kOhm output
+* (1 mV), where this one leaks about 1 pA and still sinks 1 uA at ss, -40 C.
+XSO  vref enb  vss  vss  sg13_hv_nmos w=0.6u l=1u   ng=1
 
 * sense leg, half a mirror leg behind its own cascode
 XS1  sp   vgp  vdd  vdd  sg13_lv_pmos w=5u   l=4u   ng=1

@@ -10,7 +10,7 @@ Xcore    vdd vgp vcp na nb vref vss core
 Xota     vdd nb na na enb vgp vss ota
 
 * start-up and power-down
-Xstartup vdd en enb vgp vcp na vss startup
+Xstartup vdd en enb vgp vcp na vref vss startup
 
 * estimated wiring from the drawn core to the OTA and the start-up block
 Xwna     na  vss cparasitic c=20f

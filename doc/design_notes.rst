@@ -104,6 +104,11 @@ A load on na also carries the kick current, so the kick only releases once the m
 
 The release was first taken where the kick gate crossed half of the final vdd. The kick gate follows vdd during the ramp, so this placed the release too late. The release is now taken against half of the instantaneous vdd.
 
+3.3 Output left floating in power-down
+--------------------------------------
+
+With en low, the output leg is off and the 10 pF load drains only through RS and the DTMOS, whose current falls off exponentially with its source voltage. The enable bench read vref at 165, 287 and 65 mV at typical, slow_cold and fast_hot, averaged over 1.0 to 1.1 ms after en fell (``signoff sim signoff/vref.toml enable``, extracted core, commit 84ccbc8 with the vref_off_mv figure added). The model, which holds vref at 0 V while en is low, did not describe that. An NMOS switch on enb now pulls vref to vss. A 1u/2u lv NMOS in that place leaked about 3 nA at fast_hot into the 300 kOhm output and lowered vref by 1.0 mV, and a plain ngspice operating point at ff and 85 C gave 6 nA for 1u/2u and 1.9 to 3.8 nA for shorter, narrower or stacked lv devices. The switch is a 0.6u/1u sg13_hv_nmos, which leaks 0.9 pA there and still sinks 1 uA with 50 mV across it at ss and -40 C. vref with en low is now under 0.01 mV at every corner, and vref at fast_hot is back at 0.49883 V. Re-enabling now starts from 0 V, which lengthens settle_on_us from 10.8 to 12.5 us at typical and from 14.9 to 19.2 us at slow_cold.
+
 4 Measurement
 =============
 

@@ -22,9 +22,9 @@ module vref_model #(
   parameter real VSG_ETA    = 6.152,
   parameter real LINE_SLOPE = 0.00127,
   parameter real VDD_FIT    = 1.2,
-  parameter real VDD_MIN    = 0.665,
-  parameter real DELAY_NS   = 1880.0,
-  parameter real TAU_NS     = 2310.0
+  parameter real VDD_MIN    = 0.664,
+  parameter real DELAY_NS   = 1895.0,
+  parameter real TAU_NS     = 2505.0
 ) (
   input  real  vdd,
   input  real  temp_c,

@@ -287,7 +287,7 @@ def enable_rows(restarts=True):
         idd = 2e-9 if 105e-6 <= t <= 1.15e-3 else 6e-6
         if 1.0e-3 <= t <= 1.1e-3:
             idd = 1e-9
-        vref = 0.0 if off else 0.53
+        vref = 0.07 if off else 0.53
         if t >= 1.2e-3:
             vref = 0.53 * (1 - math.exp(-(t - 1.2e-3) / 2e-6))
         core = 0.078 if not off and (restarts or t < 1.2e-3) else 0.0
@@ -300,6 +300,7 @@ def test_enable_figures_of_a_known_record():
     assert code == 0
     close(figures["idd_off1_ua"], 0.002, 1e-6)
     close(figures["idd_off2_ua"], 0.001, 1e-6)
+    close(figures["vref_off_mv"], 70.0, 1e-6)
     close(figures["settle_on_us"], 2.0 * math.log(100), 0.11)
 
 
