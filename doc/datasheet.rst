@@ -1,0 +1,378 @@
+=====================================
+Aitlow voltage reference: datasheet
+=====================================
+
+1 Description
+=============
+
+Aitlow is a MOS-only voltage reference for the always-on domain of a power-management chip on IHP SG13G2. It delivers 0.50 to 0.57 V untrimmed from a 0.9 to 1.32 V supply, drifts by at most 64 ppm/C from -40 to 85 C, and draws 6.1 uA at 1.2 V and 27 C. No junction sits in its signal path, so it keeps its output down to a supply of 0.72 V.
+
+The output is the source-gate voltage of a dynamic-threshold PMOS (DTMOS), whose n-well is tied to its gate and which falls with temperature, plus the drop of a PTAT current across the summing resistor RS. The PTAT current comes from two NMOS at a current-density ratio N = 8 with R1 in the source of the sparser one, M2. A two-stage Miller OTA holds the drain nodes na and nb of the pair equal through a low-voltage cascode PMOS mirror, whose third leg feeds the output branch. The output is
+
+    vref = VSG,DT + K (RS / R1) V(R1),   K = 1, RS / R1 = 2, V(R1) = 77 mV at 27 C
+
+where V(R1) is the difference of the two gate-source voltages. A start-up block injects a limited current into na at power-up and releases it once the mirror carries current. With en low it switches every branch off and pulls the output to vss.
+
+The diagram below shows the signal flow, with net names as in the netlists.
+
+::
+
+                         vdd
+          +---------------+----------------+------------------+
+          |  mirror: three cascoded PMOS legs, gate vgp, cascode gate vcp
+          |   o1 (I)          o2 (I)              o3 (I)      |
+          +------+---------------+--------------------+-------+
+        vgp ^    |               |                    |
+            |    na              nb                   vref ---> output, 10 pF load
+     ota out|    |               |                    |
+            |    M1 (1 unit)     M2 (8 units)         RS (24 rppd units)
+    inn <---+--- na              |                    |
+    inp <----------------------- nb   R1 (12 units)   ns
+    bias <-- na                  |                    DTMOS 80u/2u, own n-well,
+                                vss                   gate = drain = well = vss
+    startup: en inverter (enb), kick into na, cascoded sense leg on vgp and vcp,
+             power-down switches on vgp, na and vref; the OTA clamps its first
+             stage on enb
+
+2 Ports
+=======
+
+The reference has the four ports in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 0.9 to 1.32 V, 1.2 V nominal
+   * - vss
+     - ground
+     - substrate and ground
+   * - en
+     - input
+     - high enables the reference, at vdd level
+   * - vref
+     - output
+     - reference voltage, unbuffered, pulled to vss while en is low
+
+3 Operating conditions
+======================
+
+The reference is specified under the conditions in the table below. The three sign-off corners pair the process and passive corners with the ends of the supply and temperature ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Range
+   * - Supply vdd
+     - 0.9 to 1.32 V, 1.2 V nominal
+   * - Temperature
+     - -40 to 85 C
+   * - Output load
+     - 10 pF, no DC load
+   * - en
+     - driven to vss or vdd, through 10 kOhm in the benches
+   * - Corner typical
+     - tt, 1.2 V, 27 C, passives typical
+   * - Corner slow_cold
+     - ss, 0.9 V, -40 C, passives wcs
+   * - Corner fast_hot
+     - ff, 1.32 V, 85 C, passives bcs
+
+4 Electrical characteristics
+============================
+
+4.1 Rows of the specification
+-----------------------------
+
+The table below gives each row of the specification at the three corners. Every figure comes from transistors, with the core extracted from its drawn layout (capacitance only) and the OTA and the start-up block as schematic with estimated wire loads, made by ``signoff run signoff/vref.toml`` on commit 5ba2f68 (runs/signoff-table.md). The model error compares the real-number model with the same circuit. The supply current at slow_cold and fast_hot is the idd_ua figure of the same run's startup bench at the corner's own supply, which no row limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - Parameter
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - Output voltage
+     - 0.45 to 0.60
+     - 0.534
+     - 0.566
+     - 0.499
+     - V
+   * - Temperature drift, box method, -40 to 85 C, vdd 0.9 V
+     - at most 200
+     - 28.4
+     - 42.4
+     - 64.3
+     - ppm/C
+   * - Temperature drift at vdd 0.8 V (stretch)
+     - at most 200
+     - 26.7
+     - 52.5
+     - 62.1
+     - ppm/C
+   * - Line regulation, 0.9 to 1.32 V
+     - at most 2
+     - 0.237
+     - 0.180
+     - 0.388
+     - %/V
+   * - Supply rejection at 1 kHz
+     - at least 30
+     - 58.9
+     - 56.6
+     - 55.9
+     - dB
+   * - Settling to 1 % after a 10 us ramp to 0.9 V
+     - at most 50
+     - 8.29
+     - 24.95
+     - 3.75
+     - us
+   * - Supply current at the corner's supply
+     - at most 8 at typical
+     - 6.08
+     - 3.86
+     - 8.55
+     - uA
+   * - OTA loop phase margin
+     - at least 45
+     - 61.3
+     - 64.1
+     - 59.1
+     - deg
+   * - Output dip, supply falling from 1.32 to 0.9 V in 10 us
+     - at most 2
+     - 0.289
+     - 0.440
+     - 0.237
+     - %
+   * - Model against transistors, -40 to 85 C
+     - at most 2
+     - 0.32
+     - 0.28
+     - 0.74
+     - mV
+
+The mismatch rows ran 30 samples with fixed seeds in the same run, as given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 34
+
+   * - Parameter
+     - Limit
+     - Result
+   * - Output sigma over mean, typical, 27 C, vdd 0.9 V
+     - at most 2 %
+     - 0.78 %
+   * - Output of every sample, slow_cold and fast_hot, -40 and 85 C, 0.9 and 1.32 V
+     - 0.45 to 0.60 V
+     - 0.486 to 0.576 V
+
+4.2 Figures without a limit
+---------------------------
+
+The specification asks the datasheet for the minimum operating supply, the output noise and the area, and a user also needs the behaviour with en low. The figures in the table below come from the design benches minsupply, noise and enable, each run by ``signoff sim signoff/vref.toml BENCH --corner CORNER`` on commit 5ba2f68 with the core extracted and the OTA and start-up block as schematic. runs/datasheet-benches.md gives every command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - typical
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - Minimum operating supply at -40 C
+     - 0.632
+     - 0.669
+     - 0.598
+     - V
+   * - Minimum operating supply at 85 C
+     - 0.695
+     - 0.720
+     - 0.669
+     - V
+   * - Output noise, 0.1 to 10 Hz
+     - 64.8
+     - 56.8
+     - 72.3
+     - uV rms
+   * - Output noise, 10 Hz to 100 kHz
+     - 125
+     - 111
+     - 140
+     - uV rms
+   * - Noise density at 1 kHz
+     - 1.01
+     - 0.89
+     - 1.12
+     - uV/sqrt(Hz)
+   * - Supply current with en low
+     - 0.0056
+     - 0.0002
+     - 0.109
+     - uA
+   * - Output with en low
+     - under 0.01
+     - under 0.01
+     - under 0.01
+     - mV
+   * - Settling to 1 % after en rises
+     - 12.5
+     - 19.2
+     - 10.1
+     - us
+
+The minimum operating supply is the highest supply below 0.9 V at which vref leaves a band of 1 % around its value at 0.9 V, found by a DC sweep in 1 mV steps at the corner's process and passives. A slow transient ramp at slow_cold and 85 C gave the same edge within 0.3 mV. The noise comes from ``.noise`` with the 10 pF load. The rppd resistors, whose noise the bench checks before it quotes a figure, make 6.6 to 6.7 % of the noise power from 10 Hz to 100 kHz, and flicker noise of the transistors makes about half of it. The power-down current is the average from 1.0 to 1.1 ms after en falls.
+
+5 Curves
+========
+
+The curves below were generated by doc/curves.py from ``signoff sim`` runs on commit 5ba2f68, with the core extracted and the OTA and start-up block as schematic (runs/curves.md). Each picture names its runs in a footnote.
+
+.. figure:: figures/vref_temp.png
+
+   Output voltage against temperature at vdd 0.9 V, the supply of the drift row.
+
+.. figure:: figures/vref_line.png
+
+   Output voltage against supply.
+
+.. figure:: figures/psrr.png
+
+   Supply rejection against frequency with the 10 pF load. Near the loop crossover it dips to 13.5, 11.8 and 13.9 dB at 708, 562 and 891 kHz (typical, slow_cold, fast_hot, read from the psrr tables of the sign-off run on commit 5ba2f68).
+
+.. figure:: figures/loop_gain.png
+
+   Loop gain and phase of the OTA loop, from a Tian probe in the vgp net.
+
+.. figure:: figures/startup.png
+
+   Power-up from a 10 us supply ramp with en tied to vdd through 10 kOhm.
+
+.. figure:: figures/noise_density.png
+
+   Output noise density with the 10 pF load.
+
+.. figure:: figures/model_error.png
+
+   Real-number model minus transistors from -40 to 85 C, with the model's device terms fitted at each corner.
+
+6 Layout and area
+=================
+
+The core (PTAT pair, mirror, R1, RS and the DTMOS) is drawn by layout/core.py with the kit's cells. M1 sits in the centre of a 3 x 3 array of the eight M2 units inside a ring of dummies, the mirror legs and cascodes are split into halves placed 1 2 3 3 2 1, and R1 and RS are one interleaved row of equal rppd units with a dummy at each end. The DTMOS has its own n-well. ``signoff run signoff/core.toml`` on commit 5ba2f68 found no DRC error, matched 60 devices and 7 ports in LVS and extracted 412 fF of wiring. layout/rules.py measured a worst distance of 14.9 um from an N+ area to a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation.
+
+.. figure:: figures/core_layout.png
+
+   The drawn core.
+
+The OTA and the start-up block are not drawn yet, so their area is an estimate. doc/area.py scales their MOS and resistor area by the ratio of the drawn core's area to its own device area (5.14) and counts each capacitor at the outline of the kit's cmim cell. Its figures on commit 5ba2f68 are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Block
+     - Area (um2)
+     - Source
+   * - Core
+     - 9074
+     - drawn, measured by signoff (core.area_um2)
+   * - OTA
+     - 5933
+     - estimate from device areas
+   * - Start-up block
+     - 694
+     - estimate from device areas
+   * - Total
+     - about 15700
+     - core drawn, the rest estimated
+
+7 Real-number model
+===================
+
+model/vref_model.sv is a real-number SystemVerilog model for chip simulations. Its ports are vdd and temp_c (reals, in V and C), en and the real output vref. It computes
+
+    vref = VSG,DT(T) + K (RS / R1) V(R1)(T) + LINE_SLOPE (vdd - VDD_FIT)
+
+with V(R1)(T) = UT ln N (G0 + G1 x + G2 x^2), x = (T - T0) / T0, and VSG,DT(T) = VX (1 - T/T0) + VSG0 T/T0 - ETA UT ln(T/T0), temperatures in kelvin and T0 = 300.15 K. N, RS/R1 and K are design constants of the model and are never fitted, so that a slip in a resistor count or a mirror leg shows as model error. vref is 0 V while en is low (an x or z counts as low) or while vdd is under VDD_MIN. After en rises, or vdd enters its range, vref stays at 0 V for DELAY_NS and then settles with the time constant TAU_NS.
+
+The device terms of each corner were fitted by benches/model.py, run by ``signoff run signoff/vref.toml`` on commit 5ba2f68. It probes V(R1) (net ns1) and VSG,DT (net ns) of the closed-loop circuit with the extracted core at -40, 27 and 85 C, takes the line slope and VDD_MIN from a supply sweep and the delay and time constant from a transient after en rises, and compares the model with a transistor sweep every 5 C. The table below gives the fitted terms, and the parameter defaults of the model are those of typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Parameter
+     - typical
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - VR1_G0, VR1_G1, VR1_G2
+     - 1.433, 0.182, 0.237
+     - 1.405, 0.180, 0.254
+     - 1.462, 0.156, 0.085
+     -
+   * - VSG_VX, VSG_VSG0
+     - 0.396, 0.380
+     - 0.431, 0.416
+     - 0.352, 0.343
+     - V
+   * - VSG_ETA
+     - 6.15
+     - 6.36
+     - 6.29
+     -
+   * - LINE_SLOPE
+     - 0.00127
+     - 0.00102
+     - 0.00194
+     - V/V
+   * - VDD_FIT
+     - 1.2
+     - 0.9
+     - 1.32
+     - V
+   * - VDD_MIN
+     - 0.664
+     - 0.669
+     - 0.669
+     - V
+   * - DELAY_NS, TAU_NS
+     - 1895, 2505
+     - 6305, 3290
+     - 1111, 2001
+     - ns
+   * - Largest error, -40 to 85 C
+     - 0.32
+     - 0.28
+     - 0.74
+     - mV
+
+VDD_MIN is taken at the corner's own temperature, and the minimum supply rises with temperature (section 4.2), so at 85 C the model releases its output at a supply up to 51 mV lower than the circuit does (0.669 against 0.720 V at slow_cold). The testbench model/tb_vref_model.sv checks the model in Icarus (``make model``).
+
+8 Application notes
+===================
+
+The output is unbuffered. It is driven by a cascoded current source into RS (24 units of 6.5 kOhm, 156 kOhm) and the DTMOS, so its source impedance is at least that of RS, and a DC load current moves vref by its product with that impedance. Load it only with a capacitor or a high-impedance input.
+
+The output noise is dominated by flicker noise of the mirror and the PTAT pair up to about 10 kHz. A circuit that needs less noise below 10 Hz must filter the output or average it, because 64.8 uV rms in that band is 0.012 % of the output.
+
+The output is untrimmed. Mismatch spreads it by 0.78 % (one sigma) at typical, so the process corners and mismatch together span 0.486 to 0.576 V.
+
+At fast_hot the supply current with en low is 0.11 uA, through subthreshold leakage of long NMOS whose gates sit at vss (the OTA second stage, the OTA bias and the vcp sink). The specification sets no limit on it.
+
+The denser device of the PTAT pair, M1, sits in moderate inversion (gm UT / ID of 0.44 to 0.51), which the plan set out to avoid. Three shorter units each missed the mismatch or the drift row, so the 4u/4u unit is kept, and the item stays open in signoff/pending as ptat_inversion. The output and drift figures above already include its effect.

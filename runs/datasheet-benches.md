@@ -1,6 +1,6 @@
 # Datasheet benches of the voltage reference
 
-The datasheet reports three figures that no row of the specification limits: the minimum operating supply, the output noise and the supply current in power-down. They come from the design benches minsupply, noise and enable of signoff/vref.toml, each run with `signoff sim` at the sign-off corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 0.9 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every run simulated the core extracted from its drawn layout (capacitance only, signoff's default, no `--schematic`), with the OTA and the start-up block as schematic with their estimated wire loads. The one schematic run, a cross-check of the noise, is marked as such. Unless a table says otherwise, the runs were made on commit 7fc1ead, and every figure is rounded to three or four digits. The minsupply runs were first made on commit 5107f7d and the noise runs on commit 188c693, with the same benches and the same figures.
+The datasheet reports three figures that no row of the specification limits: the minimum operating supply, the output noise and the supply current in power-down. They come from the design benches minsupply, noise and enable of signoff/vref.toml, each run with `signoff sim` at the sign-off corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 0.9 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every run simulated the core extracted from its drawn layout (capacitance only, signoff's default, no `--schematic`), with the OTA and the start-up block as schematic with their estimated wire loads. The one schematic run, a cross-check of the noise, is marked as such. Unless a table says otherwise, the runs were made on commit 7fc1ead, and every figure is rounded to three or four digits. The minsupply runs were first made on commit 5107f7d and the noise runs on commit 188c693, with the same benches and the same figures. Commit 5ba2f68 added an output pull-down to the start-up block (design notes, section 3.3) and the vref_off_mv figure to the enable bench, and every run below was made once more on that commit. The minsupply and noise figures came out the same to the digits given, and the enable table gives the figures of 5ba2f68.
 
 Each bench also prints the core current (i_core_ua) from the voltage across R1 (78 kOhm), and measure.py voids every other figure when that current is below 0.1 uA. The core was alive in every run below.
 
@@ -58,15 +58,15 @@ The typical corner was also run once on the schematic core as a cross-check, as 
 
 ## 3 Power-down current
 
-The enable bench drops en at 100 us and averages the supply current over 110 to 150 us (idd_off1_ua) and over 1.0 to 1.1 ms (idd_off2_ua). It raises en again at 1.2 ms and measures the settling of vref. The bench is unchanged. Its runs are listed in the table below, and each took about 24 s.
+The enable bench drops en at 100 us and averages the supply current over 110 to 150 us (idd_off1_ua) and over 1.0 to 1.1 ms (idd_off2_ua), and vref over the second window (vref_off_mv). It raises en again at 1.2 ms and measures the settling of vref. The runs on commit 5ba2f68 are listed in the table below, and each took about 24 s.
 
-| Corner    | Command | idd_off1_ua | idd_off2_ua | vref_on (V) | settle_on_us | i_core_ua |
-|-----------|---------|-------------|-------------|-------------|--------------|-----------|
-| typical   | `signoff sim signoff/vref.toml enable --corner typical`   | 0.00863 | 0.00561  | 0.5342 | 10.8 | 0.988 |
-| slow_cold | `signoff sim signoff/vref.toml enable --corner slow_cold` | 0.00322 | 0.000194 | 0.5665 | 14.9 | 0.738 |
-| fast_hot  | `signoff sim signoff/vref.toml enable --corner fast_hot`  | 0.109   | 0.109    | 0.4988 | 9.64 | 1.23  |
+| Corner    | Command | idd_off1_ua | idd_off2_ua | vref_off_mv | vref_on (V) | settle_on_us | i_core_ua |
+|-----------|---------|-------------|-------------|-------------|-------------|--------------|-----------|
+| typical   | `signoff sim signoff/vref.toml enable --corner typical`   | 0.00862 | 0.00561  | 0.0002  | 0.5342 | 12.5 | 0.988 |
+| slow_cold | `signoff sim signoff/vref.toml enable --corner slow_cold` | 0.00321 | 0.000194 | 0.00002 | 0.5665 | 19.2 | 0.738 |
+| fast_hot  | `signoff sim signoff/vref.toml enable --corner fast_hot`  | 0.109   | 0.109    | 0.0095  | 0.4988 | 10.1 | 1.23  |
 
-The power-down current is 5.6 nA at typical and 0.11 uA at fast_hot. signoff/pending already lists the fast_hot figure as off_leakage, with the same value, and gives subthreshold leakage of long NMOS whose gates sit at vss as its cause. At slow_cold the current is still falling between the two windows.
+The power-down current is 5.6 nA at typical and 0.11 uA at fast_hot, through subthreshold leakage of long NMOS whose gates sit at vss (OTA second stage, OTA bias, vcp sink). At slow_cold the current is still falling between the two windows. On commit 7fc1ead, before the output pull-down, the supply currents were the same and vref_on and settle_on_us read 0.5342, 0.5665 and 0.4988 V and 10.8, 14.9 and 9.64 us.
 
 ## 4 Not run
 
@@ -76,4 +76,4 @@ The items below were not run.
 - The noise was run only at the three corners with their own supply and temperature, without mismatch, and not below 0.1 Hz or above 100 kHz. The rppd share was taken over 10 Hz to 100 kHz only, not over the 0.1 to 10 Hz band.
 - The transient check of the minimum supply was run at slow_cold and 85 C only.
 - The enable bench was run only at the three corners with their own temperature.
-- `signoff run` was not run. The measure.py tests were run with `python3 tests/run_tests.py` on commit 7fc1ead, and all 71 passed.
+- `signoff run` was not run for this record. The measure.py tests were run with `python3 tests/run_tests.py` on commit 7fc1ead, and all 71 passed.
