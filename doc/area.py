@@ -228,21 +228,18 @@ def estimated_area(sums, factor):
 # ------------------------------------------------------------------------------
 def layout_area(path):
     """Bounding-box area of the single top cell of a GDS file, in um2."""
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "layout"))
     try:
-        import klayout.db as db
+        import rules
     except ImportError:
         raise AreaError("the klayout Python module is missing; give --core-area instead")
     if not os.path.isfile(path):
         raise AreaError(f"{path} is missing; run make layout first")
-    layout = db.Layout()
     try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise AreaError(f"cannot read {path}: {error}")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise AreaError(f"{path} has {len(tops)} top cells")
-    box = tops[0].dbbox()
+        _, top = rules.top_cell(path)
+    except rules.RulesError as error:
+        raise AreaError(str(error))
+    box = top.dbbox()
     if box.empty():
         raise AreaError(f"{path} is empty")
     return box.width() * box.height()

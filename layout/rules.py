@@ -79,8 +79,8 @@ def read_layer_file(path):
     return numbers
 
 
-def read_gds(path, numbers):
-    """Return the flattened regions of the file's single top cell, and its dbu."""
+def top_cell(path):
+    """The layout of a GDS file and its single top cell."""
     try:
         with open(path, "rb") as handle:
             header = handle.read(4)
@@ -96,10 +96,16 @@ def read_gds(path, numbers):
     tops = layout.top_cells()
     if len(tops) != 1:
         raise RulesError(f"{path} has {len(tops)} top cells, not one")
+    return layout, tops[0]
+
+
+def read_gds(path, numbers):
+    """Return the flattened regions of the file's single top cell, and its dbu."""
+    layout, top = top_cell(path)
     regions = {}
     for name, (layer, datatype) in numbers.items():
         index = layout.find_layer(layer, datatype)
-        region = db.Region() if index is None else db.Region(tops[0].begin_shapes_rec(index))
+        region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
         regions[name] = region.merged()
     return regions, layout.dbu
 
