@@ -123,8 +123,8 @@ def line_slope(supplies, vref):
 def startup_terms(time, en, vref, supply):
     """Delay and time constant of a first-order rise through the 10 % and 90 % points.
 
-    The points are taken on the swing from the level at en's rise, because
-    leakage holds vref some tens of mV above vss while en is low.
+    The points are taken on the swing from the level at en's rise, so that
+    the fit does not rest on the output pull-down holding vref exactly at vss.
     """
     enabled = measure.first_crossing(time, en, 0.5 * supply)
     final = measure.settled(time, vref)

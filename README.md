@@ -1,6 +1,6 @@
 # Aitlow voltage reference
 
-Aitlow is a MOS-only voltage reference for the always-on domain of a power-management chip on IHP SG13G2. It delivers about 0.53 V from a 0.9 to 1.32 V supply, untrimmed, with no junction in its signal path, so it keeps working as the 1.2 V rail droops. A dynamic-threshold PMOS, whose n-well is tied to its gate, gives a source-gate voltage that falls with temperature. A PTAT current from two NMOS at a current-density ratio of 8 adds a rising drop across a summing resistor, and the two slopes cancel. The sparser device, M2, is weakly inverted, while the denser M1 sits in moderate inversion (gm UT / ID of 0.44 to 0.51). A two-stage Miller OTA holds the PTAT pair's drain nodes equal through a low-voltage cascode PMOS mirror. The circuit is hand-written SPICE on sg13_lv devices, rppd resistors and cap_cmim capacitors, and draws about 6 uA. The core (PTAT pair, mirror, summing resistor and DTMOS) is drawn by one KLayout script with the kit's cells, and every binding run simulates its extracted netlist.
+Aitlow is a MOS-only voltage reference for the always-on domain of a power-management chip on IHP SG13G2. It delivers about 0.53 V from a 0.9 to 1.32 V supply, untrimmed, with no junction in its signal path, so it keeps working as the 1.2 V rail droops. A dynamic-threshold PMOS, whose n-well is tied to its gate, gives a source-gate voltage that falls with temperature. A PTAT current from two NMOS at a current-density ratio of 8 adds a rising drop across a summing resistor, and the two slopes cancel. The sparser device, M2, is weakly inverted, while the denser M1 sits in moderate inversion (gm UT / ID of 0.44 to 0.51). A two-stage Miller OTA holds the PTAT pair's drain nodes equal through a low-voltage cascode PMOS mirror. The circuit is hand-written SPICE on sg13_lv devices, one thick-oxide output switch, rppd resistors and cap_cmim capacitors, and draws about 6 uA. A real-number SystemVerilog model, fitted at each corner, serves chip simulations. doc/datasheet.rst is the datasheet. The core (PTAT pair, mirror, summing resistor and DTMOS) is drawn by one KLayout script with the kit's cells, and every binding run simulates its extracted netlist.
 
 ## 1 Block diagram
 
@@ -20,7 +20,7 @@ The diagram below shows the signal flow. Net names are those of the netlists.
     bias <-- na                  |                    DTMOS 80u/2u, own n-well,
                                 vss                   gate = drain = well = vss
     startup: en inverter (enb), kick into na, cascoded sense leg on vgp and vcp,
-             power-down switches on vgp and na; the OTA clamps its first stage on enb
+             power-down switches on vgp, na and vref; the OTA clamps its first stage on enb
 
 ## 2 Ports
 
@@ -31,11 +31,11 @@ The reference has the four ports in the table below.
 | vdd  | supply | 0.9 to 1.32 V, 1.2 V nominal |
 | vss  | ground | substrate and ground |
 | en   | input  | high enables the reference, at vdd level |
-| vref | output | reference voltage, unbuffered |
+| vref | output | reference voltage, unbuffered, pulled to vss while en is low |
 
 ## 3 Results
 
-The table below gives the worst figure of each row of the specification over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 0.9 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every figure comes from transistors with the core extracted from its drawn layout (capacitance only) and the OTA and start-up block as schematic with estimated wire loads. signoff marks these rows "met on the schematic", because the OTA and the start-up block are not drawn. The figures were made by `signoff run signoff/vref.toml` on commit ed52f2c, whose table is kept in runs/signoff-table.md. The design notes (section 5) set them beside the schematic figures.
+The table below gives the worst figure of each row of the specification over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 0.9 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every figure comes from transistors with the core extracted from its drawn layout (capacitance only) and the OTA and start-up block as schematic with estimated wire loads. signoff marks these rows "met on the schematic", because the OTA and the start-up block are not drawn. The figures were made by `signoff run signoff/vref.toml` on commit 5ba2f68, whose table is kept in runs/signoff-table.md. The model row compares the real-number model, fitted at each corner, with the same circuit. The design notes (section 5) set the rows beside the schematic figures of an earlier commit.
 
 | Row | Limit | Worst (extracted core) | Where |
 |---|---|---|---|
@@ -52,7 +52,7 @@ The table below gives the worst figure of each row of the specification over the
 | Supply current, 1.2 V, 27 C | at most 8 uA | 6.08 uA | typical |
 | OTA loop phase margin | at least 45 deg | 59.1 deg | fast_hot |
 | Output dip, supply falling 1.32 to 0.9 V in 10 us (own row) | at most 2 % | 0.44 % | slow_cold |
-| Model against transistors | at most 2 mV | not built | |
+| Model against transistors, -40 to 85 C (model) | at most 2 mV | 0.74 mV | fast_hot |
 
 The drawn core is judged by `signoff run signoff/core.toml` on the same commit, and its own rule script by `make rules`. Their figures are given below.
 
@@ -67,13 +67,15 @@ The drawn core is judged by `signoff run signoff/core.toml` on the same commit, 
 | Output voltage with the extracted core (vref_core) | 0.499 to 0.566 V, open |
 | Planted layout fault (one R1 unit left out) | caught by LVS |
 
-Both runs end in SIGNOFF OPEN. The real-number model, its fault and the datasheet are still open. Row vref_core is open because signoff judges a row of an analog configuration only when every block of its bench is drawn, and the power-up bench also needs the OTA and the start-up block. The PTAT pair's M1 is still in moderate inversion (gm UT / ID of 0.44 at fast_hot), because three shorter units each missed the mismatch or the drift row (design notes, section 1.3). All of these stand in signoff/pending.
+`signoff run signoff/vref.toml` ends in SIGNOFF PASS. Its two planted faults are caught: a start-up kick that never releases fails the typical output row, and RS returning to ns two units early (22 units, in schematic and layout) fails the model row by 15.5 to 16.0 mV. `signoff run signoff/core.toml` ends in SIGNOFF OPEN, because signoff judges its row vref_core only when every block of the power-up bench is drawn, and the OTA and the start-up block are not. The PTAT pair's M1 is still in moderate inversion (gm UT / ID of 0.44 at fast_hot), because three shorter units each missed the mismatch or the drift row (design notes, section 1.3). Both items stand in signoff/pending. RELEASE_LINE
+
+The datasheet (doc/datasheet.rst) adds the figures that no row limits, each from the extracted core on commit 5ba2f68: a minimum operating supply of 0.720 V at worst (slow_cold, 85 C), output noise of 64.8 uV rms from 0.1 to 10 Hz and 125 uV rms from 10 Hz to 100 kHz at typical, a power-down current of 0.11 uA at fast_hot, and an area of about 15,700 um2, of which the core's 9074 um2 is drawn and the rest is an estimate.
 
 The crossings of process, supply, temperature and passives were run once outside CI, each block's shortest bench at each crossing, and every run met its row (runs/crossings.md). The loop and supply rejection were run with 30 mismatch samples at slow_cold and fast_hot (runs/mismatch-loop-psrr.md). Both records come from the schematic core.
 
 ## 4 Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, KLayout (with its Python module), Magic, Netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, KLayout (with its Python module), Magic, Netgen, Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 The commands below are the whole set-up.
 
@@ -81,9 +83,10 @@ The commands below are the whole set-up.
 |---|---|
 | `make` | draws the core, runs the power-up bench at the typical corner and prints vref, settling time and supply current |
 | `make layout` | draws the core into build/layout/core.gds with layout/core.py |
-| `make figures` | redraws doc/figures/core_layout.png from the drawn core with layout/plot.py |
+| `make figures PYTHON=...` | redraws doc/figures/core_layout.png with layout/plot.py and the datasheet curves with doc/curves.py, which needs a Python with matplotlib |
 | `make rules` | measures LU.b and the wide-metal spacing on the drawn core with layout/rules.py |
-| `make test` | the project's own tests, the rule script, `signoff run` on every configuration in signoff/, then the pending list |
+| `make model` | runs the model's self-checking testbench in Icarus Verilog |
+| `make test` | the project's own tests, the rule script, the model testbench, `signoff run` on every configuration in signoff/, then the pending list |
 
 The design benches inversion (gm UT / ID of the PTAT pair and M2's drain-source voltage) and stack (headroom of the OTA input stack against supply) probe devices, so they run on the schematic core, for example `signoff sim signoff/vref.toml inversion --corner fast_hot --schematic`.
 
@@ -96,9 +99,10 @@ The folders hold the parts listed below.
 | Folder | Content |
 |---|---|
 | cells | one subcircuit a file: ptat, mirror, ctat, core, ota, startup and the top level vref |
-| benches | ngspice testbenches and measure.py, which turns their tables into figures |
+| benches | ngspice testbenches, measure.py, which turns their tables into figures, and model.py, the command bench that fits and checks the model |
 | layout | core.py, which draws the core, rules.py, which measures two kit rules, and plot.py, which draws doc/figures/core_layout.png |
 | signoff | vref.toml and core.toml, the locked limits they include, and the pending list |
-| tests | tests of measure.py, of the rule script and of the loop bench wiring, test cases and planted faults |
-| doc | design review, design notes and figures |
+| model | the real-number model, its self-checking testbench and the temperature sweep that model.py runs |
+| tests | tests of measure.py, model.py, area.py, the rule script, the model testbench and the loop bench wiring, test cases and planted faults |
+| doc | datasheet, design review, design notes, figures, and curves.py and area.py, which make the curves and the area estimate |
 | runs | recorded results of runs outside CI, and runs/crossings.toml, which holds the crossing corners |
