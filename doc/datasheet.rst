@@ -362,6 +362,8 @@ The device terms of each corner were fitted by benches/model.py, run by ``signof
      - 0.74
      - mV
 
+Fitted on and compared with the schematic core instead (``signoff sim signoff/vref.toml model --corner CORNER --schematic`` on commit f0b992c), the largest errors are 0.32, 0.28 and 0.74 mV at typical, slow_cold and fast_hot.
+
 VDD_MIN is taken at the corner's own temperature, and the minimum supply rises with temperature (section 4.2), so at 85 C the model releases its output at a supply up to 51 mV lower than the circuit does (0.669 against 0.720 V at slow_cold). The testbench model/tb_vref_model.sv checks the model in Icarus (``make model``).
 
 8 Application notes
