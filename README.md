@@ -67,7 +67,7 @@ The drawn core is judged by `signoff run signoff/core.toml` on the same commit, 
 | Output voltage with the extracted core (vref_core) | 0.499 to 0.566 V, open |
 | Planted layout fault (one R1 unit left out) | caught by LVS |
 
-`signoff run signoff/vref.toml` ends in SIGNOFF PASS. Its two planted faults are caught: a start-up kick that never releases fails the typical output row, and RS returning to ns two units early (22 units, in schematic and layout) fails the model row by 15.5 to 16.0 mV. `signoff run signoff/core.toml` ends in SIGNOFF OPEN, because signoff judges its row vref_core only when every block of the power-up bench is drawn, and the OTA and the start-up block are not. The PTAT pair's M1 is still in moderate inversion (gm UT / ID of 0.44 at fast_hot), because three shorter units each missed the mismatch or the drift row (design notes, section 1.3). Both items stand in signoff/pending. RELEASE_LINE
+`signoff run signoff/vref.toml` ends in SIGNOFF PASS. Its two planted faults are caught: a start-up kick that never releases fails the typical output row, and RS returning to ns two units early (22 units, in schematic and layout) fails the model row by 15.5 to 16.0 mV. `signoff run signoff/core.toml` ends in SIGNOFF OPEN, because signoff judges its row vref_core only when every block of the power-up bench is drawn, and the OTA and the start-up block are not. The PTAT pair's M1 is still in moderate inversion (gm UT / ID of 0.44 at fast_hot), because three shorter units each missed the mismatch or the drift row (design notes, section 1.3). Both items stand in signoff/pending. `signoff run --release`, tried on commit 5ba2f68, ended in `SIGNOFF PASS vref: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` for vref.toml and in `SIGNOFF FAIL core (not signed off): 5 passed; failed: spec; not applicable: lef, rebuilt, goals` for core.toml, where the open row vref_core counts as failed. No release is cut while vref_core stays open.
 
 The datasheet (doc/datasheet.rst) adds the figures that no row limits, each from the extracted core on commit 5ba2f68: a minimum operating supply of 0.720 V at worst (slow_cold, 85 C), output noise of 64.8 uV rms from 0.1 to 10 Hz and 125 uV rms from 10 Hz to 100 kHz at typical, a power-down current of 0.11 uA at fast_hot, and an area of about 15,700 um2, of which the core's 9074 um2 is drawn and the rest is an estimate.
 
