@@ -5,13 +5,13 @@ Aitlow voltage reference: datasheet
 1 Description
 =============
 
-Aitlow is a MOS-only voltage reference for the always-on domain of a power-management chip on IHP SG13G2. It delivers 0.50 to 0.57 V untrimmed from a 0.9 to 1.32 V supply, drifts by at most 64 ppm/C from -40 to 85 C, and draws 6.1 uA at 1.2 V and 27 C. No junction sits in its signal path, so it keeps its output down to a supply of 0.72 V.
+Aitlow is a MOS-only voltage reference for the always-on domain of a power-management chip on IHP SG13G2. It delivers 0.50 to 0.57 V untrimmed from a 0.9 to 1.32 V supply, drifts by at most 64 ppm/C from -40 to 85 C, and draws 6.1 uA at 1.2 V and 27 C. No junction sits in its signal path, so its output stays within 1 % down to a supply of 0.72 V.
 
 The output is the source-gate voltage of a dynamic-threshold PMOS (DTMOS), whose n-well is tied to its gate and which falls with temperature, plus the drop of a PTAT current across the summing resistor RS. The PTAT current comes from two NMOS at a current-density ratio N = 8 with R1 in the source of the sparser one, M2. A two-stage Miller OTA holds the drain nodes na and nb of the pair equal through a low-voltage cascode PMOS mirror, whose third leg feeds the output branch. The output is
 
-    vref = VSG,DT + K (RS / R1) V(R1),   K = 1, RS / R1 = 2, V(R1) = 77 mV at 27 C
+    vref = VSG,DT + K (RS / R1) V(R1),   K = 1, RS / R1 = 2
 
-where V(R1) is the difference of the two gate-source voltages. A start-up block injects a limited current into na at power-up and releases it once the mirror carries current. With en low it switches every branch off and pulls the output to vss.
+where V(R1) is the difference of the two gate-source voltages, 76.9 mV at the typical corner, 0.9 V and 27 C (temp bench of the sign-off run in section 4.1). A start-up block injects a limited current into na at power-up and releases it once the mirror carries current. With en low it switches every branch off and pulls the output to vss.
 
 The diagram below shows the signal flow, with net names as in the netlists.
 
