@@ -116,3 +116,20 @@ The supply current at ff_hot_bcs_0v9 is 8.21 uA. The 8 uA row applies at the typ
 The DC benches (ota, loop, temp) reach their operating point at several corners only after gmin or source stepping. While stepping, the rppd models warn that a terminal voltage exceeds vmax. The final points are on the live branch, with a core current of at least 0.73 uA in every run.
 
 Each run was made twice from the same commit, and both sets of figures were identical.
+
+## 7 Start-up and enable after the output pull-down
+
+Commit 5ba2f68 added an output pull-down to the start-up block (design notes, section 3.3), so the startup and enable benches were run once more at every crossing, on the schematic core with `signoff sim runs/crossings.toml BENCH --corner CORNER --schematic` on commit 22c92ce, whose cells are those of 5ba2f68. Every run met every row it was compared with, as the table below shows.
+
+| Corner           | startup: vref (V), settle_us | enable: vref_on (V), settle_on_us | enable: idd_off2_ua, vref_off_mv |
+|------------------|------------------------------|-----------------------------------|----------------------------------|
+| ss_cold_bcs_0v9  | 0.578, 21.6                  | 0.578, 15.9                       | 0.00018, 0.00003                 |
+| ss_cold_bcs_1v32 | 0.578, 9.09                  | 0.578, 12.3                       | 0.00069, 0.00002                 |
+| ff_hot_bcs_0v9   | 0.498, 3.71                  | 0.498, 11.4                       | 0.0868, 0.019                    |
+| ff_hot_wcs_0v9   | 0.477, 5.63                  | 0.477, 13.7                       | 0.0868, 0.019                    |
+| sf_cold_0v9      | 0.512, 11.8                  | 0.512, 15.0                       | 0.00048, 0.0001                  |
+| sf_hot_0v9       | 0.514, 5.73                  | 0.514, 13.3                       | 0.0216, 0.015                    |
+| fs_cold_0v9      | 0.551, 12.6                  | 0.551, 16.1                       | 0.00059, 0.00003                 |
+| fs_hot_0v9       | 0.550, 6.03                  | 0.550, 14.2                       | 0.0527, 0.0057                   |
+
+The start-up figures agree with section 3 (commit a905b28) to the digits given in vref, and settle_us is shorter by at most 0.1 us, so the wiring changes since that commit and the pull-down leave the power-up as it was. Re-enabling now starts from vref at vss, which lengthens settle_on_us by a few microseconds. The other benches of the crossings (temp, loop, ota, droop) were not run again.
