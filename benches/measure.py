@@ -12,6 +12,7 @@ A figure that cannot be computed is not printed, and the script exits non-zero,
 so that a garbled or missing table never reads as a pass.
 """
 
+import functools
 import math
 import os
 import sys
@@ -541,12 +542,8 @@ def core_at_operating_point(table):
     return core_current_ua(column(table, "vr1")[0])
 
 
-def core_at_top_supply(table):
-    return core_current_ua(interpolate(column(table, "vsupply"), column(table, "vr1"), MINSUPPLY_TOP))
-
-
-def core_at_stack_supply(table):
-    return core_current_ua(interpolate(column(table, "vsupply"), column(table, "vr1"), STACK_SUPPLY))
+def core_at_supply(table, supply):
+    return core_current_ua(interpolate(column(table, "vsupply"), column(table, "vr1"), supply))
 
 
 BENCHES = {
@@ -559,8 +556,8 @@ BENCHES = {
     "ota": (core_at_operating_point, ota_figures),
     "droop": (core_at_end, droop_figures),
     "inversion": (core_at_operating_point, inversion_figures),
-    "stack": (core_at_stack_supply, stack_figures),
-    "minsupply": (core_at_top_supply, minsupply_figures),
+    "stack": (functools.partial(core_at_supply, supply=STACK_SUPPLY), stack_figures),
+    "minsupply": (functools.partial(core_at_supply, supply=MINSUPPLY_TOP), minsupply_figures),
     "noise": (core_at_operating_point, noise_figures),
 }
 

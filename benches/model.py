@@ -230,14 +230,10 @@ def run_supply(folder):
     stimulus = "Vsupply supply 0 dc 1.32\nRsupply supply vdd 10\nRen     vdd    en  10k"
     table = run_table(folder, "supply", "supply sweep", body, stimulus,
                       f"dc vsupply {SUPPLY_HIGH} {SUPPLY_FLOOR} -0.001", "vsupply vref vr1")
-    supplies = measure.column(table, "vsupply")
-    vref = measure.column(table, "vref")
-    if not measure.alive(measure.core_current_ua(measure.interpolate(supplies, measure.column(table, "vr1"),
-                                                                     SUPPLY_LOW))):
+    if not measure.alive(measure.core_at_supply(table, SUPPLY_LOW)):
         raise ModelError("the core is off at 0.9 V in the supply sweep")
-    reference = measure.interpolate(supplies, vref, SUPPLY_LOW)
-    return {"LINE_SLOPE": line_slope(supplies, vref),
-            "VDD_MIN": measure.band_exit(supplies, vref, SUPPLY_LOW, reference)}
+    return {"LINE_SLOPE": line_slope(measure.column(table, "vsupply"), measure.column(table, "vref")),
+            "VDD_MIN": measure.minsupply_figures(table)["vdd_min_v"]}
 
 
 def run_enable(folder, supply):
@@ -301,23 +297,27 @@ def parse_model_sweep(text):
     return sweep
 
 
-def write_comparison(folder, model, transistors):
-    """Model and transistors side by side, for the datasheet's curve."""
-    with open(os.path.join(folder, "model.dat"), "w") as handle:
-        handle.write("temp transistors model\n")
-        for temp in SWEEP_TEMPS:
-            match = next(value for t, value in transistors.items() if abs(t - temp) < 1e-6)
-            handle.write(f"{temp:g} {match:.9e} {model[temp]:.9e}\n")
-
-
-def largest_error_mv(model, transistors):
-    errors = []
+def paired(model, transistors):
+    """(temperature, transistors, model) at each temperature of the model sweep."""
+    pairs = []
     for temp in SWEEP_TEMPS:
         matches = [value for t, value in transistors.items() if abs(t - temp) < 1e-6]
         if len(matches) != 1:
             raise ModelError(f"the transistor sweep has no single point at {temp:g} C")
-        errors.append(abs(model[temp] - matches[0]) * 1e3)
-    return max(errors)
+        pairs.append((temp, matches[0], model[temp]))
+    return pairs
+
+
+def largest_error_mv(model, transistors):
+    return max(abs(modelled - simulated) * 1e3 for _, simulated, modelled in paired(model, transistors))
+
+
+def write_comparison(folder, model, transistors):
+    """Model and transistors side by side, for the datasheet's curve."""
+    with open(os.path.join(folder, "model.dat"), "w") as handle:
+        handle.write("temp transistors model\n")
+        for temp, simulated, modelled in paired(model, transistors):
+            handle.write(f"{temp:g} {simulated:.9e} {modelled:.9e}\n")
 
 
 # ------------------------------------------------------------------------------
