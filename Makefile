@@ -20,22 +20,29 @@ tools:
 	done
 
 # ------------------------------------------------------------------------------
-# Drawn core
+# Drawn blocks
 # ------------------------------------------------------------------------------
+# one KLayout script a block, layout/BLOCK.py writes build/layout/BLOCK.gds
+DRAWN := $(basename $(notdir $(wildcard layout/core.py layout/ota.py layout/startup.py)))
+GDS   := $(DRAWN:%=build/layout/%.gds)
+
 layout: tools
 	@mkdir -p build/layout
-	@rm -f build/layout/core.gds
-	$(KLAYOUT) -zz -r layout/core.py
-	@test -s build/layout/core.gds || { echo "layout/core.py wrote no build/layout/core.gds" >&2; exit 1; }
+	@for block in $(DRAWN); do \
+	  rm -f build/layout/$$block.gds; \
+	  echo "$(KLAYOUT) -zz -r layout/$$block.py"; \
+	  $(KLAYOUT) -zz -r layout/$$block.py || exit 1; \
+	  test -s build/layout/$$block.gds || { echo "layout/$$block.py wrote no build/layout/$$block.gds" >&2; exit 1; }; \
+	done
 
-# layout picture and datasheet curves (doc/curves.py needs a PYTHON with matplotlib)
+# layout pictures and datasheet curves (doc/curves.py needs a PYTHON with matplotlib)
 figures: layout
-	$(KLAYOUT) -zz -r layout/plot.py
+	@for block in $(DRAWN); do $(KLAYOUT) -zz -rd block=$$block -r layout/plot.py || exit 1; done
 	$(PYTHON) doc/curves.py
 
 # LU.b and wide-metal spacing, measured by the project's own script
 rules: layout
-	$(PYTHON) layout/rules.py build/layout/core.gds
+	@for gds in $(GDS); do echo "$(PYTHON) layout/rules.py $$gds"; $(PYTHON) layout/rules.py $$gds || exit 1; done
 
 # ------------------------------------------------------------------------------
 # Main job: power-up at the typical corner

@@ -18,7 +18,10 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import measure  # noqa: E402
+import minsupply  # noqa: E402
+from table import (  # noqa: E402
+    BOLTZMANN_OVER_Q, MeasureError, VREF_WINDOW, alive, column, core_at_supply, core_current_ua,
+    core_over_sweep, first_crossing, interpolate, read_table, settled)
 
 # ------------------------------------------------------------------------------
 # Fit and sweep settings
@@ -64,7 +67,7 @@ def kelvin(celsius):
 
 
 def thermal_voltage(celsius):
-    return measure.BOLTZMANN_OVER_Q * kelvin(celsius)
+    return BOLTZMANN_OVER_Q * kelvin(celsius)
 
 
 def r1_basis(celsius, constants):
@@ -116,7 +119,7 @@ def static_vref(terms, constants, celsius):
 
 def line_slope(supplies, vref):
     """Slope over the specified supply range, its two ends."""
-    return ((measure.interpolate(supplies, vref, SUPPLY_HIGH) - measure.interpolate(supplies, vref, SUPPLY_LOW))
+    return ((interpolate(supplies, vref, SUPPLY_HIGH) - interpolate(supplies, vref, SUPPLY_LOW))
             / (SUPPLY_HIGH - SUPPLY_LOW))
 
 
@@ -126,13 +129,13 @@ def startup_terms(time, en, vref, supply):
     The points are taken on the swing from the level at en's rise, so that
     the fit does not rest on the output pull-down holding vref exactly at vss.
     """
-    enabled = measure.first_crossing(time, en, 0.5 * supply)
-    final = measure.settled(time, vref)
-    if not measure.VREF_WINDOW[0] <= final <= measure.VREF_WINDOW[1]:
+    enabled = first_crossing(time, en, 0.5 * supply)
+    final = settled(time, vref)
+    if not VREF_WINDOW[0] <= final <= VREF_WINDOW[1]:
         raise ModelError(f"vref settles at {final:.4f} V after en rises")
-    start = measure.interpolate(time, vref, enabled)
-    t10 = measure.first_crossing(time, vref, start + 0.1 * (final - start), enabled)
-    t90 = measure.first_crossing(time, vref, start + 0.9 * (final - start), enabled)
+    start = interpolate(time, vref, enabled)
+    t10 = first_crossing(time, vref, start + 0.1 * (final - start), enabled)
+    t90 = first_crossing(time, vref, start + 0.9 * (final - start), enabled)
     tau = (t90 - t10) / math.log(9.0)
     delay = t10 - enabled - tau * math.log(1.0 / 0.9)
     if delay < 0.0:
@@ -205,7 +208,7 @@ def run_probes(folder):
     if sorted(probes) != sorted(FIT_TEMPS):
         raise ModelError(f"probes.sp printed {len(probes)} of {len(FIT_TEMPS)} probe lines")
     for temp, values in probes.items():
-        if not measure.alive(measure.core_current_ua(values["vr1"])):
+        if not alive(core_current_ua(values["vr1"])):
             raise ModelError(f"the core is off in the probe at {temp:g} C")
     return probes
 
@@ -214,15 +217,15 @@ def run_table(folder, name, title, body, stimulus, analysis, vectors):
     control = "\n".join([analysis, "let vr1 = v(xdut.xcore.ns1)", "let vsupply = v(supply)",
                          "set wr_vecnames", "set wr_singlescale", f"wrdata {name}.dat {vectors}"])
     run_deck(folder, name, deck(title, body, stimulus, control))
-    return measure.read_table(os.path.join(folder, name + ".dat"))
+    return read_table(os.path.join(folder, name + ".dat"))
 
 
 def run_sweep(folder):
     table = run_table(folder, "sweep", "temperature sweep", LIVE, DC_SUPPLY,
                       "dc temp -40 85 5", "vref vr1")
-    if not measure.alive(measure.core_over_sweep(table)):
+    if not alive(core_over_sweep(table)):
         raise ModelError("the core is off somewhere in the temperature sweep")
-    return dict(zip(measure.column(table, "temp-sweep"), measure.column(table, "vref")))
+    return dict(zip(column(table, "temp-sweep"), column(table, "vref")))
 
 
 def run_supply(folder):
@@ -230,10 +233,10 @@ def run_supply(folder):
     stimulus = "Vsupply supply 0 dc 1.32\nRsupply supply vdd 10\nRen     vdd    en  10k"
     table = run_table(folder, "supply", "supply sweep", body, stimulus,
                       f"dc vsupply {SUPPLY_HIGH} {SUPPLY_FLOOR} -0.001", "vsupply vref vr1")
-    if not measure.alive(measure.core_at_supply(table, SUPPLY_LOW)):
+    if not alive(core_at_supply(table, SUPPLY_LOW)):
         raise ModelError("the core is off at 0.9 V in the supply sweep")
-    return {"LINE_SLOPE": line_slope(measure.column(table, "vsupply"), measure.column(table, "vref")),
-            "VDD_MIN": measure.minsupply_figures(table)["vdd_min_v"]}
+    return {"LINE_SLOPE": line_slope(column(table, "vsupply"), column(table, "vref")),
+            "VDD_MIN": minsupply.measure(table)["vdd_min_v"]}
 
 
 def run_enable(folder, supply):
@@ -245,8 +248,8 @@ def run_enable(folder, supply):
         "Cen     en     0      50f"])
     table = run_table(folder, "enable", "start-up after en rises", "", stimulus,
                       f"tran 20n {STOP:g}", "vref en")
-    return startup_terms(measure.column(table, "time"), measure.column(table, "en"),
-                         measure.column(table, "vref"), supply)
+    return startup_terms(column(table, "time"), column(table, "en"),
+                         column(table, "vref"), supply)
 
 
 # ------------------------------------------------------------------------------
@@ -340,12 +343,12 @@ def main():
         model = run_model(folder, write_fit(folder, terms))
         error = largest_error_mv(model, transistors)
         write_comparison(folder, model, transistors)
-    except (ModelError, measure.MeasureError, OSError) as error:
+    except (ModelError, MeasureError, OSError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
     for name, value in terms.items():
         print(f"{name.lower()} = {value:.6g}")
-    print(f"i_core_ua = {measure.core_current_ua(probes[27.0]['vr1']):.6g}")
+    print(f"i_core_ua = {core_current_ua(probes[27.0]['vr1']):.6g}")
     print(f"error_mv = {error:.6g}")
     return 0
 

@@ -32,7 +32,7 @@ wrdata noise.dat onoise vr1
 
 * Integrated contribution of every noise source, 10 Hz to 100 kHz. The
 * per-device totals that ngspice prints beside them are wrong for OSDI
-* devices, so measure.py adds up the sources itself.
+* devices, so noise.py adds up the sources itself.
 noise v(vref) vsupply dec 20 10 100k 1
 print all > noise_sources.txt
 .endc

@@ -26,7 +26,9 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-import measure  # noqa: E402
+import loop  # noqa: E402
+from table import (  # noqa: E402
+    MeasureError, alive, box_drift_ppm, column, complex_column, read_table)
 
 # ------------------------------------------------------------------------------
 # Runs and figures
@@ -221,7 +223,7 @@ def simulate(bench, corner, schematic):
             currents += [float(value) for value in CORE_CURRENT.findall(line)]
     if not currents:
         raise CurveError(f"{text} printed no core current, see {log}")
-    if not all(measure.alive(current) for current in currents):
+    if not all(alive(current) for current in currents):
         raise CurveError(f"{text}: the core carries {min(currents):.3g} uA, it did not start")
 
     match = re.search(r"runs in (\S+)", result.stdout)
@@ -230,8 +232,8 @@ def simulate(bench, corner, schematic):
     spec_folder = os.path.join(ROOT, match.group(1))
     folder = os.path.join(spec_folder, bench, RUN_FOLDERS.get(bench, "{corner}").format(corner=corner))
     try:
-        table = measure.read_table(os.path.join(folder, bench + ".dat"))
-    except measure.MeasureError as error:
+        table = read_table(os.path.join(folder, bench + ".dat"))
+    except MeasureError as error:
         raise CurveError(f"{bench} at {corner}: {error}")
     return Run(table, *run_header(folder), netlist_source(spec_folder))
 
@@ -301,9 +303,9 @@ def plot_temp(pyplot, runs, commit):
     for corner, run in runs.items():
         if run.supply != DRIFT_SUPPLY:
             raise CurveError(f"the temp run at {corner} ran at {run.supply:g} V, not {DRIFT_SUPPLY:g} V")
-        temps = measure.column(run.table, "temp-sweep")
-        vref = measure.column(run.table, "vref")
-        drift = measure.box_drift_ppm(vref, max(temps) - min(temps))
+        temps = column(run.table, "temp-sweep")
+        vref = column(run.table, "vref")
+        drift = box_drift_ppm(vref, max(temps) - min(temps))
         label = f"{corner_label(corner, run, supply=False, temperature=False)}, {drift:.0f} ppm/C"
         axes.plot(temps, [value * 1e3 for value in vref], color=COLOURS[corner], label=label)
     finish_axes(axes, "Temperature (C)", "vref (mV)", headroom=0.3)
@@ -313,9 +315,9 @@ def plot_temp(pyplot, runs, commit):
 def plot_line(pyplot, runs, commit):
     figure, (axes,) = new_figure(pyplot)
     for corner, run in runs.items():
-        supply = measure.column(run.table, "vsupply")
-        vref = measure.column(run.table, "vref")
-        regulation = measure.box_drift_ppm(vref, max(supply) - min(supply)) * 1e-4
+        supply = column(run.table, "vsupply")
+        vref = column(run.table, "vref")
+        regulation = box_drift_ppm(vref, max(supply) - min(supply)) * 1e-4
         label = f"{corner_label(corner, run, supply=False)}, {regulation:.2f} %/V"
         axes.plot(supply, [value * 1e3 for value in vref], color=COLOURS[corner], label=label)
     finish_axes(axes, "Supply (V)", "vref (mV)", headroom=0.3)
@@ -325,8 +327,8 @@ def plot_line(pyplot, runs, commit):
 def plot_psrr(pyplot, runs, commit):
     figure, (axes,) = new_figure(pyplot)
     for corner, run in runs.items():
-        freqs = measure.column(run.table, "frequency")
-        rejection = [-20.0 * math.log10(abs(value)) for value in measure.complex_column(run.table, "vref")]
+        freqs = column(run.table, "frequency")
+        rejection = [-20.0 * math.log10(abs(value)) for value in complex_column(run.table, "vref")]
         axes.plot(freqs, rejection, color=COLOURS[corner], label=corner_label(corner, run))
     finish_axes(axes, "Frequency (Hz)", "Supply rejection (dB)", log_x=True)
     save(pyplot, figure, "psrr", "Supply rejection, 10 pF load", runs, commit)
@@ -335,14 +337,14 @@ def plot_psrr(pyplot, runs, commit):
 def plot_loop(pyplot, runs, commit):
     figure, (magnitude, phase) = new_figure(pyplot, rows=2)
     for corner, run in runs.items():
-        freqs = measure.column(run.table, "frequency")
-        gains = [measure.tian_loop_gain(*values) for values in zip(
-            measure.complex_column(run.table, "va_v"), measure.complex_column(run.table, "vb_v"),
-            measure.complex_column(run.table, "ip_i"))]
-        margin, crossover = measure.phase_margin(freqs, gains)
+        freqs = column(run.table, "frequency")
+        gains = [loop.tian_loop_gain(*values) for values in zip(
+            complex_column(run.table, "va_v"), complex_column(run.table, "vb_v"),
+            complex_column(run.table, "ip_i"))]
+        margin, crossover = loop.phase_margin(freqs, gains)
         label = f"{corner_label(corner, run)}, PM {margin:.0f} deg at {crossover * 1e-3:.0f} kHz"
         magnitude.plot(freqs, [20.0 * math.log10(abs(gain)) for gain in gains], color=COLOURS[corner], label=label)
-        phase.plot(freqs, measure.unwrapped_phase(gains), color=COLOURS[corner], label=corner)
+        phase.plot(freqs, loop.unwrapped_phase(gains), color=COLOURS[corner], label=corner)
     magnitude.axhline(0.0, color="gray", linewidth=0.6)
     phase.axhline(-180.0, color="gray", linewidth=0.6)
     magnitude.set_xscale("log")
@@ -359,9 +361,9 @@ def plot_loop(pyplot, runs, commit):
 def plot_startup(pyplot, runs, commit):
     figure, (axes,) = new_figure(pyplot)
     for corner, run in runs.items():
-        time = [value * 1e6 for value in measure.column(run.table, "time")]
-        axes.plot(time, measure.column(run.table, "vdd"), color=COLOURS[corner], linestyle="--", linewidth=0.8)
-        axes.plot(time, measure.column(run.table, "vref"), color=COLOURS[corner], label=corner_label(corner, run))
+        time = [value * 1e6 for value in column(run.table, "time")]
+        axes.plot(time, column(run.table, "vdd"), color=COLOURS[corner], linestyle="--", linewidth=0.8)
+        axes.plot(time, column(run.table, "vref"), color=COLOURS[corner], label=corner_label(corner, run))
     finish_axes(axes, "Time (us)", "vdd dashed, vref solid (V)", headroom=0.35)
     save(pyplot, figure, "startup", "Power-up from a 10 us supply ramp, en tied to vdd", runs, commit)
 
@@ -369,8 +371,8 @@ def plot_startup(pyplot, runs, commit):
 def plot_noise(pyplot, runs, commit):
     figure, (axes,) = new_figure(pyplot)
     for corner, run in runs.items():
-        freqs = measure.column(run.table, "frequency")
-        density = [value * 1e9 for value in measure.column(run.table, "onoise")]
+        freqs = column(run.table, "frequency")
+        density = [value * 1e9 for value in column(run.table, "onoise")]
         axes.plot(freqs, density, color=COLOURS[corner], label=corner_label(corner, run))
     axes.set_yscale("log")
     finish_axes(axes, "Frequency (Hz)", "Output noise (nV/sqrt(Hz))", log_x=True)
@@ -380,9 +382,9 @@ def plot_noise(pyplot, runs, commit):
 def plot_model(pyplot, runs, commit):
     figure, (axes,) = new_figure(pyplot)
     for corner, run in runs.items():
-        temps = measure.column(run.table, "temp")
+        temps = column(run.table, "temp")
         errors = [(model - transistors) * 1e3 for model, transistors in
-                  zip(measure.column(run.table, "model"), measure.column(run.table, "transistors"))]
+                  zip(column(run.table, "model"), column(run.table, "transistors"))]
         label = f"{corner_label(corner, run)}, largest {max(abs(e) for e in errors):.2f} mV"
         axes.plot(temps, errors, color=COLOURS[corner], marker=".", label=label)
     axes.axhline(0.0, color="gray", linewidth=0.6)
@@ -422,7 +424,7 @@ def main(argv):
         for curve in curves:
             runs = simulate_corners(CURVES[curve][0], options.schematic)
             PLOTS[curve](pyplot, runs, commit)
-    except (CurveError, measure.MeasureError) as error:
+    except (CurveError, MeasureError) as error:
         print(f"curves.py: {error}", file=sys.stderr)
         return 1
     return 0

@@ -115,7 +115,7 @@ With en low, the output leg is off and the 10 pF load drains only through RS and
 4.1 Interpolation on a falling sweep
 ------------------------------------
 
-The first interpolation in measure.py assumed a rising sweep, so a temperature sweep from hot to cold raised an error instead of giving V(R1) at 27 C. The test of both sweep orders found it, and the interpolation now reverses a falling sweep first.
+The first interpolation of the bench figures (now in benches/table.py) assumed a rising sweep, so a temperature sweep from hot to cold raised an error instead of giving V(R1) at 27 C. The test of both sweep orders found it, and the interpolation now reverses a falling sweep first.
 
 5 Schematic against extracted core
 ==================================

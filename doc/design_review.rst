@@ -44,8 +44,8 @@ The plan was reviewed by reading, against the specification, before design work.
    * - R6
      - A start-up that stalls at a wrong but steady level passes the settling row.
      - Minor
-     - measure.py voids every figure when the core current is under a tenth of nominal, and voids settle_us when the final vref lies outside 0.45 to 0.60 V.
-     - Tests of measure.py with a dead core and a wrong level. The planted fault kick_never_releases fails row vref_typical (0.607 V, and 11.7 uA of supply current). At typical and 0.9 V the stuck kick leaves vref at 0.573 V, inside the window, so the void of settle_us does not show there.
+     - The bench scripts void every figure when the core current is under a tenth of nominal, and voids settle_us when the final vref lies outside 0.45 to 0.60 V.
+     - Tests of the bench scripts with a dead core and a wrong level. The planted fault kick_never_releases fails row vref_typical (0.607 V, and 11.7 uA of supply current). At typical and 0.9 V the stuck kick leaves vref at 0.573 V, inside the window, so the void of settle_us does not show there.
    * - R7
      - A release point with three times margin at slow could not also stay off over the OTA's output swing.
      - Minor

@@ -8,7 +8,10 @@ import subprocess
 import sys
 import tempfile
 
-import measure
+import loop
+import noise
+import startup
+import table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -23,7 +26,7 @@ def close(value, expected, tolerance):
 def raises(function, *args):
     try:
         function(*args)
-    except measure.MeasureError:
+    except table.MeasureError:
         return
     raise AssertionError(f"{function.__name__} accepted bad input")
 
@@ -38,11 +41,11 @@ def write_table(columns, rows):
 
 
 def table_of(columns, rows):
-    return measure.read_table(write_table(columns, rows))
+    return table.read_table(write_table(columns, rows))
 
 
 def run_main(bench, path, environment=None):
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), bench, path],
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", bench + ".py"), path],
                             capture_output=True, text=True, env=environment)
     figures = {}
     for line in result.stdout.splitlines():
@@ -57,13 +60,13 @@ def run_main(bench, path, environment=None):
 def test_average_of_a_ramp_on_uneven_steps():
     times = [0.0, 1.0, 1.5, 4.0, 10.0]
     values = [2.0 * t for t in times]
-    close(measure.average(times, values, 1.0, 4.0), 5.0, 1e-12)
-    close(measure.average(times, values, 0.5, 2.0), 2.5, 1e-12)
+    close(table.average(times, values, 1.0, 4.0), 5.0, 1e-12)
+    close(table.average(times, values, 0.5, 2.0), 2.5, 1e-12)
 
 
 def test_average_window_outside_the_run_fails():
-    raises(measure.average, [0.0, 1.0], [1.0, 1.0], 0.5, 2.0)
-    raises(measure.average, [0.0, 1.0], [1.0, 1.0], 0.8, 0.2)
+    raises(table.average, [0.0, 1.0], [1.0, 1.0], 0.5, 2.0)
+    raises(table.average, [0.0, 1.0], [1.0, 1.0], 0.8, 0.2)
 
 
 def test_settling_of_a_rising_exponential():
@@ -71,7 +74,7 @@ def test_settling_of_a_rising_exponential():
     times = [k * 1e-8 for k in range(5001)]
     values = [0.5 * (1 - math.exp(-t / tau)) for t in times]
     expected = tau * math.log(100)
-    close(measure.settling_time(times, values, 0.0, 0.5), expected, 2e-8)
+    close(table.settling_time(times, values, 0.0, 0.5), expected, 2e-8)
 
 
 def test_settling_of_a_falling_exponential_and_a_late_start():
@@ -79,33 +82,33 @@ def test_settling_of_a_falling_exponential_and_a_late_start():
     times = [k * 1e-8 for k in range(5001)]
     values = [0.5 * (1 + math.exp(-t / tau)) for t in times]
     expected = tau * math.log(100)
-    close(measure.settling_time(times, values, 0.0, 0.5), expected, 2e-8)
-    close(measure.settling_time(times, values, 5e-6, 0.5), expected - 5e-6, 2e-8)
+    close(table.settling_time(times, values, 0.0, 0.5), expected, 2e-8)
+    close(table.settling_time(times, values, 5e-6, 0.5), expected - 5e-6, 2e-8)
 
 
 def test_settling_is_never_negative():
     times = [0.0, 1e-6, 2e-6]
-    close(measure.settling_time(times, [0.5, 0.5, 0.5], 1e-6, 0.5), 0.0, 0.0)
+    close(table.settling_time(times, [0.5, 0.5, 0.5], 1e-6, 0.5), 0.0, 0.0)
 
 
 def test_settling_takes_the_last_exit():
     times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
     values = [0.0, 1.0, 1.0, 1.2, 1.0, 1.0]
-    close(measure.settling_time(times, values, 0.0, 1.0), 4.0, 1e-12)
+    close(table.settling_time(times, values, 0.0, 1.0), 4.0, 1e-12)
 
 
 def test_first_crossing_of_a_ramp():
     times = [0.0, 1.0, 2.0, 3.0]
     values = [0.0, 0.1, 0.3, 0.3]
-    close(measure.first_crossing(times, values, 0.2), 1.5, 1e-12)
-    raises(measure.first_crossing, times, values, 0.4)
+    close(table.first_crossing(times, values, 0.2), 1.5, 1e-12)
+    raises(table.first_crossing, times, values, 0.4)
 
 
 def test_box_drift_in_both_orders():
     rising = [0.99, 1.0, 1.01]
-    close(measure.box_drift_ppm(rising, 125.0), 0.02 / 125.0 * 1e6, 1e-9)
-    close(measure.box_drift_ppm(list(reversed(rising)), 125.0), 0.02 / 125.0 * 1e6, 1e-9)
-    close(measure.box_drift_ppm([1.0, 1.01, 0.99], 125.0), 0.02 / 125.0 * 1e6, 1e-9)
+    close(table.box_drift_ppm(rising, 125.0), 0.02 / 125.0 * 1e6, 1e-9)
+    close(table.box_drift_ppm(list(reversed(rising)), 125.0), 0.02 / 125.0 * 1e6, 1e-9)
+    close(table.box_drift_ppm([1.0, 1.01, 0.99], 125.0), 0.02 / 125.0 * 1e6, 1e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -129,14 +132,14 @@ def test_tian_reduction_recovers_a_loaded_loop():
         gain = two_pole(frequency)
         impedance_out, impedance_in = 5e3, 20e3 / (1 + 1j * frequency / 1e4)
         expected = gain * impedance_in / (impedance_in + impedance_out)
-        found = measure.tian_loop_gain(*probe_data(gain, impedance_out, impedance_in))
+        found = loop.tian_loop_gain(*probe_data(gain, impedance_out, impedance_in))
         assert abs(found - expected) <= 1e-9 * abs(expected), (found, expected)
 
 
 def test_phase_margin_of_a_two_pole_loop():
     frequencies = [10 ** (1 + k / 20) for k in range(121)]
     gains = [two_pole(f) for f in frequencies]
-    margin, crossover = measure.phase_margin(frequencies, gains)
+    margin, crossover = loop.phase_margin(frequencies, gains)
     close(margin, 52.558, 0.3)
     close(crossover, 78.61e3, 0.01 * 78.61e3)
 
@@ -144,13 +147,13 @@ def test_phase_margin_of_a_two_pole_loop():
 def test_phase_margin_refuses_positive_feedback():
     frequencies = [10 ** (1 + k / 20) for k in range(121)]
     gains = [-two_pole(f) for f in frequencies]
-    raises(measure.phase_margin, frequencies, gains)
+    raises(loop.phase_margin, frequencies, gains)
 
 
 def test_unity_crossing_of_an_integrator():
     frequencies = [10 ** (k / 10) for k in range(81)]
     gains = [1e5 / (1j * f) for f in frequencies]
-    close(measure.unity_crossing(frequencies, gains), 1e5, 1e3)
+    close(table.unity_crossing(frequencies, gains), 1e5, 1e3)
 
 
 def test_loop_bench_on_a_known_ngspice_loop():
@@ -178,7 +181,7 @@ def startup_rows(final=0.53, vr1=0.078, tau=2e-6, kick_release=5e-6):
         na = 0.25 * (1 - math.exp(-max(0.0, t - 3e-6) / 1e-6)) if t > 3e-6 else 0.0
         vcp = supply - 0.6 if t > 3e-6 else supply
         gate = 0.0 if t < kick_release else supply
-        bottom = gate - 0.1e-6 * measure.R_SENSE
+        bottom = gate - 0.1e-6 * startup.R_SENSE
         rows.append((t, vref, supply, 6e-6, vr1, na, vcp, gate, bottom))
     return ["time", "vref", "vdd", "idd", "vr1", "na", "vcp", "sn", "sl"], rows
 
@@ -463,7 +466,7 @@ def noise_folder(vr1=0.078, rppd_power_share=0.3, source_lines=None, total_scale
             ("n.xdut.xota.xpa.nsg13_lv_pmos_flicker", transistor),
             ("n.xdut.xota.xpa.nsg13_lv_pmos_idid", transistor),
         ]
-    with open(os.path.join(folder, measure.NOISE_SOURCES), "w") as handle:
+    with open(os.path.join(folder, noise.NOISE_SOURCES), "w") as handle:
         handle.write("inoise_total = 7.0e-02\n")
         handle.write("inoise_total_n.xdut.xcore.x2.nr1 = 3.0e-03\n")
         handle.write(f"onoise_total = {math.sqrt(power) * total_scale:.10e}\n")
@@ -479,17 +482,17 @@ def run_noise(folder):
 def test_band_power_of_white_and_flicker_noise():
     frequencies = [0.1 * 10 ** (k / 10) for k in range(61)]
     white = [100e-9] * len(frequencies)
-    close(measure.band_power(frequencies, white, 10.0, 100e3), WHITE * (100e3 - 10.0), 1e-9 * WHITE * 1e5)
+    close(noise.band_power(frequencies, white, 10.0, 100e3), WHITE * (100e3 - 10.0), 1e-9 * WHITE * 1e5)
     flicker = [1e-6 / math.sqrt(f) for f in frequencies]
-    close(measure.band_power(frequencies, flicker, 0.1, 10.0), FLICKER * math.log(100.0), 1e-9 * FLICKER)
-    close(measure.band_power(frequencies, flicker, 0.15, 7.0), FLICKER * math.log(7.0 / 0.15), 1e-9 * FLICKER)
+    close(noise.band_power(frequencies, flicker, 0.1, 10.0), FLICKER * math.log(100.0), 1e-9 * FLICKER)
+    close(noise.band_power(frequencies, flicker, 0.15, 7.0), FLICKER * math.log(7.0 / 0.15), 1e-9 * FLICKER)
 
 
 def test_band_power_outside_the_sweep_fails():
     frequencies = [1.0, 10.0, 100.0]
-    raises(measure.band_power, frequencies, [1.0, 1.0, 1.0], 0.1, 10.0)
-    raises(measure.band_power, frequencies, [1.0, 1.0, 1.0], 10.0, 1e3)
-    raises(measure.band_power, frequencies[::-1], [1.0, 1.0, 1.0], 1.0, 10.0)
+    raises(noise.band_power, frequencies, [1.0, 1.0, 1.0], 0.1, 10.0)
+    raises(noise.band_power, frequencies, [1.0, 1.0, 1.0], 10.0, 1e3)
+    raises(noise.band_power, frequencies[::-1], [1.0, 1.0, 1.0], 1.0, 10.0)
 
 
 def test_noise_figures_of_a_known_spectrum():
@@ -528,12 +531,12 @@ def test_noise_sources_that_miss_the_total_fail():
 
 def test_noise_with_a_missing_or_garbled_source_list_fails():
     folder = noise_folder()
-    os.remove(os.path.join(folder, measure.NOISE_SOURCES))
+    os.remove(os.path.join(folder, noise.NOISE_SOURCES))
     code, figures = run_noise(folder)
     assert code != 0 and not figures
 
     folder = noise_folder()
-    with open(os.path.join(folder, measure.NOISE_SOURCES), "a") as handle:
+    with open(os.path.join(folder, noise.NOISE_SOURCES), "a") as handle:
         handle.write("onoise_total_n.xdut.xota.xpb.nsg13_lv_pmos_idid = abc\n")
     code, figures = run_noise(folder)
     assert code != 0 and not figures
@@ -541,7 +544,7 @@ def test_noise_with_a_missing_or_garbled_source_list_fails():
 
 def test_noise_voids_its_figures_on_a_dead_core():
     folder = noise_folder(vr1=0.005)
-    os.remove(os.path.join(folder, measure.NOISE_SOURCES))
+    os.remove(os.path.join(folder, noise.NOISE_SOURCES))
     code, figures = run_noise(folder)
     assert code == 0
     assert set(figures) == {"i_core_ua"}
@@ -571,10 +574,13 @@ def test_garbled_tables_fail():
         assert code != 0 and not figures, text
 
 
-def test_unknown_bench_fails():
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), "nobench", "x"],
-                            capture_output=True, text=True)
-    assert result.returncode != 0
+def test_usage_errors_fail():
+    script = os.path.join(ROOT, "benches", "temp.py")
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    for arguments in (["a.dat", "b.dat"], []):
+        result = subprocess.run([sys.executable, script] + arguments, capture_output=True, text=True,
+                                env=environment)
+        assert result.returncode != 0 and not result.stdout, arguments
 
 
 def test_enable_voids_its_figures_when_the_core_stays_off():

@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# startup.py -- figures of the power-up bench
+# ==============================================================================
+import sys
+
+from table import MeasureError, VREF_WINDOW, average, column, core_at_end, first_crossing, interpolate, run, settled, settling_time
+
+RAMP_END = 11.0e-6       # supply ramp runs from 1 us to 11 us
+R_SENSE = 50.9e3         # start-up sense resistor, 200 squares of rppd
+
+
+def measure(table):
+    time = column(table, "time")
+    end = time[-1]
+    figures = {}
+    vref = column(table, "vref")
+    final = settled(time, vref)
+    figures["vref"] = final
+    figures["idd_ua"] = average(time, column(table, "idd"), end - 20e-6, end) * 1e6
+    if VREF_WINDOW[0] <= final <= VREF_WINDOW[1]:
+        figures["settle_us"] = settling_time(time, vref, RAMP_END, final) * 1e6
+
+    supply = interpolate(time, column(table, "vdd"), RAMP_END)
+    figures["vcp_drop"] = supply - interpolate(time, column(table, "vcp"), RAMP_END)
+    na = column(table, "na")
+    na_final = settled(time, na)
+    figures["t_na90_us"] = first_crossing(time, na, 0.9 * na_final) * 1e6
+
+    sense = [(top - bottom) / R_SENSE for top, bottom in zip(column(table, "sn"), column(table, "sl"))]
+    figures["i_sense_ua"] = settled(time, sense) * 1e6
+    figures["i_release_ua"] = release_current(time, column(table, "vdd"), column(table, "sn"), sense) * 1e6
+    return figures
+
+
+def release_current(time, supply, gate, sense):
+    """Sense current at the last sample where the kick gate is below half of vdd."""
+    armed = [index for index, (top, node) in enumerate(zip(supply, gate)) if node < 0.5 * top]
+    if not armed:
+        raise MeasureError("the kick gate never sat low")
+    last = armed[-1]
+    if time[last] > time[-1] - 10e-6:
+        raise MeasureError("the kick never released")
+    return sense[last]
+
+
+if __name__ == "__main__":
+    sys.exit(run("startup", core_at_end, measure))

@@ -99,10 +99,10 @@ The folders hold the parts listed below.
 | Folder | Content |
 |---|---|
 | cells | one subcircuit a file: ptat, mirror, ctat, core, ota, startup and the top level vref |
-| benches | ngspice testbenches, measure.py, which turns their tables into figures, and model.py, the command bench that fits and checks the model |
+| benches | ngspice testbenches, each with the script beside it that turns its table into figures, table.py, the table reader that they share, and model.py, the command bench that fits and checks the model |
 | layout | core.py, which draws the core, rules.py, which measures two kit rules, and plot.py, which draws doc/figures/core_layout.png |
 | signoff | vref.toml and core.toml, the locked limits they include, and the pending list |
 | model | the real-number model, its self-checking testbench and the temperature sweep that model.py runs |
-| tests | tests of measure.py, model.py, area.py, the rule script, the model testbench and the loop bench wiring, test cases and planted faults |
+| tests | tests of the bench scripts, model.py, area.py, the rule script, the model testbench and the loop bench wiring, test cases and planted faults |
 | doc | datasheet, design review, design notes, figures, and curves.py and area.py, which make the curves and the area estimate |
 | runs | recorded results of runs outside CI, and runs/crossings.toml, which holds the crossing corners |
