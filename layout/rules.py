@@ -105,7 +105,11 @@ def read_gds(path, numbers):
     regions = {}
     for name, (layer, datatype) in numbers.items():
         index = layout.find_layer(layer, datatype)
-        region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+        # Copy the shapes flat. A Region made straight from the iterator reads
+        # through it into the layout, and KLayout 0.30.8 frees that layout on return.
+        region = db.Region()
+        if index is not None:
+            region.insert(top.begin_shapes_rec(index))
         regions[name] = region.merged()
     return regions, layout.dbu
 
