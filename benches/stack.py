@@ -15,19 +15,26 @@ def measure(table):
     margins = [vsd - vsat for vsd, vsat in zip(column(table, "tail_vsd"), column(table, "tail_vsat"))]
     figures = {}
     figures["stack_margin_mv"] = interpolate(supplies, margins, STACK_SUPPLY) * 1e3
-    figures["stack_supply_min"] = zero_crossing(supplies, margins)
+    lowest = zero_crossing(supplies, margins)
+    if lowest is None:
+        figures["stack_supply_below"] = min(supplies)
+    else:
+        figures["stack_supply_min"] = lowest
     return figures
 
 
 def zero_crossing(xs, ys):
-    """x at which y first falls through zero, walking from the largest x down."""
+    """x at which y first falls through zero, walking from the largest x down.
+
+    None when y stays positive down to the sweep's floor.
+    """
     pairs = sorted(zip(xs, ys), reverse=True)
     if pairs[0][1] <= 0:
         raise MeasureError("the margin is not positive at the top of the sweep")
     for (x0, y0), (x1, y1) in zip(pairs, pairs[1:]):
         if y1 <= 0 < y0:
             return x0 + (x1 - x0) * y0 / (y0 - y1)
-    raise MeasureError("the margin never falls through zero in the sweep")
+    return None
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@ Cload   vref 0 10p
 * schematic core.
 .control
 save v(supply) v(xdut.xcore.ns1) @n.xdut.xota.xpt.nsg13_lv_pmos[vds] @n.xdut.xota.xpt.nsg13_lv_pmos[vdss]
-dc vsupply 1.32 0.7 -0.01
+dc vsupply 1.32 0.5 -0.01
 let vsupply = v(supply)
 let vr1 = v(xdut.xcore.ns1)
 let tail_vsd = abs(@n.xdut.xota.xpt.nsg13_lv_pmos[vds])

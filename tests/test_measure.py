@@ -368,10 +368,18 @@ def test_stack_margin_and_lowest_supply_in_both_sweep_orders():
         close(figures["stack_supply_min"], 0.8, 1e-9)
 
 
-def test_stack_margin_that_never_closes_fails():
-    code, figures = run_main("stack", write_table(["v-sweep", "vsupply", "vr1", "tail_vsd", "tail_vsat"],
-                                                  stack_rows(bottom=0.85)))
-    assert code != 0
+def test_stack_margin_that_never_closes_reports_the_floor():
+    for rows in (stack_rows(bottom=0.85), stack_rows(bottom=0.85)[::-1]):
+        code, figures = run_main("stack", write_table(["v-sweep", "vsupply", "vr1", "tail_vsd", "tail_vsat"], rows))
+        assert code == 0
+        close(figures["stack_supply_below"], 0.85, 1e-9)
+        assert "stack_supply_min" not in figures
+
+
+def test_stack_margin_closed_at_the_top_fails():
+    rows = [(supply, supply, 0.078, vsd - 1.0, vsat) for supply, _, _, vsd, vsat in stack_rows()]
+    code, figures = run_main("stack", write_table(["v-sweep", "vsupply", "vr1", "tail_vsd", "tail_vsat"], rows))
+    assert code != 0 and not figures
 
 
 def minsupply_rows(vref_of, top=0.9, bottom=0.5, step=0.001):
