@@ -19,4 +19,4 @@ The table below gives the outcome for each bench.
 | inversion | 1   | 1   | gm_ut_id_m1 0.47563, vds2_ut 6.9747 |
 | stack     | 1   | 0   | both exit 1, "the margin never falls through zero in the sweep" |
 
-The stack bench failed in both scripts with the same message, which now names the bench's own script instead of measure.py. That failure is the one that the stack bench's wider sweep (from 1.32 to 0.5 V) removed afterwards. The model bench, which imports the shared reader and the minimum-supply script, ran the same way and printed error_mv 0.32016 and vdd_min 0.66447, the figures that the closing record of commit d020ae1 gives.
+The stack bench failed in both scripts with the same message, which now names the bench's own script instead of measure.py. That failure is the one that the stack bench's wider sweep (from 1.32 to 0.5 V) removed afterwards. The model bench, which imports the shared reader and the minimum-supply script, ran the same way and printed error_mv 0.32016 and vdd_min 0.66447, as the same run on commit d020ae1 did.
