@@ -3,12 +3,13 @@
 # model.py -- fit and check of the real-number model
 # ==============================================================================
 """Fits the device terms of model/vref_model.sv at one corner and compares the
-model with a transistor temperature sweep of the same circuit.
+model with a transistor temperature sweep of the same circuit, and its minimum
+supply with that of the transistors.
 
 Run by signoff as a command bench: the decks include $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, so the core is the extracted one whenever it is drawn. The
-script prints error_mv and the fitted terms, and exits non-zero when a
-simulation, the fit or Icarus fails.
+script prints error_mv, vdd_min_error_mv and the fitted terms, and exits
+non-zero when a simulation, the fit or Icarus fails.
 """
 
 import math
@@ -35,6 +36,14 @@ SUPPLY_FLOOR = 0.5
 EN_RISE = 5.0e-6
 STOP = 100.0e-6
 CONSTANTS = ("N", "RS_R1", "K", "T0_C")
+
+# The dropout law is fitted at three inner temperatures and compared at the
+# ends of the range, where it extrapolates, so that the comparison can fail.
+# The comparison temperatures are those of model/sweep_vref_model.sv.
+DROPOUT_FIT_TEMPS = (-25.0, 27.0, 70.0)
+DROPOUT_CHECK_TEMPS = (-40.0, 85.0)
+DROPOUT_NAMES = {-40.0: "cold", 85.0: "hot"}
+DROPOUT_STEP = 0.001
 
 
 class ModelError(Exception):
@@ -115,6 +124,28 @@ def static_vref(terms, constants, celsius):
     vsg = sum(a * b for a, b in zip(vsg_basis(celsius, constants),
                                     (terms["VSG_VX"], terms["VSG_VSG0"], terms["VSG_ETA"])))
     return vsg + constants["K"] * constants["RS_R1"] * r1
+
+
+def dropout_basis(celsius, constants):
+    """VDD_MIN(T) = VDD_MIN + TC1 (T - T0) + TC2 (T - T0)^2, T in C."""
+    offset = celsius - constants["T0_C"]
+    return [1.0, offset, offset * offset]
+
+
+def fit_dropout(points, constants):
+    """Dropout law through the transistors' minimum supply at DROPOUT_FIT_TEMPS."""
+    temps = sorted(DROPOUT_FIT_TEMPS)
+    missing = [t for t in temps if t not in points]
+    if missing:
+        raise ModelError(f"no minimum supply at {', '.join(f'{t:g} C' for t in missing)} for the dropout fit")
+    terms = solve([dropout_basis(t, constants) for t in temps], [points[t] for t in temps])
+    return {"VDD_MIN": terms[0], "VDD_MIN_TC1": terms[1], "VDD_MIN_TC2": terms[2]}
+
+
+def dropout_law(terms, constants, celsius):
+    """The model's minimum supply at one temperature, for the tests of this script."""
+    return sum(a * b for a, b in zip(dropout_basis(celsius, constants),
+                                     (terms["VDD_MIN"], terms["VDD_MIN_TC1"], terms["VDD_MIN_TC2"])))
 
 
 def line_slope(supplies, vref):
@@ -235,8 +266,27 @@ def run_supply(folder):
                       f"dc vsupply {SUPPLY_HIGH} {SUPPLY_FLOOR} -0.001", "vsupply vref vr1")
     if not alive(core_at_supply(table, SUPPLY_LOW)):
         raise ModelError("the core is off at 0.9 V in the supply sweep")
-    return {"LINE_SLOPE": line_slope(column(table, "vsupply"), column(table, "vref")),
-            "VDD_MIN": minsupply.measure(table)["vdd_min_v"]}
+    return {"LINE_SLOPE": line_slope(column(table, "vsupply"), column(table, "vref"))}
+
+
+def run_dropout(folder, celsius):
+    """Minimum supply of the transistors at one temperature, swept as the minsupply bench does."""
+    name = f"dropout{celsius:+g}"
+    body = ".nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.vcp)=0.3 v(xdut.vgp)=0.4"
+    stimulus = (f"Vsupply supply 0 dc {minsupply.MINSUPPLY_TOP:g}\n"
+                "Rsupply supply vdd 10\nRen     vdd    en  10k")
+    analysis = (f"option temp={celsius:g}\n"
+                f"dc vsupply {minsupply.MINSUPPLY_TOP:g} {SUPPLY_FLOOR:g} {-DROPOUT_STEP:g}")
+    table = run_table(folder, name, f"supply sweep at {celsius:g} C", body, stimulus, analysis,
+                      "vsupply vref vr1")
+    if not alive(core_at_supply(table, minsupply.MINSUPPLY_TOP)):
+        raise ModelError(f"the core is off at {minsupply.MINSUPPLY_TOP:g} V in the supply sweep at {celsius:g} C")
+    return minsupply.measure(table)["vdd_min_v"]
+
+
+def run_dropouts(folder):
+    return {celsius: run_dropout(folder, celsius)
+            for celsius in sorted(DROPOUT_FIT_TEMPS + DROPOUT_CHECK_TEMPS)}
 
 
 def run_enable(folder, supply):
@@ -277,7 +327,7 @@ def run_model(folder, fit_path):
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise ModelError(f"vvp exited with {result.returncode}")
-    return parse_model_sweep(result.stdout)
+    return parse_model_sweep(result.stdout), parse_model_dropout(result.stdout)
 
 
 def parse_model_sweep(text):
@@ -298,6 +348,36 @@ def parse_model_sweep(text):
         if not math.isfinite(value):
             raise ModelError(f"the model gives {value} at {temp:g} C")
     return sweep
+
+
+def parse_model_dropout(text):
+    """The model's minimum supply at DROPOUT_CHECK_TEMPS, from its supply sweeps."""
+    sweeps = {}
+    pattern = re.compile(r"^supply temp=(\S+) vdd=(\S+) vref=(\S+)$")
+    for line in text.splitlines():
+        match = pattern.match(line.strip())
+        if match:
+            temp, supply, vref = (float(value) for value in match.groups())
+            if not math.isfinite(supply) or not math.isfinite(vref):
+                raise ModelError(f"the model gives {vref} at {supply} V and {temp:g} C")
+            sweep = sweeps.setdefault(temp, {"vsupply": [], "vref": []})
+            sweep["vsupply"].append(supply)
+            sweep["vref"].append(vref)
+    if sorted(sweeps) != sorted(DROPOUT_CHECK_TEMPS):
+        raise ModelError("the model's supply sweeps ran at "
+                         f"{', '.join(f'{t:g}' for t in sorted(sweeps)) or 'no temperature'}, "
+                         f"not at {', '.join(f'{t:g}' for t in DROPOUT_CHECK_TEMPS)} C")
+    return {temp: minsupply.measure(sweep)["vdd_min_v"] for temp, sweep in sweeps.items()}
+
+
+def dropout_error_mv(model, transistors):
+    """Largest difference of the minimum supply at DROPOUT_CHECK_TEMPS."""
+    errors = []
+    for temp in DROPOUT_CHECK_TEMPS:
+        if temp not in model or temp not in transistors:
+            raise ModelError(f"no minimum supply of both kinds at {temp:g} C")
+        errors.append(abs(model[temp] - transistors[temp]) * 1e3)
+    return max(errors)
 
 
 def paired(model, transistors):
@@ -338,10 +418,13 @@ def main():
         terms = fit_temperature_terms(probes, constants)
         terms.update(run_supply(folder))
         terms["VDD_FIT"] = supply
+        dropouts = run_dropouts(folder)
+        terms.update(fit_dropout(dropouts, constants))
         terms.update(run_enable(folder, supply))
         transistors = run_sweep(folder)
-        model = run_model(folder, write_fit(folder, terms))
+        model, model_dropouts = run_model(folder, write_fit(folder, terms))
         error = largest_error_mv(model, transistors)
+        dropout_error = dropout_error_mv(model_dropouts, dropouts)
         write_comparison(folder, model, transistors)
     except (ModelError, MeasureError, OSError) as error:
         print(f"model.py: {error}", file=sys.stderr)
@@ -350,6 +433,10 @@ def main():
         print(f"{name.lower()} = {value:.6g}")
     print(f"i_core_ua = {core_current_ua(probes[27.0]['vr1']):.6g}")
     print(f"error_mv = {error:.6g}")
+    for temp in DROPOUT_CHECK_TEMPS:
+        print(f"vdd_min_{DROPOUT_NAMES[temp]}_v = {dropouts[temp]:.6g}")
+        print(f"model_vdd_min_{DROPOUT_NAMES[temp]}_v = {model_dropouts[temp]:.6g}")
+    print(f"vdd_min_error_mv = {dropout_error:.6g}")
     return 0
 
 

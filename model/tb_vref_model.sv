@@ -17,17 +17,22 @@ module tb_vref_model;
   localparam real BAND             = 0.01;            // share of the static value
   localparam real SUPPLY_LOW       = 0.9;             // V, specified range
   localparam real SUPPLY_HIGH      = 1.32;            // V
+  localparam real DROPOUT_MARGIN   = 0.5e-3;          // V, either side of the law
+  localparam real QUIET_NS         = 200.0e3;         // settled, nothing changes
 
   // terms of a second model, with every fitted term in use
-  localparam real FIT_T0_C       = 25.0;
-  localparam real FIT_G0         = 1.012;
-  localparam real FIT_G1         = 0.031;
-  localparam real FIT_G2         = -0.017;
-  localparam real FIT_VX         = 0.93;
-  localparam real FIT_VSG0       = 0.405;
-  localparam real FIT_ETA        = 1.6;
-  localparam real FIT_LINE_SLOPE = 0.0035;
-  localparam real FIT_VDD_FIT    = 1.1;
+  localparam real FIT_T0_C        = 25.0;
+  localparam real FIT_G0          = 1.012;
+  localparam real FIT_G1          = 0.031;
+  localparam real FIT_G2          = -0.017;
+  localparam real FIT_VX          = 0.93;
+  localparam real FIT_VSG0        = 0.405;
+  localparam real FIT_ETA         = 1.6;
+  localparam real FIT_LINE_SLOPE  = 0.0035;
+  localparam real FIT_VDD_FIT     = 1.1;
+  localparam real FIT_VDD_MIN     = 0.70;
+  localparam real FIT_VDD_MIN_TC1 = 4.0e-4;
+  localparam real FIT_VDD_MIN_TC2 = 6.0e-7;
 
   // ---------------------------------------------------------------------------
   // Models under test
@@ -44,6 +49,7 @@ module tb_vref_model;
     .T0_C(FIT_T0_C), .VR1_G0(FIT_G0), .VR1_G1(FIT_G1), .VR1_G2(FIT_G2),
     .VSG_VX(FIT_VX), .VSG_VSG0(FIT_VSG0), .VSG_ETA(FIT_ETA),
     .LINE_SLOPE(FIT_LINE_SLOPE), .VDD_FIT(FIT_VDD_FIT),
+    .VDD_MIN(FIT_VDD_MIN), .VDD_MIN_TC1(FIT_VDD_MIN_TC1), .VDD_MIN_TC2(FIT_VDD_MIN_TC2),
     .DELAY_NS(1000.0), .TAU_NS(500.0)
   ) fitted (.vdd(vdd), .temp_c(temp_c), .en(en), .vref(vref_fitted));
 
@@ -74,6 +80,20 @@ module tb_vref_model;
   function automatic real expected_fitted(input real celsius, input real supply);
     return equation(celsius, supply, FIT_T0_C, FIT_G0, FIT_G1, FIT_G2,
                     FIT_VX, FIT_VSG0, FIT_ETA, FIT_LINE_SLOPE, FIT_VDD_FIT);
+  endfunction
+
+  // lowest supply that holds the output, against temperature
+  function automatic real dropout_law(input real celsius, input real t0_c,
+                                      input real vdd_min, input real tc1, input real tc2);
+    return vdd_min + tc1 * (celsius - t0_c) + tc2 * (celsius - t0_c) ** 2;
+  endfunction
+
+  function automatic real expected_dropout(input real celsius);
+    return dropout_law(celsius, dut.T0_C, dut.VDD_MIN, dut.VDD_MIN_TC1, dut.VDD_MIN_TC2);
+  endfunction
+
+  function automatic real fitted_dropout(input real celsius);
+    return dropout_law(celsius, FIT_T0_C, FIT_VDD_MIN, FIT_VDD_MIN_TC1, FIT_VDD_MIN_TC2);
   endfunction
 
   // ---------------------------------------------------------------------------
@@ -126,7 +146,9 @@ module tb_vref_model;
       samples++;
       if (!finite(vref) || !finite(vref_fitted))
         nonfinite++;
-      if ((en !== 1'b1 || vdd < dut.VDD_MIN) && vref != 0.0)
+      if ((en !== 1'b1 || vdd < expected_dropout(temp_c)) && vref != 0.0)
+        live_while_off++;
+      if ((en !== 1'b1 || vdd < fitted_dropout(temp_c)) && vref_fitted != 0.0)
         live_while_off++;
       #1;
     end
@@ -148,7 +170,7 @@ module tb_vref_model;
 
   // vdd from its present value to target in 100 steps over a quarter of the
   // start-up delay, so the ramp ends before the delay checks, recording the
-  // step at which vdd reaches VDD_MIN
+  // step at which vdd reaches the dropout law
   task automatic ramp_vdd(input real target, output real crossed_ns);
     real first;
     first      = vdd;
@@ -156,7 +178,7 @@ module tb_vref_model;
     for (int step = 1; step <= 100; step++) begin
       hold(dut.DELAY_NS / 400.0);
       vdd = first + (target - first) * step / 100.0;
-      if (crossed_ns < 0.0 && vdd >= dut.VDD_MIN)
+      if (crossed_ns < 0.0 && vdd >= expected_dropout(temp_c))
         crossed_ns = $realtime;
     end
   endtask
@@ -179,11 +201,42 @@ module tb_vref_model;
     check_vref({name, "_settled"}, value, EXACT);
   endtask
 
+  // Once both models have settled, nothing may wake them until an input
+  // changes.
+  task automatic check_quiet(input string name);
+    int count, count_fitted;
+    count        = dut.updates;
+    count_fitted = fitted.updates;
+    hold(QUIET_NS);
+    check({name, "_quiet"}, dut.updates == count && fitted.updates == count_fitted,
+          $sformatf("%0d and %0d updates over %0.0f ns", dut.updates - count,
+                    fitted.updates - count_fitted, QUIET_NS));
+  endtask
+
+  // settled output just above the law, none just below, for both models
+  task automatic check_dropout(input string name, input real celsius);
+    temp_c = celsius;
+    vdd    = expected_dropout(celsius) + DROPOUT_MARGIN;
+    hold(settled_ns);
+    check_vref({name, "_above"}, expected_static(celsius, vdd), EXACT);
+    vdd = expected_dropout(celsius) - DROPOUT_MARGIN;
+    hold(1.0);
+    check_vref({name, "_below_zero"}, 0.0, 0.0);
+
+    vdd = fitted_dropout(celsius) + DROPOUT_MARGIN;
+    hold(settled_ns);
+    check_output({name, "_fitted_above"}, vref_fitted, expected_fitted(celsius, vdd), EXACT);
+    vdd = fitted_dropout(celsius) - DROPOUT_MARGIN;
+    hold(1.0);
+    check_output({name, "_fitted_below_zero"}, vref_fitted, 0.0, 0.0);
+  endtask
+
   // ---------------------------------------------------------------------------
   // Sequence
   // ---------------------------------------------------------------------------
   real crossed_ns;
   real vref_at_fit;
+  int  updates_before;
 
   initial begin
     settled_ns = dut.DELAY_NS + dut.SETTLED_TAUS * dut.TAU_NS + 100.0;
@@ -202,6 +255,18 @@ module tb_vref_model;
     // enable
     en = 1'b1;
     check_start_up("enable", $realtime);
+    check_quiet("enable");
+
+    // one update for one input change, and none after it
+    updates_before = dut.updates;
+    temp_c = 30.0;
+    hold(1.0);
+    check("temperature_step_one_update", dut.updates == updates_before + 1,
+          $sformatf("%0d updates after one temperature step", dut.updates - updates_before));
+    check_vref("temperature_step", expected_static(30.0, dut.VDD_FIT), EXACT);
+    check_quiet("temperature_step");
+    temp_c = 27.0;
+    hold(1.0);
 
     // line
     vref_at_fit = vref;
@@ -231,16 +296,36 @@ module tb_vref_model;
     temp_c = 27.0;
     hold(1.0);
 
-    // supply below VDD_MIN and back
-    vdd = dut.VDD_MIN - 0.05;
+    // supply below the dropout and back
+    vdd = expected_dropout(temp_c) - 0.05;
     hold(1.0);
     check_vref("supply_low_zero", 0.0, 0.0);
     vdd = 0.0;
     hold(settled_ns);
     check_vref("supply_off_zero", 0.0, 0.0);
     ramp_vdd(dut.VDD_FIT, crossed_ns);
-    check("supply_return_crossed", crossed_ns > 0.0, "vdd never reached VDD_MIN");
+    check("supply_return_crossed", crossed_ns > 0.0, "vdd never reached the dropout law");
     check_start_up("supply_return", crossed_ns);
+
+    // dropout against temperature
+    check_dropout("dropout_cold", -40.0);
+    check_dropout("dropout_hot", 85.0);
+
+    // Heating alone takes the supply below the dropout, and cooling restarts
+    // the output.
+    temp_c = 85.0;
+    vdd    = 0.5 * (expected_dropout(-40.0) + expected_dropout(85.0));
+    hold(1.0);
+    check_vref("heating_zero", 0.0, 0.0);
+    temp_c = -40.0;
+    check_start_up("cooling_restart", $realtime);
+    temp_c = 85.0;
+    hold(1.0);
+    check_vref("heating_again_zero", 0.0, 0.0);
+    check_quiet("dropped_out");
+    temp_c = 27.0;
+    vdd    = dut.VDD_FIT;
+    hold(settled_ns);
 
     // en low and high again
     en = 1'b0;
@@ -248,6 +333,7 @@ module tb_vref_model;
     check_vref("en_fall_zero", 0.0, 0.0);
     hold(settled_ns);
     check_vref("en_held_low_zero", 0.0, 0.0);
+    check_quiet("en_low");
     en = 1'b1;
     check_start_up("enable_again", $realtime);
 
@@ -270,7 +356,7 @@ module tb_vref_model;
     check("no_nonfinite_output", samples > 0 && nonfinite == 0,
           $sformatf("%0d of %0d samples were NaN or infinite", nonfinite, samples));
     check("zero_while_disabled", live_while_off == 0,
-          $sformatf("%0d samples nonzero with en not high or vdd under VDD_MIN", live_while_off));
+          $sformatf("%0d samples nonzero with en not high or vdd under the dropout", live_while_off));
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed > 0)

@@ -5,26 +5,29 @@
 
 module vref_model #(
   // design constants, never fitted
-  parameter real N          = 8.0,
-  parameter real RS_R1      = 2.0,
-  parameter real K          = 1.0,
+  parameter real N           = 8.0,
+  parameter real RS_R1       = 2.0,
+  parameter real K           = 1.0,
 
   // temperature of the fit
-  parameter real T0_C       = 27.0,
+  parameter real T0_C        = 27.0,
 
   // device terms, fitted per corner; defaults from the typical corner's fit
-  // (benches/model.py on the extracted core)
-  parameter real VR1_G0     = 1.433,
-  parameter real VR1_G1     = 0.1819,
-  parameter real VR1_G2     = 0.2368,
-  parameter real VSG_VX     = 0.3962,
-  parameter real VSG_VSG0   = 0.3800,
-  parameter real VSG_ETA    = 6.152,
-  parameter real LINE_SLOPE = 0.00127,
-  parameter real VDD_FIT    = 1.2,
-  parameter real VDD_MIN    = 0.664,
-  parameter real DELAY_NS   = 1895.0,
-  parameter real TAU_NS     = 2505.0
+  // (benches/model.py on the extracted core); VDD_MIN holds at T0_C, and its
+  // slopes are in V/C and V/C^2
+  parameter real VR1_G0      = 1.433,
+  parameter real VR1_G1      = 0.1819,
+  parameter real VR1_G2      = 0.2368,
+  parameter real VSG_VX      = 0.3962,
+  parameter real VSG_VSG0    = 0.3800,
+  parameter real VSG_ETA     = 6.152,
+  parameter real LINE_SLOPE  = 0.00127,
+  parameter real VDD_FIT     = 1.2,
+  parameter real VDD_MIN     = 0.6645,
+  parameter real VDD_MIN_TC1 = 5.13e-4,
+  parameter real VDD_MIN_TC2 = 3.9e-7,
+  parameter real DELAY_NS    = 1895.0,
+  parameter real TAU_NS      = 2505.0
 ) (
   input  real  vdd,
   input  real  temp_c,
@@ -71,34 +74,55 @@ module vref_model #(
            + LINE_SLOPE * (supply - VDD_FIT);
   endfunction
 
+  // lowest supply that holds the output within 1 %
+  function automatic real dropout(input real celsius);
+    real offset;
+    offset = celsius - T0_C;
+    return VDD_MIN + offset * (VDD_MIN_TC1 + offset * VDD_MIN_TC2);
+  endfunction
+
   // ---------------------------------------------------------------------------
   // Enable, supply and start-up
   // ---------------------------------------------------------------------------
   logic running  = 1'b0;
+  logic settling = 1'b0;
   real  start_ns = 0.0;
+  real  pause_ns = STEP_NS;
+  int   updates  = 0;   // read by the testbench
 
   // An en of x or z counts as low, so that vref reads 0 V instead of NaN or
   // a stale value.
   task automatic update();
     logic enabled;
     real  elapsed;
-    enabled = en === 1'b1 && vdd >= VDD_MIN;
+    updates++;
+    enabled = en === 1'b1 && vdd >= dropout(temp_c);
     if (enabled && !running)
       start_ns = $realtime;
     running = enabled;
 
-    elapsed = $realtime - start_ns - DELAY_NS;
+    elapsed  = $realtime - start_ns - DELAY_NS;
+    pause_ns = elapsed < -STEP_NS ? -elapsed : STEP_NS;
+    settling = enabled && elapsed < SETTLED_TAUS * TAU_NS;
     if (!enabled || elapsed < 0.0)
       vref = 0.0;
-    else if (elapsed >= SETTLED_TAUS * TAU_NS)
+    else if (!settling)
       vref = static_value(temp_c, vdd);
     else
       vref = static_value(temp_c, vdd) * (1.0 - $exp(-elapsed / TAU_NS));
   endtask
 
-  // Input changes reach vref at once. The fixed 10 ns step only draws the
-  // settle, which spans microseconds.
+  // Input changes reach vref at once. Timed steps run only while the output
+  // settles. The delay is waited out in one pause, and the rise is drawn in
+  // STEP_NS steps until SETTLED_TAUS time constants have passed (a residue of
+  // 45 ppm), when vref snaps onto its target and the steps stop. A pause is
+  // never shorter than a step, because a remainder under the time precision
+  // would wake the loop again at the same instant.
   always @(vdd, temp_c, en) update();
-  always #STEP_NS update();
+
+  always begin
+    wait (settling);
+    #(pause_ns) update();
+  end
 
 endmodule

@@ -56,3 +56,10 @@ def test_ignored_enable_is_caught():
     _, failed = summary(lines)
     assert failed > 0, "the testbench reported no failure on a model that ignores en"
     assert [line for line in lines if line.startswith("FAIL ")]
+
+
+def test_free_running_steps_are_caught():
+    status, lines, errors = run_testbench("model_steps_forever.patch")
+    assert status != 0, "the testbench exited 0 on a model that never stops stepping"
+    failures = [line for line in lines if line.startswith("FAIL ")]
+    assert failures and all("_quiet:" in line for line in failures), "\n".join(failures)

@@ -12,6 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONSTANTS = {"N": 8.0, "RS_R1": 2.0, "K": 1.0, "T0_C": 27.0}
 TERMS = {"VR1_G0": 1.43, "VR1_G1": 0.18, "VR1_G2": 0.24,
          "VSG_VX": 0.40, "VSG_VSG0": 0.38, "VSG_ETA": 6.2}
+DROPOUT = {"VDD_MIN": 0.66, "VDD_MIN_TC1": 5.0e-4, "VDD_MIN_TC2": 4.0e-7}
 
 
 def close(value, expected, tolerance):
@@ -21,7 +22,7 @@ def close(value, expected, tolerance):
 def raises(function, *args):
     try:
         function(*args)
-    except model.ModelError:
+    except (model.ModelError, model.MeasureError):
         return
     raise AssertionError(f"{function.__name__} accepted bad input")
 
@@ -100,6 +101,78 @@ def test_startup_terms_refuse_a_dead_output():
 
 
 # ------------------------------------------------------------------------------
+# Dropout law
+# ------------------------------------------------------------------------------
+def test_dropout_law_by_hand():
+    # 0.66 - 67 x 0.5 mV + 67^2 x 0.4 uV and 0.66 + 58 x 0.5 mV + 58^2 x 0.4 uV
+    close(model.dropout_law(DROPOUT, CONSTANTS, -40.0), 0.6282956, 1e-9)
+    close(model.dropout_law(DROPOUT, CONSTANTS, 85.0), 0.6903456, 1e-9)
+    close(model.dropout_law(DROPOUT, CONSTANTS, 27.0), 0.66, 1e-12)
+
+
+def test_dropout_fit_recovers_the_law():
+    points = {t: model.dropout_law(DROPOUT, CONSTANTS, t) for t in model.DROPOUT_FIT_TEMPS}
+    fitted = model.fit_dropout(points, CONSTANTS)
+    for name, value in DROPOUT.items():
+        close(fitted[name], value, 1e-12)
+
+
+def test_dropout_fit_ignores_the_compared_points():
+    points = {t: model.dropout_law(DROPOUT, CONSTANTS, t) for t in model.DROPOUT_FIT_TEMPS}
+    points.update({t: 1.0 for t in model.DROPOUT_CHECK_TEMPS})
+    fitted = model.fit_dropout(points, CONSTANTS)
+    close(fitted["VDD_MIN_TC1"], DROPOUT["VDD_MIN_TC1"], 1e-12)
+
+
+def test_dropout_is_compared_away_from_its_fit():
+    assert not set(model.DROPOUT_FIT_TEMPS) & set(model.DROPOUT_CHECK_TEMPS)
+    assert set(model.DROPOUT_CHECK_TEMPS) == {-40.0, 85.0}
+
+
+def test_dropout_fit_without_a_point_fails():
+    points = {t: 0.66 for t in model.DROPOUT_FIT_TEMPS}
+    del points[model.DROPOUT_FIT_TEMPS[0]]
+    raises(model.fit_dropout, points, CONSTANTS)
+
+
+def test_dropout_error_takes_the_worse_end_in_both_orders():
+    transistors = {-40.0: 0.632, 85.0: 0.695}
+    close(model.dropout_error_mv({-40.0: 0.6335, 85.0: 0.6955}, transistors), 1.5, 1e-9)
+    close(model.dropout_error_mv({-40.0: 0.6325, 85.0: 0.6935}, transistors), 1.5, 1e-9)
+
+
+def test_dropout_error_without_an_end_fails():
+    raises(model.dropout_error_mv, {-40.0: 0.632}, {-40.0: 0.632, 85.0: 0.695})
+    raises(model.dropout_error_mv, {-40.0: 0.632, 85.0: 0.695}, {85.0: 0.695})
+
+
+def supply_text(edges, step=1e-4, top=0.9, bottom=0.5):
+    lines = []
+    for temp, edge in edges.items():
+        count = round((top - bottom) / step)
+        for index in range(count + 1):
+            supply = top - step * index
+            vref = 0.53 + 0.001 * (supply - 0.9) if supply >= edge else 0.0
+            lines.append(f"supply temp={temp:.1f} vdd={supply:.7f} vref={vref:.9f}")
+    return "\n".join(lines) + "\nsweep done\n"
+
+
+def test_model_dropout_read_from_its_supply_sweeps():
+    dropouts = model.parse_model_dropout(supply_text({-40.0: 0.63205, 85.0: 0.69505}))
+    # the edge lies about 1 % of a step below the last point that holds the output
+    close(dropouts[-40.0], 0.6321 - 0.95e-6, 1e-7)
+    close(dropouts[85.0], 0.6951 - 0.95e-6, 1e-7)
+
+
+def test_model_dropout_garbled_fails():
+    raises(model.parse_model_dropout, supply_text({-40.0: 0.632}))
+    raises(model.parse_model_dropout, supply_text({-40.0: 0.632, 85.0: 0.695, 27.0: 0.664}))
+    raises(model.parse_model_dropout, supply_text({-40.0: 0.632, 85.0: 0.695}).replace("vref=0.000000000", "vref=nan", 1))
+    raises(model.parse_model_dropout, supply_text({-40.0: 0.3, 85.0: 0.695}))
+    raises(model.parse_model_dropout, "sweep done\n")
+
+
+# ------------------------------------------------------------------------------
 # Model output
 # ------------------------------------------------------------------------------
 def sweep_text(temps):
@@ -130,15 +203,19 @@ def test_fit_file_compiles_into_the_sweep():
     # the override list that write_fit writes must compile and take effect
     folder = os.path.join(ROOT, "build", "test_model_fit")
     os.makedirs(folder, exist_ok=True)
-    terms = dict(TERMS, LINE_SLOPE=0.001, VDD_FIT=1.2, VDD_MIN=0.66, DELAY_NS=2000.0, TAU_NS=2300.0)
+    terms = dict(TERMS, LINE_SLOPE=0.001, VDD_FIT=1.2, DELAY_NS=2000.0, TAU_NS=2300.0, **DROPOUT)
     cwd = os.getcwd()
     os.chdir(ROOT)
     try:
-        sweep = model.run_model(folder, model.write_fit(folder, terms))
+        sweep, dropouts = model.run_model(folder, model.write_fit(folder, terms))
     finally:
         os.chdir(cwd)
     for temp in model.SWEEP_TEMPS:
         close(sweep[temp], model.static_vref(terms, CONSTANTS, temp), 2e-9)
+    # the model's sweeps step by 0.1 mV, so the edge reads up to a step high
+    for temp in model.DROPOUT_CHECK_TEMPS:
+        law = model.dropout_law(DROPOUT, CONSTANTS, temp)
+        assert law - 2e-6 <= dropouts[temp] <= law + 1e-4, (temp, dropouts[temp], law)
 
 
 def test_command_refuses_to_run_outside_signoff():
