@@ -308,9 +308,15 @@ model/vref_model.sv is a real-number SystemVerilog model for chip simulations. I
 
     vref = VSG,DT(T) + K (RS / R1) V(R1)(T) + LINE_SLOPE (vdd - VDD_FIT)
 
-with V(R1)(T) = UT ln N (G0 + G1 x + G2 x^2), x = (T - T0) / T0, and VSG,DT(T) = VX (1 - T/T0) + VSG0 T/T0 - ETA UT ln(T/T0), temperatures in kelvin and T0 = 300.15 K. N, RS/R1 and K are design constants of the model and are never fitted, so that a slip in a resistor count or a mirror leg shows as model error. vref is 0 V while en is low (an x or z counts as low) or while vdd is under VDD_MIN. After en rises, or vdd enters its range, vref stays at 0 V for DELAY_NS and then settles with the time constant TAU_NS.
+with V(R1)(T) = UT ln N (G0 + G1 x + G2 x^2), x = (T - T0) / T0, and VSG,DT(T) = VX (1 - T/T0) + VSG0 T/T0 - ETA UT ln(T/T0), temperatures in kelvin and T0 = 300.15 K. N, RS/R1 and K are design constants of the model and are never fitted, so that a slip in a resistor count or a mirror leg shows as model error. vref is 0 V while en is low (an x or z counts as low) or while vdd is under the minimum supply at the present temperature,
 
-The device terms of each corner were fitted by benches/model.py, run by ``signoff run signoff/vref.toml`` on commit 5ba2f68. It probes V(R1) (net ns1) and VSG,DT (net ns) of the closed-loop circuit with the extracted core at -40, 27 and 85 C, takes the line slope and VDD_MIN from a supply sweep and the delay and time constant from a transient after en rises, and compares the model with a transistor sweep every 5 C. The table below gives the fitted terms, and the parameter defaults of the model are those of typical.
+    VDD_MIN(T) = VDD_MIN + VDD_MIN_TC1 (T - T0) + VDD_MIN_TC2 (T - T0)^2
+
+with T and T0 = 27 C in degrees Celsius. After en rises, or vdd comes above VDD_MIN(T) through a change of supply or of temperature, vref stays at 0 V for DELAY_NS and then settles with the time constant TAU_NS.
+
+The model is event-driven. A change of en, vdd or temp_c updates vref at once. Timed updates run only while the output settles. The delay is waited out in one pause and the rise is drawn in 10 ns steps. After ten time constants the output is within 45 ppm of its final value (24 uV at typical), and vref is then set to that value and the steps stop. A settled model therefore wakes the simulator only when an input changes.
+
+The device terms of each corner were fitted by benches/model.py, run by ``signoff sim signoff/vref.toml model --corner CORNER -j 2`` on commit cb767f9 with the core extracted and the OTA and start-up block as schematic. It probes V(R1) (net ns1) and VSG,DT (net ns) of the closed-loop circuit at -40, 27 and 85 C, takes the line slope from a supply sweep and the delay and time constant from a transient after en rises, and compares the model with a transistor sweep every 5 C. The dropout law is fitted to the minimum supply of the transistors at -25, 27 and 70 C, each found as the minsupply bench finds it (section 4.2) by a DC sweep from 0.9 V down in 1 mV steps. The table below gives the fitted terms, and the parameter defaults of the model are those of typical.
 
 .. list-table::
    :header-rows: 1
@@ -347,10 +353,20 @@ The device terms of each corner were fitted by benches/model.py, run by ``signof
      - 1.32
      - V
    * - VDD_MIN
-     - 0.664
-     - 0.669
-     - 0.669
+     - 0.6645
+     - 0.6937
+     - 0.6366
      - V
+   * - VDD_MIN_TC1
+     - 0.513
+     - 0.425
+     - 0.573
+     - mV/C
+   * - VDD_MIN_TC2
+     - 0.39
+     - 0.74
+     - -0.05
+     - uV/C^2
    * - DELAY_NS, TAU_NS
      - 1895, 2505
      - 6305, 3290
@@ -364,7 +380,44 @@ The device terms of each corner were fitted by benches/model.py, run by ``signof
 
 Fitted on and compared with the schematic core instead (``signoff sim signoff/vref.toml model --corner CORNER --schematic`` on commit f0b992c), the largest errors are 0.32, 0.28 and 0.74 mV at typical, slow_cold and fast_hot.
 
-VDD_MIN is taken at the corner's own temperature, and the minimum supply rises with temperature (section 4.2), so at 85 C the model releases its output at a supply up to 51 mV lower than the circuit does (0.669 against 0.720 V at slow_cold). The testbench model/tb_vref_model.sv checks the model in Icarus (``make model``).
+The model's minimum supply is compared with that of the transistors at -40 and 85 C, where the law extrapolates from its fit. The bench measures the model in the same way as the transistors, on supply sweeps of the compiled model from 0.9 V down in 0.1 mV steps. The table below gives both from the runs above. The project row model_dropout of signoff/vref.toml holds the difference to 2 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Minimum supply
+     - typical
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - Transistors at -40 C
+     - 0.6322
+     - 0.6688
+     - 0.5984
+     - V
+   * - Model at -40 C
+     - 0.6319
+     - 0.6686
+     - 0.5980
+     - V
+   * - Transistors at 85 C
+     - 0.6949
+     - 0.7203
+     - 0.6687
+     - V
+   * - Model at 85 C
+     - 0.6956
+     - 0.7209
+     - 0.6697
+     - V
+   * - Largest difference
+     - 0.68
+     - 0.62
+     - 0.95
+     - mV
+
+The testbench model/tb_vref_model.sv checks the model in Icarus (``make model``, 62 checks). Besides the output after enable, supply and temperature changes, it checks the dropout law of two sets of terms 0.5 mV either side of it at -40 and 85 C, and it counts the model's updates. The count must stay unchanged over 200 us of quiet after start-up, after a temperature step (which costs exactly one update), below the dropout and with en low.
 
 8 Application notes
 ===================

@@ -160,3 +160,21 @@ The table below gives the worst figure of each row before and after the core was
      - 0.44 %
 
 The extracted wiring of the core (412 fF) is larger than the 120 fF of wire loads that the core cells carried before, which costs 3.6 deg of phase margin at fast_hot and 1.9 us of settling at slow_cold. Capacitance cannot move a DC figure, so the change of the mismatch sigma comes from the netlist itself. Each mirror leg and cascode is now two halves, drawn in the order 1 2 3 3 2 1, and each half takes its own mismatch draw from the 30 fixed seeds.
+
+6 Model
+=======
+
+6.1 Minimum supply taken at one temperature
+-------------------------------------------
+
+The model's VDD_MIN was one constant, read from the supply sweep at the corner's own temperature. The minimum supply of the circuit rises with temperature, so at slow_cold the model held its output down to 0.669 V at 85 C, where the circuit leaves its 1 % band at 0.720 V. The model now follows a dropout law in temperature, fitted at each corner by the model bench.
+
+6.2 Straight dropout law
+------------------------
+
+The minsupply bench was run at ten temperatures from -40 to 85 C at each corner (``signoff sim signoff/vref.toml minsupply --corner CORNER --at temp=-40,-25,-10,0,10,27,40,55,70,85 -j 2``, extracted core, commit 748ae3f). The minimum supply rises by 0.41 to 0.56 mV/C on average, and the slope between neighbouring temperatures varies from 0.32 to 0.46 mV/C at slow_cold and less at the other corners. A straight law through -25 and 70 C missed the sweep by up to 1.5 mV at -40 C and 1.7 mV at 27 C (slow_cold), and one through 0 and 70 C by up to 3.8 mV at -40 C. A law fitted at -40 and 85 C leaves nothing to compare at the ends of the range. The law is therefore quadratic, fitted at -25, 27 and 70 C, and it extrapolates to within 0.5 mV at -40 C and 0.9 mV at 85 C on the same data.
+
+6.3 Free-running time step
+--------------------------
+
+The model updated vref every 10 ns for the whole of a simulation, settled or not, which is 100,000 wake-ups per millisecond of chip time. It now updates on a change of en, vdd or temp_c and steps only while the output settles. A planted fault that restores the free-running step fails the testbench's four quiet checks.
