@@ -313,18 +313,18 @@ module tb_vref_model;
 
     // Heating alone takes the supply below the dropout, and cooling restarts
     // the output.
-    temp_c = 85.0;
+    temp_c = -40.0;
     vdd    = 0.5 * (expected_dropout(-40.0) + expected_dropout(85.0));
+    hold(settled_ns);
+    check_vref("between_laws_cold", expected_static(-40.0, vdd), EXACT);
+    temp_c = 85.0;
     hold(1.0);
     check_vref("heating_zero", 0.0, 0.0);
+    check_quiet("dropped_out");
     temp_c = -40.0;
     check_start_up("cooling_restart", $realtime);
-    temp_c = 85.0;
-    hold(1.0);
-    check_vref("heating_again_zero", 0.0, 0.0);
-    check_quiet("dropped_out");
-    temp_c = 27.0;
     vdd    = dut.VDD_FIT;
+    temp_c = 27.0;
     hold(settled_ns);
 
     // en low and high again
