@@ -177,4 +177,4 @@ The minsupply bench was run at ten temperatures from -40 to 85 C at each corner 
 6.3 Free-running time step
 --------------------------
 
-The model updated vref every 10 ns for the whole of a simulation, settled or not, which is 100,000 wake-ups per millisecond of chip time. It now updates on a change of en, vdd or temp_c and steps only while the output settles. A planted fault that restores the free-running step fails the testbench's four quiet checks.
+The model updated vref every 10 ns for the whole of a simulation, settled or not, which is 100,000 wake-ups per millisecond of chip time. It now updates on a change of en, vdd or temp_c and steps only while the output settles. A start-up at typical now costs one pause for the delay and about 2,500 steps (ten time constants of 2.5 us), after which the model stays idle until an input changes. A planted fault that restores the free-running step fails the testbench's four quiet checks.

@@ -54,7 +54,7 @@ The table below gives the worst figure of each row of the specification over the
 | Output dip, supply falling 1.32 to 0.9 V in 10 us (own row) | at most 2 % | 0.44 % | slow_cold |
 | Model against transistors, -40 to 85 C (model) | at most 2 mV | 0.74 mV | fast_hot |
 
-The project row model_dropout, added after that run, holds the model's minimum supply to that of the transistors within 2 mV at -40 and 85 C. `signoff sim signoff/vref.toml model` on commit cb767f9 (extracted core) gives 0.95 mV at worst (fast_hot), with the model's dropout law fitted at -25, 27 and 70 C (datasheet, section 7).
+The project row model_dropout, added after that run, holds the model's minimum supply to that of the transistors within 2 mV at -40 and 85 C. `signoff sim signoff/vref.toml model` on commit cb767f9 (extracted core) gives 0.95 mV at worst (fast_hot), with the model's dropout law fitted at -25, 27 and 70 C (datasheet, section 7). `signoff run signoff/vref.toml` on commit 51b6e80 gave the same figure, met every row with the same model errors, caught all four planted faults (two of them in the model testbench) and ended in SIGNOFF PASS.
 
 The drawn core is judged by `signoff run signoff/core.toml` on the same commit, and its own rule script by `make rules`. Their figures are given below.
 
