@@ -282,7 +282,8 @@ def test_droop_dip_in_both_orders():
         close(figures["dip_pct"], (0.01 if dip_first else 0.005) / 0.53 * 100, 1e-4)
 
 
-def enable_rows(restarts=True):
+def enable_rows(restarts=True, floor=0.005, tau=20e-6):
+    """en falls at 100 us and vref decays towards floor with tau, en rises at 1.2 ms."""
     rows = []
     for k in range(14001):
         t = k * 1e-7
@@ -290,9 +291,11 @@ def enable_rows(restarts=True):
         idd = 2e-9 if 105e-6 <= t <= 1.15e-3 else 6e-6
         if 1.0e-3 <= t <= 1.1e-3:
             idd = 1e-9
-        vref = 0.07 if off else 0.53
+        vref = 0.53
+        if 100e-6 <= t < 1.2e-3:
+            vref = floor + (0.53 - floor) * math.exp(-(t - 100e-6) / tau)
         if t >= 1.2e-3:
-            vref = 0.53 * (1 - math.exp(-(t - 1.2e-3) / 2e-6))
+            vref = floor + (0.53 - floor) * (1 - math.exp(-(t - 1.2e-3) / 2e-6))
         core = 0.078 if not off and (restarts or t < 1.2e-3) else 0.0
         rows.append((t, vref, idd, core))
     return ["time", "vref", "idd", "vr1"], rows
@@ -303,8 +306,20 @@ def test_enable_figures_of_a_known_record():
     assert code == 0
     close(figures["idd_off1_ua"], 0.002, 1e-6)
     close(figures["idd_off2_ua"], 0.001, 1e-6)
-    close(figures["vref_off_mv"], 70.0, 1e-6)
-    close(figures["settle_on_us"], 2.0 * math.log(100), 0.11)
+    close(figures["vref_off_mv"], 5.0, 1e-6)
+    close(figures["settle_on_us"], 2.0 * math.log(0.525 / 0.0053), 0.11)
+    close(figures["off_us"], 20.0 * math.log(0.525 / 0.005), 0.1)
+
+
+def test_enable_off_time_follows_the_decay():
+    code, figures = run_main("enable", write_table(*enable_rows(tau=100e-6)))
+    assert code == 0
+    close(figures["off_us"], 100.0 * math.log(0.525 / 0.005), 0.1)
+
+
+def test_enable_output_that_never_falls_below_10_mv_fails():
+    code, figures = run_main("enable", write_table(*enable_rows(floor=0.07)))
+    assert code != 0 and not figures
 
 
 def inversion_table(m2_ratios):

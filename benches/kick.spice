@@ -1,0 +1,50 @@
+kick -- start-up kick and its release, start-up block alone
+* ==============================================================================
+* kick.spice -- kick current and release point of the start-up block
+* ==============================================================================
+
+* supply, en held high
+Vsupply vdd 0   {vdd}
+Ren     vdd en  10k
+
+* vcp: the core's cascode-bias diode, fed with the unit current
+Icp     vcp 0   dc 1u
+XCP     vcp vcp vdd vdd sg13_lv_pmos w=1u l=10u ng=1
+
+* vgp: a diode copy of one mirror leg at the unit current gives the operating
+* level. The drive steps from vdd (all off) down to it over 100 us, through
+* the output resistance of the loop amplifier's second stage.
+Igp     gp  0   dc 1u
+XGP1    gp  gp  vdd vdd sg13_lv_pmos w=5u l=4u ng=1
+XGP2    gp  gp  vdd vdd sg13_lv_pmos w=5u l=4u ng=1
+Bdrive  drive 0 v = v(vdd) - (v(vdd) - v(gp)) * min(1, max(0, (time - 10u) / 100u))
+Rgp     drive vgp 200k
+
+* na: one cascoded mirror leg on vgp and vcp feeds a copy of M1, as in the
+* core. Zero sources read the leg current and the diode current, and the
+* kick is their difference.
+XLG1    p1  vgp vdd vdd sg13_lv_pmos w=5u l=4u ng=1
+XLG2    p1  vgp vdd vdd sg13_lv_pmos w=5u l=4u ng=1
+XLC1    o1  vcp p1  vdd sg13_lv_pmos w=5u l=1u ng=1
+XLC2    o1  vcp p1  vdd sg13_lv_pmos w=5u l=1u ng=1
+Vleg    o1  na  0
+Vdiode  na  m1  0
+XM1     m1  na  0   0   sg13_lv_nmos w=4u l=4u ng=1
+
+* device; vref sits at its operating level
+Xdut    vdd en enb vgp vcp na vref 0 startup
+Vref    vref 0  0.53
+
+.option method=gear reltol=1e-4
+
+.control
+tran 50n 150u
+let ileg   = i(vleg)
+let idiode = i(vdiode)
+let sn     = v(xdut.sn)
+let sl     = v(xdut.sl)
+set wr_vecnames
+set wr_singlescale
+wrdata kick.dat ileg idiode sn sl
+.endc
+.end
