@@ -7,7 +7,7 @@ import sys
 from table import MeasureError, VREF_WINDOW, average, column, core_at_end, first_crossing, interpolate, run, settled, settling_time
 
 RAMP_END = 11.0e-6       # supply ramp runs from 1 us to 11 us
-R_SENSE = 51.3e3         # start-up sense resistor, four rppd units of 50 squares
+R_SENSE = 51.9e3         # start-up sense resistor, eight rppd units of 25 squares
 
 
 def measure(table):

@@ -2,7 +2,7 @@
 Aitlow voltage reference: design notes
 ======================================
 
-Each note below records a design attempt that failed, with its cause and the fix. Core runs used plain ngspice with an ideal loop amplifier around the core, OTA and start-up runs used ``signoff sim`` with one bench at one corner or plain ngspice decks. Every figure is from the schematic.
+Each note below records a design attempt that failed, with its cause and the fix. Core runs used plain ngspice with an ideal loop amplifier around the core, OTA and start-up runs used ``signoff sim`` with one bench at one corner or plain ngspice decks. Every figure is from the schematic, unless a note names the extracted start-up block.
 
 1 Core
 ======
@@ -109,6 +109,47 @@ The release was first taken where the kick gate crossed half of the final vdd. T
 
 With en low, the output leg is off and the 10 pF load drains only through RS and the DTMOS, whose current falls off exponentially with its source voltage. The enable bench read vref at 165, 287 and 65 mV at typical, slow_cold and fast_hot, averaged over 1.0 to 1.1 ms after en fell (``signoff sim signoff/vref.toml enable``, extracted core, commit 84ccbc8 with the vref_off_mv figure added). The model, which holds vref at 0 V while en is low, did not describe that. An NMOS switch on enb now pulls vref to vss. A 1u/2u lv NMOS in that place leaked about 3 nA at fast_hot into the 300 kOhm output and lowered vref by 1.0 mV, and a plain ngspice operating point at ff and 85 C gave 6 nA for 1u/2u and 1.9 to 3.8 nA for shorter, narrower or stacked lv devices. The switch is a 0.6u/1u sg13_hv_nmos, which leaks 0.9 pA there and still sinks 1 uA with 50 mV across it at ss and -40 C. vref with en low is now under 0.01 mV at every corner, and vref at fast_hot is back at 0.49883 V. Re-enabling now starts from 0 V, which lengthens settle_on_us from 10.8 to 12.5 us at typical and from 14.9 to 19.2 us at slow_cold.
 
+3.4 Thick-oxide output pull-down
+--------------------------------
+
+The sg13_hv_nmos pull-down of note 3.3 left a thick-oxide device in a circuit that the specification restricts to sg13_lv devices. The lv devices tried there leaked 1.9 to 6 nA, because long channels have the lowest thresholds in this kit and only channels near the minimum length raise it. Plain ngspice operating points at ff and 85 C, with 0.57 V across each candidate and its gate at vss, gave the off currents in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-down
+     - Off current
+   * - one 1u/2u
+     - 6.3 nA
+   * - one 0.6u/1u sg13_hv_nmos (note 3.3)
+     - 0.88 pA
+   * - three 0.3u/4u in series
+     - 0.65 nA
+   * - three 0.3u/1u in series
+     - 1.1 nA
+   * - three 0.3u/10u in series
+     - 0.36 nA
+   * - three 0.3u/0.5u in series
+     - 0.98 nA
+   * - three 0.3u/0.25u in series
+     - 0.42 nA
+   * - two 0.3u/0.13u in series
+     - 0.11 nA
+   * - three 0.3u/0.13u in series (kept)
+     - 0.069 nA
+
+The pull-down is now three 0.3u/0.13u lv NMOS in series on enb. Its shift of vref was measured by the pulldown bench, which powers two equal references from one supply and adds a second, identical off stack with its gate at vss to the output of one of them. The output difference is then the shift of one stack, with the loop, RS and the DTMOS all in place, and the current in the added stack divided into that difference gives the output resistance as a check. A probe of the off current alone would need that resistance from elsewhere. ``signoff sim signoff/vref.toml pulldown --corner fast_hot --samples 0`` (extracted core and start-up block, OTA schematic) printed a shift of 11.4 uV for 68.0 pA, an output resistance of 168 kOhm, against the limit of 0.1 mV. The enable bench now prints off_us, the time from en's fall to vref below 10 mV, which was 1.01, 1.75 and 0.98 us at typical, slow_cold and fast_hot against the limit of 1 ms, with vref at most 0.0043 mV after 1 ms low (``signoff sim signoff/vref.toml enable --corner CORNER --samples 0``, same netlists). The stack's mismatch was not simulated, because the two references of the bench would draw their own mismatch and their difference would hide the shift. Its threshold sigma is about 20 mV a device, so a sample three sigma out could leak several times more.
+
+3.5 Kick bench with a fixed feed into na
+----------------------------------------
+
+The first kick bench fed na's copy of M1 with a fixed 1 uA and took the release against the sense current at the end of the vgp step. It printed a release ratio of 1.31, 1.08 and 1.39 at typical, slow_cold and fast_hot (``signoff sim signoff/startup.toml kick``, extracted block). The sense current is held by the sense load once the kick has released (0.06 to 0.08 uA), so it is no measure of the operating current, and a fixed feed keeps the load's capacity fixed where the core's mirror raises it with vgp. The bench now feeds na from a cascoded copy of one mirror leg on vgp and vcp, and the release is the leg current where the kick falls to half its first value, as a share of the leg current at the operating vgp. It prints 0.149, 0.062 and 0.205, close to the kick over five times the unit current (0.16, 0.07 and 0.19) that the load ratio predicts.
+
+3.6 Drawn start-up block
+------------------------
+
+The first drawing folded the sense resistor into four 25 um rppd units, and the resistor column set the height of the block at 2903 um2. Eight 12.5 um units beside the hold capacitor bring it to 2383 um2 (``signoff run signoff/startup.toml``). The schematic carries the same eight units, so the sense resistance is 51.9 kOhm. XSG's gate is 0.5 um long, so its gate wire would pass within 0.14 um of a source or drain wire on Metal2. Its source and drain therefore leave the row downwards and its gate upwards.
+
 4 Measurement
 =============
 
@@ -116,6 +157,11 @@ With en low, the output leg is off and the 10 pF load drains only through RS and
 ------------------------------------
 
 The first interpolation of the bench figures (now in benches/table.py) assumed a rising sweep, so a temperature sweep from hot to cold raised an error instead of giving V(R1) at 27 C. The test of both sweep orders found it, and the interpolation now reverses a falling sweep first.
+
+4.2 Off time taken past en's rise
+---------------------------------
+
+The first off_us in benches/enable.py searched for the fall of vref below 10 mV anywhere after en's fall. The test of a record whose vref stays at 70 mV while en is low still passed, because the search found the restart at 1.2 ms. The search now ends at en's rise, and the record fails.
 
 5 Schematic against extracted core
 ==================================

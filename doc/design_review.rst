@@ -102,4 +102,4 @@ The first circuit was reviewed again, with the plan for the drawn core and the m
      - model/vref_model.sv holds N, RS/R1 and K as design constants. benches/model.py fits only the device terms (V(R1) and VSG,DT at -40, 27 and 85 C, the line slope, VDD_MIN and the start-up delay) from probes of the closed-loop circuit with the extracted core, and tests/test_model_fit.py checks that a ratio slip is not absorbed.
      - The fault rs_two_units_short (RS returns to ns two units early, in schematic and layout) fails row model_agreement by 15.5 to 16.0 mV in the faults check of ``signoff run signoff/vref.toml`` on commit 5ba2f68, while the unfaulted circuit meets it with 0.74 mV at worst.
 
-The three minor findings of the same review are handled as follows. The estimated wiring of na, nb, vgp and vcp towards the OTA and the start-up block sits in vref.spice and in the loop and OTA benches. The datasheet (section 6) gives the drawn core's area as signoff measures it and the area of the OTA and the start-up block as an estimate from their device areas, and says so. The substrate current of the forward-biased DTMOS source was not simulated, because the kit's MOS model has no vertical PNP, and its effect on vref (under 0.1 mV by the review's estimate) was not checked by any run.
+The three minor findings of the same review are handled as follows. The estimated wiring of na, nb, vgp and vcp towards the OTA and the start-up block sits in vref.spice and in the loop and OTA benches. The datasheet (section 6) gives the drawn core's area as signoff measures it and the area of the OTA and the start-up block as an estimate from their device areas, and says so. The start-up block is now drawn as well (layout/startup.py), so its estimated wire loads left cells/startup.spice, and ``signoff run signoff/startup.toml`` measures its area (2383 um2) and extracts its wiring (104 fF). The substrate current of the forward-biased DTMOS source was not simulated, because the kit's MOS model has no vertical PNP, and its effect on vref (under 0.1 mV by the review's estimate) was not checked by any run.

@@ -166,24 +166,24 @@ def series(kind, x, y, w, l, nets, gate, ends=("below", "above"), gap=GAP):
 # ------------------------------------------------------------------------------
 # Sense resistor and hold capacitor
 # ------------------------------------------------------------------------------
-# XRM is four straight 25 um units in a meander, turned on Metal1 bars. XCS
+# XRM is eight straight 12.5 um units in a meander, turned on Metal1 bars. XCS
 # sits beside it. Its top plate leaves on TopMetal1 for a landing pad outside
 # the bottom plate, and both plates reach Metal4 through stacked vias.
-RM_W, RM_L, RM_PITCH = 0.5, 25.0, 2.0
+RM_W, RM_L, RM_PITCH, RM_UNITS = 0.5, 12.5, 2.0, 8
 CS_SIDE = 12.0
 
 
 def passives(y):
-    for unit in range(4):
+    for unit in range(RM_UNITS):
         x = RM_PITCH * unit
         device("rppd", x, y, w=f"{RM_W:g}u", l=f"{RM_L:g}u", b=0)
         turn = y - 0.28 if unit % 2 == 0 else y + RM_L + 0.28
-        if unit < 3:
+        if unit < RM_UNITS - 1:
             box(METAL[1], x + 0.02, turn - 0.15, x + RM_PITCH + 0.48, turn + 0.15)
     tap(RM_W / 2, y + RM_L + 0.28, "sn", "above")
-    tap(3 * RM_PITCH + RM_W / 2, y + RM_L + 0.28, "sl", "above")
+    tap((RM_UNITS - 1) * RM_PITCH + RM_W / 2, y + RM_L + 0.28, "sl", "above")
 
-    x_cap, y_cap = 4 * RM_PITCH + 3.0, y + RM_L - CS_SIDE - 4.0
+    x_cap, y_cap = RM_UNITS * RM_PITCH + 3.0, y + RM_L - CS_SIDE - 3.5
     device("cmim", x_cap, y_cap, w=f"{CS_SIDE:g}u", l=f"{CS_SIDE:g}u")
     plate_top = y_cap + CS_SIDE + 0.6
 

@@ -322,6 +322,79 @@ def test_enable_output_that_never_falls_below_10_mv_fails():
     assert code != 0 and not figures
 
 
+def kick_rows(first=0.8e-6, release=0.16e-6, second_fall=False):
+    """vgp steps from 10 us to 110 us, so the leg current rises from 0 to 1 uA."""
+    rows = []
+    for k in range(1501):
+        t = k * 1e-7
+        leg = min(1.0, max(0.0, (t - 10e-6) / 100e-6)) * 1e-6
+        kick = first * min(1.0, max(0.0, (release + 0.04e-6 - leg) / 0.08e-6))
+        if second_fall and 120e-6 <= t < 130e-6:
+            kick = first
+        sense = 0.07e-6 * startup.R_SENSE
+        rows.append((t, leg, leg + kick, 0.1 + sense, 0.1))
+    return ["time", "ileg", "idiode", "sn", "sl"], rows
+
+
+def test_kick_release_of_a_known_step():
+    for second_fall in (False, True):
+        code, figures = run_main("kick", write_table(*kick_rows(second_fall=second_fall)))
+        assert code == 0
+        close(figures["i_core_ua"], 1.0, 1e-6)
+        close(figures["kick_ua"], 0.8, 1e-6)
+        close(figures["i_release_ua"], 0.16, 1e-3)
+        close(figures["release_ratio"], 0.16, 1e-3)
+        close(figures["i_sense_ua"], 0.07, 1e-6)
+
+
+def test_kick_release_follows_the_kick():
+    code, figures = run_main("kick", write_table(*kick_rows(first=0.4e-6, release=0.08e-6)))
+    assert code == 0
+    close(figures["kick_ua"], 0.4, 1e-6)
+    close(figures["release_ratio"], 0.08, 1e-3)
+
+
+def test_kick_that_never_releases_fails():
+    code, figures = run_main("kick", write_table(*kick_rows(release=2e-6)))
+    assert code != 0 and not figures
+
+
+def test_kick_that_never_flows_fails():
+    code, figures = run_main("kick", write_table(*kick_rows(first=0.0)))
+    assert code != 0 and not figures
+
+
+def test_kick_without_the_sense_probe_fails():
+    columns, rows = kick_rows()
+    code, figures = run_main("kick", write_table(columns[:-1], [row[:-1] for row in rows]))
+    assert code != 0 and not figures
+
+
+def pulldown_rows(shift=10e-6, leak=60e-12, spare_core=0.078):
+    rows = [(k * 1e-6, 0.5, 0.5 - shift, leak, 0.078, spare_core) for k in range(151)]
+    return ["time", "vref", "vrefx", "ileak", "vr1", "vr1x"], rows
+
+
+def test_pulldown_shift_and_output_resistance():
+    for shift in (10e-6, -10e-6):
+        code, figures = run_main("pulldown", write_table(*pulldown_rows(shift=shift)))
+        assert code == 0
+        close(figures["vref"], 0.5, 1e-9)
+        close(figures["shift_uv"], shift * 1e6, 1e-6)
+        close(figures["leak_pa"], 60.0, 1e-6)
+        close(figures["r_out_kohm"], shift / 60e-12 * 1e-3, 1e-3)
+
+
+def test_pulldown_with_a_dead_second_reference_fails():
+    code, figures = run_main("pulldown", write_table(*pulldown_rows(spare_core=0.001)))
+    assert code != 0 and not figures
+
+
+def test_pulldown_without_leakage_fails():
+    code, figures = run_main("pulldown", write_table(*pulldown_rows(leak=0.0)))
+    assert code != 0 and not figures
+
+
 def inversion_table(m2_ratios):
     """One operating point: M1 at gm UT / ID 0.5 and the M2 units at the given ratios, 27 C."""
     ut = 8.617333262e-5 * 300.15

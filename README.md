@@ -1,6 +1,6 @@
 # Aitlow voltage reference
 
-Aitlow is a MOS-only voltage reference for the always-on domain of a power-management chip on IHP SG13G2. It delivers about 0.53 V from a 0.9 to 1.32 V supply, untrimmed, with no junction in its signal path, so it keeps working as the 1.2 V rail droops. A dynamic-threshold PMOS, whose n-well is tied to its gate, gives a source-gate voltage that falls with temperature. A PTAT current from two NMOS at a current-density ratio of 8 adds a rising drop across a summing resistor, and the two slopes cancel. The sparser device, M2, is weakly inverted, while the denser M1 sits in moderate inversion (gm UT / ID of 0.44 to 0.51). A two-stage Miller OTA holds the PTAT pair's drain nodes equal through a low-voltage cascode PMOS mirror. The circuit is hand-written SPICE on sg13_lv devices, one thick-oxide output switch, rppd resistors and cap_cmim capacitors, and draws about 6 uA. A real-number SystemVerilog model, fitted at each corner, serves chip simulations. doc/datasheet.rst is the datasheet. The core (PTAT pair, mirror, summing resistor and DTMOS) is drawn by one KLayout script with the kit's cells, and every binding run simulates its extracted netlist.
+Aitlow is a MOS-only voltage reference for the always-on domain of a power-management chip on IHP SG13G2. It delivers about 0.53 V from a 0.9 to 1.32 V supply, untrimmed, with no junction in its signal path, so it keeps working as the 1.2 V rail droops. A dynamic-threshold PMOS, whose n-well is tied to its gate, gives a source-gate voltage that falls with temperature. A PTAT current from two NMOS at a current-density ratio of 8 adds a rising drop across a summing resistor, and the two slopes cancel. The sparser device, M2, is weakly inverted, while the denser M1 sits in moderate inversion (gm UT / ID of 0.44 to 0.51). A two-stage Miller OTA holds the PTAT pair's drain nodes equal through a low-voltage cascode PMOS mirror. The circuit is hand-written SPICE on sg13_lv devices, rppd resistors and cap_cmim capacitors, and draws about 6 uA. A real-number SystemVerilog model, fitted at each corner, serves chip simulations. doc/datasheet.rst is the datasheet. The core (PTAT pair, mirror, summing resistor and DTMOS) and the start-up block are each drawn by one KLayout script with the kit's cells, and every binding run simulates their extracted netlists.
 
 ## 1 Block diagram
 
@@ -81,10 +81,10 @@ The commands below are the whole set-up.
 
 | Command | Action |
 |---|---|
-| `make` | draws the core, runs the power-up bench at the typical corner and prints vref, settling time and supply current |
-| `make layout` | draws the core into build/layout/core.gds with layout/core.py |
-| `make figures PYTHON=...` | redraws doc/figures/core_layout.png with layout/plot.py and the datasheet curves with doc/curves.py, which needs a Python with matplotlib |
-| `make rules` | measures LU.b and the wide-metal spacing on the drawn core with layout/rules.py |
+| `make` | draws the core and the start-up block, runs the power-up bench at the typical corner and prints vref, settling time and supply current |
+| `make layout` | draws each block into build/layout/BLOCK.gds with layout/BLOCK.py (core, startup) |
+| `make figures PYTHON=...` | redraws doc/figures/BLOCK_layout.png of each drawn block with layout/plot.py and the datasheet curves with doc/curves.py, which needs a Python with matplotlib |
+| `make rules` | measures LU.b and the wide-metal spacing on each drawn block with layout/rules.py |
 | `make model` | runs the model's self-checking testbench in Icarus Verilog |
 | `make test` | the project's own tests, the rule script, the model testbench, `signoff run` on every configuration in signoff/, then the pending list |
 
@@ -100,8 +100,8 @@ The folders hold the parts listed below.
 |---|---|
 | cells | one subcircuit a file: ptat, mirror, ctat, core, ota, startup and the top level vref |
 | benches | ngspice testbenches, each with the script beside it that turns its table into figures, table.py, the table reader that they share, and model.py, the command bench that fits and checks the model |
-| layout | core.py, which draws the core, rules.py, which measures two kit rules, and plot.py, which draws doc/figures/core_layout.png |
-| signoff | vref.toml and core.toml, the locked limits they include, and the pending list |
+| layout | core.py and startup.py, which draw the core and the start-up block, rules.py, which measures two kit rules, and plot.py, which draws doc/figures/BLOCK_layout.png |
+| signoff | vref.toml and core.toml, the locked limits they include, startup.toml, and the pending list |
 | model | the real-number model, its self-checking testbench and the temperature sweep that model.py runs |
 | tests | tests of the bench scripts, model.py, area.py, the rule script, the model testbench and the loop bench wiring, test cases and planted faults |
 | doc | datasheet, design review, design notes, figures, and curves.py and area.py, which make the curves and the area estimate |
