@@ -282,7 +282,8 @@ def test_droop_dip_in_both_orders():
         close(figures["dip_pct"], (0.01 if dip_first else 0.005) / 0.53 * 100, 1e-4)
 
 
-def enable_rows(restarts=True):
+def enable_rows(restarts=True, floor=0.005, tau=20e-6):
+    """en falls at 100 us and vref decays towards floor with tau, en rises at 1.2 ms."""
     rows = []
     for k in range(14001):
         t = k * 1e-7
@@ -290,9 +291,11 @@ def enable_rows(restarts=True):
         idd = 2e-9 if 105e-6 <= t <= 1.15e-3 else 6e-6
         if 1.0e-3 <= t <= 1.1e-3:
             idd = 1e-9
-        vref = 0.07 if off else 0.53
+        vref = 0.53
+        if 100e-6 <= t < 1.2e-3:
+            vref = floor + (0.53 - floor) * math.exp(-(t - 100e-6) / tau)
         if t >= 1.2e-3:
-            vref = 0.53 * (1 - math.exp(-(t - 1.2e-3) / 2e-6))
+            vref = floor + (0.53 - floor) * (1 - math.exp(-(t - 1.2e-3) / 2e-6))
         core = 0.078 if not off and (restarts or t < 1.2e-3) else 0.0
         rows.append((t, vref, idd, core))
     return ["time", "vref", "idd", "vr1"], rows
@@ -303,8 +306,93 @@ def test_enable_figures_of_a_known_record():
     assert code == 0
     close(figures["idd_off1_ua"], 0.002, 1e-6)
     close(figures["idd_off2_ua"], 0.001, 1e-6)
-    close(figures["vref_off_mv"], 70.0, 1e-6)
-    close(figures["settle_on_us"], 2.0 * math.log(100), 0.11)
+    close(figures["vref_off_mv"], 5.0, 1e-6)
+    close(figures["settle_on_us"], 2.0 * math.log(0.525 / 0.0053), 0.11)
+    close(figures["off_us"], 20.0 * math.log(0.525 / 0.005), 0.1)
+
+
+def test_enable_off_time_follows_the_decay():
+    code, figures = run_main("enable", write_table(*enable_rows(tau=100e-6)))
+    assert code == 0
+    close(figures["off_us"], 100.0 * math.log(0.525 / 0.005), 0.1)
+
+
+def test_enable_output_that_never_falls_below_10_mv_fails():
+    code, figures = run_main("enable", write_table(*enable_rows(floor=0.07)))
+    assert code != 0 and not figures
+
+
+def kick_rows(first=0.8e-6, release=0.16e-6, second_fall=False):
+    """vgp steps from 10 us to 110 us, so the leg current rises from 0 to 1 uA."""
+    rows = []
+    for k in range(1501):
+        t = k * 1e-7
+        leg = min(1.0, max(0.0, (t - 10e-6) / 100e-6)) * 1e-6
+        kick = first * min(1.0, max(0.0, (release + 0.04e-6 - leg) / 0.08e-6))
+        if second_fall and 120e-6 <= t < 130e-6:
+            kick = first
+        sense = 0.07e-6 * startup.R_SENSE
+        rows.append((t, leg, leg + kick, 0.1 + sense, 0.1))
+    return ["time", "ileg", "idiode", "sn", "sl"], rows
+
+
+def test_kick_release_of_a_known_step():
+    for second_fall in (False, True):
+        code, figures = run_main("kick", write_table(*kick_rows(second_fall=second_fall)))
+        assert code == 0
+        close(figures["i_core_ua"], 1.0, 1e-6)
+        close(figures["kick_ua"], 0.8, 1e-6)
+        close(figures["i_release_ua"], 0.16, 1e-3)
+        close(figures["release_ratio"], 0.16, 1e-3)
+        close(figures["i_sense_ua"], 0.07, 1e-6)
+
+
+def test_kick_release_follows_the_kick():
+    code, figures = run_main("kick", write_table(*kick_rows(first=0.4e-6, release=0.08e-6)))
+    assert code == 0
+    close(figures["kick_ua"], 0.4, 1e-6)
+    close(figures["release_ratio"], 0.08, 1e-3)
+
+
+def test_kick_that_never_releases_fails():
+    code, figures = run_main("kick", write_table(*kick_rows(release=2e-6)))
+    assert code != 0 and not figures
+
+
+def test_kick_that_never_flows_fails():
+    code, figures = run_main("kick", write_table(*kick_rows(first=0.0)))
+    assert code != 0 and not figures
+
+
+def test_kick_without_the_sense_probe_fails():
+    columns, rows = kick_rows()
+    code, figures = run_main("kick", write_table(columns[:-1], [row[:-1] for row in rows]))
+    assert code != 0 and not figures
+
+
+def pulldown_rows(shift=10e-6, leak=60e-12, spare_core=0.078):
+    rows = [(k * 1e-6, 0.5, 0.5 - shift, leak, 0.078, spare_core) for k in range(151)]
+    return ["time", "vref", "vrefx", "ileak", "vr1", "vr1x"], rows
+
+
+def test_pulldown_shift_and_output_resistance():
+    for shift in (10e-6, -10e-6):
+        code, figures = run_main("pulldown", write_table(*pulldown_rows(shift=shift)))
+        assert code == 0
+        close(figures["vref"], 0.5, 1e-9)
+        close(figures["shift_uv"], shift * 1e6, 1e-6)
+        close(figures["leak_pa"], 60.0, 1e-6)
+        close(figures["r_out_kohm"], shift / 60e-12 * 1e-3, 1e-3)
+
+
+def test_pulldown_with_a_dead_second_reference_fails():
+    code, figures = run_main("pulldown", write_table(*pulldown_rows(spare_core=0.001)))
+    assert code != 0 and not figures
+
+
+def test_pulldown_without_leakage_fails():
+    code, figures = run_main("pulldown", write_table(*pulldown_rows(leak=0.0)))
+    assert code != 0 and not figures
 
 
 def inversion_table(m2_ratios):
