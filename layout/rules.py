@@ -100,11 +100,7 @@ def top_cell(path):
 
 
 def read_gds(path, numbers):
-    """Return the flattened regions of the file's single top cell, its dbu and its layout.
-
-    The caller keeps the layout as long as the regions, because a region read
-    through a shape iterator refers into it in some KLayout versions.
-    """
+    """Return the flattened regions of the file's single top cell, and its dbu."""
     layout, top = top_cell(path)
     regions = {}
     for name, (layer, datatype) in numbers.items():
@@ -115,7 +111,7 @@ def read_gds(path, numbers):
         if index is not None:
             region.insert(top.begin_shapes_rec(index))
         regions[name] = region.merged()
-    return regions, layout.dbu, layout
+    return regions, layout.dbu
 
 
 # ------------------------------------------------------------------------------
@@ -186,7 +182,7 @@ def spacing(regions, dbu):
 def measure(gds, layer_file=None):
     """Return ({figure: value}, [failed rules])."""
     numbers = read_layer_file(layer_file or default_layer_file())
-    regions, dbu, layout = read_gds(gds, numbers)
+    regions, dbu = read_gds(gds, numbers)
     worst, passed = lu_b(regions, dbu)
     counts = spacing(regions, dbu)
 
