@@ -15,9 +15,9 @@ XPT  tail pb   vdd  vdd  sg13_lv_pmos w=10u l=4u ng=2
 XPA  x    inp  tail tail sg13_lv_pmos w=40u l=2u ng=4
 XPC  y    inn  tail tail sg13_lv_pmos w=40u l=2u ng=4
 
-* mirror load
-XNL1 y    y    vss  vss  sg13_lv_nmos w=4u  l=4u ng=1
-XNL2 x    y    vss  vss  sg13_lv_nmos w=4u  l=4u ng=1
+* mirror load, two 2u fingers each, drawn interleaved as 1 2 2 1
+XNL1 y    y    vss  vss  sg13_lv_nmos w=4u  l=4u ng=2
+XNL2 x    y    vss  vss  sg13_lv_nmos w=4u  l=4u ng=2
 
 * second stage, twice the load density of the first stage
 XN2  out  x    vss  vss  sg13_lv_nmos w=8u  l=4u ng=2
@@ -34,11 +34,5 @@ XCF  y    vdd  cap_cmim w=38u l=38u
 
 * disable clamp, bias is cut by the start-up block pulling na to vss
 XNC  x    enb  vss  vss  sg13_lv_nmos w=1u  l=0.5u ng=1
-
-* wire loads
-XCWX x    vss  cparasitic c=20f
-XCWY y    vss  cparasitic c=10f
-XCWT tail vss  cparasitic c=10f
-XCWB pb   vss  cparasitic c=20f
 
 .ends ota

@@ -100,14 +100,18 @@ def top_cell(path):
 
 
 def read_gds(path, numbers):
-    """Return the flattened regions of the file's single top cell, and its dbu."""
+    """Return the flattened regions of the file's single top cell, its dbu and its layout.
+
+    The caller keeps the layout as long as the regions, because a region built
+    from a shape iterator reads empty once its layout is freed (KLayout 0.30.8).
+    """
     layout, top = top_cell(path)
     regions = {}
     for name, (layer, datatype) in numbers.items():
         index = layout.find_layer(layer, datatype)
         region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
         regions[name] = region.merged()
-    return regions, layout.dbu
+    return regions, layout.dbu, layout
 
 
 # ------------------------------------------------------------------------------
@@ -178,7 +182,7 @@ def spacing(regions, dbu):
 def measure(gds, layer_file=None):
     """Return ({figure: value}, [failed rules])."""
     numbers = read_layer_file(layer_file or default_layer_file())
-    regions, dbu = read_gds(gds, numbers)
+    regions, dbu, _layout = read_gds(gds, numbers)
     worst, passed = lu_b(regions, dbu)
     counts = spacing(regions, dbu)
 

@@ -266,6 +266,48 @@ def test_ota_gain_and_unity_frequency():
     close(figures["ugf_khz"], 500.0, 5.0)
 
 
+def ota_gain_rows(dc_gain=1000.0, pole_hz=500.0, loop_current=1e-6, ota_current=2.7e-6):
+    frequencies = [10 ** (k / 20) for k in range(161)]
+    gains = [dc_gain / (1 + 1j * f / pole_hz) for f in frequencies]
+    rows = [(f, loop_current, ota_current, 0.78, g.real, g.imag) for f, g in zip(frequencies, gains)]
+    return ["frequency", "iloop", "iota", "vout", "gain_re", "gain_im"], rows
+
+
+def test_stand_alone_ota_gain_and_operating_point():
+    code, figures = run_main("ota_gain", write_table(*ota_gain_rows()))
+    assert code == 0
+    close(figures["a_1khz"], abs(1000.0 / (1 + 2j)), 0.5)
+    close(figures["ugf_khz"], 500.0, 5.0)
+    close(figures["i_core_ua"], 1.0, 1e-9)
+    close(figures["i_ota_ua"], 2.7, 1e-9)
+    close(figures["vout"], 0.78, 1e-9)
+
+
+def test_stand_alone_ota_gain_follows_the_pole():
+    for pole, expected in ((250.0, abs(1000.0 / (1 + 4j))), (2000.0, abs(1000.0 / (1 + 0.5j)))):
+        code, figures = run_main("ota_gain", write_table(*ota_gain_rows(pole_hz=pole)))
+        assert code == 0
+        close(figures["a_1khz"], expected, 0.5)
+        close(figures["ugf_khz"], pole, pole / 100)
+
+
+def test_stand_alone_ota_voids_its_gain_when_off():
+    code, figures = run_main("ota_gain", write_table(*ota_gain_rows(ota_current=0.1e-6)))
+    assert code == 0
+    assert set(figures) == {"i_core_ua", "i_ota_ua", "vout"}
+    code, figures = run_main("ota_gain", write_table(*ota_gain_rows(loop_current=0.05e-6)))
+    assert code == 0
+    assert set(figures) == {"i_core_ua"}
+
+
+def test_stand_alone_ota_with_a_missing_column_fails():
+    columns, rows = ota_gain_rows()
+    code, figures = run_main("ota_gain", write_table(columns[:2] + columns[3:], [row[:2] + row[3:] for row in rows]))
+    assert code != 0 and not figures
+    code, figures = run_main("ota_gain", "/nonexistent/ota_gain.dat")
+    assert code != 0 and not figures
+
+
 def test_droop_dip_in_both_orders():
     for dip_first in (True, False):
         rows = []
