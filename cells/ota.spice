@@ -24,6 +24,7 @@ XN2  out  x    vss  vss  sg13_lv_nmos w=8u  l=4u ng=2
 XPL  out  pb   vdd  vdd  sg13_lv_pmos w=10u l=4u ng=2
 
 * Miller compensation, 2.2 pF and about 52 kOhm
+* RZ is drawn as eight 25 um units in series, which LVS merges.
 XCC  cz   out  cap_cmim w=38u l=38u
 XRZ  x    cz   vss  rppd w=1u l=200u
 

@@ -2,7 +2,7 @@
 Aitlow voltage reference: design notes
 ======================================
 
-Each note below records a design attempt that failed, with its cause and the fix. Core runs used plain ngspice with an ideal loop amplifier around the core, OTA and start-up runs used ``signoff sim`` with one bench at one corner or plain ngspice decks. Every figure is from the schematic.
+Each note below records a design attempt that failed, with its cause and the fix. Core runs used plain ngspice with an ideal loop amplifier around the core, OTA and start-up runs used ``signoff sim`` with one bench at one corner or plain ngspice decks. Every figure is from the schematic unless its note names an extracted block.
 
 1 Core
 ======
@@ -90,6 +90,94 @@ With 2.2 pF and no boost the dip of vref in the droop bench was 3.5, 4.7 and 3.0
 ---------------------------------------
 
 The first OTA bench broke only the two inputs for AC and left the bias port on na. It read 59 dB at DC with a distorted curve, because na carries the whole loop signal. The bench now holds the bias port at its DC point through a large inductor, with a large capacitor to ground.
+
+2.5 Mirror load of single fingers
+---------------------------------
+
+XNL1 and XNL2 were single 4u/4u fingers, and two single fingers cannot share a centroid. Each is now w=4u with ng=2, two 2u/4u fingers drawn in the order 1 2 2 1 between dummies. ``signoff sim signoff/ota.toml ota_gain --schematic`` gave a gain at 1 kHz of 978.9, 983.7 and 807.8 with one finger and 978.2, 982.9 and 809.1 with two, at typical, slow_cold and fast_hot.
+
+2.6 First drawing refused by DRC
+--------------------------------
+
+``signoff run signoff/ota.toml --only drc,lvs,pex`` found two rules broken in the first drawing. M4.d (Metal4 area at least 0.144 um2) flagged the 0.3 um square Metal4 pads of the via stacks that lead down from the capacitor plates, and these pads are now 0.3 by 0.5 um. LU.a (P+ active in an n-well at most 20 um from a well tie) flagged the bias diode, which sat 23 um from the ties in the middle of a PMOS row of seven fingers with a dummy at each end. The dummies were dropped, and the row reads L T B T L.
+
+2.7 First floor plan
+--------------------
+
+The first floor plan stacked the NMOS row, both pair rows and the PMOS bias row above the capacitors, each row with channels of its own, and signoff measured 10744 um2. The lower pair row now shares its channels with the NMOS devices and the upper one with the PMOS bias devices, which gives 9020 um2. The extracted wiring rose from 293 to 334 fF because the shared buses are longer, and the phase margin at fast_hot fell from 58.4 to 58.1 deg (``signoff sim signoff/vref.toml loop``, extracted core and OTA).
+
+2.8 Drawn OTA
+-------------
+
+layout/ota.py draws the OTA with the kit's cells. The bottom row holds RZ as eight straight 25 um rppd units in series, then XCC and XCF as 38 x 38 um cap_cmim. Each capacitor is tapped by a Metal5 tab on its bottom plate and by a TopMetal1 tab that drops onto a Metal5 island 0.6 um clear of the wide bottom plate. The input pair fills two rows, A B B A over B A A B with a dummy at each end, in one n-well tied to the tail. Beside the lower pair row lie the NMOS devices (the mirror load 1 2 2 1 between dummies, the bias stack, the second stage and the clamp) with substrate ties at both ends and between the groups. Beside the upper pair row lie the PMOS bias devices in the vdd well. Each row taps up in Metal2 to Metal3 buses in the channels above and below it, and buses of nets that leave a row meet Metal4 risers on the left, which carry the port labels. The wire loads left cells/ota.spice once the extracted OTA was simulated.
+
+The table below gives the checks of ``signoff run signoff/ota.toml`` and ``python3 layout/rules.py build/layout/ota.gds`` on commit d9e5858.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, kit deck
+     - no violation
+   * - LVS
+     - 14 devices and 7 ports match, after parallel fingers and series units are merged
+   * - Area (ota.area_um2)
+     - 9020 um2
+   * - Extracted wiring (ota.wiring_fF)
+     - 334 fF, of which x 60 fF, y 70 fF, out 71 fF and cz 12 fF
+   * - LU.b, worst distance to a substrate tie
+     - 17.6 um (at most 20)
+   * - Wide-metal spacing violations
+     - 0
+   * - Gain at 1 kHz, extracted OTA alone (ota_gain)
+     - 973, 978 and 806 at typical, slow_cold and fast_hot (at least 200)
+   * - Planted fault, one upper-row XPA finger drawn as XPC
+     - caught by LVS
+
+The table below sets the worst figure of each reference row with the extracted OTA beside the one with the schematic OTA and its estimated wire loads. Both columns have the core extracted and the start-up block as schematic. The schematic column is ``signoff run signoff/vref.toml`` on commit 5ba2f68, and the extracted column the same command on commit d9e5858, which ended in SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic OTA
+     - Extracted OTA
+   * - Output voltage, every corner
+     - 0.499 to 0.566 V
+     - 0.499 to 0.567 V
+   * - Temperature drift, 0.9 V
+     - 64.3 ppm/C
+     - 65.7 ppm/C
+   * - Line regulation
+     - 0.388 %/V
+     - 0.380 %/V
+   * - Mismatch sigma over mean
+     - 0.78 %
+     - 0.79 %
+   * - Start-up of every mismatch sample
+     - 0.486 to 0.576 V
+     - 0.485 to 0.575 V
+   * - Supply rejection at 1 kHz
+     - 55.9 dB
+     - 56.1 dB
+   * - Settling after a 10 us ramp to 0.9 V
+     - 25.0 us
+     - 26.2 us
+   * - Supply current, typical
+     - 6.08 uA
+     - 6.10 uA
+   * - OTA loop phase margin
+     - 59.1 deg
+     - 58.1 deg
+   * - Model against transistors
+     - 0.74 mV
+     - 0.73 mV
+   * - Output dip in the droop bench
+     - 0.44 %
+     - 0.48 %
+
+The 334 fF of extracted wiring replaces 60 fF of estimated wire loads, and it costs 1.0 deg of phase margin and 1.2 us of settling at the worst corner. The small shifts of the DC rows come from the netlist itself, because the mirror load now has two fingers a side and each finger of the extracted OTA takes its own mismatch draw.
 
 3 Start-up
 ==========
