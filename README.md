@@ -102,9 +102,9 @@ The folders hold the parts listed below.
 |---|---|
 | cells | one subcircuit a file: ptat, mirror, ctat, core, ota, startup and the top level vref |
 | benches | ngspice testbenches, each with the script beside it that turns its table into figures, table.py, the table reader that they share, and model.py, the command bench that fits and checks the model |
-| layout | core.py and startup.py, which draw the core and the start-up block, rules.py, which measures two kit rules, and plot.py, which draws doc/figures/BLOCK_layout.png |
-| signoff | vref.toml and core.toml, the locked limits they include, startup.toml, and the pending list |
+| layout | core.py, ota.py and startup.py, which draw the three blocks, rules.py, which measures two kit rules, and plot.py, which draws doc/figures/BLOCK_layout.png |
+| signoff | vref.toml and core.toml with the locked limits that they include, ota.toml and startup.toml for the two blocks alone, and the pending list |
 | model | the real-number model, its self-checking testbench and the temperature sweep that model.py runs |
-| tests | tests of the bench scripts, model.py, area.py, the rule script, the model testbench and the loop bench wiring, test cases and planted faults |
-| doc | datasheet, design review, design notes, figures, and curves.py and area.py, which make the curves and the area estimate |
+| tests | tests of the bench scripts, model.py, the rule script, the model testbench and the loop bench wiring, test cases and planted faults |
+| doc | datasheet, design review, design notes, figures, and curves.py, which draws the datasheet curves |
 | runs | recorded results of runs outside CI, and runs/crossings.toml, which holds the crossing corners |
