@@ -23,7 +23,7 @@ tools:
 # Drawn blocks
 # ------------------------------------------------------------------------------
 # one KLayout script a block, layout/BLOCK.py writes build/layout/BLOCK.gds
-DRAWN := $(basename $(notdir $(wildcard layout/core.py layout/ota.py layout/startup.py)))
+DRAWN := core ota startup
 GDS   := $(DRAWN:%=build/layout/%.gds)
 
 layout: tools
