@@ -4,7 +4,8 @@
 # ==============================================================================
 import sys
 
-from table import DEAD_FRACTION, column, complex_column, log_interpolate, run, unity_crossing
+import ota
+from table import DEAD_FRACTION, column, run
 
 OTA_CURRENT_NOMINAL = 2.5   # uA, bias branch, tail and second stage at typical
 
@@ -18,10 +19,7 @@ def measure(table):
     figures = {"i_ota_ua": column(table, "iota")[0] * 1e6, "vout": column(table, "vout")[0]}
     if figures["i_ota_ua"] < DEAD_FRACTION * OTA_CURRENT_NOMINAL:
         return figures
-    freqs = column(table, "frequency")
-    gains = complex_column(table, "gain")
-    figures["a_1khz"] = abs(log_interpolate(freqs, gains, 1e3))
-    figures["ugf_khz"] = unity_crossing(freqs, gains) * 1e-3
+    figures.update(ota.measure(table))
     return figures
 
 
