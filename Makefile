@@ -22,7 +22,10 @@ tools:
 # ------------------------------------------------------------------------------
 # Drawn blocks
 # ------------------------------------------------------------------------------
-# one KLayout script a block, layout/BLOCK.py writes build/layout/BLOCK.gds
+# One KLayout script a block, layout/BLOCK.py writes build/layout/BLOCK.gds.
+# Each run gets its own TMPDIR, because the kit's PCell library writes and
+# deletes fixed-name files in the temporary folder, and two layout builds at
+# once (the planted faults of two configurations) then break each other.
 DRAWN := core ota startup
 GDS   := $(DRAWN:%=build/layout/%.gds)
 
@@ -31,7 +34,9 @@ layout: tools
 	@for block in $(DRAWN); do \
 	  rm -f build/layout/$$block.gds; \
 	  echo "$(KLAYOUT) -zz -r layout/$$block.py"; \
-	  $(KLAYOUT) -zz -r layout/$$block.py || exit 1; \
+	  scratch=$$(mktemp -d); \
+	  TMPDIR=$$scratch $(KLAYOUT) -zz -r layout/$$block.py; status=$$?; rm -rf $$scratch; \
+	  [ $$status -eq 0 ] || exit 1; \
 	  test -s build/layout/$$block.gds || { echo "layout/$$block.py wrote no build/layout/$$block.gds" >&2; exit 1; }; \
 	done
 
