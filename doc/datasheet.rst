@@ -316,7 +316,7 @@ with T and T0 = 27 C in degrees Celsius. After en rises, or vdd comes above VDD_
 
 The model is event-driven. A change of en, vdd or temp_c updates vref at once. Timed updates run only while the output settles. The delay is waited out in one pause and the rise is drawn in 10 ns steps. After ten time constants the output is within 45 ppm of its final value (24 uV at typical), and vref is then set to that value and the steps stop. A settled model therefore wakes the simulator only when an input changes.
 
-The device terms of each corner were fitted by benches/model.py, run by ``signoff sim signoff/vref.toml model --corner CORNER -j 2`` on commit cb767f9 with the core extracted and the OTA and start-up block as schematic. It probes V(R1) (net ns1) and VSG,DT (net ns) of the closed-loop circuit at -40, 27 and 85 C, takes the line slope from a supply sweep and the delay and time constant from a transient after en rises, and compares the model with a transistor sweep every 5 C. The dropout law is fitted to the minimum supply of the transistors at -25, 27 and 70 C, each found as the minsupply bench finds it (section 4.2) by a DC sweep from 0.9 V down in 1 mV steps. The table below gives the fitted terms, and the parameter defaults of the model are those of typical.
+The device terms of each corner were fitted by benches/model.py, the model bench of ``signoff run signoff/vref.toml`` on commit 629ef87, with the core, the OTA and the start-up block extracted. It probes V(R1) (net ns1) and VSG,DT (net ns) of the closed-loop circuit at -40, 27 and 85 C, takes the line slope from a supply sweep and the delay and time constant from a transient after en rises, and compares the model with a transistor sweep every 5 C. The dropout law is fitted to the minimum supply of the transistors at -25, 27 and 70 C, each found as the minsupply bench finds it (section 4.2) by a DC sweep from 0.9 V down in 1 mV steps. The table below gives the fitted terms, and the parameter defaults of the model are those of typical.
 
 .. list-table::
    :header-rows: 1
@@ -328,9 +328,9 @@ The device terms of each corner were fitted by benches/model.py, run by ``signof
      - fast_hot
      - Unit
    * - VR1_G0, VR1_G1, VR1_G2
-     - 1.433, 0.182, 0.237
-     - 1.405, 0.180, 0.254
-     - 1.462, 0.156, 0.085
+     - 1.438, 0.181, 0.238
+     - 1.410, 0.179, 0.255
+     - 1.465, 0.156, 0.090
      -
    * - VSG_VX, VSG_VSG0
      - 0.396, 0.380
@@ -343,9 +343,9 @@ The device terms of each corner were fitted by benches/model.py, run by ``signof
      - 6.29
      -
    * - LINE_SLOPE
-     - 0.00127
-     - 0.00102
-     - 0.00194
+     - 0.00125
+     - 0.00101
+     - 0.00190
      - V/V
    * - VDD_FIT
      - 1.2
@@ -353,32 +353,32 @@ The device terms of each corner were fitted by benches/model.py, run by ``signof
      - 1.32
      - V
    * - VDD_MIN
-     - 0.6645
-     - 0.6937
-     - 0.6366
+     - 0.6651
+     - 0.6944
+     - 0.6371
      - V
    * - VDD_MIN_TC1
-     - 0.513
-     - 0.425
-     - 0.573
+     - 0.515
+     - 0.429
+     - 0.574
      - mV/C
    * - VDD_MIN_TC2
-     - 0.39
-     - 0.74
-     - -0.05
+     - 0.38
+     - 0.72
+     - -0.06
      - uV/C^2
    * - DELAY_NS, TAU_NS
-     - 1895, 2505
-     - 6305, 3290
-     - 1111, 2001
+     - 1968, 2498
+     - 6503, 3273
+     - 1161, 1996
      - ns
    * - Largest error, -40 to 85 C
      - 0.32
      - 0.28
-     - 0.74
+     - 0.73
      - mV
 
-Fitted on and compared with the schematic core instead (``signoff sim signoff/vref.toml model --corner CORNER --schematic`` on commit f0b992c), the largest errors are 0.32, 0.28 and 0.74 mV at typical, slow_cold and fast_hot.
+Fitted on and compared with the schematic blocks instead (``signoff sim signoff/vref.toml model --corner CORNER --schematic`` on commit f0b992c), the largest errors were 0.32, 0.28 and 0.74 mV at typical, slow_cold and fast_hot.
 
 The model's minimum supply is compared with that of the transistors at -40 and 85 C, where the law extrapolates from its fit. The bench measures the model in the same way as the transistors, on supply sweeps of the compiled model from 0.9 V down in 0.1 mV steps. The table below gives both from the runs above. The project row model_dropout of signoff/vref.toml holds the difference to 2 mV.
 
@@ -392,29 +392,29 @@ The model's minimum supply is compared with that of the transistors at -40 and 8
      - fast_hot
      - Unit
    * - Transistors at -40 C
-     - 0.6322
-     - 0.6688
-     - 0.5984
+     - 0.6327
+     - 0.6692
+     - 0.5989
      - V
    * - Model at -40 C
-     - 0.6319
-     - 0.6686
-     - 0.5980
+     - 0.6324
+     - 0.6689
+     - 0.5984
      - V
    * - Transistors at 85 C
-     - 0.6949
-     - 0.7203
-     - 0.6687
+     - 0.6956
+     - 0.7211
+     - 0.6693
      - V
    * - Model at 85 C
-     - 0.6956
-     - 0.7209
-     - 0.6697
+     - 0.6963
+     - 0.7217
+     - 0.6703
      - V
    * - Largest difference
-     - 0.68
-     - 0.62
-     - 0.95
+     - 0.67
+     - 0.57
+     - 1.01
      - mV
 
 The testbench model/tb_vref_model.sv checks the model in Icarus (``make model``, 62 checks). Besides the output after enable, supply and temperature changes, it checks the dropout law of two sets of terms 0.5 mV either side of it at -40 and 85 C, and it counts the model's updates. The count must stay unchanged over 200 us of quiet after start-up, after a temperature step (which costs exactly one update), below the dropout and with en low.

@@ -13,21 +13,21 @@ module vref_model #(
   parameter real T0_C        = 27.0,
 
   // device terms, fitted per corner; defaults from the typical corner's fit
-  // (benches/model.py on the extracted core); VDD_MIN holds at T0_C, and its
+  // (benches/model.py, every block extracted); VDD_MIN holds at T0_C, and its
   // slopes are in V/C and V/C^2
-  parameter real VR1_G0      = 1.433,
-  parameter real VR1_G1      = 0.1819,
-  parameter real VR1_G2      = 0.2368,
+  parameter real VR1_G0      = 1.4376,
+  parameter real VR1_G1      = 0.1805,
+  parameter real VR1_G2      = 0.2385,
   parameter real VSG_VX      = 0.3962,
-  parameter real VSG_VSG0    = 0.3800,
-  parameter real VSG_ETA     = 6.152,
-  parameter real LINE_SLOPE  = 0.00127,
+  parameter real VSG_VSG0    = 0.3801,
+  parameter real VSG_ETA     = 6.153,
+  parameter real LINE_SLOPE  = 0.00125,
   parameter real VDD_FIT     = 1.2,
-  parameter real VDD_MIN     = 0.6645,
-  parameter real VDD_MIN_TC1 = 5.13e-4,
-  parameter real VDD_MIN_TC2 = 3.9e-7,
-  parameter real DELAY_NS    = 1895.0,
-  parameter real TAU_NS      = 2505.0
+  parameter real VDD_MIN     = 0.6651,
+  parameter real VDD_MIN_TC1 = 5.15e-4,
+  parameter real VDD_MIN_TC2 = 3.8e-7,
+  parameter real DELAY_NS    = 1968.0,
+  parameter real TAU_NS      = 2498.0
 ) (
   input  real  vdd,
   input  real  temp_c,

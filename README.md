@@ -1,6 +1,6 @@
 # Aitlow voltage reference
 
-Aitlow is a MOS-only voltage reference for the always-on domain of a power-management chip on IHP SG13G2. It delivers about 0.53 V from a 0.9 to 1.32 V supply, untrimmed, with no junction in its signal path, so it keeps working as the 1.2 V rail droops. A dynamic-threshold PMOS, whose n-well is tied to its gate, gives a source-gate voltage that falls with temperature. A PTAT current from two NMOS at a current-density ratio of 8 adds a rising drop across a summing resistor, and the two slopes cancel. The sparser device, M2, is weakly inverted, while the denser M1 sits in moderate inversion (gm UT / ID of 0.44 to 0.51). A two-stage Miller OTA holds the PTAT pair's drain nodes equal through a low-voltage cascode PMOS mirror. The circuit is hand-written SPICE on sg13_lv devices, rppd resistors and cap_cmim capacitors, and draws about 6 uA. A real-number SystemVerilog model, fitted at each corner, serves chip simulations. doc/datasheet.rst is the datasheet. The core (PTAT pair, mirror, summing resistor and DTMOS) and the start-up block are each drawn by one KLayout script with the kit's cells, and every binding run simulates their extracted netlists.
+Aitlow is a MOS-only voltage reference for the always-on domain of a power-management chip on IHP SG13G2. It delivers about 0.53 V from a 0.9 to 1.32 V supply, untrimmed, with no junction in its signal path, so it keeps working as the 1.2 V rail droops. A dynamic-threshold PMOS, whose n-well is tied to its gate, gives a source-gate voltage that falls with temperature. A PTAT current from two NMOS at a current-density ratio of 8 adds a rising drop across a summing resistor, and the two slopes cancel. The sparser device, M2, is weakly inverted, while the denser M1 sits in moderate inversion (gm UT / ID of 0.44 to 0.51). A two-stage Miller OTA holds the PTAT pair's drain nodes equal through a low-voltage cascode PMOS mirror. The circuit is hand-written SPICE on sg13_lv devices, rppd resistors and cap_cmim capacitors, and draws about 6 uA. A real-number SystemVerilog model, fitted at each corner, serves chip simulations. doc/datasheet.rst is the datasheet. The three blocks, the core (PTAT pair, mirror, summing resistor and DTMOS), the OTA and the start-up block, are each drawn by one KLayout script with the kit's cells, and every binding run simulates their extracted netlists.
 
 ## 1 Block diagram
 
@@ -35,45 +35,46 @@ The reference has the four ports in the table below.
 
 ## 3 Results
 
-The table below gives the worst figure of each row of the specification over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 0.9 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every figure comes from transistors with the core extracted from its drawn layout (capacitance only) and the OTA and start-up block as schematic with estimated wire loads. signoff marks these rows "met on the schematic", because the OTA and the start-up block are not drawn. The figures were made by `signoff run signoff/vref.toml` on commit 5ba2f68, whose table is kept in runs/signoff-table.md. The model row compares the real-number model, fitted at each corner, with the same circuit. The design notes (section 5) set the rows beside the schematic figures of an earlier commit.
+The table below gives the worst figure of each row over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 0.9 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every figure comes from transistors with all three blocks extracted from their drawn layouts (capacitance only), made by `signoff run signoff/vref.toml` on commit 629ef87 (runs/signoff-table.md). The two model rows compare the real-number model, fitted at each corner, with the same circuit.
 
-| Row | Limit | Worst (extracted core) | Where |
+| Row | Limit | Worst (all blocks extracted) | Where |
 |---|---|---|---|
-| Output voltage, typical | 0.45 to 0.60 V | 0.534 V | typical |
-| Output voltage, every corner | 0.45 to 0.60 V | 0.499 to 0.566 V | fast_hot, slow_cold |
-| Temperature drift, 0.9 V | at most 200 ppm/C | 64.3 ppm/C | fast_hot |
-| Temperature drift, 0.8 V (stretch) | at most 200 ppm/C | 62.1 ppm/C | fast_hot |
-| Temperature drift, tight (stretch) | at most 100 ppm/C | 64.3 ppm/C | fast_hot |
-| Line regulation | at most 2 %/V | 0.39 %/V | fast_hot |
-| Mismatch sigma over mean, 30 samples | at most 2 % | 0.78 % | typical, 27 C, 0.9 V |
-| Start-up of every mismatch sample | 0.45 to 0.60 V | 0.486 to 0.576 V | slow_cold and fast_hot, -40 and 85 C |
-| Supply rejection at 1 kHz | at least 30 dB | 55.9 dB | fast_hot |
-| Settling after a 10 us ramp to 0.9 V | at most 50 us | 25.0 us | slow_cold |
-| Supply current, 1.2 V, 27 C | at most 8 uA | 6.08 uA | typical |
-| OTA loop phase margin | at least 45 deg | 59.1 deg | fast_hot |
-| Output dip, supply falling 1.32 to 0.9 V in 10 us (own row) | at most 2 % | 0.44 % | slow_cold |
-| Model against transistors, -40 to 85 C (model) | at most 2 mV | 0.74 mV | fast_hot |
+| Output voltage, typical | 0.45 to 0.60 V | 0.535 V | typical |
+| Output voltage, every corner | 0.45 to 0.60 V | 0.499 to 0.567 V | fast_hot, slow_cold |
+| Temperature drift, 0.9 V | at most 200 ppm/C | 65.6 ppm/C | fast_hot |
+| Temperature drift, 0.8 V (stretch) | at most 200 ppm/C | 63.4 ppm/C | fast_hot |
+| Temperature drift, tight (stretch) | at most 100 ppm/C | 65.6 ppm/C | fast_hot |
+| Line regulation | at most 2 %/V | 0.38 %/V | fast_hot |
+| Mismatch sigma over mean, 30 samples | at most 2 % | 0.79 % | typical, 27 C, 0.9 V |
+| Start-up of every mismatch sample | 0.45 to 0.60 V | 0.485 to 0.575 V | slow_cold and fast_hot, -40 and 85 C |
+| Supply rejection at 1 kHz | at least 30 dB | 56.1 dB | fast_hot |
+| Settling after a 10 us ramp to 0.9 V | at most 50 us | 27.6 us | slow_cold |
+| Supply current, 1.2 V, 27 C | at most 8 uA | 6.10 uA | typical |
+| OTA loop phase margin | at least 45 deg | 58.4 deg | fast_hot |
+| Output dip, supply falling 1.32 to 0.9 V in 10 us (own row) | at most 2 % | 0.48 % | slow_cold |
+| Model against transistors, -40 to 85 C (model) | at most 2 mV | 0.73 mV | fast_hot |
+| Model minimum supply against transistors, -40 and 85 C (own row, model) | at most 2 mV | 1.01 mV | fast_hot |
 
-The project row model_dropout, added after that run, holds the model's minimum supply to that of the transistors within 2 mV at -40 and 85 C. `signoff sim signoff/vref.toml model` on commit cb767f9 (extracted core) gives 0.95 mV at worst (fast_hot), with the model's dropout law fitted at -25, 27 and 70 C (datasheet, section 7). `signoff run signoff/vref.toml` on commit 51b6e80 gave the same figure, met every row with the same model errors, caught all four planted faults (two of them in the model testbench) and ended in SIGNOFF PASS.
+Each drawn block is judged by its own configuration, and the core configuration also runs the power-up bench with every block extracted (row vref_core). The table below gives their figures from `signoff run signoff/NAME.toml` on commit 629ef87 (ota, startup) and f8e84b9 (core, same cells and layouts), and from `make rules`.
 
-The drawn core is judged by `signoff run signoff/core.toml` on the same commit, and its own rule script by `make rules`. Their figures are given below.
+| Check | core | ota | startup |
+|---|---|---|---|
+| DRC, kit deck | no violation | no violation | no violation |
+| LVS | 60 devices, 7 ports | 14 devices, 7 ports | 25 devices, 8 ports |
+| Area (um2) | 9074 | 9020 | 2383 |
+| Extracted wiring (fF) | 412 | 334 | 104 |
+| LU.b, worst distance to a substrate tie (at most 20 um) | 14.9 um | 17.6 um | 9.0 um |
+| Wide-metal spacing violations | 0 | 0 | 0 |
+| Own row | vref_core, 0.499 to 0.567 V (limit 0.45 to 0.60 V) | gain at 1 kHz, 806 at worst (limit at least 200) | kick release at 0.062 to 0.205 of the leg current (limit 0.05 to 0.4) |
+| Planted layout fault | one R1 unit left out, caught by LVS | one input-pair finger on the other input, caught by LVS | one sense-load unit left out, caught by LVS |
+| Verdict | SIGNOFF PASS | SIGNOFF PASS | SIGNOFF PASS |
 
-| Check | Result |
-|---|---|
-| DRC, kit deck | no violation |
-| LVS | 60 devices and 7 ports match |
-| Area | 9074 um2 |
-| Extracted wiring | 412 fF |
-| LU.b, worst distance to a substrate tie | 14.9 um (at most 20) |
-| Wide-metal spacing violations | 0 |
-| Output voltage with the extracted core (vref_core) | 0.499 to 0.566 V, open |
-| Planted layout fault (one R1 unit left out) | caught by LVS |
+`signoff run signoff/vref.toml` ends in SIGNOFF PASS with its four planted faults caught. The items still open are listed below, one line each, with their reasons in the design notes.
 
-`signoff run signoff/vref.toml` ends in SIGNOFF PASS. Its two planted faults are caught: a start-up kick that never releases fails the typical output row, and RS returning to ns two units early (22 units, in schematic and layout) fails the model row by 15.5 to 16.0 mV. `signoff run signoff/core.toml` ends in SIGNOFF OPEN, because signoff judges its row vref_core only when every block of the power-up bench is drawn, and the OTA and the start-up block are not. The PTAT pair's M1 is still in moderate inversion (gm UT / ID of 0.44 at fast_hot), because three shorter units each missed the mismatch or the drift row (design notes, section 1.3). Both items stand in signoff/pending. `signoff run --release`, tried on commit 5ba2f68, ended in `SIGNOFF PASS vref: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` for vref.toml and in `SIGNOFF FAIL core (not signed off): 5 passed; failed: spec; not applicable: lef, rebuilt, goals` for core.toml, where the open row vref_core counts as failed. No release is cut while vref_core stays open.
+- ptat_inversion (signoff/pending): M1 of the PTAT pair stays in moderate inversion, gm UT / ID of 0.44 at fast_hot against a target of 0.6, after three recorded attempts (design notes, section 1.3).
+RELEASE_LINES
 
-The datasheet (doc/datasheet.rst) adds the figures that no row limits, each from the extracted core on commit 5ba2f68: a minimum operating supply of 0.720 V at worst (slow_cold, 85 C), output noise of 64.8 uV rms from 0.1 to 10 Hz and 125 uV rms from 10 Hz to 100 kHz at typical, a power-down current of 0.11 uA at fast_hot, and an area of about 15,700 um2, of which the core's 9074 um2 is drawn and the rest is an estimate.
-
-The crossings of process, supply, temperature and passives were run once outside CI, each block's shortest bench at each crossing, and every run met its row (runs/crossings.md). The loop and supply rejection were run with 30 mismatch samples at slow_cold and fast_hot (runs/mismatch-loop-psrr.md). Both records come from the schematic core.
+The datasheet (doc/datasheet.rst) gives the figures that no row limits, the curves, the records of the crossings and the mismatch runs of the loop, and the area.
 
 ## 4 Use
 
@@ -83,14 +84,14 @@ The commands below are the whole set-up.
 
 | Command | Action |
 |---|---|
-| `make` | draws the core and the start-up block, runs the power-up bench at the typical corner and prints vref, settling time and supply current |
-| `make layout` | draws each block into build/layout/BLOCK.gds with layout/BLOCK.py (core, startup) |
+| `make` | draws the three blocks, runs the power-up bench at the typical corner and prints vref, settling time and supply current |
+| `make layout` | draws each block into build/layout/BLOCK.gds with layout/BLOCK.py (core, ota, startup) |
 | `make figures PYTHON=...` | redraws doc/figures/BLOCK_layout.png of each drawn block with layout/plot.py and the datasheet curves with doc/curves.py, which needs a Python with matplotlib |
 | `make rules` | measures LU.b and the wide-metal spacing on each drawn block with layout/rules.py |
 | `make model` | runs the model's self-checking testbench in Icarus Verilog |
 | `make test` | the project's own tests, the rule script, the model testbench, `signoff run` on every configuration in signoff/, then the pending list |
 
-The design benches inversion (gm UT / ID of the PTAT pair and M2's drain-source voltage) and stack (headroom of the OTA input stack against supply) probe devices, so they run on the schematic core, for example `signoff sim signoff/vref.toml inversion --corner fast_hot --schematic`.
+The design benches inversion (gm UT / ID of the PTAT pair and M2's drain-source voltage) and stack (headroom of the OTA input stack against supply) probe devices, so they run on the schematic blocks, for example `signoff sim signoff/vref.toml inversion --corner fast_hot --schematic`.
 
 The whole of .ci/run, with `make test` inside it, took 6 min 45 s in a fresh clone of commit 79beef6 with an empty HOME, on a machine with 8 cores, against the 30-minute aim for CI; it ended with the model testbench at 41 passed, 0 failed, the project's tests at 100 passed, 0 failed, core at SIGNOFF OPEN (the tool: row in the pending list) and vref at SIGNOFF PASS. An earlier `make test`, before the model bench was added, used 26 min of processor time, so a machine with 2 cores should need about 15 min or more (estimate, not run).
 
