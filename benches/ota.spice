@@ -36,8 +36,8 @@ Cn    inn  drn  1
 Vdp   drp  0    dc 0 ac  0.5
 Vdn   drn  0    dc 0 ac -0.5
 
-.nodeset v(na)=0.26 v(nb)=0.26 v(inp)=0.26 v(inn)=0.26 v(bias)=0.26 v(vgp)=0.7
-+        v(vcp)=0.45
+.nodeset v(na)=0.3 v(nb)=0.3 v(inp)=0.3 v(inn)=0.3 v(bias)=0.3 v(vgp)={vdd-0.5}
++        v(vcp)=0.3
 .option method=gear reltol=1e-4
 
 * ------------------------------------------------------------------------------

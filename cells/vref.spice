@@ -12,7 +12,8 @@ Xota     vdd nb na na enb vgp vss ota
 * start-up and power-down
 Xstartup vdd en enb vgp vcp na vref vss startup
 
-* estimated wiring from the drawn core to the OTA and the start-up block
+* Wiring between the three drawn blocks, an estimate until they are
+* assembled into one macro
 Xwna     na  vss cparasitic c=20f
 Xwnb     nb  vss cparasitic c=20f
 Xwvgp    vgp vss cparasitic c=40f
