@@ -22,7 +22,10 @@ Xwvcp    vcp 0 cparasitic c=20f
 Vprobe vgp_ota vgp dc 0 ac 0
 Iprobe 0       vgp dc 0 ac 0
 
-.nodeset v(na)=0.3 v(nb)=0.3 v(vcp)=0.3 v(vgp)={vdd-0.5}
+* Guesses near the live point. Under mismatch at slow_cold, coarser ones left
+* the extracted blocks at the zero-current point or at an unstable one.
+.nodeset v(na)=0.3 v(nb)=0.3 v(vcp)={vdd-0.6} v(vgp)={vdd-0.5}
++        v(vref)=0.55 v(xcore.ns1)=0.08
 
 .option reltol=1e-4
 

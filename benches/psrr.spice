@@ -11,7 +11,10 @@ Ren     vdd    en  10k
 Xdut    vdd en vref 0 vref
 Cload   vref 0 10p
 
-.nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.vcp)=0.3 v(xdut.vgp)={vdd-0.5}
+* Guesses near the live point. Under mismatch at slow_cold, coarser ones left
+* the extracted blocks at the zero-current point or at an unstable one.
+.nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.vcp)={vdd-0.6} v(xdut.vgp)={vdd-0.5}
++        v(xdut.vref)=0.55 v(xdut.xcore.ns1)=0.08
 
 .option reltol=1e-4
 

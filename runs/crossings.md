@@ -1,12 +1,12 @@
 # Crossings of the voltage reference
 
-The three sign-off corners pair slow transistors with a cold, low supply and fast transistors with a hot, high supply. The specification's ranges (0.9 to 1.32 V, -40 to 85 C, process and passive corners) also allow the crossings below, and each block's shortest bench was run once at each of them. Every figure in this document is from the schematic with the estimated wire loads, on the cells of commit a905b28. The benches and measure.py are those of the same commit.
+The three sign-off corners pair slow transistors with a cold, low supply and fast transistors with a hot, high supply. The specification's ranges (0.9 to 1.32 V, -40 to 85 C, process and passive corners) also allow the crossings below, and each block's benches were run once at each of them, outside CI. Every figure in this document comes from transistors with the core, the OTA and the start-up block extracted from their drawn layouts (capacitance only). The runs were made on commit f8e84b9, and the ota bench, whose operating-point guesses were changed after its first run (section 4), on commit 2760f9d. The cells, layouts and other benches are the same in both commits.
 
 Every run met every row it was compared with, and the core started in every run.
 
 ## 1 Corners
 
-The crossings are defined as corners in runs/crossings.toml, listed in the table below. That file holds the same cells, spice options and benches as the sign-off configuration and includes no locked file, so `signoff sim` can run it at corners that the locked limits do not name. It was checked with `signoff validate runs/crossings.toml`.
+The crossings are defined as corners in runs/crossings.toml, listed in the table below. That file holds the same cells, layouts, spice options and benches as the sign-off configuration, plus the stand-alone benches of the OTA (ota_gain) and of the start-up block (kick), and includes no locked file, so `signoff sim` can run it at corners that the locked limits do not name. It was checked with `signoff validate runs/crossings.toml`.
 
 | Corner           | Process | VDD (V) | Temperature (C) | res, cap, hbt |
 |------------------|---------|---------|-----------------|---------------|
@@ -21,115 +21,123 @@ The crossings are defined as corners in runs/crossings.toml, listed in the table
 
 ## 2 Rows
 
-Each figure was compared with the row of the specification in the table below. The start-up row is the core current that measure.py reads from the voltage across R1, whose nominal value is 1 uA. Below 0.1 uA the core counts as dead and the bench prints no other figure.
+Each figure was compared with the row in the table below. The start-up row is the core current that the bench scripts read from the voltage across R1, whose nominal value is 1 uA. Below 0.1 uA the core counts as dead and the bench prints no other figure. In the ota_gain and kick benches, which hold one block alone, i_core_ua is the current of the mirror leg that the bench builds around the block.
 
-| Figure                       | Bench          | Limit                 |
-|------------------------------|----------------|-----------------------|
-| vref, vref_on                | startup, enable| 0.45 to 0.60 V        |
-| settle_us, settle_on_us      | startup, enable| at most 50 us         |
-| pm_deg                       | loop           | at least 45 deg       |
-| tc_ppm                       | temp, 0.9 V    | at most 200 ppm/C     |
-| dip_pct                      | droop          | at most 2 %           |
-| i_core_ua                    | every bench    | at least 0.1 uA       |
+| Figure                       | Bench           | Limit                 |
+|------------------------------|-----------------|-----------------------|
+| vref, vref_on                | startup, enable | 0.45 to 0.60 V        |
+| settle_us, settle_on_us      | startup, enable | at most 50 us         |
+| pm_deg                       | loop            | at least 45 deg       |
+| tc_ppm                       | temp            | at most 200 ppm/C     |
+| dip_pct                      | droop           | at most 2 %           |
+| a_1khz                       | ota_gain        | at least 200          |
+| release_ratio                | kick            | 0.05 to 0.4           |
+| off_us                       | enable          | at most 1000 us       |
+| i_core_ua                    | every bench     | at least 0.1 uA       |
 
-The OTA bench has no row of its own. Its gain at 1 kHz (a_1khz) and unity-gain frequency (ugf_khz) are given for reference and are judged only by the start-up row.
+The ota bench (the OTA inside the reference with its inputs opened for AC) has no row. Its figures are given for reference.
 
 ## 3 Results
 
-The table below lists every run with its exact command, run from the project's root. Each command prints more figures than are shown here. The table keeps those that bear on a row, the supply current and the OTA figures, rounded to three or four digits.
+Each run used the command `signoff sim runs/crossings.toml BENCH --corner CORNER -j 1` from the project's root, with `--samples 0` for the startup bench. The table below keeps the figures that bear on a row and a few others, rounded to three or four digits.
 
-| Corner           | Bench   | Command | Figures | Result |
-|------------------|---------|---------|---------|--------|
-| ss_cold_bcs_0v9  | startup | `signoff sim runs/crossings.toml startup --corner ss_cold_bcs_0v9 --schematic` | vref 0.578 V, settle_us 21.6, idd_ua 4.94, i_core_ua 0.775 | met |
-| ss_cold_bcs_0v9  | ota     | `signoff sim runs/crossings.toml ota --corner ss_cold_bcs_0v9 --schematic` | a_1khz 1045, ugf_khz 912, i_core_ua 0.775 | met |
-| ss_cold_bcs_0v9  | loop    | `signoff sim runs/crossings.toml loop --corner ss_cold_bcs_0v9 --schematic` | pm_deg 61.9, fc_khz 758, i_core_ua 0.775 | met |
-| ss_cold_bcs_0v9  | temp    | `signoff sim runs/crossings.toml temp --corner ss_cold_bcs_0v9 --schematic` | tc_ppm 94.9, vref_27 0.583 V, i_core_ua 0.775 | met |
-| ss_cold_bcs_0v9  | enable  | `signoff sim runs/crossings.toml enable --corner ss_cold_bcs_0v9 --schematic` | vref_on 0.578 V, settle_on_us 12.5, idd_off2_ua 0.00018, i_core_ua 0.775 | met |
-| ss_cold_bcs_0v9  | droop   | `signoff sim runs/crossings.toml droop --corner ss_cold_bcs_0v9 --schematic` | dip_pct 0.203, i_core_ua 0.775 | met |
-| ss_cold_bcs_1v32 | startup | `signoff sim runs/crossings.toml startup --corner ss_cold_bcs_1v32 --schematic` | vref 0.578 V, settle_us 9.09, idd_ua 5.23, i_core_ua 0.777 | met |
-| ss_cold_bcs_1v32 | ota     | `signoff sim runs/crossings.toml ota --corner ss_cold_bcs_1v32 --schematic` | a_1khz 1231, ugf_khz 1019, i_core_ua 0.777 | met |
-| ss_cold_bcs_1v32 | loop    | `signoff sim runs/crossings.toml loop --corner ss_cold_bcs_1v32 --schematic` | pm_deg 61.6, fc_khz 851, i_core_ua 0.777 | met |
-| ss_cold_bcs_1v32 | enable  | `signoff sim runs/crossings.toml enable --corner ss_cold_bcs_1v32 --schematic` | vref_on 0.578 V, settle_on_us 9.01, idd_off2_ua 0.00069, i_core_ua 0.777 | met |
-| ff_hot_bcs_0v9   | startup | `signoff sim runs/crossings.toml startup --corner ff_hot_bcs_0v9 --schematic` | vref 0.498 V, settle_us 3.73, idd_ua 8.21, i_core_ua 1.23 | met |
-| ff_hot_bcs_0v9   | ota     | `signoff sim runs/crossings.toml ota --corner ff_hot_bcs_0v9 --schematic` | a_1khz 879, ugf_khz 967, i_core_ua 1.23 | met |
-| ff_hot_bcs_0v9   | loop    | `signoff sim runs/crossings.toml loop --corner ff_hot_bcs_0v9 --schematic` | pm_deg 62.5, fc_khz 796, i_core_ua 1.23 | met |
-| ff_hot_bcs_0v9   | temp    | `signoff sim runs/crossings.toml temp --corner ff_hot_bcs_0v9 --schematic` | tc_ppm 64.2, vref_27 0.500 V, i_core_ua 0.765 | met |
-| ff_hot_bcs_0v9   | droop   | `signoff sim runs/crossings.toml droop --corner ff_hot_bcs_0v9 --schematic` | dip_pct 0.231, i_core_ua 1.23 | met |
-| ff_hot_wcs_0v9   | startup | `signoff sim runs/crossings.toml startup --corner ff_hot_wcs_0v9 --schematic` | vref 0.477 V, settle_us 5.65, idd_ua 6.35, i_core_ua 1.15 | met |
-| ff_hot_wcs_0v9   | ota     | `signoff sim runs/crossings.toml ota --corner ff_hot_wcs_0v9 --schematic` | a_1khz 648, ugf_khz 645, i_core_ua 1.15 | met |
-| ff_hot_wcs_0v9   | loop    | `signoff sim runs/crossings.toml loop --corner ff_hot_wcs_0v9 --schematic` | pm_deg 68.7, fc_khz 544, i_core_ua 1.15 | met |
-| ff_hot_wcs_0v9   | temp    | `signoff sim runs/crossings.toml temp --corner ff_hot_wcs_0v9 --schematic` | tc_ppm 139.6, vref_27 0.485 V, i_core_ua 0.730 | met |
-| ff_hot_wcs_0v9   | droop   | `signoff sim runs/crossings.toml droop --corner ff_hot_wcs_0v9 --schematic` | dip_pct 0.412, i_core_ua 1.15 | met |
-| sf_cold_0v9      | startup | `signoff sim runs/crossings.toml startup --corner sf_cold_0v9 --schematic` | vref 0.512 V, settle_us 11.9, idd_ua 4.42, i_core_ua 0.753 | met |
-| sf_cold_0v9      | ota     | `signoff sim runs/crossings.toml ota --corner sf_cold_0v9 --schematic` | a_1khz 910, ugf_khz 767, i_core_ua 0.753 | met |
-| sf_cold_0v9      | loop    | `signoff sim runs/crossings.toml loop --corner sf_cold_0v9 --schematic` | pm_deg 64.0, fc_khz 657, i_core_ua 0.753 | met |
-| sf_cold_0v9      | temp    | `signoff sim runs/crossings.toml temp --corner sf_cold_0v9 --schematic` | tc_ppm 36.9, vref_27 0.514 V, i_core_ua 0.753 | met |
-| sf_cold_0v9      | droop   | `signoff sim runs/crossings.toml droop --corner sf_cold_0v9 --schematic` | dip_pct 0.324, i_core_ua 0.753 | met |
-| sf_hot_0v9       | startup | `signoff sim runs/crossings.toml startup --corner sf_hot_0v9 --schematic` | vref 0.514 V, settle_us 5.77, idd_ua 7.24, i_core_ua 1.22 | met |
-| sf_hot_0v9       | ota     | `signoff sim runs/crossings.toml ota --corner sf_hot_0v9 --schematic` | a_1khz 830, ugf_khz 787, i_core_ua 1.22 | met |
-| sf_hot_0v9       | loop    | `signoff sim runs/crossings.toml loop --corner sf_hot_0v9 --schematic` | pm_deg 64.8, fc_khz 669, i_core_ua 1.22 | met |
-| sf_hot_0v9       | temp    | `signoff sim runs/crossings.toml temp --corner sf_hot_0v9 --schematic` | tc_ppm 36.9, vref_27 0.514 V, i_core_ua 0.753 | met |
-| sf_hot_0v9       | droop   | `signoff sim runs/crossings.toml droop --corner sf_hot_0v9 --schematic` | dip_pct 0.280, i_core_ua 1.22 | met |
-| fs_cold_0v9      | startup | `signoff sim runs/crossings.toml startup --corner fs_cold_0v9 --schematic` | vref 0.551 V, settle_us 12.7, idd_ua 4.43, i_core_ua 0.748 | met |
-| fs_cold_0v9      | ota     | `signoff sim runs/crossings.toml ota --corner fs_cold_0v9 --schematic` | a_1khz 908, ugf_khz 768, i_core_ua 0.748 | met |
-| fs_cold_0v9      | loop    | `signoff sim runs/crossings.toml loop --corner fs_cold_0v9 --schematic` | pm_deg 64.5, fc_khz 657, i_core_ua 0.748 | met |
-| fs_cold_0v9      | temp    | `signoff sim runs/crossings.toml temp --corner fs_cold_0v9 --schematic` | tc_ppm 40.4, vref_27 0.552 V, i_core_ua 0.748 | met |
-| fs_cold_0v9      | droop   | `signoff sim runs/crossings.toml droop --corner fs_cold_0v9 --schematic` | dip_pct 0.290, i_core_ua 0.748 | met |
-| fs_hot_0v9       | startup | `signoff sim runs/crossings.toml startup --corner fs_hot_0v9 --schematic` | vref 0.550 V, settle_us 6.07, idd_ua 7.16, i_core_ua 1.20 | met |
-| fs_hot_0v9       | ota     | `signoff sim runs/crossings.toml ota --corner fs_hot_0v9 --schematic` | a_1khz 797, ugf_khz 777, i_core_ua 1.20 | met |
-| fs_hot_0v9       | loop    | `signoff sim runs/crossings.toml loop --corner fs_hot_0v9 --schematic` | pm_deg 65.5, fc_khz 648, i_core_ua 1.20 | met |
-| fs_hot_0v9       | temp    | `signoff sim runs/crossings.toml temp --corner fs_hot_0v9 --schematic` | tc_ppm 40.4, vref_27 0.552 V, i_core_ua 0.748 | met |
-| fs_hot_0v9       | droop   | `signoff sim runs/crossings.toml droop --corner fs_hot_0v9 --schematic` | dip_pct 0.247, i_core_ua 1.20 | met |
+| Corner | Bench | Figures | i_core_ua | Result |
+|---|---|---|---|---|
+| ss_cold_bcs_0v9 | startup | vref 0.578 V, settle_us 29.9, idd_ua 4.96 | 0.778 | met |
+| ss_cold_bcs_0v9 | temp | tc_ppm 97.09, vref_27 0.583 V | 0.778 | met |
+| ss_cold_bcs_0v9 | loop | pm_deg 58, fc_khz 743 | 0.778 | met |
+| ss_cold_bcs_0v9 | ota | a_1khz 1041, ugf_khz 893 | 0.778 | met |
+| ss_cold_bcs_0v9 | enable | vref_on 0.578 V, settle_on_us 16.2, off_us 1.77, idd_off2_ua 0.00019 | 0.778 | met |
+| ss_cold_bcs_0v9 | droop | dip_pct 0.24 | 0.778 | met |
+| ss_cold_bcs_0v9 | ota_gain | a_1khz 1140, ugf_khz 1.01e+03 | 1.01 | met |
+| ss_cold_bcs_0v9 | kick | kick_ua 0.342, release_ratio 0.058 | 0.991 | met |
+| ss_cold_bcs_1v32 | startup | vref 0.579 V, settle_us 9.19, idd_ua 5.25 | 0.78 | met |
+| ss_cold_bcs_1v32 | temp | tc_ppm 103, vref_27 0.584 V | 0.78 | met |
+| ss_cold_bcs_1v32 | loop | pm_deg 57.4, fc_khz 832 | 0.78 | met |
+| ss_cold_bcs_1v32 | ota | a_1khz 1225, ugf_khz 999 | 0.78 | met |
+| ss_cold_bcs_1v32 | enable | vref_on 0.579 V, settle_on_us 12.5, off_us 0.937, idd_off2_ua 0.00069 | 0.78 | met |
+| ss_cold_bcs_1v32 | droop | dip_pct 0.24 | 0.778 | met |
+| ss_cold_bcs_1v32 | ota_gain | a_1khz 1352, ugf_khz 1.12e+03 | 1.01 | met |
+| ss_cold_bcs_1v32 | kick | kick_ua 1.12, release_ratio 0.18 | 0.991 | met |
+| ff_hot_bcs_0v9 | startup | vref 0.499 V, settle_us 3.73, idd_ua 8.23 | 1.23 | met |
+| ff_hot_bcs_0v9 | temp | tc_ppm 65.61, vref_27 0.5 V | 0.767 | met |
+| ff_hot_bcs_0v9 | loop | pm_deg 58.5, fc_khz 777 | 1.23 | met |
+| ff_hot_bcs_0v9 | ota | a_1khz 879.9, ugf_khz 947 | 1.23 | met |
+| ff_hot_bcs_0v9 | enable | vref_on 0.499 V, settle_on_us 11.6, off_us 1.28, idd_off2_ua 0.087 | 1.23 | met |
+| ff_hot_bcs_0v9 | droop | dip_pct 0.268 | 1.23 | met |
+| ff_hot_bcs_0v9 | ota_gain | a_1khz 706.8, ugf_khz 740 | 1 | met |
+| ff_hot_bcs_0v9 | kick | kick_ua 0.393, release_ratio 0.09 | 1 | met |
+| ff_hot_wcs_0v9 | startup | vref 0.478 V, settle_us 5.65, idd_ua 6.37 | 1.15 | met |
+| ff_hot_wcs_0v9 | temp | tc_ppm 136.5, vref_27 0.485 V | 0.732 | met |
+| ff_hot_wcs_0v9 | loop | pm_deg 65.2, fc_khz 536 | 1.15 | met |
+| ff_hot_wcs_0v9 | ota | a_1khz 647.5, ugf_khz 636 | 1.15 | met |
+| ff_hot_wcs_0v9 | enable | vref_on 0.478 V, settle_on_us 13.8, off_us 1.27, idd_off2_ua 0.087 | 1.15 | met |
+| ff_hot_wcs_0v9 | droop | dip_pct 0.471 | 1.15 | met |
+| ff_hot_wcs_0v9 | ota_gain | a_1khz 630.5, ugf_khz 618 | 1 | met |
+| ff_hot_wcs_0v9 | kick | kick_ua 0.393, release_ratio 0.093 | 1 | met |
+| sf_cold_0v9 | startup | vref 0.512 V, settle_us 12.7, idd_ua 4.43 | 0.756 | met |
+| sf_cold_0v9 | temp | tc_ppm 38.74, vref_27 0.515 V | 0.756 | met |
+| sf_cold_0v9 | loop | pm_deg 60.3, fc_khz 645 | 0.756 | met |
+| sf_cold_0v9 | ota | a_1khz 906.8, ugf_khz 754 | 0.756 | met |
+| sf_cold_0v9 | enable | vref_on 0.512 V, settle_on_us 15.3, off_us 1.5, idd_off2_ua 0.00048 | 0.756 | met |
+| sf_cold_0v9 | droop | dip_pct 0.371 | 0.756 | met |
+| sf_cold_0v9 | ota_gain | a_1khz 1100, ugf_khz 959 | 1.01 | met |
+| sf_cold_0v9 | kick | kick_ua 0.457, release_ratio 0.079 | 0.994 | met |
+| sf_hot_0v9 | startup | vref 0.514 V, settle_us 5.77, idd_ua 7.26 | 1.22 | met |
+| sf_hot_0v9 | temp | tc_ppm 38.74, vref_27 0.515 V | 0.756 | met |
+| sf_hot_0v9 | loop | pm_deg 60.9, fc_khz 656 | 1.22 | met |
+| sf_hot_0v9 | ota | a_1khz 828.2, ugf_khz 773 | 1.22 | met |
+| sf_hot_0v9 | enable | vref_on 0.514 V, settle_on_us 13.4, off_us 1.48, idd_off2_ua 0.022 | 1.22 | met |
+| sf_hot_0v9 | droop | dip_pct 0.326 | 1.22 | met |
+| sf_hot_0v9 | ota_gain | a_1khz 733.3, ugf_khz 658 | 1.01 | met |
+| sf_hot_0v9 | kick | kick_ua 0.363, release_ratio 0.067 | 1 | met |
+| fs_cold_0v9 | startup | vref 0.551 V, settle_us 13.8, idd_ua 4.44 | 0.75 | met |
+| fs_cold_0v9 | temp | tc_ppm 39.15, vref_27 0.553 V | 0.75 | met |
+| fs_cold_0v9 | loop | pm_deg 60.7, fc_khz 644 | 0.75 | met |
+| fs_cold_0v9 | ota | a_1khz 903.9, ugf_khz 755 | 0.75 | met |
+| fs_cold_0v9 | enable | vref_on 0.551 V, settle_on_us 16.4, off_us 1.37, idd_off2_ua 0.00059 | 0.75 | met |
+| fs_cold_0v9 | droop | dip_pct 0.333 | 0.75 | met |
+| fs_cold_0v9 | ota_gain | a_1khz 1098, ugf_khz 966 | 1.01 | met |
+| fs_cold_0v9 | kick | kick_ua 0.378, release_ratio 0.079 | 0.992 | met |
+| fs_hot_0v9 | startup | vref 0.55 V, settle_us 6.09, idd_ua 7.18 | 1.2 | met |
+| fs_hot_0v9 | temp | tc_ppm 39.15, vref_27 0.553 V | 0.75 | met |
+| fs_hot_0v9 | loop | pm_deg 61.5, fc_khz 635 | 1.2 | met |
+| fs_hot_0v9 | ota | a_1khz 795.8, ugf_khz 763 | 1.2 | met |
+| fs_hot_0v9 | enable | vref_on 0.55 V, settle_on_us 14.4, off_us 1.4, idd_off2_ua 0.053 | 1.2 | met |
+| fs_hot_0v9 | droop | dip_pct 0.29 | 1.2 | met |
+| fs_hot_0v9 | ota_gain | a_1khz 708.8, ugf_khz 660 | 1 | met |
+| fs_hot_0v9 | kick | kick_ua 0.298, release_ratio 0.068 | 1 | met |
 
 The worst figure of each row over the crossings is given in the table below.
 
-| Row                 | Limit              | Worst        | Corner          |
-|---------------------|--------------------|--------------|-----------------|
-| Output voltage      | 0.45 to 0.60 V     | 0.477 V      | ff_hot_wcs_0v9  |
-| Output voltage      | 0.45 to 0.60 V     | 0.578 V      | ss_cold_bcs_0v9 |
-| Settling            | at most 50 us      | 21.6 us      | ss_cold_bcs_0v9 |
-| Loop phase margin   | at least 45 deg    | 61.6 deg     | ss_cold_bcs_1v32|
-| Drift at 0.9 V      | at most 200 ppm/C  | 139.6 ppm/C  | ff_hot_wcs_0v9  |
-| Output dip          | at most 2 %        | 0.412 %      | ff_hot_wcs_0v9  |
-| Core current        | at least 0.1 uA    | 0.730 uA     | ff_hot_wcs_0v9  |
+| Row                 | Limit              | Worst        | Corner           |
+|---------------------|--------------------|--------------|------------------|
+| Output voltage      | 0.45 to 0.60 V     | 0.478 V      | ff_hot_wcs_0v9   |
+| Output voltage      | 0.45 to 0.60 V     | 0.579 V      | ss_cold_bcs_1v32 |
+| Settling            | at most 50 us      | 29.9 us      | ss_cold_bcs_0v9  |
+| Settling after en   | at most 50 us      | 16.4 us      | fs_cold_0v9      |
+| Loop phase margin   | at least 45 deg    | 57.4 deg     | ss_cold_bcs_1v32 |
+| Drift               | at most 200 ppm/C  | 136.5 ppm/C  | ff_hot_wcs_0v9   |
+| Output dip          | at most 2 %        | 0.471 %      | ff_hot_wcs_0v9   |
+| OTA gain at 1 kHz   | at least 200       | 631          | ff_hot_wcs_0v9   |
+| Kick release        | 0.05 to 0.4        | 0.058, 0.178 | ss_cold_bcs_0v9, ss_cold_bcs_1v32 |
+| Output below 10 mV after en falls | at most 1000 us | 1.77 us | ss_cold_bcs_0v9 |
+| Core current        | at least 0.1 uA    | 0.732 uA     | ff_hot_wcs_0v9   |
 
-## 4 Enable
+## 4 Notes
 
-The enable bench ramps the supply to the corner's VDD in 10 us, holds en low from 100 us to 1.2 ms and then raises it again. At ss, -40 C with bcs passives the reference came back to the same output as after power-up (0.578 V) and settled within 12.5 us at 0.9 V and 9.0 us at 1.32 V. The supply current with en low, averaged from 1.0 to 1.1 ms, was 0.18 nA at 0.9 V and 0.69 nA at 1.32 V. The specification sets no limit on it.
+The ota bench stopped at ss_cold_bcs_0v9 in its first run, with "the gain never falls through unity". Its operating point had landed on a high-current solution (0.42 V across R1 instead of about 80 mV), where the OTA input stack has no headroom and the gain stays below 0.03. The bench closes the loop at DC through inductors, so its operating point has more than one solution, and gmin stepping from guesses of v(vgp) = 0.7 V and v(vcp) = 0.45 V reached the wrong one with the extracted blocks, while the schematic blocks reached the right one. The bench now starts from the guesses of the loop bench (na and nb at 0.3 V, vcp at 0.3 V, vgp 0.5 V below vdd), and gave a_1khz 1041 there. The startup, loop and enable benches at the same crossing, which do not depend on that guess, were alive and met their rows. The ota bench was run again at all eight crossings and at the three sign-off corners (typical 967, slow_cold 733, fast_hot 1026).
 
-## 5 Runs that were not repeated
+Three figures lie closer to their limits than at the sign-off corners:
 
-The temperature bench sweeps its own temperature from -40 to 85 C, so the corner's temperature has no effect on it. The cold and hot corners of sf and of fs therefore gave the same figures, which is expected. The temperature bench was run at 0.9 V only, as its row requires, and was not run at ss_cold_bcs_1v32.
+- The drift at ff_hot_wcs_0v9 is 136.5 ppm/C. It meets the 200 ppm/C row and is over the 100 ppm/C stretch row, which gates nothing. The drift at the ss_cold_bcs crossings is 97 and 103 ppm/C.
+- The output at ff_hot_wcs_0v9 is 0.478 V, 28 mV above the lower limit.
+- The output at ss_cold_bcs_0v9 and ss_cold_bcs_1v32 is 0.578 and 0.579 V, 21 mV below the upper limit.
 
-The droop bench drives its own supply from 1.32 V down to 0.9 V, so the corner's VDD has no effect on it. It was run once for each process, temperature and passive corner, and not again at ss_cold_bcs_1v32, whose deck would be identical to that of ss_cold_bcs_0v9.
+The kick release at ss_cold_bcs_0v9 is 0.058, near the lower bound of 0.05 of its project row, because the kick itself is weakest there (0.34 uA). The stand-alone kick bench feeds the nominal 1 uA into its M1 copy at every corner.
 
-## 6 Notes
+The temperature bench sweeps its own temperature from -40 to 85 C, and the droop bench drives its own supply from 1.32 V down to 0.9 V, so the cold and hot corners of sf and of fs, and the two ss_cold_bcs corners in the droop bench, give the same figures. The supply current at ff_hot_bcs_0v9 is 8.23 uA. The 8 uA row applies at the typical corner only, so it is not judged here.
 
-Every row was met, but three figures lie closer to their limits than at the sign-off corners:
+## 5 Earlier records
 
-- The drift at ff_hot_wcs_0v9 is 139.6 ppm/C. It meets the 200 ppm/C row and is over the 100 ppm/C stretch row, which gates nothing.
-- The output at ff_hot_wcs_0v9 is 0.477 V, 27 mV above the lower limit.
-- The output at ss_cold_bcs_0v9 and ss_cold_bcs_1v32 is 0.578 V, 22 mV below the upper limit.
-
-The supply current at ff_hot_bcs_0v9 is 8.21 uA. The 8 uA row applies at the typical corner only, so it is not judged here.
-
-The DC benches (ota, loop, temp) reach their operating point at several corners only after gmin or source stepping. While stepping, the rppd models warn that a terminal voltage exceeds vmax. The final points are on the live branch, with a core current of at least 0.73 uA in every run.
-
-Each run was made twice from the same commit, and both sets of figures were identical.
-
-## 7 Start-up and enable after the output pull-down
-
-Commit 5ba2f68 added an output pull-down to the start-up block (design notes, section 3.3), so the startup and enable benches were run once more at every crossing, on the schematic core with `signoff sim runs/crossings.toml BENCH --corner CORNER --schematic` on commit 22c92ce, whose cells are those of 5ba2f68. Every run met every row it was compared with, as the table below shows.
-
-| Corner           | startup: vref (V), settle_us | enable: vref_on (V), settle_on_us | enable: idd_off2_ua, vref_off_mv |
-|------------------|------------------------------|-----------------------------------|----------------------------------|
-| ss_cold_bcs_0v9  | 0.578, 21.6                  | 0.578, 15.9                       | 0.00018, 0.00003                 |
-| ss_cold_bcs_1v32 | 0.578, 9.09                  | 0.578, 12.3                       | 0.00069, 0.00002                 |
-| ff_hot_bcs_0v9   | 0.498, 3.71                  | 0.498, 11.4                       | 0.0868, 0.019                    |
-| ff_hot_wcs_0v9   | 0.477, 5.63                  | 0.477, 13.7                       | 0.0868, 0.019                    |
-| sf_cold_0v9      | 0.512, 11.8                  | 0.512, 15.0                       | 0.00048, 0.0001                  |
-| sf_hot_0v9       | 0.514, 5.73                  | 0.514, 13.3                       | 0.0216, 0.015                    |
-| fs_cold_0v9      | 0.551, 12.6                  | 0.551, 16.1                       | 0.00059, 0.00003                 |
-| fs_hot_0v9       | 0.550, 6.03                  | 0.550, 14.2                       | 0.0527, 0.0057                   |
-
-The start-up figures agree with section 3 (commit a905b28) to the digits given in vref, and settle_us is shorter by at most 0.1 us, so the wiring changes since that commit and the pull-down leave the power-up as it was. Re-enabling now starts from vref at vss, which lengthens settle_on_us by a few microseconds. The other benches of the crossings (temp, loop, ota, droop) were not run again.
+The same crossings were run on the schematic blocks with estimated wire loads on commit a905b28, and the startup and enable benches again on commit 22c92ce after the first output pull-down. Those records are in this file's history. Every run met its rows there too.
