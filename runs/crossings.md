@@ -126,7 +126,7 @@ The worst figure of each row over the crossings is given in the table below.
 
 ## 4 Notes
 
-The ota bench stopped at ss_cold_bcs_0v9 in its first run, with "the gain never falls through unity". Its operating point had landed on a high-current solution (0.42 V across R1 instead of about 80 mV), where the OTA input stack has no headroom and the gain stays below 0.03. The bench closes the loop at DC through inductors, so its operating point has more than one solution, and gmin stepping from guesses of v(vgp) = 0.7 V and v(vcp) = 0.45 V reached the wrong one with the extracted blocks, while the schematic blocks reached the right one. The bench now starts from the guesses of the loop bench (na and nb at 0.3 V, vcp at 0.3 V, vgp 0.5 V below vdd), and gave a_1khz 1041 there. The startup, loop and enable benches at the same crossing, which do not depend on that guess, were alive and met their rows. The ota bench was run again at all eight crossings and at the three sign-off corners (typical 967, slow_cold 733, fast_hot 1026).
+The ota bench stopped at ss_cold_bcs_0v9 in its first run, with "the gain never falls through unity". Its operating point had landed on a high-current solution (0.42 V across R1 instead of about 80 mV), where the OTA input stack has no headroom and the gain stays below 0.03. The bench closes the loop at DC through inductors, so its operating point has more than one solution, and gmin stepping from guesses of v(vgp) = 0.7 V and v(vcp) = 0.45 V reached the wrong one with the extracted blocks, while the schematic blocks reached the right one. The bench now starts from the guesses of the loop bench (na and nb at 0.3 V, vcp at 0.3 V, vgp 0.5 V below vdd), and gave a_1khz 1041 there. The startup, loop and enable benches at the same crossing, which do not depend on that guess, were alive and met their rows. The ota bench was run again at all eight crossings and at the three sign-off corners (typical 967, slow_cold 733, fast_hot 1026). The loop bench, whose guesses were moved nearer the live point for the mismatch runs (runs/mismatch-loop-psrr.md, section 3), was run again at all eight crossings on commit c143d8f, and every phase margin came out the same to three digits as in the table above.
 
 Three figures lie closer to their limits than at the sign-off corners:
 
