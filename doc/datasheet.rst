@@ -5,7 +5,7 @@ Aitlow voltage reference: datasheet
 1 Description
 =============
 
-Aitlow is a MOS-only voltage reference for the always-on domain of a power-management chip on IHP SG13G2. It delivers 0.50 to 0.57 V untrimmed from a 0.9 to 1.32 V supply, drifts by at most 64 ppm/C from -40 to 85 C, and draws 6.1 uA at 1.2 V and 27 C. No junction sits in its signal path, so its output stays within 1 % down to a supply of 0.72 V.
+Aitlow is a MOS-only voltage reference for the always-on domain of a power-management chip on IHP SG13G2. It delivers 0.50 to 0.57 V untrimmed from a 0.9 to 1.32 V supply, drifts by at most 66 ppm/C from -40 to 85 C, and draws 6.1 uA at 1.2 V and 27 C. No junction sits in its signal path, so its output stays within 1 % down to a supply of 0.72 V.
 
 The output is the source-gate voltage of a dynamic-threshold PMOS (DTMOS), whose n-well is tied to its gate and which falls with temperature, plus the drop of a PTAT current across the summing resistor RS. The PTAT current comes from two NMOS at a current-density ratio N = 8 with R1 in the source of the sparser one, M2. A two-stage Miller OTA holds the drain nodes na and nb of the pair equal through a low-voltage cascode PMOS mirror, whose third leg feeds the output branch. The output is
 
@@ -91,7 +91,7 @@ The reference is specified under the conditions in the table below. The three si
 4.1 Rows of the specification
 -----------------------------
 
-The table below gives each row of the specification at the three corners. Every figure comes from transistors, with the core extracted from its drawn layout (capacitance only) and the OTA and the start-up block as schematic with estimated wire loads, made by ``signoff run signoff/vref.toml`` on commit 5ba2f68 (runs/signoff-table.md). The model error compares the real-number model with the same circuit. The supply current at slow_cold and fast_hot is the idd_ua figure of the same run's startup bench at the corner's own supply, which no row limits.
+The table below gives each row of the specification at the three corners. Every figure comes from transistors with the core, the OTA and the start-up block extracted from their drawn layouts (capacitance only), made by ``signoff run signoff/vref.toml`` on commit 629ef87 (runs/signoff-table.md). The model rows compare the real-number model with the same circuit. The supply current at slow_cold and fast_hot is the idd_ua figure of the same run's startup bench at the corner's own supply, which no row limits.
 
 .. list-table::
    :header-rows: 1
@@ -105,63 +105,69 @@ The table below gives each row of the specification at the three corners. Every 
      - Unit
    * - Output voltage
      - 0.45 to 0.60
-     - 0.534
-     - 0.566
+     - 0.535
+     - 0.567
      - 0.499
      - V
    * - Temperature drift, box method, -40 to 85 C, vdd 0.9 V
      - at most 200
-     - 28.4
-     - 42.4
-     - 64.3
+     - 29.8
+     - 40.6
+     - 65.6
      - ppm/C
    * - Temperature drift at vdd 0.8 V (stretch)
      - at most 200
-     - 26.7
-     - 52.5
-     - 62.1
+     - 27.9
+     - 50.9
+     - 63.4
      - ppm/C
    * - Line regulation, 0.9 to 1.32 V
      - at most 2
-     - 0.237
-     - 0.180
-     - 0.388
+     - 0.233
+     - 0.177
+     - 0.380
      - %/V
    * - Supply rejection at 1 kHz
      - at least 30
-     - 58.9
-     - 56.6
-     - 55.9
+     - 59.0
+     - 56.7
+     - 56.1
      - dB
    * - Settling to 1 % after a 10 us ramp to 0.9 V
      - at most 50
-     - 8.29
-     - 24.95
-     - 3.75
+     - 8.27
+     - 27.6
+     - 3.73
      - us
    * - Supply current at the corner's supply
      - at most 8 at typical
-     - 6.08
-     - 3.86
-     - 8.55
+     - 6.10
+     - 3.88
+     - 8.57
      - uA
    * - OTA loop phase margin
      - at least 45
-     - 61.3
-     - 64.1
-     - 59.1
+     - 60.7
+     - 63.5
+     - 58.4
      - deg
    * - Output dip, supply falling from 1.32 to 0.9 V in 10 us
      - at most 2
-     - 0.289
-     - 0.440
-     - 0.237
+     - 0.322
+     - 0.484
+     - 0.268
      - %
    * - Model against transistors, -40 to 85 C
      - at most 2
      - 0.32
      - 0.28
-     - 0.74
+     - 0.73
+     - mV
+   * - Model minimum supply against transistors, -40 and 85 C (own row)
+     - at most 2
+     - 0.67
+     - 0.57
+     - 1.01
      - mV
 
 The mismatch rows ran 30 samples with fixed seeds in the same run, as given in the table below.
@@ -175,15 +181,15 @@ The mismatch rows ran 30 samples with fixed seeds in the same run, as given in t
      - Result
    * - Output sigma over mean, typical, 27 C, vdd 0.9 V
      - at most 2 %
-     - 0.78 %
+     - 0.79 %
    * - Output of every sample, slow_cold and fast_hot, -40 and 85 C, 0.9 and 1.32 V
      - 0.45 to 0.60 V
-     - 0.486 to 0.576 V
+     - 0.485 to 0.575 V
 
 4.2 Figures without a limit
 ---------------------------
 
-The specification asks the datasheet for the minimum operating supply, the output noise and the area, and a user also needs the behaviour with en low. The figures in the table below come from the design benches minsupply, noise and enable, each run by ``signoff sim signoff/vref.toml BENCH --corner CORNER`` on commit 5ba2f68 with the core extracted and the OTA and start-up block as schematic. runs/datasheet-benches.md gives every command.
+The specification asks the datasheet for the minimum operating supply, the output noise and the area, and a user also needs the behaviour with en low. The figures in the table below come from the design benches minsupply, noise, enable and pulldown, each run by ``signoff sim signoff/vref.toml BENCH --corner CORNER`` on commit f8e84b9 with the core, the OTA and the start-up block extracted. runs/datasheet-benches.md gives every command.
 
 .. list-table::
    :header-rows: 1
@@ -195,13 +201,13 @@ The specification asks the datasheet for the minimum operating supply, the outpu
      - fast_hot
      - Unit
    * - Minimum operating supply at -40 C
-     - 0.632
+     - 0.633
      - 0.669
-     - 0.598
+     - 0.599
      - V
    * - Minimum operating supply at 85 C
-     - 0.695
-     - 0.720
+     - 0.696
+     - 0.721
      - 0.669
      - V
    * - Output noise, 0.1 to 10 Hz
@@ -231,16 +237,26 @@ The specification asks the datasheet for the minimum operating supply, the outpu
      - mV
    * - Settling to 1 % after en rises
      - 12.5
-     - 19.2
-     - 10.1
+     - 19.4
+     - 10.2
      - us
+   * - Output below 10 mV after en falls
+     - 1.01
+     - 1.76
+     - 0.98
+     - us
+   * - Output shift by the leakage of the off pull-down, en high
+     - 0.13
+     - 0.001
+     - 11.4
+     - uV
 
-The minimum operating supply is the highest supply below 0.9 V at which vref leaves a band of 1 % around its value at 0.9 V, found by a DC sweep in 1 mV steps at the corner's process and passives. A slow transient ramp at slow_cold and 85 C gave the same edge within 0.3 mV. The noise comes from ``.noise`` with the 10 pF load. The rppd resistors, whose noise the bench checks before it quotes a figure, make 6.6 to 6.7 % of the noise power from 10 Hz to 100 kHz, and flicker noise of the transistors makes about half of it. The power-down current is the average from 1.0 to 1.1 ms after en falls.
+The minimum operating supply is the highest supply below 0.9 V at which vref leaves a band of 1 % around its value at 0.9 V, found by a DC sweep in 1 mV steps at the corner's process and passives. A slow transient ramp at slow_cold and 85 C gave the same edge within 0.3 mV on the earlier circuit (runs/datasheet-benches.md, section 1.1). The noise comes from ``.noise`` with the 10 pF load. The rppd resistors, whose noise the bench checks before it quotes a figure, make 6.6 to 6.7 % of the noise power from 10 Hz to 100 kHz, and flicker noise of the transistors makes about half of it. The power-down current is the average from 1.0 to 1.1 ms after en falls. The output pull-down is three minimum-length lv NMOS in series, and its leakage with en high is measured by the pulldown bench, which powers two equal references and adds one more off stack to one of them. The difference of their outputs is the shift that one stack causes (68 pA of leakage into about 170 kOhm at fast_hot). The stack's own mismatch was not simulated in that bench.
 
 5 Curves
 ========
 
-The curves below were generated by doc/curves.py from ``signoff sim`` runs on commit 5ba2f68, with the core extracted and the OTA and start-up block as schematic (runs/curves.md). Each picture names its runs in a footnote.
+The curves below were generated by doc/curves.py from ``signoff sim`` runs on commit COMMIT_CURVES, with the core, the OTA and the start-up block extracted (runs/curves.md). Each picture names its runs in a footnote.
 
 .. figure:: figures/vref_temp.png
 
@@ -449,7 +465,7 @@ The output is unbuffered. It is driven by a cascoded current source into RS (24 
 
 The output noise is dominated by flicker noise of the mirror and the PTAT pair up to about 10 kHz. A circuit that needs less noise below 10 Hz must filter the output or average it, because 64.8 uV rms in that band is 0.012 % of the output.
 
-The output is untrimmed. Mismatch spreads it by 0.78 % (one sigma) at typical, so the process corners and mismatch together span 0.486 to 0.576 V.
+The output is untrimmed. Mismatch spreads it by 0.79 % (one sigma) at typical, so the process corners and mismatch together span 0.485 to 0.575 V.
 
 At fast_hot the supply current with en low is 0.11 uA, through subthreshold leakage of long NMOS whose gates sit at vss (the OTA second stage, the OTA bias and the vcp sink). The specification sets no limit on it.
 

@@ -179,6 +179,11 @@ The table below sets the worst figure of each reference row with the extracted O
 
 The 334 fF of extracted wiring replaces 60 fF of estimated wire loads, and it costs 1.0 deg of phase margin and 1.2 us of settling at the worst corner. The small shifts of the DC rows come from the netlist itself, because the mirror load now has two fingers a side and each finger of the extracted OTA takes its own mismatch draw.
 
+2.9 Operating points of the AC benches with the extracted blocks
+-----------------------------------------------------------------
+
+The ota, loop and psrr benches take their operating point from a DC solution of a self-biased loop, which has more than one. With all three blocks extracted, the ota bench at the ss_cold_bcs_0v9 crossing settled at a high-current point (0.42 V across R1) where the OTA has no headroom, and under mismatch at slow_cold the loop bench settled at the zero-current point in samples 4, 5 and 6, the psrr bench in sample 2, and the loop bench in sample 23 at a live point whose return ratio showed positive feedback at DC (``signoff sim runs/crossings.toml ota`` on commit f8e84b9, ``signoff sim signoff/vref.toml loop --samples 30`` on commit 2760f9d). The schematic blocks had reached the live point in all of these runs, and the power-up transients of the same samples started and settled. The three benches now start from guesses near the live point (vcp 0.6 V and vgp 0.5 V below vdd, na and nb at 0.3 V, and in the loop and psrr benches vref at 0.55 V and 80 mV across R1). Every run then reached the live point, and the loop and psrr figures of the sign-off corners did not move in their first three digits (runs/crossings.md and runs/mismatch-loop-psrr.md).
+
 3 Start-up
 ==========
 

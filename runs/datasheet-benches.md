@@ -1,8 +1,43 @@
 # Datasheet benches of the voltage reference
 
-The datasheet reports three figures that no row of the specification limits: the minimum operating supply, the output noise and the supply current in power-down. They come from the design benches minsupply, noise and enable of signoff/vref.toml, each run with `signoff sim` at the sign-off corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 0.9 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every run simulated the core extracted from its drawn layout (capacitance only, signoff's default, no `--schematic`), with the OTA and the start-up block as schematic with their estimated wire loads. The one schematic run, a cross-check of the noise, is marked as such. Unless a table says otherwise, the runs were made on commit 7fc1ead, and every figure is rounded to three or four digits. The minsupply runs were first made on commit 5107f7d and the noise runs on commit 188c693, with the same benches and the same figures. Commit 5ba2f68 added an output pull-down to the start-up block (design notes, section 3.3) and the vref_off_mv figure to the enable bench, and every run below was made once more on that commit. The minsupply and noise figures came out the same to the digits given, and the enable table gives the figures of 5ba2f68.
+The datasheet reports figures that no row of the specification limits: the minimum operating supply, the output noise, and the behaviour with en low. They come from the design benches minsupply, noise, enable and pulldown of signoff/vref.toml, each run with `signoff sim` at the sign-off corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 0.9 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Section 0 gives the runs behind the datasheet, with the core, the OTA and the start-up block extracted from their drawn layouts. Sections 1 to 4 keep the earlier runs, made on commit 7fc1ead unless a table names another, with the core extracted and the OTA and the start-up block as schematic. They also describe how each bench works.
 
-Each bench also prints the core current (i_core_ua) from the voltage across R1 (78 kOhm), and measure.py voids every other figure when that current is below 0.1 uA. The core was alive in every run below.
+Each bench also prints the core current (i_core_ua) from the voltage across R1 (78 kOhm), and its script voids every other figure when that current is below 0.1 uA. The core was alive in every run below.
+
+## 0 Runs with every block extracted
+
+Every run in the tables below was made on commit f8e84b9, with `-j 1` added to the command given, and every figure is rounded to three or four digits.
+
+| Corner    | Temperature (C) | Command | vref_0v9 (V) | vdd_min_v (V) | i_core_ua |
+|-----------|-----------------|---------|--------------|---------------|-----------|
+| typical   | -40 | `signoff sim signoff/vref.toml minsupply --corner typical --at temp=-40`   | 0.5324 | 0.633 | 0.753 |
+| typical   | 85  | `signoff sim signoff/vref.toml minsupply --corner typical --at temp=85`    | 0.5330 | 0.696 | 1.22  |
+| slow_cold | -40 | `signoff sim signoff/vref.toml minsupply --corner slow_cold --at temp=-40` | 0.5671 | 0.669 | 0.741 |
+| slow_cold | 85  | `signoff sim signoff/vref.toml minsupply --corner slow_cold --at temp=85`  | 0.5649 | 0.721 | 1.20  |
+| fast_hot  | -40 | `signoff sim signoff/vref.toml minsupply --corner fast_hot --at temp=-40`  | 0.4965 | 0.599 | 0.767 |
+| fast_hot  | 85  | `signoff sim signoff/vref.toml minsupply --corner fast_hot --at temp=85`   | 0.4986 | 0.669 | 1.23  |
+
+| Corner    | Command | noise_lf_uv (uV rms) | noise_hf_uv (uV rms) | noise_1k_nv (nV/sqrt(Hz)) | rppd_share_pct (%) | i_core_ua |
+|-----------|---------|------|-------|------|------|-------|
+| typical   | `signoff sim signoff/vref.toml noise --corner typical`   | 64.8 | 125.4 | 1007 | 6.71 | 0.991 |
+| slow_cold | `signoff sim signoff/vref.toml noise --corner slow_cold` | 56.8 | 111.0 | 886  | 6.71 | 0.741 |
+| fast_hot  | `signoff sim signoff/vref.toml noise --corner fast_hot`  | 72.3 | 139.6 | 1121 | 6.63 | 1.23  |
+
+| Corner    | Command | idd_off1_ua | idd_off2_ua | vref_off_mv | off_us | vref_on (V) | settle_on_us | i_core_ua |
+|-----------|---------|-------------|-------------|-------------|--------|-------------|--------------|-----------|
+| typical   | `signoff sim signoff/vref.toml enable --corner typical`   | 0.00878 | 0.00561  | 0.00013  | 1.01 | 0.5347 | 12.5 | 0.991 |
+| slow_cold | `signoff sim signoff/vref.toml enable --corner slow_cold` | 0.00331 | 0.000196 | 0.00001  | 1.76 | 0.5671 | 19.4 | 0.741 |
+| fast_hot  | `signoff sim signoff/vref.toml enable --corner fast_hot`  | 0.109   | 0.109    | 0.0043   | 0.98 | 0.4994 | 10.2 | 1.23  |
+
+off_us is the time from en's fall to vref's first fall below 10 mV. The pulldown bench powers two equal references, adds one more off pull-down stack (gate at vss, as enb sits with en high) on the output of one of them, and prints the difference of their outputs (shift_uv), the stack's leakage (leak_pa) and their ratio (r_out_kohm).
+
+| Corner    | Command | vref (V) | shift_uv | leak_pa | r_out_kohm | i_core_ua |
+|-----------|---------|----------|----------|---------|------------|-----------|
+| typical   | `signoff sim signoff/vref.toml pulldown --corner typical`   | 0.5347 | 0.132   | 0.711   | 185 | 0.991 |
+| slow_cold | `signoff sim signoff/vref.toml pulldown --corner slow_cold` | 0.5671 | 0.0007  | 0.0038  | 185 | 0.741 |
+| fast_hot  | `signoff sim signoff/vref.toml pulldown --corner fast_hot`  | 0.4994 | 11.4    | 68.0    | 168 | 1.23  |
+
+The highest minimum supply is 0.721 V, at slow_cold and 85 C, 1 mV above the earlier runs of section 1. The noise and the power-down current came out the same as in sections 2 and 3 to the digits given there, except vref_off_mv at fast_hot (0.0043 against 0.0095 mV with the thick-oxide pull-down) and settle_on_us at slow_cold (19.4 against 19.2 us). The stack's own mismatch was not simulated in the pulldown bench, because each of its two references draws its own sample.
 
 ## 1 Minimum operating supply
 
@@ -76,4 +111,4 @@ The items below were not run.
 - The noise was run only at the three corners with their own supply and temperature, without mismatch, and not below 0.1 Hz or above 100 kHz. The rppd share was taken over 10 Hz to 100 kHz only, not over the 0.1 to 10 Hz band.
 - The transient check of the minimum supply was run at slow_cold and 85 C only.
 - The enable bench was run only at the three corners with their own temperature.
-- `signoff run` was not run for this record. The measure.py tests were run with `python3 tests/run_tests.py` on commit 7fc1ead, and all 71 passed.
+- `signoff run` was not run for the runs of sections 1 to 4. The measure.py tests were run with `python3 tests/run_tests.py` on commit 7fc1ead, and all 71 passed.
