@@ -102,4 +102,54 @@ The first circuit was reviewed again, with the plan for the drawn core and the m
      - model/vref_model.sv holds N, RS/R1 and K as design constants. benches/model.py fits only the device terms (V(R1) and VSG,DT at -40, 27 and 85 C, the line slope, VDD_MIN and the start-up delay) from probes of the closed-loop circuit with the extracted core, and tests/test_model_fit.py checks that a ratio slip is not absorbed.
      - The fault rs_two_units_short (RS returns to ns two units early, in schematic and layout) fails row model_agreement by 15.5 to 16.0 mV in the faults check of ``signoff run signoff/vref.toml`` on commit 5ba2f68, while the unfaulted circuit meets it with 0.74 mV at worst.
 
-The three minor findings of the same review are handled as follows. The estimated wiring of na, nb, vgp and vcp towards the OTA and the start-up block sits in vref.spice and in the loop and OTA benches. The datasheet (section 6) gives the drawn core's area as signoff measures it and the area of the OTA and the start-up block as an estimate from their device areas, and says so. The start-up block is now drawn as well (layout/startup.py), so its estimated wire loads left cells/startup.spice, and ``signoff run signoff/startup.toml`` measures its area (2383 um2) and extracts its wiring (104 fF). The substrate current of the forward-biased DTMOS source was not simulated, because the kit's MOS model has no vertical PNP, and its effect on vref (under 0.1 mV by the review's estimate) was not checked by any run.
+The three minor findings of the same review are handled as follows. The estimated wiring of na, nb, vgp and vcp between the blocks sits in vref.spice and in the loop and OTA benches, and stays an estimate until the blocks are assembled into one macro. The OTA and the start-up block are now drawn as well (layout/ota.py, layout/startup.py), so their estimated wire loads left their cells, and ``signoff run signoff/core.toml`` on commit f8e84b9 measures the three cells at 9074, 9020 and 2383 um2 (20,477 um2 in all, datasheet section 6), so the area estimate and its script were removed. The substrate current of the forward-biased DTMOS source was not simulated, because the kit's MOS model has no vertical PNP, and its effect on vref (under 0.1 mV by the review's estimate) was not checked by any run.
+
+4 Review of the built reference
+===============================
+
+The built reference, its model and its scripts were reviewed once more before the OTA and the start-up block were drawn. The seven findings and their repairs are entered below. Only R11 changed the circuit (design notes, section 3.4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result now
+   * - R11
+     - The output pull-down was an sg13_hv_nmos, while the reference uses sg13_lv devices only.
+     - Serious
+     - Three minimum-length lv NMOS in series (0.3u/0.13u each), whose high threshold keeps their leakage low.
+     - The pulldown bench at fast_hot and 85 C prints a shift of 11.4 uV for 68 pA of leakage (at most 0.1 mV). The enable bench prints off_us, the time from en's fall to vref under 10 mV, at 1.76 us at slow_cold (at most 1 ms). Both on commit f8e84b9 with every block extracted (runs/datasheet-benches.md, section 0).
+   * - R12
+     - The model stepped every 10 ns for the whole of a chip simulation, settled or not.
+     - Minor
+     - The model updates on a change of en, vdd or temp_c and steps only while its output settles.
+     - The model testbench checks that the update count stays unchanged over 200 us of quiet in four states. The planted fault model_steps_forever, which restores the free-running step, fails it (faults check of ``signoff run signoff/vref.toml``).
+   * - R13
+     - The model's minimum supply was one constant (0.664 V), against 0.720 V of the transistors at slow_cold and 85 C.
+     - Minor
+     - A quadratic dropout law in temperature, fitted by the model bench at -25, 27 and 70 C.
+     - The project row model_dropout compares the model with the transistors at -40 and 85 C, 1.01 mV at worst (``signoff run signoff/vref.toml`` on commit 629ef87).
+   * - R14
+     - The stack design bench exited 1 at typical, because the tail margin stayed positive down to the sweep's 0.7 V floor.
+     - Minor
+     - The sweep runs down to 0.5 V, and the script prints the floor as stack_supply_below instead of failing when the margin never closes.
+     - ``signoff sim signoff/vref.toml stack --schematic`` prints a lowest supply of 0.689, 0.797 and 0.582 V at typical, slow_cold and fast_hot. Tests cover both outcomes.
+   * - R15
+     - Four rule-script tests failed with the system python3, whose KLayout module (0.30.8) frees a layout on return and empties the regions that refer into it.
+     - Minor
+     - layout/rules.py copies the shapes into flat regions.
+     - ``PATH=/usr/local/bin:/usr/bin:/bin python3 tests/run_tests.py`` passes every test.
+   * - R16
+     - The figures of every bench sat in one script of 604 lines.
+     - Minor
+     - One script beside each deck (benches/NAME.py), sharing the table reader benches/table.py.
+     - The old and new scripts gave the same figures from the same tables of one run of each bench at typical (runs/bench-scripts-split.md).
+   * - R17
+     - The README's results mixed the table with a page of prose on open items.
+     - Minor
+     - The README keeps the tables and one line for each open item; the reasons are in the datasheet and the design notes.
+     - Not a run.

@@ -72,9 +72,17 @@ Each drawn block is judged by its own configuration, and the core configuration 
 `signoff run signoff/vref.toml` ends in SIGNOFF PASS with its four planted faults caught. The items still open are listed below, one line each, with their reasons in the design notes.
 
 - ptat_inversion (signoff/pending): M1 of the PTAT pair stays in moderate inversion, gm UT / ID of 0.44 at fast_hot against a target of 0.6, after three recorded attempts (design notes, section 1.3).
-RELEASE_LINES
 
-The datasheet (doc/datasheet.rst) gives the figures that no row limits, the curves, the records of the crossings and the mismatch runs of the loop, and the area.
+`signoff run signoff/NAME.toml --release` was tried on every configuration on commit 71821b6, and each ended in SIGNOFF PASS, with the last lines below.
+
+    SIGNOFF PASS vref: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals
+    SIGNOFF PASS ota: 6 passed; not applicable: lef, rebuilt, goals
+    SIGNOFF PASS startup: 6 passed; not applicable: lef, rebuilt, goals
+
+The open item ptat_inversion is the project's own and not an item that signoff judges, so it does not stop these runs.
+
+The datasheet (doc/datasheet.rst) gives the figures that no row limits, the curves and the area. runs/crossings.md and runs/mismatch-loop-psrr.md record the crossings and the 30-sample runs of the loop and the supply rejection, all run once outside CI with every block extracted.
 
 ## 4 Use
 
