@@ -101,7 +101,7 @@ The commands below are the whole set-up.
 
 The design benches inversion (gm UT / ID of the PTAT pair and M2's drain-source voltage) and stack (headroom of the OTA input stack against supply) probe devices, so they run on the schematic blocks, for example `signoff sim signoff/vref.toml inversion --corner fast_hot --schematic`.
 
-The whole of .ci/run, with `make test` inside it, took 8 min 33 s in a fresh clone of commit a66a5d8 with an empty HOME, on a machine with 8 cores, against the 30-minute aim for CI. It ended with the model testbench at 62 passed, 0 failed, the project's tests at 111 passed, 0 failed, and core, ota, startup and vref at SIGNOFF PASS. A machine with 2 cores should need about four times as long in the simulations (estimate, not run).
+The whole of .ci/run, with `make test` inside it, took 8 min 33 s in a fresh clone of commit a66a5d8 with an empty HOME, on a machine with 8 cores, against the 30-minute aim for CI. It ended with the model testbench at 62 passed, 0 failed, the project's tests at 111 passed, 0 failed, and core, ota, startup and vref at SIGNOFF PASS. The vref configuration alone used 47 min of processor time in `signoff run signoff/vref.toml -j 6` on commit 629ef87, so a machine with 2 cores should need about 25 to 30 min (estimate, not run).
 
 ## 5 Repository
 
