@@ -4,8 +4,8 @@
 # ==============================================================================
 import sys
 
-from startup import R_SENSE
-from table import MeasureError, column, interpolate, run, settled
+from startup import sense_current
+from table import MeasureError, column, first_crossing, interpolate, run, settled
 
 STEP_START = 10e-6       # vgp leaves vdd here
 HALF = 0.5               # the kick counts as released at half its first value
@@ -23,18 +23,16 @@ def measure(table):
     if first <= 0:
         raise MeasureError("no kick flows while vgp is at vdd")
 
-    # leg current where the kick first falls through half its first value
-    released = None
-    for index in range(1, len(time)):
-        if time[index] > STEP_START and kick[index - 1] >= HALF * first > kick[index]:
-            share = (kick[index - 1] - HALF * first) / (kick[index - 1] - kick[index])
-            released = leg[index - 1] + share * (leg[index] - leg[index - 1])
-            break
-    if released is None:
+    # leg current where the kick first falls through half its first value,
+    # found as the rising crossing of -kick
+    try:
+        release_time = first_crossing(time, [-value for value in kick], -HALF * first, STEP_START)
+    except MeasureError:
         raise MeasureError("the kick never released")
+    released = interpolate(time, leg, release_time)
 
     operating = settled(time, leg)
-    sense = [(top - bottom) / R_SENSE for top, bottom in zip(column(table, "sn"), column(table, "sl"))]
+    sense = sense_current(table)
     return {
         "kick_ua": first * 1e6,
         "kick_end_ua": settled(time, kick) * 1e6,

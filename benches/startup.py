@@ -27,10 +27,15 @@ def measure(table):
     na_final = settled(time, na)
     figures["t_na90_us"] = first_crossing(time, na, 0.9 * na_final) * 1e6
 
-    sense = [(top - bottom) / R_SENSE for top, bottom in zip(column(table, "sn"), column(table, "sl"))]
+    sense = sense_current(table)
     figures["i_sense_ua"] = settled(time, sense) * 1e6
     figures["i_release_ua"] = release_current(time, column(table, "vdd"), column(table, "sn"), sense) * 1e6
     return figures
+
+
+def sense_current(table):
+    """Sense-leg current, read as the drop across the sense resistor."""
+    return [(top - bottom) / R_SENSE for top, bottom in zip(column(table, "sn"), column(table, "sl"))]
 
 
 def release_current(time, supply, gate, sense):
