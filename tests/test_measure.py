@@ -228,8 +228,24 @@ def test_temp_figures_in_both_sweep_orders():
         code, figures = run_main("temp", write_table(["temp-sweep", "vref", "vr1"], ordered))
         assert code == 0
         close(figures["tc_ppm"], expected, 1e-3)
+        close(figures["bow_uv_c2"], 1.0, 1e-6)
         close(figures["vr1_mv"], 78.0, 0.01)
-        close(figures["i_core_ua"], 0.078 * 233.15 / 300.15 / 0.078, 1e-4)
+        close(figures["i_core_ua"], 0.078 * 233.15 / 300.15 / table.R1_NOMINAL * 1e6, 1e-4)
+
+
+def test_temp_bow_of_a_tilted_cap_in_both_sweep_orders():
+    temps = [-40.0 + 5.0 * k for k in range(26)]
+    rows = [(t, 0.53 + 2e-5 * (t - 27.0) - 0.9e-6 * (t - 27.0) ** 2, 0.078) for t in temps]
+    for ordered in (rows, list(reversed(rows))):
+        code, figures = run_main("temp", write_table(["temp-sweep", "vref", "vr1"], ordered))
+        assert code == 0
+        close(figures["bow_uv_c2"], -0.9, 1e-6)
+
+
+def test_temp_bow_from_the_ends_alone_fails():
+    rows = [(t, 0.53, 0.078) for t in (-40.0, 85.0)]
+    code, figures = run_main("temp", write_table(["temp-sweep", "vref", "vr1"], rows))
+    assert code != 0 and not figures
 
 
 def test_temp_sweep_short_of_the_range_fails():
