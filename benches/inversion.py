@@ -22,6 +22,8 @@ def measure(table):
     figures["gm_ut_id_m1"] = gm_ut_id("m1")
     figures["gm_ut_id_m2"] = min(gm_ut_id("m2" + unit) for unit in M2_UNITS)
     figures["vds2_ut"] = column(table, "vds2")[0] / ut
+    figures["vls_mv"] = column(table, "vls")[0] * 1e3
+    figures["na_mv"] = column(table, "na")[0] * 1e3
     return figures
 
 

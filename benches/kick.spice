@@ -11,7 +11,7 @@ Ren     vdd en  10k
 Icp     vcp 0   dc 1u
 XCP     vcp vcp vdd vdd sg13_lv_pmos w=1u l=10u ng=1
 
-* vgp: a diode copy of one mirror leg at the unit current gives the operating
+* vgp: a diode copy of the output leg at the unit current gives the operating
 * level. The drive steps from vdd (all off) down to it over 100 us, through
 * the output resistance of the loop amplifier's second stage.
 Igp     gp  0   dc 1u
@@ -20,19 +20,24 @@ XGP2    gp  gp  vdd vdd sg13_lv_pmos w=5u l=4u ng=1
 Bdrive  drive 0 v = v(vdd) - (v(vdd) - v(gp)) * min(1, max(0, (time - 10u) / 100u))
 Rgp     drive vgp 200k
 
-* na: one cascoded mirror leg on vgp and vcp feeds a copy of M1, as in the
-* core. Zero sources read the leg current and the diode current, and the
-* kick is their difference.
+* na: the cascoded mirror leg o1 on vgp and vcp feeds M1's side of the pair
+* as in the core, a copy of M1 on g and a level-shift resistor to g, where half
+* of Ms takes that side's share. Zero sources read the leg current and the
+* current into the pair, and the kick is their difference.
 XLG1    p1  vgp vdd vdd sg13_lv_pmos w=5u l=4u ng=1
 XLG2    p1  vgp vdd vdd sg13_lv_pmos w=5u l=4u ng=1
+XLG3    p1  vgp vdd vdd sg13_lv_pmos w=5u l=4u ng=1
 XLC1    o1  vcp p1  vdd sg13_lv_pmos w=5u l=1u ng=1
 XLC2    o1  vcp p1  vdd sg13_lv_pmos w=5u l=1u ng=1
+XLC3    o1  vcp p1  vdd sg13_lv_pmos w=5u l=1u ng=1
 Vleg    o1  na  0
 Vdiode  na  m1  0
-XM1     m1  na  0   0   sg13_lv_nmos w=4u l=4u ng=1
+XM1     m1  g   0   0   sg13_lv_nmos w=16u l=4u ng=4
+XRL     m1  g   0   rppd w=0.5u l=300u
+XMH     g   g   0   0   sg13_lv_nmos w=8u l=4u ng=2
 
 * device; vref sits at its operating level
-Xdut    vdd en enb vgp vcp na vref 0 startup
+Xdut    vdd en enb vgp vcp na vref 0 g startup
 Vref    vref 0  0.53
 
 .option method=gear reltol=1e-4

@@ -11,7 +11,7 @@ Ren     vdd    en  10k
 Xdut    vdd en vref 0 vref
 Cload   vref 0 10p
 
-.nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.vcp)=0.3 v(xdut.vgp)=0.8
+.nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.22 v(xdut.vcp)=0.3 v(xdut.vgp)=0.8
 
 .option reltol=1e-4
 

@@ -10,13 +10,14 @@ Ren     vdd    en  10k
 Cload   vref   0   10p
 
 * reference as wired in vref.spice, the OTA output opened by the probe
-Xcore    vdd vgp     vcp na nb vref 0 core
-Xota     vdd nb na na enb vgp_ota 0 ota
-Xstartup vdd en enb vgp vcp na vref 0 startup
+Xcore    vdd vgp     vcp na nb vref 0 g core
+Xota     vdd nb na g enb vgp_ota 0 ota
+Xstartup vdd en enb vgp vcp na vref 0 g startup
 Xwna     na  0 cparasitic c=20f
 Xwnb     nb  0 cparasitic c=20f
 Xwvgp    vgp 0 cparasitic c=40f
 Xwvcp    vcp 0 cparasitic c=20f
+Xwg      g   0 cparasitic c=20f
 
 * Tian probe, from the OTA output into vgp
 Vprobe vgp_ota vgp dc 0 ac 0
@@ -24,8 +25,8 @@ Iprobe 0       vgp dc 0 ac 0
 
 * Guesses near the live point. Under mismatch at slow_cold, coarser ones left
 * the extracted blocks at the zero-current point or at an unstable one.
-.nodeset v(na)=0.3 v(nb)=0.3 v(vcp)={vdd-0.6} v(vgp)={vdd-0.5}
-+        v(vref)=0.55 v(xcore.ns1)=0.08
+.nodeset v(na)=0.3 v(nb)=0.3 v(g)=0.22 v(vcp)={vdd-0.6} v(vgp)={vdd-0.5}
++        v(vref)=0.55 v(xcore.ns1)=0.06
 
 .option reltol=1e-4
 

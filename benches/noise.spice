@@ -11,7 +11,7 @@ Ren     vdd    en  10k
 Xdut    vdd en vref 0 vref
 Cload   vref 0 10p
 
-.nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.vcp)=0.3 v(xdut.vgp)={vdd-0.5}
+.nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.22 v(xdut.vcp)=0.3 v(xdut.vgp)={vdd-0.5}
 
 * KLU breaks .noise, so the Sparse solver is pinned here.
 .option reltol=1e-4 sparse

@@ -15,29 +15,30 @@ Cload vref 0    10p
 * ------------------------------------------------------------------------------
 * Reference, wired as in vref.spice with the OTA inputs broken for AC
 * ------------------------------------------------------------------------------
-Xcore    vdd vgp vcp na nb vref 0 core
+Xcore    vdd vgp vcp na nb vref 0 g core
 Xota     vdd inp inn bias enb vgp 0 ota
-Xstartup vdd en enb vgp vcp na vref 0 startup
+Xstartup vdd en enb vgp vcp na vref 0 g startup
 Xwna     na  0 cparasitic c=20f
 Xwnb     nb  0 cparasitic c=20f
 Xwvgp    vgp 0 cparasitic c=40f
 Xwvcp    vcp 0 cparasitic c=20f
+Xwg      g   0 cparasitic c=20f
 
 * The inductors close the loop at DC and open it above a few mHz, and the
 * capacitors carry the differential drive onto the OTA side only. The bias
-* input keeps its DC point and is held at AC ground, because na carries the
-* whole loop signal once the loop is open.
+* input keeps its DC point and is held at AC ground, because g carries the
+* loop signal once the loop is open.
 Lp    nb   inp  1e6
 Ln    na   inn  1e6
-Lb    na   bias 1e6
+Lb    g    bias 1e6
 Cb    bias 0    1
 Cp    inp  drp  1
 Cn    inn  drn  1
 Vdp   drp  0    dc 0 ac  0.5
 Vdn   drn  0    dc 0 ac -0.5
 
-.nodeset v(na)=0.3 v(nb)=0.3 v(inp)=0.3 v(inn)=0.3 v(bias)=0.3 v(vgp)={vdd-0.5}
-+        v(vcp)=0.3
+.nodeset v(na)=0.3 v(nb)=0.3 v(inp)=0.3 v(inn)=0.3 v(g)=0.22 v(bias)=0.22
++        v(vgp)={vdd-0.5} v(vcp)=0.3
 .option method=gear reltol=1e-4
 
 * ------------------------------------------------------------------------------

@@ -10,7 +10,7 @@ ota_gain -- open-loop gain of the OTA alone, loaded as vgp
 Vsupply vdd  0       {vdd}
 Vota    vdd  vdd_ota 0
 Ibias   vdd  bias    1u
-XM1     bias bias 0 0 sg13_lv_nmos w=4u l=4u ng=1
+XM1     bias bias 0 0 sg13_lv_nmos w=16u l=4u ng=4
 
 * ------------------------------------------------------------------------------
 * Amplifier, enabled
@@ -20,18 +20,20 @@ Xdut vdd_ota inp inn bias 0 out 0 ota
 * ------------------------------------------------------------------------------
 * Load as vgp
 * ------------------------------------------------------------------------------
-* One mirror leg (two halves) feeds a copy of M1, which closes the loop at DC.
-* The other four halves and the start-up sense gate sink to vss, because only
+* The output leg (two units) feeds a copy of M1, which closes the loop at DC.
+* The other six units and the start-up sense gate sink to vss, because only
 * their gates load vgp.
-XP1a fb   out vdd vdd sg13_lv_pmos w=5u l=4u ng=1
-XP1b fb   out vdd vdd sg13_lv_pmos w=5u l=4u ng=1
+XP3a fb   out vdd vdd sg13_lv_pmos w=5u l=4u ng=1
+XP3b fb   out vdd vdd sg13_lv_pmos w=5u l=4u ng=1
+XP1a 0    out vdd vdd sg13_lv_pmos w=5u l=4u ng=1
+XP1b 0    out vdd vdd sg13_lv_pmos w=5u l=4u ng=1
+XP1c 0    out vdd vdd sg13_lv_pmos w=5u l=4u ng=1
 XP2a 0    out vdd vdd sg13_lv_pmos w=5u l=4u ng=1
 XP2b 0    out vdd vdd sg13_lv_pmos w=5u l=4u ng=1
-XP3a 0    out vdd vdd sg13_lv_pmos w=5u l=4u ng=1
-XP3b 0    out vdd vdd sg13_lv_pmos w=5u l=4u ng=1
+XP2c 0    out vdd vdd sg13_lv_pmos w=5u l=4u ng=1
 XS1  0    out vdd vdd sg13_lv_pmos w=5u l=4u ng=1
 Vloop fb  fbd 0
-XMF  fbd  fbd 0 0 sg13_lv_nmos w=4u l=4u ng=1
+XMF  fbd  fbd 0 0 sg13_lv_nmos w=16u l=4u ng=4
 Xwvgp out 0 cparasitic c=40f
 
 * ------------------------------------------------------------------------------

@@ -13,8 +13,8 @@ Cload   vref 0 10p
 
 * Guesses near the live point. Under mismatch at slow_cold, coarser ones left
 * the extracted blocks at the zero-current point or at an unstable one.
-.nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.vcp)={vdd-0.6} v(xdut.vgp)={vdd-0.5}
-+        v(xdut.vref)=0.55 v(xdut.xcore.ns1)=0.08
+.nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.22 v(xdut.vcp)={vdd-0.6} v(xdut.vgp)={vdd-0.5}
++        v(xdut.vref)=0.55 v(xdut.xcore.ns1)=0.06
 
 .option reltol=1e-4
 

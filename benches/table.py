@@ -15,7 +15,7 @@ import sys
 # ------------------------------------------------------------------------------
 # Design constants
 # ------------------------------------------------------------------------------
-R1_NOMINAL = 78.0e3      # twelve rppd units of 6.5 kOhm
+R1_NOMINAL = 65.0e3      # ten rppd units of 6.5 kOhm
 I_CORE_NOMINAL = 1.0     # uA, unit current at typical
 DEAD_FRACTION = 0.1      # figures are void below this share of nominal
 VREF_WINDOW = (0.45, 0.60)

@@ -11,8 +11,10 @@ Ren     vdd    en  10k
 Xdut    vdd en vref 0 vref
 Cload   vref 0 10p
 
-* start the sweep on the live branch
-.nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.vcp)=0.3 v(xdut.vgp)={vdd-0.5}
+* Start the sweep on the live branch. At -40 C and 0.8 V the level-shifted
+* pair settled near zero current from coarser guesses.
+.nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.24 v(xdut.vcp)={vdd-0.6} v(xdut.vgp)={vdd-0.45}
++        v(vref)=0.55 v(xdut.xcore.ns1)=0.06
 
 .option reltol=1e-4
 

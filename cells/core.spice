@@ -1,8 +1,8 @@
 * ==============================================================================
 * core.spice -- reference core, PTAT pair, mirror and CTAT
 * ==============================================================================
-.subckt core vdd vgp vcp na nb vref vss
-Xptat   na  nb  ns1 vss ptat
-Xmirror vdd vgp vcp na na nb vref vss mirror
+.subckt core vdd vgp vcp na nb vref vss g
+Xptat   na  nb  ns1 g   vss ptat
+Xmirror vdd vgp vcp g   na  nb  vref vss mirror
 Xctat   vref ns  vss ctat
 .ends core

@@ -3,13 +3,15 @@
 * ==============================================================================
 .subckt ota vdd inp inn bias enb out vss
 
-* bias, two M1 units in series for about half of M1 current
-XNB1 pb   bias nb1  vss  sg13_lv_nmos w=4u  l=4u ng=1
-XNB2 nb1  bias vss  vss  sg13_lv_nmos w=4u  l=4u ng=1
+* bias, two copies of M1 in series on g for about half of M1 current
+XNB1 pb   bias nb1  vss  sg13_lv_nmos w=16u l=4u ng=4
+XNB2 nb1  bias vss  vss  sg13_lv_nmos w=16u l=4u ng=4
 XPB  pb   pb   vdd  vdd  sg13_lv_pmos w=5u  l=4u ng=1
 
-* tail, twice the bias diode
-XPT  tail pb   vdd  vdd  sg13_lv_pmos w=10u l=4u ng=2
+* Tail, a copy of the bias diode. The level-shifted core has about twice the
+* gain of a diode-loaded one, so the pair runs at half the current of the
+* second stage to hold the loop crossover near 0.5 MHz.
+XPT  tail pb   vdd  vdd  sg13_lv_pmos w=5u  l=4u ng=1
 
 * input pair, 10u fingers in weak inversion for 0.4 V VSG at ss, -40 C
 XPA  x    inp  tail tail sg13_lv_pmos w=40u l=2u ng=4

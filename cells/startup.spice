@@ -1,7 +1,7 @@
 * ==============================================================================
 * startup.spice -- start-up kick, sense leg and power-down switches
 * ==============================================================================
-.subckt startup vdd en enb vgp vcp na vref vss
+.subckt startup vdd en enb vgp vcp na vref vss g
 
 * EN inverter
 XIP  enb  en   vdd  vdd  sg13_lv_pmos w=0.5u l=1u   ng=1
@@ -36,10 +36,11 @@ XRM6 m6   m7   vss  rppd w=0.5u l=12.5u
 XRM7 m7   m8   vss  rppd w=0.5u l=12.5u
 XRM8 m8   sl   vss  rppd w=0.5u l=12.5u
 
-* sense load, 1/12 of M1, so the kick releases at a sixth of the sense current
-XL1  sl   na   l2   vss  sg13_lv_nmos w=1u   l=4u   ng=1
-XL2  l2   na   l3   vss  sg13_lv_nmos w=1u   l=4u   ng=1
-XL3  l3   na   vss  vss  sg13_lv_nmos w=1u   l=4u   ng=1
+* sense load, three fingers of M1 in series on g, 1/12 of M1, so the kick
+* releases at a sixth of the sense current
+XL1  sl   g    l2   vss  sg13_lv_nmos w=4u   l=4u   ng=1
+XL2  l2   g    l3   vss  sg13_lv_nmos w=4u   l=4u   ng=1
+XL3  l3   g    vss  vss  sg13_lv_nmos w=4u   l=4u   ng=1
 
 * kick into na, 0.34 to 0.98 uA from ss to ff
 XK1  k1   sn   vdd  vdd  sg13_lv_pmos w=0.5u l=10u  ng=1

@@ -4,13 +4,13 @@
 .subckt vref vdd en vref vss
 
 * core
-Xcore    vdd vgp vcp na nb vref vss core
+Xcore    vdd vgp vcp na nb vref vss g core
 
-* loop amplifier, nb on the non-inverting input, bias from na
-Xota     vdd nb na na enb vgp vss ota
+* loop amplifier, nb on the non-inverting input, bias from g
+Xota     vdd nb na g enb vgp vss ota
 
 * start-up and power-down
-Xstartup vdd en enb vgp vcp na vref vss startup
+Xstartup vdd en enb vgp vcp na vref vss g startup
 
 * Wiring between the three drawn blocks, an estimate until they are
 * assembled into one macro
@@ -18,5 +18,6 @@ Xwna     na  vss cparasitic c=20f
 Xwnb     nb  vss cparasitic c=20f
 Xwvgp    vgp vss cparasitic c=40f
 Xwvcp    vcp vss cparasitic c=20f
+Xwg      g   vss cparasitic c=20f
 
 .ends vref

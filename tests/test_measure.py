@@ -192,7 +192,7 @@ def test_startup_figures_of_a_known_power_up():
     assert code == 0
     close(figures["vref"], 0.53, 1e-6)
     close(figures["idd_ua"], 6.0, 1e-6)
-    close(figures["i_core_ua"], 1.0, 1e-6)
+    close(figures["i_core_ua"], 0.078 / table.R1_NOMINAL * 1e6, 1e-6)
     close(figures["settle_us"], 2.0 * math.log(100), 0.11)
     close(figures["t_na90_us"], 3.0 + math.log(10), 0.11)
     close(figures["vcp_drop"], 0.6, 1e-6)
@@ -456,7 +456,8 @@ def test_pulldown_without_leakage_fails():
 def inversion_table(m2_ratios):
     """One operating point: M1 at gm UT / ID 0.5 and the M2 units at the given ratios, 27 C."""
     ut = 8.617333262e-5 * 300.15
-    columns, row = ["vr1", "vds2", "gm_m1", "id_m1"], [0.078, 0.1, 0.5 * 1e-6 / ut, 1e-6]
+    columns = ["vr1", "vds2", "na", "vls", "gm_m1", "id_m1"]
+    row = [0.078, 0.1, 0.26, 0.07, 0.5 * 1e-6 / ut, 1e-6]
     for unit, ratio in zip("abcdefgh", m2_ratios):
         columns += ["gm_m2" + unit, "id_m2" + unit]
         row += [ratio * 1.25e-7 / ut, 1.25e-7]
@@ -478,6 +479,8 @@ def test_inversion_figures_with_the_weakest_unit_first_and_last():
         close(figures["gm_ut_id_m1"], 0.5, 1e-6)
         close(figures["gm_ut_id_m2"], 0.70, 1e-6)
         close(figures["vds2_ut"], 0.1 / (8.617333262e-5 * 300.15), 1e-4)
+        close(figures["vls_mv"], 70.0, 1e-6)
+        close(figures["na_mv"], 260.0, 1e-6)
 
 
 def test_inversion_follows_the_corner_temperature():
@@ -490,6 +493,14 @@ def test_inversion_without_a_usable_temperature_fails():
     for text in (None, "warm", "1e4"):
         code, figures = run_main("inversion", write_table(*inversion_table([0.75] * 8)), with_temperature(text))
         assert code != 0 and not figures, text
+
+
+def test_inversion_without_the_level_shift_fails():
+    columns, rows = inversion_table([0.75] * 8)
+    kept = [index for index, name in enumerate(columns) if name != "vls"]
+    code, figures = run_main("inversion", write_table([columns[i] for i in kept], [[rows[0][i] for i in kept]]),
+                             with_temperature("27"))
+    assert code != 0 and not figures
 
 
 def test_inversion_with_a_missing_unit_fails():
@@ -547,7 +558,7 @@ def test_minsupply_of_a_falling_output_in_both_sweep_orders():
         assert code == 0
         close(figures["vref_0v9"], 0.53, 1e-9)
         close(figures["vdd_min_v"], 0.7 - 0.0053 / 0.5, 1e-6)
-        close(figures["i_core_ua"], 1.0, 1e-6)
+        close(figures["i_core_ua"], 0.078 / table.R1_NOMINAL * 1e6, 1e-6)
 
 
 def test_minsupply_of_a_rising_output():
@@ -656,7 +667,7 @@ def test_noise_figures_of_a_known_spectrum():
     close(figures["noise_hf_uv"], math.sqrt(flicker_and_white_power(10.0, 100e3)) * 1e6, 0.005)
     close(figures["noise_1k_nv"], noise_density(1e3) * 1e9, 0.05)
     close(figures["rppd_share_pct"], 30.0, 0.01)
-    close(figures["i_core_ua"], 1.0, 1e-6)
+    close(figures["i_core_ua"], 0.078 / table.R1_NOMINAL * 1e6, 1e-6)
 
 
 def test_noise_share_follows_the_resistors():

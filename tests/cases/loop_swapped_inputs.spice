@@ -11,13 +11,14 @@ Ren     vdd    en  10k
 Cload   vref   0   10p
 
 * reference as wired in vref.spice, the OTA output opened by the probe
-Xcore    vdd vgp     vcp na nb vref 0 core
-Xota     vdd na nb na enb vgp_ota 0 ota
-Xstartup vdd en enb vgp vcp na vref 0 startup
+Xcore    vdd vgp     vcp na nb vref 0 g core
+Xota     vdd na nb g enb vgp_ota 0 ota
+Xstartup vdd en enb vgp vcp na vref 0 g startup
 Xwna     na  0 cparasitic c=20f
 Xwnb     nb  0 cparasitic c=20f
 Xwvgp    vgp 0 cparasitic c=40f
 Xwvcp    vcp 0 cparasitic c=20f
+Xwg      g   0 cparasitic c=20f
 
 * Tian probe, from the OTA output into vgp
 Vprobe vgp_ota vgp dc 0 ac 0
