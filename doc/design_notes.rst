@@ -68,6 +68,114 @@ The first drawing split the 80u/2u DTMOS into eight fingers of 10 um. In the kit
 
 Every bench read the core current from v(xdut.xcore.xptat.ns1), a net inside the ptat cell. With the extracted core in place, ngspice stopped with "no such vector vr1", because the flat extracted netlist names that net xptat_ns1 and signoff renames a probe only where its path starts at the drawn cell's own instance in the deck, which vref.spice hides. ns1 and ns are now ports of ptat and ctat and nets of the core itself, labelled like the ports, and the benches probe v(xdut.xcore.ns1). The same name then resolves in the schematic, in the extracted core and under a layout fault.
 
+1.6 Level-shifted PTAT pair
+---------------------------
+
+M1 and M2 share one gate node g, which sits a level shift below both drains. Each drain reaches g through its own resistor (RLA from na, RLB from nb, each twelve 0.5u/25u rppd units in series, 156 kOhm), and Ms, a copy of M1, sinks both resistor currents at g. The mirror legs o1 and o2 are three 5u/4u units each and o3 two, so o1 and o2 carry 1.5 I, a = 0.5, and K stays 1. M1 is four 4u/4u fingers and each of the eight M2 units a copy of it. Every copy of M1 takes its gate from g and is built from M1's 4 um fingers: the OTA bias (two copies of M1 in series), the vcp sink (one finger) and the start-up sense load (three fingers in series, 1/12 of M1 as before). R1 is ten units (RS/R1 = 2.8 with 28 RS units), and the DTMOS is 55u/2u. The OTA tail is now a copy of the OTA's bias diode, half of its former current.
+
+The sizings below failed on the way. Each was run in plain ngspice on parameterised copies of the cells (schematic, operating points, loop-gain and temperature sweeps at typical, slow_cold and fast_hot).
+
+- A level shift of 2.6 R1 with the mirror at 4:4:3 left Vls at 59 mV and VDS2 at 3.57 UT at fast_hot, where VGS2 is only 50 mV. a Rls / R1 must be about 1.2 for 4 UT.
+- Copies of M1 drawn as single wide fingers carried more current than M1 itself, because a wider finger has a lower threshold in this kit (52, 72 and 149 nA per um at 1, 4 and 16 um, VGS = 0.2 V, L = 4 um, typical). The OTA bias ran at 1.1 uA instead of 0.5 uA, and the supply current was 9.5 uA. Every copy is now made of 4 um fingers.
+- With a = 1/4 (5:5:4 units of 2.5u/4u, Rls of 46 units of 6.5 kOhm) and the OTA unchanged, the loop gain rose by 10 dB and the phase margin was 6, 17 and -3 deg at crossovers of 1.4, 1.1 and 1.5 MHz. A tail cut to a quarter or an eighth left a plateau of loop gain near 0 dB from 0.3 to 1 MHz, carried from g through the OTA bias to the second-stage load, and moved the pole of the OTA's mirror diode, loaded by the 2.2 pF feed-forward capacitor, down to about 250 kHz. a = 1/2 needs half the level-shift resistance and halves the core gain, and a tail at half the second-stage current then leaves at least 69 deg.
+- An M1 of three 4u/4u fingers, which a = 1/3 allows with a two-finger Ms, reached gm UT / ID of only 0.591 at fast_hot.
+
+The table below compares the kept sizing with the diode-connected pair. Every figure is from the schematic. The rows come from ``signoff sim signoff/vref.toml startup temp line psrr loop droop --schematic -j 3`` on commit 20d0e4a (diode pair) and 7af667f (level-shifted pair). The inversion and stack figures come from ``signoff sim signoff/vref.toml inversion --schematic`` and ``signoff sim signoff/vref.toml stack --corner CORNER --schematic`` on commit 7af667f and on commit c01fb10, whose cells are those of 20d0e4a, and the diode pair's bow from the temp bench on c01fb10. The ota and kick figures are from ``signoff sim signoff/vref.toml ota --schematic`` and ``signoff sim signoff/startup.toml kick --schematic`` on commit 7af667f. The mismatch rows use 30 samples, and the start-up mismatch row 30 samples at each of its eight conditions. Triples are typical, slow_cold and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit or target
+     - Diode pair
+     - Level-shifted pair
+   * - gm UT / ID of M1
+     - at least 0.6
+     - 0.475, 0.509, 0.437
+     - 0.662, 0.685, 0.633
+   * - gm UT / ID of M2, least unit
+     - at least 0.6
+     - 0.726, 0.744, 0.698
+     - 0.799, 0.802, 0.790
+   * - VDS2
+     - at least 4 UT at fast_hot
+     - 6.98, 12.7, 3.67 UT
+     - 7.73, 13.6, 4.25 UT
+   * - Vls (na - g)
+     -
+     - none
+     - 70.1, 54.6, 82.7 mV
+   * - na
+     -
+     -
+     - 262, 321, 207 mV
+   * - OTA input stack margin at 0.9 V
+     - at least 55 mV at slow_cold
+     - 205, 100, 310 mV
+     - 228, 112, 347 mV
+   * - Output voltage
+     - 0.45 to 0.60 V
+     - 0.535, 0.567, 0.499 V
+     - 0.539, 0.570, 0.499 V
+   * - Drift at 0.9 V
+     - at most 200 (100) ppm/C
+     - 29.8, 40.6, 65.6 ppm/C
+     - 49.1, 55.0, 71.8 ppm/C
+   * - Drift at 0.8 V
+     - at most 200 ppm/C
+     - 28.0, 50.9, 63.4 ppm/C
+     - 51.8, 63.4, 74.6 ppm/C
+   * - Bow at 0.9 V (bow_uv_c2)
+     -
+     - -0.40, -0.42, -0.61 uV/C^2
+     - -0.82, -0.79, -1.09 uV/C^2
+   * - Line regulation, worst
+     - at most 2 %/V
+     - 0.381 %/V
+     - 0.304 %/V
+   * - Mismatch sigma over mean
+     - at most 2 %
+     - 0.91 %
+     - 0.82 %
+   * - Start-up of every mismatch sample
+     - 0.45 to 0.60 V
+     - 0.487 to 0.578 V
+     - 0.487 to 0.577 V
+   * - Supply rejection at 1 kHz
+     - at least 30 dB
+     - 59.1, 56.7, 56.1 dB
+     - 62.2, 59.5, 58.4 dB
+   * - Settling at 0.9 V
+     - at most 50 us
+     - 8.3, 22.2, 3.7 us
+     - 12.7, 30.9, 6.2 us
+   * - Supply current, typical
+     - at most 8 uA
+     - 6.10 uA
+     - 6.18 uA
+   * - Phase margin
+     - at least 45 deg
+     - 64.8, 67.0, 62.7 deg
+     - 72.1, 74.0, 69.0 deg
+   * - Loop crossover
+     -
+     - 720, 534, 866 kHz
+     - 537, 403, 625 kHz
+   * - Output dip in the droop bench
+     - at most 2 %
+     - 0.28, 0.43, 0.24 %
+     - 0.76, 1.30, 0.56 %
+   * - OTA gain at 1 kHz (ota bench)
+     -
+     -
+     - 530, 391, 633
+   * - Kick release share (kick bench)
+     - 0.05 to 0.4
+     -
+     - 0.140, 0.071, 0.173
+
+With M1 weakly inverted, V(R1) falls from 77 to 62 mV at 27 C and loses most of its rise above PTAT, so RS/R1 rises from 2 to 2.8 for the same slope, and the bow of the output about doubles. The narrower DTMOS brings the zero-slope output back to mid-window. The halved tail costs settling at slow_cold and most of the droop margin, because the first stage now supplies the Miller current with half the current. The start-up mismatch run settles in up to 38.5 us at slow_cold and 37.1 us at fast_hot, -40 C, 0.9 V, against 30.3 us before. The model's design constant RS/R1 moves from 2 to 2.8, while N = 8 and K = 1 stay.
+
 2 OTA
 =====
 
@@ -255,6 +363,11 @@ The first interpolation of the bench figures (now in benches/table.py) assumed a
 ---------------------------------
 
 The first off_us in benches/enable.py searched for the fall of vref below 10 mV anywhere after en's fall. The test of a record whose vref stays at 70 mV while en is low still passed, because the search found the restart at 1.2 ms. The search now ends at en's rise, and the record fails.
+
+4.3 Temperature sweep started near zero current
+-------------------------------------------------
+
+With the level-shifted pair, the temperature bench's first point at -40 C and 0.8 V settled at a state near zero current (0.4 mV across R1, vref at 0.26 to 0.28 V) at typical and slow_cold, so drift_0v8 printed no drift. The sweep then returned to the live branch at -35 C. The guesses now sit near the live point (vcp 0.6 V and vgp 0.45 V below vdd, g at 0.24 V, 60 mV across R1, vref at 0.55 V), and every corner starts live at 0.8 and 0.9 V.
 
 5 Schematic against extracted core
 ==================================

@@ -89,8 +89,8 @@ The first circuit was reviewed again, with the plan for the drawn core and the m
    * - D1
      - M1 of the PTAT pair sits in moderate inversion (gm UT / ID 0.44 at fast_hot), and M2's drain-source voltage is 3.7 UT at fast_hot.
      - Serious
-     - Three shorter units were tried (design notes, section 1.3). The one that met both targets missed the mismatch row (2.65 %), and the others missed the drift row at fast_hot. The 4u/4u unit is kept, and the finding stays open as ptat_inversion in signoff/pending.
-     - The inversion bench (``signoff sim signoff/vref.toml inversion --schematic`` at each corner) prints gm_ut_id_m1 0.476, 0.510 and 0.437, gm_ut_id_m2 0.727, 0.744 and 0.698, and vds2_ut 6.97, 12.7 and 3.66 at typical, slow_cold and fast_hot. The stack bench (swept from 1.32 to 0.5 V, signoff sim signoff/vref.toml stack --schematic at each corner on commit 4751c6f) prints a tail margin of 206, 101 and 310 mV at 0.9 V, and the tail leaves saturation below 0.689, 0.797 and 0.582 V at typical, slow_cold and fast_hot.
+     - Three shorter units were tried and each missed the mismatch or the drift row (design notes, section 1.3). The pair is now level-shifted (design notes, section 1.6): M1 and M2 share a gate node g that sits about 55 to 83 mV below their drains, M1 is four 4u/4u fingers, and every copy of M1 takes its gate from g.
+     - On commit 7af667f the inversion bench (``signoff sim signoff/vref.toml inversion --schematic``) prints gm_ut_id_m1 0.662, 0.685 and 0.633, gm_ut_id_m2 0.799, 0.802 and 0.790, and vds2_ut 7.73, 13.6 and 4.25 at typical, slow_cold and fast_hot. The stack bench (``signoff sim signoff/vref.toml stack --corner CORNER --schematic``) prints a tail margin of 228, 112 and 347 mV at 0.9 V. Every row of vref.toml that the diode pair met is met on the schematic (design notes, section 1.6).
    * - D2
      - Under a layout fault only nets labelled in the drawn core's top cell resolve, so the core-current probe of every bench would crash the faulted run.
      - Serious

@@ -1,6 +1,6 @@
 # Aitlow voltage reference
 
-Aitlow is a MOS-only voltage reference for the always-on domain of a power-management chip on IHP SG13G2. It delivers about 0.53 V from a 0.9 to 1.32 V supply, untrimmed, with no junction in its signal path, so it keeps working as the 1.2 V rail droops. A dynamic-threshold PMOS, whose n-well is tied to its gate, gives a source-gate voltage that falls with temperature. A PTAT current from two NMOS at a current-density ratio of 8 adds a rising drop across a summing resistor, and the two slopes cancel. The sparser device, M2, is weakly inverted, while the denser M1 sits in moderate inversion (gm UT / ID of 0.44 to 0.51). A two-stage Miller OTA holds the PTAT pair's drain nodes equal through a low-voltage cascode PMOS mirror. The circuit is hand-written SPICE on sg13_lv devices, rppd resistors and cap_cmim capacitors, and draws about 6 uA. A real-number SystemVerilog model, fitted at each corner, serves chip simulations. doc/datasheet.rst is the datasheet. The three blocks, the core (PTAT pair, mirror, summing resistor and DTMOS), the OTA and the start-up block, are each drawn by one KLayout script with the kit's cells, and every binding run simulates their extracted netlists.
+Aitlow is a MOS-only voltage reference for the always-on domain of a power-management chip on IHP SG13G2. It delivers about 0.53 V from a 0.9 to 1.32 V supply, untrimmed, with no junction in its signal path, so it keeps working as the 1.2 V rail droops. A dynamic-threshold PMOS, whose n-well is tied to its gate, gives a source-gate voltage that falls with temperature. A PTAT current from two weakly inverted NMOS at a current-density ratio of 8 adds a rising drop across a summing resistor, and the two slopes cancel. Both devices share one gate node, which sits a level shift below their drains, so that M2 keeps its drain-source voltage at 85 C. A two-stage Miller OTA holds the PTAT pair's drain nodes equal through a low-voltage cascode PMOS mirror. The circuit is hand-written SPICE on sg13_lv devices, rppd resistors and cap_cmim capacitors, and draws about 6 uA. A real-number SystemVerilog model, fitted at each corner, serves chip simulations. doc/datasheet.rst is the datasheet. The three blocks, the core (PTAT pair, mirror, summing resistor and DTMOS), the OTA and the start-up block, are each drawn by one KLayout script with the kit's cells, and every binding run simulates their extracted netlists.
 
 ## 1 Block diagram
 
@@ -9,18 +9,20 @@ The diagram below shows the signal flow. Net names are those of the netlists.
                          vdd
           +---------------+----------------+------------------+
           |  mirror: three cascoded PMOS legs, gate vgp, cascode gate vcp
-          |   o1 (I)          o2 (I)              o3 (I)      |
+          |   o1 (1.5 I)      o2 (1.5 I)          o3 (I)      |
           +------+---------------+--------------------+-------+
         vgp ^    |               |                    |
-            |    na              nb                   vref ---> output, 10 pF load
-     ota out|    |               |                    |
-            |    M1 (1 unit)     M2 (8 units)         RS (24 rppd units)
-    inn <---+--- na              |                    |
-    inp <----------------------- nb   R1 (12 units)   ns
-    bias <-- na                  |                    DTMOS 80u/2u, own n-well,
+            |    na --RLA-+-RLB--nb                   vref ---> output, 10 pF load
+     ota out|    |        g      |                    |
+            |    M1   Ms (diode) M2 (8 units)         RS (28 rppd units)
+            |    gates of M1, M2 and Ms on g          |
+    inn <---+--- na              |                    ns
+    inp <----------------------- nb   R1 (10 units)   |
+    bias <-- g                   |                    DTMOS 55u/2u, own n-well,
                                 vss                   gate = drain = well = vss
-    startup: en inverter (enb), kick into na, cascoded sense leg on vgp and vcp,
-             power-down switches on vgp, na and vref; the OTA clamps its first stage on enb
+    startup: en inverter (enb), kick into na, cascoded sense leg on vgp and vcp
+             with its load on g, power-down switches on vgp, na and vref;
+             the OTA clamps its first stage on enb
 
 ## 2 Ports
 
@@ -35,7 +37,7 @@ The reference has the four ports in the table below.
 
 ## 3 Results
 
-The table below gives the worst figure of each row over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 0.9 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every figure comes from transistors with all three blocks extracted from their drawn layouts (capacitance only), made by `signoff run signoff/vref.toml` on commit 629ef87 (runs/signoff-table.md). The two model rows compare the real-number model, fitted at each corner, with the same circuit.
+The table below gives the worst figure of each row over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 0.9 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every figure comes from transistors with all three blocks extracted from their drawn layouts (capacitance only), made by `signoff run signoff/vref.toml` on commit 629ef87 (runs/signoff-table.md). These figures, the two tables after them and the datasheet describe the drawn design with a diode-connected PTAT pair. The cells now hold the level-shifted pair, which the drawn blocks do not match yet, and its schematic figures are in the design notes, section 1.6. The two model rows compare the real-number model, fitted at each corner, with the same circuit.
 
 | Row | Limit | Worst (all blocks extracted) | Where |
 |---|---|---|---|
@@ -69,9 +71,7 @@ Each drawn block is judged by its own configuration, and the core configuration 
 | Planted layout fault | one R1 unit left out, caught by LVS | one input-pair finger on the other input, caught by LVS | one sense-load unit left out, caught by LVS |
 | Verdict | SIGNOFF PASS | SIGNOFF PASS | SIGNOFF PASS |
 
-`signoff run signoff/vref.toml` ends in SIGNOFF PASS with its four planted faults caught. The items still open are listed below, one line each, with their reasons in the design notes.
-
-- ptat_inversion (signoff/pending): M1 of the PTAT pair stays in moderate inversion, gm UT / ID of 0.44 at fast_hot against a target of 0.6, after three recorded attempts (design notes, section 1.3).
+`signoff run signoff/vref.toml` ends in SIGNOFF PASS with its four planted faults caught. The item ptat_inversion, M1 of the diode-connected pair in moderate inversion, is closed by the level-shifted pair, whose M1 reads gm UT / ID of 0.633 at worst on the schematic (design notes, section 1.6).
 
 `signoff run signoff/NAME.toml --release` was tried on every configuration on commit 71821b6, and each ended in SIGNOFF PASS, with the last lines below.
 
@@ -79,8 +79,6 @@ Each drawn block is judged by its own configuration, and the core configuration 
     SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals
     SIGNOFF PASS ota: 6 passed; not applicable: lef, rebuilt, goals
     SIGNOFF PASS startup: 6 passed; not applicable: lef, rebuilt, goals
-
-The open item ptat_inversion is the project's own and not an item that signoff judges, so it does not stop these runs.
 
 The datasheet (doc/datasheet.rst) gives the figures that no row limits, the curves and the area. runs/crossings.md and runs/mismatch-loop-psrr.md record the crossings and the 30-sample runs of the loop and the supply rejection, all run once outside CI with every block extracted.
 
@@ -99,7 +97,7 @@ The commands below are the whole set-up.
 | `make model` | runs the model's self-checking testbench in Icarus Verilog |
 | `make test` | the project's own tests, the rule script, the model testbench, `signoff run` on every configuration in signoff/, then the pending list |
 
-The design benches inversion (gm UT / ID of the PTAT pair and M2's drain-source voltage) and stack (headroom of the OTA input stack against supply) probe devices, so they run on the schematic blocks, for example `signoff sim signoff/vref.toml inversion --corner fast_hot --schematic`.
+The design benches inversion (gm UT / ID of the PTAT pair, M2's drain-source voltage, the level shift and na) and stack (headroom of the OTA input stack against supply) probe devices, so they run on the schematic blocks, for example `signoff sim signoff/vref.toml inversion --corner fast_hot --schematic`.
 
 The whole of .ci/run, with `make test` inside it, took 8 min 33 s in a fresh clone of commit a66a5d8 with an empty HOME, on a machine with 8 cores, against the 30-minute aim for CI. It ended with the model testbench at 62 passed, 0 failed, the project's tests at 111 passed, 0 failed, and core, ota, startup and vref at SIGNOFF PASS. The vref configuration alone used 47 min of processor time in `signoff run signoff/vref.toml -j 6` on commit 629ef87, so a machine with 2 cores should need about 25 to 30 min (estimate, not run).
 
