@@ -4,41 +4,59 @@
 # ==============================================================================
 import sys
 
-from startup import sense_current
+from startup import gate_margin, sense_current
 from table import MeasureError, column, first_crossing, interpolate, run, settled
 
 STEP_START = 10e-6       # vgp leaves vdd here
-HALF = 0.5               # the kick counts as released at half its first value
+LEVEL_START = 150e-6     # vref leaves its operating level here
 
 
 def leg_current_ua(table):
     return settled(column(table, "time"), column(table, "ileg")) * 1e6
 
 
+def level_crossings(time, vref, supply, gate):
+    """vref where the kick re-arms on the falling ramp and where it releases again."""
+    margin = gate_margin(supply, gate)
+    try:
+        rearm = first_crossing(time, [-value for value in margin], 0.0, LEVEL_START)
+    except MeasureError:
+        raise MeasureError("the kick never re-armed as vref fell")
+    try:
+        release = first_crossing(time, margin, 0.0, rearm)
+    except MeasureError:
+        raise MeasureError("the kick never released as vref rose")
+    return interpolate(time, vref, rearm), interpolate(time, vref, release)
+
+
 def measure(table):
     time = column(table, "time")
+    supply = column(table, "vdd")
     leg = column(table, "ileg")
     kick = [diode - feed for diode, feed in zip(column(table, "idiode"), leg)]
     first = interpolate(time, kick, STEP_START)
     if first <= 0:
         raise MeasureError("no kick flows while vgp is at vdd")
 
-    # leg current where the kick first falls through half its first value,
-    # found as the rising crossing of -kick
+    # leg current where idle falls through half of vdd, found as the rising
+    # crossing of its distance below vdd
+    busy = [0.5 * top - node for top, node in zip(supply, column(table, "idle"))]
     try:
-        release_time = first_crossing(time, [-value for value in kick], -HALF * first, STEP_START)
+        takeover = first_crossing(time, busy, 0.0, STEP_START)
     except MeasureError:
-        raise MeasureError("the kick never released")
-    released = interpolate(time, leg, release_time)
+        raise MeasureError("the sense leg never took over from its load")
+    if takeover >= LEVEL_START:
+        raise MeasureError("the sense leg took over only after vref left its operating level")
 
-    operating = settled(time, leg)
-    sense = sense_current(table)
+    disarm, arm = level_crossings(time, column(table, "vref"), supply, column(table, "sn"))
     return {
         "kick_ua": first * 1e6,
         "kick_end_ua": settled(time, kick) * 1e6,
-        "i_sense_ua": settled(time, sense) * 1e6,
-        "i_release_ua": released * 1e6,
-        "release_ratio": released / operating,
+        "i_sense_ua": settled(time, sense_current(table)) * 1e6,
+        "sense_ratio": interpolate(time, leg, takeover) / settled(time, leg),
+        "arm_v": arm,
+        "disarm_v": disarm,
+        "hysteresis_mv": (arm - disarm) * 1e3,
     }
 
 

@@ -1,6 +1,6 @@
-kick -- start-up kick and its release, start-up block alone
+kick -- start-up kick, its release and its arming level, start-up block alone
 * ==============================================================================
-* kick.spice -- kick current and release point of the start-up block
+* kick.spice -- kick current, release point and arming level of the start-up block
 * ==============================================================================
 
 * supply, en held high
@@ -31,20 +31,28 @@ Vleg    o1  na  0
 Vdiode  na  m1  0
 XM1     m1  na  0   0   sg13_lv_nmos w=4u l=4u ng=1
 
-* device; vref sits at its operating level
+* vref: a source behind the output's resistance and load. It holds the
+* operating level while vgp steps, then falls to 0 and rises to 0.6 V, so
+* the kick re-arms and releases once on the level.
+Vout    out 0   pwl(0 0.53 150u 0.53 250u 0 350u 0.6)
+Rout    out vref 200k
+Cload   vref 0  10p
+
+* device
 Xdut    vdd en enb vgp vcp na vref 0 startup
-Vref    vref 0  0.53
 
 .option method=gear reltol=1e-4
 
 .control
-tran 50n 150u
+tran 50n 400u
 let ileg   = i(vleg)
 let idiode = i(vdiode)
-let sn     = v(xdut.sn)
+let sense  = v(xdut.sense)
 let sl     = v(xdut.sl)
+let idle   = v(xdut.idle)
+let sn     = v(xdut.sn)
 set wr_vecnames
 set wr_singlescale
-wrdata kick.dat ileg idiode sn sl
+wrdata kick.dat ileg idiode sense sl idle sn vref vdd
 .endc
 .end

@@ -29,24 +29,33 @@ def measure(table):
 
     sense = sense_current(table)
     figures["i_sense_ua"] = settled(time, sense) * 1e6
-    figures["i_release_ua"] = release_current(time, column(table, "vdd"), column(table, "sn"), sense) * 1e6
+    release = release_time(time, column(table, "vdd"), column(table, "sn"))
+    figures["i_release_ua"] = interpolate(time, sense, release) * 1e6
+    core = column(table, "vr1")
+    figures["release_share"] = interpolate(time, core, release) / settled(time, core)
     return figures
 
 
 def sense_current(table):
     """Sense-leg current, read as the drop across the sense resistor."""
-    return [(top - bottom) / R_SENSE for top, bottom in zip(column(table, "sn"), column(table, "sl"))]
+    return [(top - bottom) / R_SENSE for top, bottom in zip(column(table, "sense"), column(table, "sl"))]
 
 
-def release_current(time, supply, gate, sense):
-    """Sense current at the last sample where the kick gate is below half of vdd."""
-    armed = [index for index, (top, node) in enumerate(zip(supply, gate)) if node < 0.5 * top]
+def gate_margin(supply, gate):
+    """Kick gate above half of the instantaneous vdd, so positive means released."""
+    return [node - 0.5 * top for top, node in zip(supply, gate)]
+
+
+def release_time(time, supply, gate):
+    """Last time at which the kick gate rises through half of vdd."""
+    margin = gate_margin(supply, gate)
+    armed = [index for index, value in enumerate(margin) if value < 0]
     if not armed:
         raise MeasureError("the kick gate never sat low")
     last = armed[-1]
-    if time[last] > time[-1] - 10e-6:
+    if last == len(time) - 1 or time[last] > time[-1] - 10e-6:
         raise MeasureError("the kick never released")
-    return sense[last]
+    return first_crossing(time, margin, 0.0, time[last])
 
 
 if __name__ == "__main__":

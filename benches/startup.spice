@@ -22,10 +22,11 @@ let idd = -i(vsupply)
 let vr1 = v(xdut.xcore.ns1)
 let na  = v(xdut.na)
 let vcp = v(xdut.vcp)
-let sn  = v(xdut.xstartup.sn)
+let sense = v(xdut.xstartup.sense)
 let sl  = v(xdut.xstartup.sl)
+let sn  = v(xdut.xstartup.sn)
 set wr_vecnames
 set wr_singlescale
-wrdata startup.dat vref vdd idd vr1 na vcp sn sl
+wrdata startup.dat vref vdd idd vr1 na vcp sense sl sn
 .endc
 .end

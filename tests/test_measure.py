@@ -171,19 +171,33 @@ def test_loop_bench_on_a_known_ngspice_loop():
 # ------------------------------------------------------------------------------
 # Bench figures
 # ------------------------------------------------------------------------------
-def startup_rows(final=0.53, vr1=0.078, tau=2e-6, kick_release=5e-6):
+def edge(t, at):
+    """0 before at and 1 after it, through a 0.4 us ramp centred on at."""
+    return min(1.0, max(0.0, (t - at) / 0.4e-6 + 0.5))
+
+
+def startup_rows(final=0.53, vr1=0.078, tau=2e-6, kick_release=5e-6, glitch=None):
+    """The core current rises linearly from 3 us to 7 us, so it is half its final value at 5 us.
+
+    glitch is a (re-arm, release) pair of times after the first release.
+    """
     rows = []
     for k in range(1501):
         t = k * 1e-7
         supply = min(1.2, max(0.0, (t - 1e-6) / 10e-6 * 1.2))
         ramp_done = max(0.0, t - 11e-6)
         vref = final * (1 - math.exp(-ramp_done / tau)) if t > 11e-6 else 0.0
+        core = vr1 * min(1.0, max(0.0, (t - 3e-6) / 4e-6))
         na = 0.25 * (1 - math.exp(-max(0.0, t - 3e-6) / 1e-6)) if t > 3e-6 else 0.0
         vcp = supply - 0.6 if t > 3e-6 else supply
-        gate = 0.0 if t < kick_release else supply
-        bottom = gate - 0.1e-6 * startup.R_SENSE
-        rows.append((t, vref, supply, 6e-6, vr1, na, vcp, gate, bottom))
-    return ["time", "vref", "vdd", "idd", "vr1", "na", "vcp", "sn", "sl"], rows
+        sense = supply if t > 3.5e-6 else 0.0
+        bottom = sense - 0.1e-6 * startup.R_SENSE * min(1.0, t / 10e-6)
+        released = edge(t, kick_release)
+        if glitch:
+            released += edge(t, glitch[1]) - edge(t, glitch[0])
+        gate = supply * released
+        rows.append((t, vref, supply, 6e-6, core, na, vcp, sense, bottom, gate))
+    return ["time", "vref", "vdd", "idd", "vr1", "na", "vcp", "sense", "sl", "sn"], rows
 
 
 def test_startup_figures_of_a_known_power_up():
@@ -197,6 +211,24 @@ def test_startup_figures_of_a_known_power_up():
     close(figures["t_na90_us"], 3.0 + math.log(10), 0.11)
     close(figures["vcp_drop"], 0.6, 1e-6)
     close(figures["i_sense_ua"], 0.1, 1e-6)
+    close(figures["i_release_ua"], 0.05, 1e-3)
+    close(figures["release_share"], 0.5, 1e-3)
+
+
+def test_startup_release_share_follows_the_release():
+    columns, rows = startup_rows(kick_release=6e-6)
+    code, figures = run_main("startup", write_table(columns, rows))
+    assert code == 0
+    close(figures["release_share"], 0.75, 1e-3)
+    close(figures["i_release_ua"], 0.06, 1e-3)
+
+
+def test_startup_release_is_the_last_rise_of_the_kick_gate():
+    for glitch in ((4e-6, 6e-6), (8e-6, 9e-6)):
+        columns, rows = startup_rows(kick_release=3e-6, glitch=glitch)
+        code, figures = run_main("startup", write_table(columns, rows))
+        assert code == 0
+        close(figures["release_share"], min(1.0, (glitch[1] - 3e-6) / 4e-6), 1e-3)
 
 
 def test_startup_voids_every_figure_on_a_dead_core():
@@ -214,9 +246,15 @@ def test_startup_voids_settling_at_a_wrong_level():
 
 
 def test_startup_kick_that_never_releases_fails():
-    columns, rows = startup_rows(kick_release=1.0)
-    code, figures = run_main("startup", write_table(columns, rows))
-    assert code != 0
+    for columns, rows in (startup_rows(kick_release=1.0), startup_rows(glitch=(14e-6, 1.0))):
+        code, figures = run_main("startup", write_table(columns, rows))
+        assert code != 0 and not figures
+
+
+def test_startup_without_the_kick_gate_fails():
+    columns, rows = startup_rows()
+    code, figures = run_main("startup", write_table(columns[:-1], [row[:-1] for row in rows]))
+    assert code != 0 and not figures
 
 
 def test_temp_figures_in_both_sweep_orders():
@@ -364,52 +402,81 @@ def test_enable_output_that_never_falls_below_10_mv_fails():
     assert code != 0 and not figures
 
 
-def kick_rows(first=0.8e-6, release=0.16e-6, second_fall=False):
-    """vgp steps from 10 us to 110 us, so the leg current rises from 0 to 1 uA."""
+def kick_rows(first=0.8e-6, takeover=0.16e-6, disarm=0.2, arm=0.3, flows=True, rearms=True, releases=True,
+              late_glitch=False):
+    """vgp steps from 10 us to 110 us, so the leg current rises from 0 to 1 uA; vref holds 0.53 V to
+    150 us, falls to 0 V at 250 us and rises to 0.6 V at 350 us."""
+    supply = 1.2
+    take_time = 10e-6 + takeover / 1e-6 * 100e-6
+    release_time = take_time + 2e-6
+    rearm_time = 150e-6 + 100e-6 * (1 - disarm / 0.53) if rearms else 1.0
+    arm_time = 250e-6 + 100e-6 * arm / 0.6 if releases else 1.0
     rows = []
-    for k in range(1501):
+    for k in range(4001):
         t = k * 1e-7
         leg = min(1.0, max(0.0, (t - 10e-6) / 100e-6)) * 1e-6
-        kick = first * min(1.0, max(0.0, (release + 0.04e-6 - leg) / 0.08e-6))
-        if second_fall and 120e-6 <= t < 130e-6:
-            kick = first
-        sense = 0.07e-6 * startup.R_SENSE
-        rows.append((t, leg, leg + kick, 0.1 + sense, 0.1))
-    return ["time", "ileg", "idiode", "sn", "sl"], rows
+        if t < 150e-6:
+            vref = 0.53
+        elif t < 250e-6:
+            vref = 0.53 * (250e-6 - t) / 100e-6
+        else:
+            vref = min(0.6, 0.6 * (t - 250e-6) / 100e-6)
+        released = edge(t, release_time) - edge(t, rearm_time) + edge(t, arm_time)
+        if late_glitch:
+            released -= edge(t, 380e-6) - edge(t, 385e-6)
+        kick = first * (1 - released) if flows else 0.0
+        sense = supply * edge(t, take_time)
+        rows.append((t, leg, leg + kick, sense, sense - 0.07e-6 * startup.R_SENSE, supply - sense,
+                     supply * released, vref, supply))
+    return ["time", "ileg", "idiode", "sense", "sl", "idle", "sn", "vref", "vdd"], rows
 
 
-def test_kick_release_of_a_known_step():
-    for second_fall in (False, True):
-        code, figures = run_main("kick", write_table(*kick_rows(second_fall=second_fall)))
+def test_kick_figures_of_a_known_record():
+    for late_glitch in (False, True):
+        code, figures = run_main("kick", write_table(*kick_rows(late_glitch=late_glitch)))
         assert code == 0
         close(figures["i_core_ua"], 1.0, 1e-6)
         close(figures["kick_ua"], 0.8, 1e-6)
-        close(figures["i_release_ua"], 0.16, 1e-3)
-        close(figures["release_ratio"], 0.16, 1e-3)
+        close(figures["kick_end_ua"], 0.0, 1e-6)
         close(figures["i_sense_ua"], 0.07, 1e-6)
+        close(figures["sense_ratio"], 0.16, 1e-3)
+        close(figures["arm_v"], 0.3, 1e-3)
+        close(figures["disarm_v"], 0.2, 1e-3)
+        close(figures["hysteresis_mv"], 100.0, 1.0)
 
 
-def test_kick_release_follows_the_kick():
-    code, figures = run_main("kick", write_table(*kick_rows(first=0.4e-6, release=0.08e-6)))
+def test_kick_figures_follow_the_takeover_and_the_level():
+    code, figures = run_main("kick", write_table(*kick_rows(takeover=0.08e-6, disarm=0.25, arm=0.4)))
     assert code == 0
-    close(figures["kick_ua"], 0.4, 1e-6)
-    close(figures["release_ratio"], 0.08, 1e-3)
+    close(figures["sense_ratio"], 0.08, 1e-3)
+    close(figures["arm_v"], 0.4, 1e-3)
+    close(figures["disarm_v"], 0.25, 1e-3)
+    close(figures["hysteresis_mv"], 150.0, 1.0)
 
 
-def test_kick_that_never_releases_fails():
-    code, figures = run_main("kick", write_table(*kick_rows(release=2e-6)))
-    assert code != 0 and not figures
+def test_kick_that_never_rearms_or_never_releases_fails():
+    for options in ({"rearms": False}, {"releases": False}):
+        code, figures = run_main("kick", write_table(*kick_rows(**options)))
+        assert code != 0 and not figures, options
+
+
+def test_sense_leg_that_never_takes_over_in_time_fails():
+    for takeover in (4e-6, 1.45e-6):
+        code, figures = run_main("kick", write_table(*kick_rows(takeover=takeover)))
+        assert code != 0 and not figures, takeover
 
 
 def test_kick_that_never_flows_fails():
-    code, figures = run_main("kick", write_table(*kick_rows(first=0.0)))
+    code, figures = run_main("kick", write_table(*kick_rows(flows=False)))
     assert code != 0 and not figures
 
 
-def test_kick_without_the_sense_probe_fails():
+def test_kick_without_its_probes_fails():
     columns, rows = kick_rows()
-    code, figures = run_main("kick", write_table(columns[:-1], [row[:-1] for row in rows]))
-    assert code != 0 and not figures
+    for name in ("idle", "sn", "sense"):
+        keep = [index for index, column in enumerate(columns) if column != name]
+        code, figures = run_main("kick", write_table([columns[i] for i in keep], [[row[i] for i in keep] for row in rows]))
+        assert code != 0 and not figures, name
 
 
 def pulldown_rows(shift=10e-6, leak=60e-12, spare_core=0.078):
