@@ -479,6 +479,59 @@ def test_kick_without_its_probes_fails():
         assert code != 0 and not figures, name
 
 
+def dip_rows(after=0.53, held=0.3, tau=2e-6, floor=0.0, restarts=True):
+    """vref holds 0.53 V, sags linearly to held over the dip (100 us to 310 us) and returns to after
+    with tau from 320 us; the core current falls to floor of its value during the dip."""
+    rows = []
+    for k in range(5001):
+        t = k * 1e-7
+        if t < 100e-6:
+            vref = 0.53
+        elif t < 320e-6:
+            vref = 0.53 + (held - 0.53) * min(1.0, (t - 100e-6) / 210e-6)
+        else:
+            vref = after + (held - after) * math.exp(-(t - 320e-6) / tau)
+        core = 0.078 * floor if 100e-6 <= t < 320e-6 or (t >= 320e-6 and not restarts) else 0.078
+        rows.append((t, vref, core))
+    return ["time", "vref", "vr1"], rows
+
+
+def test_dip_figures_of_a_known_restart():
+    code, figures = run_main("dip", write_table(*dip_rows()))
+    assert code == 0
+    close(figures["i_core_ua"], 1.0, 1e-6)
+    close(figures["vref_before"], 0.53, 1e-6)
+    close(figures["vref_held"], 0.3, 1e-6)
+    close(figures["core_share_dip"], 0.0, 1e-6)
+    close(figures["restart_us"], 10.0 + 2.0 * math.log(0.23 / 0.0053), 0.11)
+
+
+def test_dip_restart_follows_the_output():
+    code, figures = run_main("dip", write_table(*dip_rows(tau=5e-6, held=0.1, floor=0.5)))
+    assert code == 0
+    close(figures["vref_held"], 0.1, 1e-6)
+    close(figures["core_share_dip"], 0.5, 1e-6)
+    close(figures["restart_us"], 10.0 + 5.0 * math.log(0.43 / 0.0053), 0.11)
+
+
+def test_dip_output_that_stays_away_fails():
+    for after in (0.52, 0.54):
+        code, figures = run_main("dip", write_table(*dip_rows(after=after)))
+        assert code != 0 and not figures, after
+
+
+def test_dip_voids_its_figures_when_the_core_stays_off():
+    code, figures = run_main("dip", write_table(*dip_rows(restarts=False)))
+    assert code == 0
+    assert set(figures) == {"i_core_ua"}
+
+
+def test_dip_without_the_core_probe_fails():
+    columns, rows = dip_rows()
+    code, figures = run_main("dip", write_table(columns[:-1], [row[:-1] for row in rows]))
+    assert code != 0 and not figures
+
+
 def pulldown_rows(shift=10e-6, leak=60e-12, spare_core=0.078):
     rows = [(k * 1e-6, 0.5, 0.5 - shift, leak, 0.078, spare_core) for k in range(151)]
     return ["time", "vref", "vrefx", "ileak", "vr1", "vr1x"], rows
