@@ -3,9 +3,10 @@ kick -- start-up kick, its release and its arming level, start-up block alone
 * kick.spice -- kick current, release point and arming level of the start-up block
 * ==============================================================================
 
-* supply, en held high
+* supply, en held high through its source impedance
 Vsupply vdd 0   {vdd}
 Ren     vdd en  10k
+Cen     en  0   50f
 
 * vcp: the core's cascode-bias diode, fed with the unit current
 Icp     vcp 0   dc 1u

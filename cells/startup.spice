@@ -73,12 +73,14 @@ XGP2 sn    under g1   vdd  sg13_lv_pmos w=0.5u  l=1u    ng=1
 XGN1 sn    idle  vss  vss  sg13_lv_nmos w=0.5u  l=1u    ng=1
 XGN2 sn    under vss  vss  sg13_lv_nmos w=0.5u  l=1u    ng=1
 
-* kick, high while the kick is on
-XQP  kick  sn    vdd  vdd  sg13_lv_pmos w=0.5u  l=1u    ng=1
-XQN  kick  sn    vss  vss  sg13_lv_nmos w=0.5u  l=1u    ng=1
+* kick, high while the kick is on and en is high
+XQP1 q1    sn    vdd  vdd  sg13_lv_pmos w=0.5u  l=1u    ng=1
+XQP2 kick  enb   q1   vdd  sg13_lv_pmos w=0.5u  l=1u    ng=1
+XQN1 kick  sn    vss  vss  sg13_lv_nmos w=0.5u  l=1u    ng=1
+XQN2 kick  enb   vss  vss  sg13_lv_nmos w=0.5u  l=1u    ng=1
 
 * vgp pull-down while the kick is on, two long devices for 0.3 to 0.7 uA
 XV1  vgp   kick  v1   vss  sg13_lv_nmos w=0.15u l=20u   ng=1
-XV2  v1    en    vss  vss  sg13_lv_nmos w=0.15u l=20u   ng=1
+XV2  v1    kick  vss  vss  sg13_lv_nmos w=0.15u l=20u   ng=1
 
 .ends startup
