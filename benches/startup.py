@@ -31,6 +31,7 @@ def measure(table):
     figures["i_sense_ua"] = settled(time, sense) * 1e6
     release = release_time(time, column(table, "vdd"), column(table, "sn"))
     figures["i_release_ua"] = interpolate(time, sense, release) * 1e6
+    figures["vref_release"] = interpolate(time, vref, release)
     core = column(table, "vr1")
     figures["release_share"] = interpolate(time, core, release) / settled(time, core)
     return figures

@@ -213,6 +213,7 @@ def test_startup_figures_of_a_known_power_up():
     close(figures["i_sense_ua"], 0.1, 1e-6)
     close(figures["i_release_ua"], 0.05, 1e-3)
     close(figures["release_share"], 0.5, 1e-3)
+    close(figures["vref_release"], 0.0, 1e-9)
 
 
 def test_startup_release_share_follows_the_release():
@@ -221,6 +222,14 @@ def test_startup_release_share_follows_the_release():
     assert code == 0
     close(figures["release_share"], 0.75, 1e-3)
     close(figures["i_release_ua"], 0.06, 1e-3)
+
+
+def test_startup_output_at_a_late_release():
+    columns, rows = startup_rows(kick_release=13e-6)
+    code, figures = run_main("startup", write_table(columns, rows))
+    assert code == 0
+    close(figures["vref_release"], 0.53 * (1 - math.exp(-1.0)), 1e-3)
+    close(figures["release_share"], 1.0, 1e-6)
 
 
 def test_startup_release_is_the_last_rise_of_the_kick_gate():
@@ -479,9 +488,10 @@ def test_kick_without_its_probes_fails():
         assert code != 0 and not figures, name
 
 
-def dip_rows(after=0.53, held=0.3, tau=2e-6, floor=0.0, restarts=True):
+def dip_rows(after=0.53, held=0.3, tau=2e-6, floor=0.0, restarts=True, lowest_at=None):
     """vref holds 0.53 V, sags linearly to held over the dip (100 us to 310 us) and returns to after
-    with tau from 320 us; the core current falls to floor of its value during the dip."""
+    with tau from 320 us; the core current falls to floor of its value during the dip, and to a
+    tenth of that within 1 us of lowest_at."""
     rows = []
     for k in range(5001):
         t = k * 1e-7
@@ -492,6 +502,8 @@ def dip_rows(after=0.53, held=0.3, tau=2e-6, floor=0.0, restarts=True):
         else:
             vref = after + (held - after) * math.exp(-(t - 320e-6) / tau)
         core = 0.078 * floor if 100e-6 <= t < 320e-6 or (t >= 320e-6 and not restarts) else 0.078
+        if lowest_at is not None and abs(t - lowest_at) < 1e-6:
+            core *= 0.1
         rows.append((t, vref, core))
     return ["time", "vref", "vr1"], rows
 
@@ -512,6 +524,13 @@ def test_dip_restart_follows_the_output():
     close(figures["vref_held"], 0.1, 1e-6)
     close(figures["core_share_dip"], 0.5, 1e-6)
     close(figures["restart_us"], 10.0 + 5.0 * math.log(0.43 / 0.0053), 0.11)
+
+
+def test_dip_takes_the_lowest_core_current_early_or_late():
+    for lowest_at in (105e-6, 305e-6):
+        code, figures = run_main("dip", write_table(*dip_rows(floor=0.5, lowest_at=lowest_at)))
+        assert code == 0
+        close(figures["core_share_dip"], 0.05, 1e-6)
 
 
 def test_dip_output_that_stays_away_fails():
