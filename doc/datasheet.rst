@@ -11,7 +11,7 @@ The output is the source-gate voltage of a dynamic-threshold PMOS (DTMOS), whose
 
     vref = VSG,DT + K (RS / R1) V(R1),   K = 1, RS / R1 = 2
 
-where V(R1) is the difference of the two gate-source voltages, 76.9 mV at the typical corner, 0.9 V and 27 C (temp bench of the sign-off run in section 4.1). A start-up block injects a limited current into na at power-up and releases it once the mirror carries current. With en low it switches every branch off and pulls the output to vss.
+where V(R1) is the difference of the two gate-source voltages, 76.9 mV at the typical corner, 0.9 V and 27 C (temp bench of the sign-off run in section 4.1). A start-up block injects a limited current into na at power-up and releases it once the mirror carries current and the output has charged past an arming level of about 0.3 V. With en low it switches every branch off and pulls the output to vss.
 
 The diagram below shows the signal flow, with net names as in the netlists.
 
@@ -31,6 +31,7 @@ The diagram below shows the signal flow, with net names as in the netlists.
     bias <-- na                  |                    DTMOS 80u/2u, own n-well,
                                 vss                   gate = drain = well = vss
     startup: en inverter (enb), kick into na, cascoded sense leg on vgp and vcp,
+             arming level on vref, vgp pull-down while kicking,
              power-down switches on vgp, na and vref; the OTA clamps its first
              stage on enb
 

@@ -243,6 +243,26 @@ The first kick bench fed na's copy of M1 with a fixed 1 uA and took the release 
 
 The first drawing folded the sense resistor into four 25 um rppd units, and the resistor column set the height of the block at 2903 um2. Eight 12.5 um units beside the hold capacitor bring it to 2383 um2 (``signoff run signoff/startup.toml``). The schematic carries the same eight units, so the sense resistance is 51.9 kOhm. XSG's gate is 0.5 um long, so its gate wire would pass within 0.14 um of a source or drain wire on Metal2. Its source and drain therefore leave the row downwards and its gate upwards.
 
+3.7 Release on a ratio alone
+----------------------------
+
+The kick released once the sense leg carried more than its load, a copy of M1 that also carries the kick, which is a ratio that holds at any current. At slow_cold, -40 C and 0.9 V the kick released 0.5 us before the end of the ramp on the ramp's own capacitive currents, and the core then crept from about 30 nA with vref near 0.1 V until 22 us. Over 30 mismatch samples the settling spanned 18.6 to 27.6 us at slow_cold, -40 C and 0.9 V (``signoff sim signoff/vref.toml startup --schematic --corner slow_cold,fast_hot --samples 30 --at temp=-40,85 --at vdd=0.9 --seed 1 -j 3`` on commit 20d0e4a). The kick now stays on until the sense leg has taken over and vref has passed an arming level, which only a charged output reaches. XD, a long NMOS on vref, sets the level against a small mirror copy, and a second copy doubles that current while the kick is on for hysteresis. While the kick is on, two long NMOS pull vgp down with 0.3 to 0.7 uA. The output pull-down stack is driven by idle, the inverted sense node, so it also empties the output whenever the sense leg carries no current, as after a supply dip. The same run then settled in 10.8 to 11.4 us at slow_cold (Runs of the level-armed start-up release, section 2).
+
+3.8 Strong vgp pull-down and a high arming level
+------------------------------------------------
+
+The first cut sensed vref with a 0.3u/16u XD against mirror copies of 0.3u/4u and 0.6u/4u, and pulled vgp down through one 0.15u/10u NMOS, which sinks 1.1 uA at ss and -40 C. At slow_cold the level sat near 0.45 V, and the pull-down held the core at 1.9 uA against the OTA. At the release the OTA lifted vgp from 0.38 to 0.53 V within 0.5 us, the core fell to about 10 nA, where the OTA's own bias is too weak to pull vgp back, and vref sagged from 0.47 V to 0.37 V over 40 us without reaching the re-arm level (plain ngspice, slow_cold). The pull-down is now two 0.15u/20u devices in series, the two mirror copies are equal 0.3u/8u devices and XD is 1u/16u. The level then lies at 0.26 to 0.34 V in the kick bench, and the core settles in 11.0 us at slow_cold.
+
+3.9 Release ratio of the kick bench
+-----------------------------------
+
+With the new block the kick bench's release ratio read 0.186, 0.222 and 0.240 at slow_cold, typical and fast_hot (plain ngspice). The vgp pull-down acts on the bench's 200 kOhm drive and raises the leg current while the kick is on, and the release now also waits for vref to return behind its 200 kOhm source after the output pull-down has let go. The figure therefore no longer measured the sense leg. The bench now takes the leg current where idle falls (sense_ratio), and it sweeps vref down and up again to read the level at which the kick re-arms and releases. Row kick_release became kick_sense with the same limits, and rows on the arming level and its hysteresis were added.
+
+3.10 Time step lost at the kick's switching
+-------------------------------------------
+
+With the second vgp pull-down device gated by en, sample 9 of the kick bench at slow_cold stopped with "Timestep too small" at node en, at the instant the kick switched (``signoff sim signoff/startup.toml kick --schematic`` on commit 01119e8). With 50 fF on en, as the startup bench gives it, sample 28 at fast_hot stopped in the same way. Both pull-down devices are now gated by the kick state, which a NOR of sn and enb holds low in power-down, and en keeps its 50 fF. All 63 runs of the bench then completed.
+
 4 Measurement
 =============
 

@@ -20,6 +20,7 @@ The diagram below shows the signal flow. Net names are those of the netlists.
     bias <-- na                  |                    DTMOS 80u/2u, own n-well,
                                 vss                   gate = drain = well = vss
     startup: en inverter (enb), kick into na, cascoded sense leg on vgp and vcp,
+             arming level on vref, vgp pull-down while kicking,
              power-down switches on vgp, na and vref; the OTA clamps its first stage on enb
 
 ## 2 Ports
@@ -54,6 +55,8 @@ The table below gives the worst figure of each row over the corners typical (tt,
 | Output dip, supply falling 1.32 to 0.9 V in 10 us (own row) | at most 2 % | 0.48 % | slow_cold |
 | Model against transistors, -40 to 85 C (model) | at most 2 mV | 0.73 mV | fast_hot |
 | Model minimum supply against transistors, -40 and 85 C (own row, model) | at most 2 mV | 1.01 mV | fast_hot |
+
+The start-up block's schematic has since changed. Its kick now releases only once the output has charged past an arming level, and project row settle_mismatch holds every start-up mismatch sample at 0.9 V to 25 us (design notes, sections 3.7 to 3.10). The drawing of the block, the table above and the start-up column below predate that change. The record Runs of the level-armed start-up release gives the schematic runs of the new block. There the slowest of 100 mismatch samples at slow_cold, -40 C and 0.9 V settles in 11.4 us, against 27.6 us for the slowest of 30 with the earlier block, both on the schematic.
 
 Each drawn block is judged by its own configuration, and the core configuration also runs the power-up bench with every block extracted (row vref_core). The table below gives their figures from `signoff run signoff/NAME.toml` on commit 629ef87 (ota, startup) and f8e84b9 (core, same cells and layouts), and from `make rules`.
 

@@ -138,6 +138,8 @@ The kick release at ss_cold_bcs_0v9 is 0.058, near the lower bound of 0.05 of it
 
 The temperature bench sweeps its own temperature from -40 to 85 C, and the droop bench drives its own supply from 1.32 V down to 0.9 V, so the cold and hot corners of sf and of fs, and the two ss_cold_bcs corners in the droop bench, give the same figures. The supply current at ff_hot_bcs_0v9 is 8.23 uA. The 8 uA row applies at the typical corner only, so it is not judged here.
 
+The dip bench (restart after a supply dip with en tied to vdd) was added to runs/crossings.toml after these runs, together with a new start-up block. Its runs at the crossings, on the schematic of every block, are in the record Runs of the level-armed start-up release, section 5.
+
 ## 5 Earlier records
 
 The same crossings were run on the schematic blocks with estimated wire loads on commit a905b28, and the startup and enable benches again on commit 22c92ce after the first output pull-down. Those records are in this file's history. Every run met its rows there too.
