@@ -52,8 +52,8 @@ XK3  na   enb  k2   vdd  sg13_lv_pmos w=0.5u l=1u   ng=1
 * upwards, and it must stay low until current flows through the cascode.
 XCS  sense vss   cap_cmim w=12u l=12u
 
-* idle, high while the sense leg carries less than its load, logic sized
-* as the EN inverter
+* idle, high while the sense leg carries less than its load. This gate and
+* the two below are sized as the EN inverter.
 XEP  idle  sense vdd  vdd  sg13_lv_pmos w=0.5u  l=1u    ng=1
 XEN  idle  sense vss  vss  sg13_lv_nmos w=0.5u  l=1u    ng=1
 
