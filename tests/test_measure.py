@@ -527,7 +527,7 @@ def dip_rows(after=0.53, held=0.3, tau=2e-6, floor=0.0, restarts=True, lowest_at
 def test_dip_figures_of_a_known_restart():
     code, figures = run_main("dip", write_table(*dip_rows()))
     assert code == 0
-    close(figures["i_core_ua"], 1.0, 1e-6)
+    close(figures["i_core_ua"], 0.078 / table.R1_NOMINAL * 1e6, 1e-6)
     close(figures["vref_before"], 0.53, 1e-6)
     close(figures["vref_held"], 0.3, 1e-6)
     close(figures["core_share_dip"], 0.0, 1e-6)
