@@ -44,10 +44,12 @@ def device(kind, x, y, turn=pya.DTrans.R0, **params):
 # ------------------------------------------------------------------------------
 # Every terminal is a tap (x, y, net, side). A tap rises in Metal2 to its net's
 # Metal3 bus in the channel above or below its row, and buses of nets that leave
-# the row meet the Metal4 risers on the left.
+# the row meet the Metal4 risers on the left. Chain nets such as r1_2 take the
+# track of their prefix, and a track named "r1 la" is shared by two chains that
+# never overlap in x.
 taps = []
 risers = {}
-RISERS = ["vss", "vdd", "vgp", "vcp", "na", "nb", "vref", "ns1", "ns"]
+RISERS = ["vss", "vdd", "vgp", "vcp", "na", "nb", "g", "vref", "ns1", "ns"]
 
 # ns1 and ns are labelled like the ports because benches probe them, and under
 # a layout fault only labelled nets keep their names.
@@ -64,7 +66,7 @@ def tap(x, y, net, side):
 def channel(y, tracks, row_taps, side):
     """Buses for the taps of one side of a row, from y away from the row."""
     step = PITCH if side == "above" else -PITCH
-    track_y = {name: y + step * index for index, name in enumerate(tracks)}
+    track_y = {name: y + step * index for index, names in enumerate(tracks) for name in names.split()}
     spans = {}
     for x, y_tap, net, tap_side in row_taps:
         if tap_side != side:
@@ -100,6 +102,7 @@ def row(y_bottom, height, below, above, build):
 # Transistor helpers
 # ------------------------------------------------------------------------------
 STRIP = 0.15  # centre of a PCell's source and drain Metal1 from the diffusion edge
+GAP = 1.2     # between fingers
 
 
 def gate_pad(x, y):
@@ -117,7 +120,10 @@ def strap(x1, x2, y, up_strips=()):
 
 
 def mos(kind, x, y, w, l, source, gate, drain, side=("below", "above", "above"), diode=False):
-    """One finger: left strip source, right strip drain, gate contacted on top."""
+    """One finger: left strip source, right strip drain, gate contacted on top.
+
+    A strip whose side is None is wired by the caller. Returns the right edge.
+    """
     length = l + 0.68
     device(kind, x, y, w=f"{w}u", l=f"{l}u", ng=1)
     left, centre, right = x + STRIP, x + 0.34 + l / 2, x + length - STRIP
@@ -125,51 +131,78 @@ def mos(kind, x, y, w, l, source, gate, drain, side=("below", "above", "above"),
     if source == gate == drain:
         strap(left - 0.08, right + 0.08, y + w, (left, right))
         tap(centre, y + w + 0.36, gate, side[1])
-        return
+        return x + length
     if diode:
         strap(centre - 0.15, right + 0.08, y + w, (right,))
-    else:
+    elif side[2]:
         tap(right, y + (w - 0.25 if side[2] == "above" else 0.25), drain, side[2])
-    tap(left, y + (w - 0.25 if side[0] == "above" else 0.25), source, side[0])
+    if side[0]:
+        tap(left, y + (w - 0.25 if side[0] == "above" else 0.25), source, side[0])
     tap(centre, y + w + 0.36, gate, side[1])
+    return x + length
+
+
+def substrate_tie(x, y, height):
+    """A ptap column in place of the finger gap before x, 0.8 um clear on both sides; returns the next x."""
+    device("ptap1", x - 0.4, y - 1.0, w="1u", l=f"{height + 2.6:g}u")
+    tap(x + 0.1, y + height + 1.0, "vss", "above")
+    return x + 1.4
+
+
+def well_tie(x, y, height):
+    device("ntap1", x, y, w="1u", l=f"{height:g}u")
+    tap(x + 0.5, y + height - 0.5, "vdd", "above")
+    return x + 1.8
 
 
 # ------------------------------------------------------------------------------
-# Resistor array
+# Resistor arrays
 # ------------------------------------------------------------------------------
-# R1 and RS are one row of equal straight units in the order S R S, so both
-# share a centroid, with a dummy at each end. Chains turn at alternate ends.
-UNIT_PITCH = 2.1
-UNIT_LENGTH = 30.0
+# R1 and RS are one row of equal straight units. Ten R1 units stand among the
+# RS units in the order S R S S S R ... mirrored about the centre, so both
+# centroids fall on the row's centre. RLA and RLB follow in their own row of
+# narrow units, A B A B ... A B B A ... B A, mirrored the same way. Each array
+# ends in a dummy at both sides. Chains turn at alternate ends.
+R_WIDTH, R_LENGTH, R_PITCH = 1.2, 30.0, 2.1
+RL_WIDTH, RL_LENGTH, RL_PITCH = 0.5, 25.0, 1.4
 
 
-def resistors(y):
-    order = ["dummy"] + ["r1" if index % 3 == 1 else "rs" for index in range(36)] + ["dummy"]
-    chains = {"r1": ["ns1"] + [f"r1_{n}" for n in range(2, 13)] + ["vss"],
-              "rs": ["vref"] + [f"rs_{n}" for n in range(2, 25)] + ["ns"]}
-    used = {"r1": 0, "rs": 0}
+def unit_array(x, y, order, chains, width, length, pitch):
+    used = {name: 0 for name in chains}
     for position, kind in enumerate(order):
-        x = UNIT_PITCH * position
-        device("rppd", x, y, w="1.2u", l=f"{UNIT_LENGTH:g}u", b=0)
-        ends = {"top": (x + 0.6, y + UNIT_LENGTH + 0.28), "bottom": (x + 0.6, y - 0.28)}
+        x_unit = x + pitch * position
+        device("rppd", x_unit, y, w=f"{width:g}u", l=f"{length:g}u", b=0)
         if kind == "dummy":
-            nets = {"top": "vss", "bottom": "vss"}
+            ends = ("vss", "vss")
         else:
             unit = used[kind]
             used[kind] += 1
             first, second = chains[kind][unit], chains[kind][unit + 1]
-            nets = {"top": first, "bottom": second} if unit % 2 == 0 else {"top": second, "bottom": first}
-        for end, (tap_x, tap_y) in ends.items():
-            tap(tap_x, tap_y, nets[end], "above" if end == "top" else "below")
+            ends = (first, second) if unit % 2 == 0 else (second, first)
+        tap(x_unit + width / 2, y + length + 0.28, ends[0], "above")
+        tap(x_unit + width / 2, y - 0.28, ends[1], "below")
+    return x + pitch * len(order)
+
+
+def resistors(y):
+    half = ["r1" if index % 4 == 1 else "rs" for index in range(19)]
+    chains = {"r1": ["ns1"] + [f"r1_{n}" for n in range(2, 11)] + ["vss"],
+              "rs": ["vref"] + [f"rs_{n}" for n in range(2, 29)] + ["ns"]}
+    x = unit_array(0.0, y, ["dummy"] + half + half[::-1] + ["dummy"], chains, R_WIDTH, R_LENGTH, R_PITCH)
+
+    half = ["la", "lb"] * 6
+    chains = {"la": ["na"] + [f"la_{n}" for n in range(2, 13)] + ["g"],
+              "lb": ["nb"] + [f"lb_{n}" for n in range(2, 13)] + ["g"]}
+    unit_array(x + 0.5, y, ["dummy"] + half + half[::-1] + ["dummy"], chains, RL_WIDTH, RL_LENGTH, RL_PITCH)
 
 
 # ------------------------------------------------------------------------------
 # DTMOS
 # ------------------------------------------------------------------------------
-# One 80 um finger, as simulated. Eight 10 um fingers took vref from 0.534 V
-# to 0.403 V at typical in the kit's model. The finger lies on its side over
-# a well tie of its own.
-DT_W, DT_L = 80.0, 2.0
+# One 55 um finger, as simulated. Eight 10 um fingers of the former 80u/2u
+# device took vref from 0.534 V to 0.403 V at typical in the kit's model. The
+# finger lies on its side over a well tie of its own.
+DT_W, DT_L = 55.0, 2.0
 
 
 def dtmos_row(y):
@@ -181,7 +214,7 @@ def dtmos_row(y):
     box(CONT, DT_W + 0.4, gate - 0.08, DT_W + 0.56, gate + 0.08)
     box(METAL[1], DT_W + 0.33, gate - 0.15, DT_W + 0.63, gate + 0.15)
     tap(DT_W + 0.48, gate, "vss", "below")
-    for x in (5.0, 25.0, 45.0, 65.0):
+    for x in (4.0, 22.0, 40.0):
         tap(x, y + 0.5, "vss", "below")
         tap(x + 10.0, y_device + STRIP, "vss", "below")
         tap(x + 5.0, y_device + DT_L + 0.68 - STRIP, "ns", "above")
@@ -191,91 +224,91 @@ def dtmos_row(y):
 # ------------------------------------------------------------------------------
 # PTAT pair
 # ------------------------------------------------------------------------------
-# 3 x 3 common centroid, M1 in the centre and the eight M2 units around it,
-# inside a ring of dummies. Substrate ties run down both sides, within 15 um
-# of every unit (LU.b allows 20 um).
-CELL_PITCH = 5.88
-ARRAY_X = 2.2
-ROW_HEIGHT = 4.0
+# Three rows of fourteen 4u/4u fingers inside a ring of dummies, rows listed
+# from the bottom. M1 (a) and Ms (s) form a cross in the centre, and the 32
+# fingers of the M2 units (b) fill the rest, so all three share the array's
+# centre. The two spare places of the middle row are dummies (d). Substrate
+# ties run down both ends and between columns 5 and 6 and 11 and 12, symmetric
+# about the centre, which keeps every finger within 18 um of a tie.
+FINGER_W, FINGER_L = 4.0, 4.0
+PAIR = ["dddddddddddddddd",
+        "dbbbbbbsabbbbbbd",
+        "ddbbbbassabbbbdd",
+        "dbbbbbbasbbbbbbd",
+        "dddddddddddddddd"]
+TIES_BEFORE = (0, 5, 11)
+FINGER_NETS = {"d": ("vss", "vss", "vss"), "a": ("vss", "g", "na"), "s": ("vss", "g", "g"), "b": ("ns1", "g", "nb")}
 
 
-def ptat_row(index):
+def pair_row(pattern, vcp_sink=False):
     def build(y):
-        for column in range(5):
-            x = ARRAY_X + CELL_PITCH * column
-            if index in (0, 4) or column in (0, 4):
-                mos("nmos", x, y, 4.0, 4.0, "vss", "vss", "vss")
-            elif index == column == 2:
-                mos("nmos", x, y, 4.0, 4.0, "vss", "na", "na", diode=True)
-            else:
-                mos("nmos", x, y, 4.0, 4.0, "ns1", "nb", "nb", diode=True)
-        for x in (0.0, ARRAY_X + CELL_PITCH * 5 - 1.2 + 0.4):
-            device("ptap1", x, y - 1.0, w="1u", l=f"{ROW_HEIGHT + 2.6:g}u")
-            tap(x + 0.5, y + ROW_HEIGHT + 1.0, "vss", "above")
-        if index == 2:
-            # cascode-bias sink beside the pair, inside the reach of its ties
-            mos("nmos", ARRAY_X + CELL_PITCH * 5 + 1.6, y, 1.5, 4.0, "vss", "na", "vcp")
+        x = 0.4
+        for column, name in enumerate(pattern):
+            if column in TIES_BEFORE:
+                x = substrate_tie(x, y, FINGER_W)
+            source, gate, drain = FINGER_NETS[name]
+            x = mos("nmos", x, y, FINGER_W, FINGER_L, source, gate, drain, diode=name == "s") + GAP
+        x = substrate_tie(x, y, FINGER_W)
+        if vcp_sink:
+            # vcp sink, one finger of M1 beside the array
+            mos("nmos", x, y, FINGER_W, FINGER_L, "vss", "g", "vcp")
     return build
 
 
 # ------------------------------------------------------------------------------
 # Mirror
 # ------------------------------------------------------------------------------
-# Legs split in halves, each stacked with its cascode half, in the order
-# 1 2 3 3 2 1, so the three legs and the three cascodes share one centroid.
+# Nine places, each a 5u/4u leg unit with its 5u/1u cascode on its right, in
+# the order 1 2 3 2 T 1 3 1 2. The centre place T holds two well ties. Every
+# place has the same pitch and orientation, so legs 1, 2 and 3 share one
+# centroid, and so do their cascodes. A short dummy ends the row on each side.
 LEG_W, LEG_L, CAS_L = 5.0, 4.0, 1.0
+LEGS = [1, 2, 3, 2, None, 1, 3, 1, 2]
+JOIN = 0.8    # leg to its cascode
 
 
 def mirror_row(y):
     leg, cascode = LEG_L + 0.68, CAS_L + 0.68
-
-    def well_tie(x):
-        device("ntap1", x, y, w="1u", l=f"{LEG_W:g}u")
-        tap(x + 0.5, y + LEG_W - 0.5, "vdd", "above")
-        return x + 2.0
-
-    x = well_tie(0.0)
-    mos("pmos", x, y, LEG_W, LEG_L, "vdd", "vdd", "vdd")
-    x += leg + 1.2
+    place = leg + JOIN + cascode + GAP
     outputs = {1: "na", 2: "nb", 3: "vref"}
-    for place, number in enumerate((1, 2, 3, 3, 2, 1)):
-        first_half = place < 3
-        if place == 3:
-            x = well_tie(x - 0.2)
-        p, o = f"p{number}", outputs[number]
-        if first_half:
-            mos("pmos", x, y, LEG_W, LEG_L, "vdd", "vgp", p, side=("above", "above", "below"))
-            x_cascode = x + leg + 0.8
-            mos("pmos", x_cascode, y, LEG_W, CAS_L, p, "vcp", o, side=("below", "above", "below"))
-            joint = (x + leg - STRIP, x_cascode + STRIP)
-            x = x_cascode + cascode + 1.2
-        else:
-            mos("pmos", x, y, LEG_W, CAS_L, o, "vcp", p, side=("below", "above", "below"))
-            x_leg = x + cascode + 0.8
-            mos("pmos", x_leg, y, LEG_W, LEG_L, p, "vgp", "vdd", side=("below", "above", "above"))
-            joint = (x + cascode - STRIP, x_leg + STRIP)
-            x = x_leg + leg + 1.2
+
+    x = well_tie(0.0, y, LEG_W)
+    x = mos("pmos", x, y, LEG_W, CAS_L, "vdd", "vdd", "vdd") + GAP
+    for number in LEGS:
+        if number is None:
+            well_tie(x - 0.4, y, LEG_W)
+            well_tie(x + place - 1.8, y, LEG_W)
+            x += place
+            continue
+        p = f"p{number}"
+        x_cascode = mos("pmos", x, y, LEG_W, LEG_L, "vdd", "vgp", p, side=("above", "above", None)) + JOIN
+        mos("pmos", x_cascode, y, LEG_W, CAS_L, p, "vcp", outputs[number], side=(None, "above", "below"))
+
         # the leg drain and the cascode source meet on a Metal1 bar
+        joint = (x + leg - STRIP, x_cascode + STRIP)
         box(METAL[1], joint[0] - 0.08, y + 0.1, joint[1] + 0.08, y + 0.38)
-        taps[:] = [entry for entry in taps if not (entry[2] == p and entry[0] in joint)]
         tap(sum(joint) / 2, y + 0.24, p, "below")
-    mos("pmos", x, y, LEG_W, LEG_L, "vdd", "vdd", "vdd")
-    x = well_tie(x + leg + 1.0)
-    mos("pmos", x, y, 1.0, 10.0, "vdd", "vcp", "vcp", side=("above", "above", "above"), diode=True)
-    x = well_tie(x + 10.68 + 1.0)
+        x += place
+    x = mos("pmos", x, y, LEG_W, CAS_L, "vdd", "vdd", "vdd") + 0.8
+    x = well_tie(x, y, LEG_W)
+    x = mos("pmos", x, y, 1.0, 10.0, "vdd", "vcp", "vcp", side=("above", "above", "above"), diode=True) + 0.8
+    x = well_tie(x, y, LEG_W)
     box(NWELL, -0.8, y - 0.8, x - 0.2, y + LEG_W + 1.0)
 
 
 # ------------------------------------------------------------------------------
 # Floor plan, bottom to top
 # ------------------------------------------------------------------------------
-y = row(0.0, UNIT_LENGTH, ["r1", "rs", "vss"], ["r1", "rs", "ns1", "vss", "vref", "ns"], resistors) + 1.0
-y = row(y, DT_L + 3.2, ["vss"], ["ns"], dtmos_row)
-for index in range(5):
-    below = {1: ["ns1"], 2: ["ns1", "vss"], 3: ["ns1"]}.get(index, [])
-    above = {1: ["vss", "nb"], 2: ["vss", "nb", "na", "vcp"], 3: ["vss", "nb"]}.get(index, ["vss"])
-    y = row(y, ROW_HEIGHT, below, above, ptat_row(index))
-y = row(y + 1.0, LEG_W, ["p1", "p2", "p3", "na", "nb", "vref"], ["vdd", "vgp", "vcp"], mirror_row)
+y = row(0.0, R_LENGTH, ["r1 la", "rs lb", "vss"],
+        ["r1 la", "rs lb", "ns1", "vref", "ns", "g", "na", "vss", "nb"], resistors) + 1.0
+y = row(y, DT_L + 3.2, ["vss"], ["ns"], dtmos_row) + 1.0
+for index, pattern in enumerate(PAIR):
+    if set(pattern) == {"d"}:
+        y = row(y, FINGER_W, [], ["vss"], pair_row(pattern))
+    else:
+        above = ["na", "g", "vss", "nb"] + (["vcp"] if index == 2 else [])
+        y = row(y, FINGER_W, ["ns1", "vss"], above, pair_row(pattern, vcp_sink=index == 2))
+y = row(y + 1.0, LEG_W, ["na", "p1", "p2", "p3", "nb", "vref"], ["vdd", "vgp", "vcp"], mirror_row)
 
 # ------------------------------------------------------------------------------
 # Risers and labels
