@@ -199,8 +199,8 @@ def passives_row(y):
 # ------------------------------------------------------------------------------
 # NMOS devices
 # ------------------------------------------------------------------------------
-# Mirror load in the order D 1 2 2 1 D, then the bias stack, the second stage
-# and the clamp. Substrate ties at both ends and between the groups.
+# Mirror load in the order D 1 2 2 1 D, then the second stage and the clamp.
+# Substrate ties at both ends and between the groups.
 def nmos_group(x, y):
     x = substrate_tie(x, y, 4.0) + 0.8
     for name in ("dummy", "nl1", "nl2", "nl2", "nl1", "dummy"):
@@ -211,12 +211,24 @@ def nmos_group(x, y):
         else:
             x = mos("nmos", x, y, 2.0, 4.0, "vss", "y", "x") + GAP
     x = substrate_tie(x - 0.8, y, 4.0) + 0.8
-    x = mos("nmos", x, y, 4.0, 4.0, "nb1", "bias", "pb") + GAP
-    x = mos("nmos", x, y, 4.0, 4.0, "vss", "bias", "nb1", side=("below", "above", "below")) + GAP
     for _ in range(2):
         x = mos("nmos", x, y, 4.0, 4.0, "vss", "x", "out") + GAP
     x = mos("nmos", x, y, 1.0, 0.5, "vss", "enb", "x", side=("below", "above", "below")) + 0.4
     return substrate_tie(x, y, 4.0)
+
+
+# Bias stack, the four 4u/4u fingers of XNB1 and then those of XNB2, with a
+# tie between them for LU.b. Every tap leaves upwards, because the upper row
+# has no channel below.
+def bias_stack(x, y):
+    up = ("above", "above", "above")
+    x = substrate_tie(x, y, 4.0) + 0.8
+    for _ in range(4):
+        x = mos("nmos", x, y, 4.0, 4.0, "nb1", "bias", "pb", side=up) + GAP
+    x = substrate_tie(x - 0.8, y, 4.0) + 0.8
+    for _ in range(4):
+        x = mos("nmos", x, y, 4.0, 4.0, "vss", "bias", "nb1", side=up) + GAP
+    return substrate_tie(x - 0.8, y, 4.0)
 
 
 # ------------------------------------------------------------------------------
@@ -246,14 +258,14 @@ def pair_half(order, side, x, y):
 # ------------------------------------------------------------------------------
 # PMOS bias devices
 # ------------------------------------------------------------------------------
-# Bias diode B in the centre of the tail T and second-stage load L fingers,
-# L T B T L, in the vdd well. Dummies at the ends would put B more than 20 um
-# from the well ties (LU.a).
+# Bias diode B and tail T between the two second-stage load fingers L, in the
+# order L T B L, in the vdd well. Dummies at the ends would put the inner
+# fingers near the 20 um limit of LU.a.
 def bias_group(x, y):
     x_well = x
     x = well_tie(x, y, 5.0, "vdd", "above")
     drains = {"l": "out", "t": "tail", "b": "pb"}
-    for name in "ltbtl":
+    for name in "ltbl":
         x = mos("pmos", x, y, 5.0, 4.0, "vdd", "pb", drains[name], side=("above", "above", "above"),
                 diode=name == "b") + GAP
     x = well_tie(x - 0.2, y, 5.0, "vdd", "above")
@@ -265,19 +277,19 @@ def bias_group(x, y):
 # Floor plan, bottom to top
 # ------------------------------------------------------------------------------
 # The lower pair row shares its channels with the NMOS devices, the upper one
-# with the PMOS bias devices.
+# with the PMOS bias devices and the bias stack.
 def lower_row(y):
     nmos_group(pair_half("baab", "below", 0.0, y) + 1.0, y)
 
 
 def upper_row(y):
-    bias_group(pair_half("abba", "above", 0.0, y) + 3.6, y)
+    x = bias_group(pair_half("abba", "above", 0.0, y) + 3.6, y)
+    bias_stack(x + 1.0, y)
 
 
 y = row(0.0, CAP + 0.6, ["rz"], ["rz", "cz", "x", "out", "y", "vdd"], passives_row) + 1.0
-y = row(y, PAIR_W, ["tail", "x", "y", "vss", "nb1"],
-        ["inp", "inn", "vss", "y", "x", "out", "pb", "bias", "enb"], lower_row)
-y = row(y, PAIR_W, [], ["inp", "inn", "tail", "x", "y", "vdd", "pb", "out"], upper_row)
+y = row(y, PAIR_W, ["tail", "x", "y", "vss"], ["inp", "inn", "vss", "y", "x", "out", "enb"], lower_row)
+y = row(y, PAIR_W, [], ["inp", "inn", "tail", "x", "y", "vdd", "pb", "out", "bias", "nb1", "vss"], upper_row)
 box(NWELL, -0.8, pair_rows[0][0] - 0.8, pair_rows[0][1] - 0.2, pair_rows[1][0] + PAIR_W + 1.0)
 
 # ------------------------------------------------------------------------------
