@@ -45,11 +45,11 @@ def device(kind, x, y, turn=pya.DTrans.R0, **params):
 # Every terminal is a tap (x, y, net, side). A tap rises in Metal2 to its net's
 # Metal3 bus in the channel above or below its row, and buses of nets that leave
 # the row meet the Metal4 risers on the left. Chain nets such as r1_2 take the
-# track of their prefix, and a track named "r1 la" is shared by two chains that
-# never overlap in x.
+# track of their prefix, a track named "r1 la" is shared by two chains that
+# never overlap in x, and a track named "" stays free.
 taps = []
 risers = {}
-RISERS = ["vss", "vdd", "vgp", "vcp", "na", "nb", "g", "vref", "ns1", "ns"]
+RISERS = ["vss", "vdd", "vgp", "vcp", "ns", "na", "vref", "nb", "ns1", "g"]
 
 # ns1 and ns are labelled like the ports because benches probe them, and under
 # a layout fault only labelled nets keep their names.
@@ -158,11 +158,11 @@ def well_tie(x, y, height):
 # ------------------------------------------------------------------------------
 # Resistor arrays
 # ------------------------------------------------------------------------------
-# R1 and RS are one row of equal straight units. Ten R1 units stand among the
-# RS units in the order S R S S S R ... mirrored about the centre, so both
-# centroids fall on the row's centre. RLA and RLB follow in their own row of
-# narrow units, A B A B ... A B B A ... B A, mirrored the same way. Each array
-# ends in a dummy at both sides. Chains turn at alternate ends.
+# RLA and RLB are one row of narrow units, A B A B ... A B B A ... B A, which
+# is mirrored about its centre, so both centroids fall on it. R1 and RS follow
+# in one row of equal straight units, ten R1 units among the RS units in the
+# order S R S S S R ..., mirrored the same way. Each array ends in a dummy at
+# both sides. Chains turn at alternate ends.
 R_WIDTH, R_LENGTH, R_PITCH = 1.2, 30.0, 2.1
 RL_WIDTH, RL_LENGTH, RL_PITCH = 0.5, 25.0, 1.4
 
@@ -185,15 +185,15 @@ def unit_array(x, y, order, chains, width, length, pitch):
 
 
 def resistors(y):
-    half = ["r1" if index % 4 == 1 else "rs" for index in range(19)]
-    chains = {"r1": ["ns1"] + [f"r1_{n}" for n in range(2, 11)] + ["vss"],
-              "rs": ["vref"] + [f"rs_{n}" for n in range(2, 29)] + ["ns"]}
-    x = unit_array(0.0, y, ["dummy"] + half + half[::-1] + ["dummy"], chains, R_WIDTH, R_LENGTH, R_PITCH)
-
     half = ["la", "lb"] * 6
     chains = {"la": ["na"] + [f"la_{n}" for n in range(2, 13)] + ["g"],
               "lb": ["nb"] + [f"lb_{n}" for n in range(2, 13)] + ["g"]}
-    unit_array(x + 0.5, y, ["dummy"] + half + half[::-1] + ["dummy"], chains, RL_WIDTH, RL_LENGTH, RL_PITCH)
+    x = unit_array(0.0, y, ["dummy"] + half + half[::-1] + ["dummy"], chains, RL_WIDTH, RL_LENGTH, RL_PITCH)
+
+    half = ["r1" if index % 4 == 1 else "rs" for index in range(19)]
+    chains = {"r1": ["ns1"] + [f"r1_{n}" for n in range(2, 11)] + ["vss"],
+              "rs": ["vref"] + [f"rs_{n}" for n in range(2, 29)] + ["ns"]}
+    unit_array(x + 0.5, y, ["dummy"] + half + half[::-1] + ["dummy"], chains, R_WIDTH, R_LENGTH, R_PITCH)
 
 
 # ------------------------------------------------------------------------------
@@ -242,16 +242,16 @@ FINGER_NETS = {"d": ("vss", "vss", "vss"), "a": ("vss", "g", "na"), "s": ("vss",
 
 def pair_row(pattern, vcp_sink=False):
     def build(y):
-        x = 0.4
+        # the vcp sink, one finger of M1, sits left of the array, near the vcp riser
+        if vcp_sink:
+            mos("nmos", 0.0, y, FINGER_W, FINGER_L, "vss", "g", "vcp")
+        x = FINGER_L + 0.68 + GAP
         for column, name in enumerate(pattern):
             if column in TIES_BEFORE:
                 x = substrate_tie(x, y, FINGER_W)
             source, gate, drain = FINGER_NETS[name]
             x = mos("nmos", x, y, FINGER_W, FINGER_L, source, gate, drain, diode=name == "s") + GAP
-        x = substrate_tie(x, y, FINGER_W)
-        if vcp_sink:
-            # vcp sink, one finger of M1 beside the array
-            mos("nmos", x, y, FINGER_W, FINGER_L, "vss", "g", "vcp")
+        substrate_tie(x, y, FINGER_W)
     return build
 
 
@@ -299,16 +299,19 @@ def mirror_row(y):
 # ------------------------------------------------------------------------------
 # Floor plan, bottom to top
 # ------------------------------------------------------------------------------
+# nb takes the track next to its row with a free track beyond it, and the
+# resistor arrays put RLB at the riser end. Wiring on nb, much more than on na,
+# costs loop phase margin and slows the start-up at slow_cold.
 y = row(0.0, R_LENGTH, ["r1 la", "rs lb", "vss"],
-        ["r1 la", "rs lb", "ns1", "vref", "ns", "g", "na", "vss", "nb"], resistors) + 1.0
+        ["nb", "na", "g", "r1 la", "rs lb", "vss", "ns1", "vref", "ns"], resistors) + 1.0
 y = row(y, DT_L + 3.2, ["vss"], ["ns"], dtmos_row) + 1.0
 for index, pattern in enumerate(PAIR):
     if set(pattern) == {"d"}:
         y = row(y, FINGER_W, [], ["vss"], pair_row(pattern))
     else:
-        above = ["na", "g", "vss", "nb"] + (["vcp"] if index == 2 else [])
+        above = ["nb", "", "vss", "g", "na"] + (["vcp"] if index == 2 else [])
         y = row(y, FINGER_W, ["ns1", "vss"], above, pair_row(pattern, vcp_sink=index == 2))
-y = row(y + 1.0, LEG_W, ["na", "p1", "p2", "p3", "nb", "vref"], ["vdd", "vgp", "vcp"], mirror_row)
+y = row(y + 1.0, LEG_W, ["nb", "", "p1", "p2", "p3", "na", "vref"], ["vgp", "", "vcp", "vdd"], mirror_row)
 
 # ------------------------------------------------------------------------------
 # Risers and labels
