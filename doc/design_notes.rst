@@ -176,6 +176,169 @@ The table below compares the kept sizing with the diode-connected pair. Every fi
 
 With M1 weakly inverted, V(R1) falls from 77 to 62 mV at 27 C and loses most of its rise above PTAT, so RS/R1 rises from 2 to 2.8 for the same slope, and the bow of the output about doubles. The narrower DTMOS brings the zero-slope output back to mid-window. The halved tail costs settling at slow_cold and most of the droop margin, because the first stage now supplies the Miller current with half the current. The start-up mismatch run settles in up to 38.5 us at slow_cold and 37.1 us at fast_hot, -40 C, 0.9 V, against 30.3 us before. The model's design constant RS/R1 moves from 2 to 2.8, while N = 8 and K = 1 stay.
 
+1.7 First drawing of the level-shifted core
+-------------------------------------------
+
+The first drawing of the level-shifted core (layout/core.py on commit 2812daf) was clean in DRC and matched in LVS, but its wiring cost the loop phase margin and slowed the power-up. It placed the RLA and RLB array at the far end of the resistor row and ran nb on the outermost track of each PTAT row, so nb carried 116 fF of the core's 825 fF of wiring. With the core and OTA extracted and the start-up block as schematic, the phase margin was 59.9 and 56.7 deg at typical and fast_hot, against 72.1 and 69.0 deg on the schematic, and the power-up at slow_cold settled in 108 us, against 30.9 us. These figures come from ``signoff sim build/scratch.toml startup temp loop --corner typical,slow_cold,fast_hot --samples 0 -j 3``, with and without ``--schematic``, on commit 4155322, where build/scratch.toml is a copy of signoff/vref.toml whose start-up block has an empty layout key.
+
+Plain ngspice runs of the loop deck that signoff wrote, with only the core extracted and the wiring capacitors of some nets deleted, gave the phase margins at typical in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring deleted
+     - Phase margin
+   * - none
+     - 60.6 deg
+   * - nb
+     - 70.1 deg
+   * - na
+     - 60.0 deg
+   * - na and nb
+     - 68.9 deg
+   * - g
+     - 61.4 deg
+   * - vgp
+     - 60.8 deg
+   * - vcp
+     - 61.8 deg
+   * - every net
+     - 70.4 deg
+
+The core's gain is the difference of the responses at na and nb, so a pole on nb alone turns the phase of that difference, while wiring on na does not. The RLA and RLB array now sits at the riser end of the resistor row, and nb takes the track next to its rows in the PTAT array and the mirror, with a free track beyond it. The vcp sink moved from the right end of the array to the left, next to its riser, a free track separates the vgp and vcp buses of the mirror, and the risers are ordered so that vref, ns and ns1 lie between those of na, nb, g and vcp. nb now carries 64 fF and the core 782 fF (commit b09a36e, note 1.8).
+
+1.8 Drawn level-shifted core
+----------------------------
+
+layout/core.py draws the core with the kit's cells in four bands, which are from the bottom the resistor arrays, the DTMOS, the PTAT pair and the mirror. Each row taps up in Metal2 to Metal3 buses in the channels above and below it, and buses of nets that leave a row meet Metal4 risers on the left, which carry the labels of the eight ports and of the probed nets ns1 and ns.
+
+The resistor row holds RLA and RLB as 24 units of 0.5u/25u in the order A B A B ... A B B A ... B A, and then R1 and RS as 38 units of 1.2u/30u, with the ten R1 units spread among the RS units in the order S R S S S R and so on. Each array is mirrored about its own centre, so the centroids of RLA and RLB coincide exactly, as do those of R1 and RS, and each array ends in a dummy unit at both sides. The DTMOS is one 55 um finger on its side over its own n-well tie (note 1.4).
+
+The PTAT array has three rows of fourteen 4u/4u fingers inside a ring of dummies. M1 and Ms form a cross of four fingers each in the centre, and the 32 fingers of the eight M2 units fill the rest, so M1, Ms and M2 share the array's centre. The two places left over at the ends of the middle row hold dummies. The array is shown below row by row from the top, with a for M1, s for Ms, b for M2, d for a dummy and a bar for a substrate tie.
+
+::
+
+    | d d d d d | d d d d d d | d d d d d |
+    | d b b b b | b b a s b b | b b b b d |
+    | d d b b b | b a s s a b | b b b d d |
+    | d b b b b | b b s a b b | b b b b d |
+    | d d d d d | d d d d d d | d d d d d |
+
+The vcp sink, one 4u/4u finger, stands at the left end of the middle row. The mirror row holds nine places, each a 5u/4u leg unit with its 5u/1u cascode on its right, in the order 1 2 3 2 T 1 3 1 2, where T holds two well ties. Every place has the same pitch and orientation, so legs 1, 2 and 3 share one centroid, and so do their cascodes. A dummy cascode ends the row at both sides, and the cascode bias diode XPB follows on the right.
+
+The table below gives the checks of ``signoff run signoff/core.toml --only drc,lvs,pex -j 3`` and ``python3 layout/rules.py build/layout/core.gds`` on commit b09a36e. The same configuration also checks the start-up layout, which does not have the port g yet, so its LVS and extraction fail there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, kit deck
+     - no violation
+   * - LVS
+     - 91 devices and 8 ports match, after parallel fingers and series units are merged
+   * - Area (core.area_um2)
+     - 14686 um2, 129.1 by 113.8 um
+   * - Extracted wiring (core.wiring_fF)
+     - 782 fF, of which g 185 fF, nb 64 fF, na 63 fF, vcp 33 fF and vgp 30 fF
+   * - LU.b, worst distance to a substrate tie
+     - 17.2 um (at most 20)
+   * - Wide-metal spacing violations
+     - 0
+   * - Planted fault, one R1 unit left out
+     - caught by LVS, which finds R1 at 270 um against 300 um
+
+The table below sets the figures with the core and OTA extracted beside the schematic. Both columns come from ``signoff sim build/scratch.toml startup temp loop --corner typical,slow_cold,fast_hot --samples 0 -j 3`` on commit b09a36e, the schematic column with ``--schematic``, and the wiring from the extraction above and note 2.10. The start-up block is schematic in both columns. Triples are typical, slow_cold and fast_hot, and settling and drift are at 0.9 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Schematic
+     - Core and OTA extracted
+   * - Output voltage
+     - 0.45 to 0.60 V
+     - 0.539, 0.570, 0.499 V
+     - 0.539, 0.570, 0.499 V
+   * - Settling after a 10 us ramp
+     - at most 50 us
+     - 12.7, 30.9, 6.2 us
+     - 15.0, 54.0, 6.3 us
+   * - Drift at 0.9 V
+     - at most 200 (100) ppm/C
+     - 49.1, 55.0, 71.8 ppm/C
+     - 49.1, not printed, 71.7 ppm/C
+   * - Drift at 0.8 V
+     - at most 200 ppm/C
+     - 51.8, 63.4, 74.6 ppm/C
+     - 51.8, 63.4, 74.6 ppm/C
+   * - Phase margin
+     - at least 45 deg
+     - 72.1, 74.0, 69.0 deg
+     - 64.9, not printed, 62.0 deg
+   * - Loop crossover
+     -
+     - 537, 403, 625 kHz
+     - 509, not printed, 591 kHz
+   * - Supply current, typical
+     - at most 8 uA
+     - 6.18 uA
+     - 6.18 uA
+   * - Extracted wiring
+     -
+     - none
+     - core 782 fF, OTA 355 fF
+
+At slow_cold the temperature sweep at 0.9 V started at the zero-current point (2.4 nA in the core), and the loop bench's operating point settled at 0.018 uA, so neither printed its figure. Both are operating-point failures, because the extracted blocks have the live point. The same temperature deck swept from 85 C down to -40 C in plain ngspice stays on the live branch and gives 55.1 ppm/C, and the loop deck with added guesses for the OTA's inner nodes (x and y at 0.28 V, tail at 0.69 V, pb at 0.43 V and nb1 at 0.02 V, from the schematic's operating point) gives 68.0 deg at 386 kHz. The two benches need such guesses to run the extracted blocks at slow_cold.
+
+The settling at slow_cold misses its limit with the core and OTA extracted. ``signoff sim build/scratch_core.toml startup loop --corner slow_cold,typical,fast_hot --samples 0 -j 3`` on commit 8a2e252 (layouts as on b09a36e), where scratch_core.toml also leaves the OTA's layout key empty, gives 35.9 us with only the core drawn, and the same run of scratch_ota.toml, which leaves the core's key empty, gives 43.5 us with only the OTA drawn. Plain ngspice runs of the power-up decks that these runs wrote, with the wiring capacitors of one net deleted, gave the settling times at slow_cold in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block drawn
+     - Wiring deleted
+     - Settling
+   * - core
+     - none
+     - 35.9 us
+   * - core
+     - nb
+     - 32.5 us
+   * - core
+     - na
+     - 36.0 us
+   * - core
+     - vgp
+     - 32.4 us
+   * - core
+     - vcp
+     - 36.5 us
+   * - core
+     - every net
+     - 30.4 us
+   * - OTA
+     - none
+     - 43.5 us
+   * - OTA
+     - x
+     - 36.8 us
+   * - OTA
+     - y
+     - 37.1 us
+   * - OTA
+     - tail
+     - 40.1 us
+   * - OTA
+     - out
+     - 43.4 us
+   * - OTA
+     - every net
+     - 32.5 us
+
+After the kick releases at slow_cold, the loop climbs from a state near zero current, and the climb slows with the wiring on nb and vgp in the core and on the first-stage nodes x and y of the OTA, whose tail now runs at half its former current. The OTA's x and y carry about what they carried before (note 2.8), and the kick's release share at slow_cold is 0.071 on the schematic, close to its floor of 0.05 (note 1.6). The settling row therefore needs more start-up margin than the drawn blocks leave.
+
 2 OTA
 =====
 
@@ -291,6 +454,35 @@ The 334 fF of extracted wiring replaces 60 fF of estimated wire loads, and it co
 -----------------------------------------------------------------
 
 The ota, loop and psrr benches take their operating point from a DC solution of a self-biased loop, which has more than one. With all three blocks extracted, the ota bench at the ss_cold_bcs_0v9 crossing settled at a high-current point (0.42 V across R1) where the OTA has no headroom, and under mismatch at slow_cold the loop bench settled at the zero-current point in samples 4, 5 and 6, the psrr bench in sample 2, and the loop bench in sample 23 at a live point whose return ratio showed positive feedback at DC (``signoff sim runs/crossings.toml ota`` on commit f8e84b9, ``signoff sim signoff/vref.toml loop --samples 30`` on commit 2760f9d). The schematic blocks had reached the live point in all of these runs, and the power-up transients of the same samples started and settled. The three benches now start from guesses near the live point (vcp 0.6 V and vgp 0.5 V below vdd, na and nb at 0.3 V, and in the loop and psrr benches vref at 0.55 V and 80 mV across R1). Every run then reached the live point, and the loop and psrr figures of the sign-off corners did not move in their first three digits (runs/crossings.md and runs/mismatch-loop-psrr.md).
+
+2.10 Bias stack and tail for the level-shifted core
+---------------------------------------------------
+
+XNB1 and XNB2 are now four 4u/4u fingers each, and the tail XPT one 5u/4u finger. Six more 4u/4u fingers would have lengthened the lower pair row by about 35 um, past the capacitors, so the eight bias fingers moved to the upper pair row, to the right of the PMOS bias group, as the four XNB1 fingers and then the four XNB2 fingers with a substrate tie at both ends and between the groups. Every tap of the stack leaves upwards, because the upper row has no channel below. The PMOS bias group now reads L T B L. The input pair, the mirror load, the second stage and the passives are drawn as before.
+
+The table below gives the checks of ``signoff run signoff/ota.toml --only drc,lvs,pex -j 3`` and ``python3 layout/rules.py build/layout/ota.gds`` on commit b09a36e, where the OTA is drawn as on commit 95fa4bb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, kit deck
+     - no violation
+   * - LVS
+     - 14 devices and 7 ports match, after parallel fingers and series units are merged
+   * - Area (ota.area_um2)
+     - 10195 um2, 119.5 by 85.3 um (9020 um2 before)
+   * - Extracted wiring (ota.wiring_fF)
+     - 355 fF, of which out 73 fF, y 70 fF, x 57 fF, tail 44 fF and bias 44 fF
+   * - LU.b, worst distance to a substrate tie
+     - 17.6 um (at most 20)
+   * - Wide-metal spacing violations
+     - 0
+   * - Planted fault, one upper-row XPA finger drawn as XPC
+     - caught by LVS, which finds XPA at 30 um and XPC at 50 um against 40 um each
+
+With only the OTA drawn (build/scratch_ota.toml, note 1.8, on commit 8a2e252), the loop gave a phase margin of 71.3 and 68.4 deg at typical and fast_hot (72.1 and 69.0 deg on the schematic) and settling at slow_cold of 43.5 us (30.9 us on the schematic). Its loop bench at slow_cold settled at the zero-current point (note 1.8).
 
 3 Start-up
 ==========

@@ -37,7 +37,7 @@ The reference has the four ports in the table below.
 
 ## 3 Results
 
-The table below gives the worst figure of each row over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 0.9 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every figure comes from transistors with all three blocks extracted from their drawn layouts (capacitance only), made by `signoff run signoff/vref.toml` on commit 629ef87 (runs/signoff-table.md). These figures, the two tables after them and the datasheet describe the drawn design with a diode-connected PTAT pair. The cells now hold the level-shifted pair, which the drawn blocks do not match yet, and its schematic figures are in the design notes, section 1.6. The two model rows compare the real-number model, fitted at each corner, with the same circuit.
+The table below gives the worst figure of each row over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 0.9 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every figure comes from transistors with all three blocks extracted from their drawn layouts (capacitance only), made by `signoff run signoff/vref.toml` on commit 629ef87 (runs/signoff-table.md). These figures, the two tables after them and the datasheet describe the drawn design with a diode-connected PTAT pair. The cells now hold the level-shifted pair, and its schematic figures are in the design notes, section 1.6. The core and the OTA are drawn for it (design notes, sections 1.8 and 2.10, whose figures are not yet in these tables), while the start-up layout still draws the former start-up block. The two model rows compare the real-number model, fitted at each corner, with the same circuit.
 
 | Row | Limit | Worst (all blocks extracted) | Where |
 |---|---|---|---|
