@@ -35,7 +35,7 @@ SUPPLY_HIGH, SUPPLY_LOW = 1.32, 0.9
 SUPPLY_FLOOR = 0.5
 EN_RISE = 5.0e-6
 STOP = 100.0e-6
-CONSTANTS = ("N", "RS_R1", "K", "T0_C")
+CONSTANTS = ("N", "RS_R1", "K", "R1_RLS", "T0_C")
 
 # The dropout law is fitted at three inner temperatures and compared at the
 # ends of the range, where it extrapolates, so that the comparison can fail.
@@ -58,13 +58,17 @@ def model_constants(path=MODEL):
     with open(path) as handle:
         text = handle.read()
     constants = {}
+    number = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s*/\s*([0-9.]+(?:[eE][-+]?[0-9]+)?))?"
     for name in CONSTANTS:
-        match = re.search(r"parameter\s+real\s+" + name + r"\s*=\s*([-+0-9.eE]+)", text)
+        match = re.search(r"parameter\s+real\s+" + name + r"\s*=\s*" + number + r"\s*[,;)]", text)
         if not match:
-            match = re.search(r"\b" + name + r"\s*=\s*([-+0-9.eE]+)\s*[,;)]", text)
+            match = re.search(r"\b" + name + r"\s*=\s*" + number + r"\s*[,;)]", text)
         if not match:
             raise ModelError(f"{path} states no value for {name}")
-        constants[name] = float(match.group(1))
+        value = float(match.group(1))
+        if match.group(2) is not None:
+            value /= float(match.group(2))
+        constants[name] = value
     return constants
 
 
@@ -111,19 +115,28 @@ def solve(matrix, values):
 def fit_temperature_terms(probes, constants):
     """Device terms through the probes at the fit temperatures."""
     temps = sorted(probes)
-    r1 = solve([r1_basis(t, constants) for t in temps], [probes[t]["vr1"] for t in temps])
+    r1_rows = [r1_basis(t, constants) for t in temps]
+    r1 = solve(r1_rows, [probes[t]["vr1"] for t in temps])
+    shift = solve(r1_rows, [probes[t]["vls"] for t in temps])
     vsg = solve([vsg_basis(t, constants) for t in temps], [probes[t]["vsg"] for t in temps])
     return {"VR1_G0": r1[0], "VR1_G1": r1[1], "VR1_G2": r1[2],
+            "VLS_G0": shift[0], "VLS_G1": shift[1], "VLS_G2": shift[2],
             "VSG_VX": vsg[0], "VSG_VSG0": vsg[1], "VSG_ETA": vsg[2]}
+
+
+def summed_drop(constants, vr1, vls):
+    """RS times the output-leg current over R1: K RS/R1 (V(R1) + R1/Rls Vls)."""
+    return constants["K"] * constants["RS_R1"] * (vr1 + constants["R1_RLS"] * vls)
 
 
 def static_vref(terms, constants, celsius):
     """The model's settled output at VDD_FIT, for the tests of this script."""
-    r1 = sum(a * b for a, b in zip(r1_basis(celsius, constants),
-                                   (terms["VR1_G0"], terms["VR1_G1"], terms["VR1_G2"])))
-    vsg = sum(a * b for a, b in zip(vsg_basis(celsius, constants),
-                                    (terms["VSG_VX"], terms["VSG_VSG0"], terms["VSG_ETA"])))
-    return vsg + constants["K"] * constants["RS_R1"] * r1
+    def series(basis, names):
+        return sum(a * terms[name] for a, name in zip(basis, names))
+    r1 = series(r1_basis(celsius, constants), ("VR1_G0", "VR1_G1", "VR1_G2"))
+    shift = series(r1_basis(celsius, constants), ("VLS_G0", "VLS_G1", "VLS_G2"))
+    vsg = series(vsg_basis(celsius, constants), ("VSG_VX", "VSG_VSG0", "VSG_ETA"))
+    return vsg + summed_drop(constants, r1, shift)
 
 
 def dropout_basis(celsius, constants):
@@ -197,7 +210,9 @@ def deck(title, body, stimulus, control):
         ""])
 
 
-def run_deck(folder, name, text):
+def run_deck(folder, name, text, settled_start=True):
+    """Runs one deck. A DC analysis whose operating point fell back to a
+    transient one is refused, because that point need not be settled."""
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -207,47 +222,53 @@ def run_deck(folder, name, text):
         handle.write(log)
     if result.returncode != 0:
         raise ModelError(f"ngspice exited with {result.returncode} on {name}.sp")
-    errors = [line for line in log.splitlines() if re.match(r"\s*Error\b", line, re.IGNORECASE)]
-    if errors:
-        raise ModelError(f"{name}.sp: {errors[0].strip()}")
+    check_log(name, log, settled_start)
     return log
 
 
-LIVE = ".nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.vcp)=0.3 v(xdut.vgp)={vdd-0.5}"
+def check_log(name, log, settled_start=True):
+    errors = [line for line in log.splitlines() if re.match(r"\s*Error\b", line, re.IGNORECASE)]
+    if errors:
+        raise ModelError(f"{name}.sp: {errors[0].strip()}")
+    if settled_start and "Transient op started" in log:
+        raise ModelError(f"{name}.sp: the operating point did not converge and fell back to a transient one")
+
+
+LIVE = (".nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.24 v(xdut.vcp)={vdd-0.6} v(xdut.vgp)={vdd-0.45}\n"
+        "+        v(vref)=0.55 v(xdut.xcore.ns1)=0.06")
 DC_SUPPLY = "Vsupply supply 0 dc {vdd}\nRsupply supply vdd 10\nRen     vdd    en  10k"
 
 
 def run_probes(folder):
-    control = "\n".join([
-        f"foreach t {' '.join(f'{t:g}' for t in FIT_TEMPS)}",
-        "  option temp=$t",
-        "  op",
-        "  let probe_vr1 = v(xdut.xcore.ns1)",
-        "  let probe_vsg = v(xdut.xcore.ns)",
-        "  let probe_vref = v(vref)",
-        '  echo "probe temp=$t vr1=$&probe_vr1 vsg=$&probe_vsg vref=$&probe_vref"',
-        "  destroy all",
-        "end"])
-    log = run_deck(folder, "probes", deck("device probes", LIVE, DC_SUPPLY, control))
+    """V(R1), Vls and VSG,DT at FIT_TEMPS, read off one temperature sweep in
+    1 C steps. A sweep follows the live branch from point to point, where
+    separate operating points at ff failed to converge at 27 C."""
+    analysis = f"dc temp {min(FIT_TEMPS):g} {max(FIT_TEMPS):g} 1"
+    control = "\n".join([analysis, "let vr1 = v(xdut.xcore.ns1)", "let vsg = v(xdut.xcore.ns)",
+                         "let vls = v(xdut.na) - v(xdut.g)",
+                         "set wr_vecnames", "set wr_singlescale", "wrdata probes.dat vr1 vsg vls vref"])
+    run_deck(folder, "probes", deck("device probes", LIVE, DC_SUPPLY, control))
+    return probes_at(read_table(os.path.join(folder, "probes.dat")))
+
+
+def probes_at(table):
+    """The probe values at each of FIT_TEMPS, from a temperature sweep's table."""
+    temps = column(table, "temp-sweep")
     probes = {}
-    pattern = re.compile(r"^probe temp=(\S+) vr1=(\S+) vsg=(\S+) vref=(\S+)\s*$")
-    for line in log.splitlines():
-        match = pattern.match(line.strip())
-        if match:
-            temp, vr1, vsg, vref = (float(value) for value in match.groups())
-            probes[temp] = {"vr1": vr1, "vsg": vsg, "vref": vref}
-    if sorted(probes) != sorted(FIT_TEMPS):
-        raise ModelError(f"probes.sp printed {len(probes)} of {len(FIT_TEMPS)} probe lines")
-    for temp, values in probes.items():
-        if not alive(core_current_ua(values["vr1"])):
+    for temp in FIT_TEMPS:
+        rows = [index for index, value in enumerate(temps) if abs(value - temp) < 1e-6]
+        if len(rows) != 1:
+            raise ModelError(f"the probe sweep has no single point at {temp:g} C")
+        probes[temp] = {name: column(table, name)[rows[0]] for name in ("vr1", "vsg", "vls", "vref")}
+        if not alive(core_current_ua(probes[temp]["vr1"])):
             raise ModelError(f"the core is off in the probe at {temp:g} C")
     return probes
 
 
-def run_table(folder, name, title, body, stimulus, analysis, vectors):
+def run_table(folder, name, title, body, stimulus, analysis, vectors, settled_start=True):
     control = "\n".join([analysis, "let vr1 = v(xdut.xcore.ns1)", "let vsupply = v(supply)",
                          "set wr_vecnames", "set wr_singlescale", f"wrdata {name}.dat {vectors}"])
-    run_deck(folder, name, deck(title, body, stimulus, control))
+    run_deck(folder, name, deck(title, body, stimulus, control), settled_start)
     return read_table(os.path.join(folder, name + ".dat"))
 
 
@@ -260,7 +281,7 @@ def run_sweep(folder):
 
 
 def run_supply(folder):
-    body = ".nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.vcp)=0.3 v(xdut.vgp)=0.8"
+    body = ".nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.22 v(xdut.vcp)=0.3 v(xdut.vgp)=0.8"
     stimulus = "Vsupply supply 0 dc 1.32\nRsupply supply vdd 10\nRen     vdd    en  10k"
     table = run_table(folder, "supply", "supply sweep", body, stimulus,
                       f"dc vsupply {SUPPLY_HIGH} {SUPPLY_FLOOR} -0.001", "vsupply vref vr1")
@@ -272,7 +293,7 @@ def run_supply(folder):
 def run_dropout(folder, celsius):
     """Minimum supply of the transistors at one temperature, swept as the minsupply bench does."""
     name = f"dropout{celsius:+g}"
-    body = ".nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.vcp)=0.3 v(xdut.vgp)=0.4"
+    body = ".nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.22 v(xdut.vcp)=0.3 v(xdut.vgp)=0.4"
     stimulus = (f"Vsupply supply 0 dc {minsupply.MINSUPPLY_TOP:g}\n"
                 "Rsupply supply vdd 10\nRen     vdd    en  10k")
     analysis = (f"option temp={celsius:g}\n"
@@ -297,7 +318,7 @@ def run_enable(folder, supply):
         "Ren     enable en     10k",
         "Cen     en     0      50f"])
     table = run_table(folder, "enable", "start-up after en rises", "", stimulus,
-                      f"tran 20n {STOP:g}", "vref en")
+                      f"tran 20n {STOP:g}", "vref en", settled_start=False)
     return startup_terms(column(table, "time"), column(table, "en"),
                          column(table, "vref"), supply)
 

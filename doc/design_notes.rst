@@ -642,3 +642,13 @@ The minsupply bench was run at ten temperatures from -40 to 85 C at each corner 
 --------------------------
 
 The model updated vref every 10 ns for the whole of a simulation, settled or not, which is 100,000 wake-ups per millisecond of chip time. It now updates on a change of en, vdd or temp_c and steps only while the output settles. A start-up at typical now costs one pause for the delay and about 2,500 steps (ten time constants of 2.5 us), after which the model stays idle until an input changes. A planted fault that restores the free-running step fails the testbench's four quiet checks.
+
+6.4 Output current of the level-shifted core
+--------------------------------------------
+
+With the level-shifted pair the model first kept its old law, vref = VSG,DT + K (RS/R1) V(R1) with K = 1. ``signoff sim signoff/vref.toml model --schematic`` (commit 864ca9e with RS/R1 set to 2.8) gave model errors of 4.43, 4.34 and 5.53 mV at typical, slow_cold and fast_hot. The output leg carries two thirds of the M2 leg, and the M2 leg carries I plus the current of Rls2. Ms conducts about 5 % less than M1 at fast_hot, because its drain sits Vls lower, so Rls carries about 0.47 I rather than I/2, and the output current is about 1.8 % below V(R1)/R1. The model now writes the output current as the circuit makes it, K (V(R1)/R1 + Vls/Rls) with K = 2/3, and fits Vls (na - g) against temperature with V(R1)'s basis. R1/Rls (250 over 600 squares) is a design constant like RS/R1, so a unit left out of a level-shift resistor still shows as model error. The same command then gave 0.67, 0.54 and 0.90 mV.
+
+6.5 Probe operating point at ff and 27 C
+----------------------------------------
+
+The fit took its three probes from separate operating points at -40, 27 and 85 C. At fast_hot the point at 27 C did not converge, ngspice fell back to a transient operating point, and the probe read vref 11 mV below the temperature sweep at 25 and 30 C, because the 10 pF load was still charging. The probes are now read off one temperature sweep in 1 C steps, which follows the live branch, and every DC deck of the model bench fails if its operating point falls back to a transient one.

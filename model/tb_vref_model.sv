@@ -9,8 +9,9 @@ module tb_vref_model;
   // Design constants and limits
   // ---------------------------------------------------------------------------
   localparam real N_DESIGN         = 8.0;
-  localparam real RS_R1_DESIGN     = 2.0;
-  localparam real K_DESIGN         = 1.0;
+  localparam real RS_R1_DESIGN     = 2.8;
+  localparam real K_DESIGN         = 2.0 / 3.0;
+  localparam real R1_RLS_DESIGN    = 250.0 / 600.0;
   localparam real BOLTZMANN_OVER_Q = 8.617333262e-5;  // V/K
   localparam real EXACT            = 1.0e-9;          // V, no settle residue
   localparam real LINE_TOLERANCE   = 1.0e-6;          // V
@@ -25,6 +26,9 @@ module tb_vref_model;
   localparam real FIT_G0          = 1.012;
   localparam real FIT_G1          = 0.031;
   localparam real FIT_G2          = -0.017;
+  localparam real FIT_LS0         = 1.21;
+  localparam real FIT_LS1         = 0.047;
+  localparam real FIT_LS2         = 0.022;
   localparam real FIT_VX          = 0.93;
   localparam real FIT_VSG0        = 0.405;
   localparam real FIT_ETA         = 1.6;
@@ -47,6 +51,7 @@ module tb_vref_model;
 
   vref_model #(
     .T0_C(FIT_T0_C), .VR1_G0(FIT_G0), .VR1_G1(FIT_G1), .VR1_G2(FIT_G2),
+    .VLS_G0(FIT_LS0), .VLS_G1(FIT_LS1), .VLS_G2(FIT_LS2),
     .VSG_VX(FIT_VX), .VSG_VSG0(FIT_VSG0), .VSG_ETA(FIT_ETA),
     .LINE_SLOPE(FIT_LINE_SLOPE), .VDD_FIT(FIT_VDD_FIT),
     .VDD_MIN(FIT_VDD_MIN), .VDD_MIN_TC1(FIT_VDD_MIN_TC1), .VDD_MIN_TC2(FIT_VDD_MIN_TC2),
@@ -59,27 +64,30 @@ module tb_vref_model;
   function automatic real equation(
     input real celsius, input real supply, input real t0_c,
     input real g0, input real g1, input real g2,
+    input real ls0, input real ls1, input real ls2,
     input real vx, input real vsg0, input real eta,
     input real line_slope, input real vdd_fit
   );
-    real kelvin, kelvin_fit, x, ut, drop, source_gate;
+    real kelvin, kelvin_fit, x, ut, drop, shift, source_gate;
     kelvin      = celsius + 273.15;
     kelvin_fit  = t0_c + 273.15;
     x           = kelvin / kelvin_fit - 1.0;
     ut          = BOLTZMANN_OVER_Q * kelvin;
     drop        = ut * $ln(N_DESIGN) * (g0 + x * (g1 + x * g2));
+    shift       = ut * $ln(N_DESIGN) * (ls0 + x * (ls1 + x * ls2));
     source_gate = vx - (vx - vsg0) * kelvin / kelvin_fit - eta * ut * ($ln(kelvin) - $ln(kelvin_fit));
-    return source_gate + K_DESIGN * RS_R1_DESIGN * drop + line_slope * (supply - vdd_fit);
+    return source_gate + K_DESIGN * RS_R1_DESIGN * (drop + R1_RLS_DESIGN * shift)
+           + line_slope * (supply - vdd_fit);
   endfunction
 
   function automatic real expected_static(input real celsius, input real supply);
     return equation(celsius, supply, dut.T0_C, dut.VR1_G0, dut.VR1_G1, dut.VR1_G2,
-                    dut.VSG_VX, dut.VSG_VSG0, dut.VSG_ETA, dut.LINE_SLOPE, dut.VDD_FIT);
+                    dut.VLS_G0, dut.VLS_G1, dut.VLS_G2, dut.VSG_VX, dut.VSG_VSG0, dut.VSG_ETA, dut.LINE_SLOPE, dut.VDD_FIT);
   endfunction
 
   function automatic real expected_fitted(input real celsius, input real supply);
     return equation(celsius, supply, FIT_T0_C, FIT_G0, FIT_G1, FIT_G2,
-                    FIT_VX, FIT_VSG0, FIT_ETA, FIT_LINE_SLOPE, FIT_VDD_FIT);
+                    FIT_LS0, FIT_LS1, FIT_LS2, FIT_VX, FIT_VSG0, FIT_ETA, FIT_LINE_SLOPE, FIT_VDD_FIT);
   endfunction
 
   // lowest supply that holds the output, against temperature
@@ -242,8 +250,9 @@ module tb_vref_model;
     settled_ns = dut.DELAY_NS + dut.SETTLED_TAUS * dut.TAU_NS + 100.0;
 
     check("design_constants",
-          dut.N == N_DESIGN && dut.RS_R1 == RS_R1_DESIGN && dut.K == K_DESIGN,
-          $sformatf("N %0g, RS_R1 %0g, K %0g", dut.N, dut.RS_R1, dut.K));
+          dut.N == N_DESIGN && dut.RS_R1 == RS_R1_DESIGN && dut.K == K_DESIGN
+          && dut.R1_RLS == R1_RLS_DESIGN,
+          $sformatf("N %0g, RS_R1 %0g, K %0g, R1_RLS %0g", dut.N, dut.RS_R1, dut.K, dut.R1_RLS));
 
     // power-up with en low
     hold(1.0);

@@ -5,9 +5,12 @@
 
 module vref_model #(
   // design constants, never fitted
+  // K is the output leg over the M2 leg in mirror units, and R1_RLS is R1
+  // over one level-shift resistor in squares
   parameter real N           = 8.0,
-  parameter real RS_R1       = 2.0,
-  parameter real K           = 1.0,
+  parameter real RS_R1       = 28.0 / 10.0,
+  parameter real K           = 2.0 / 3.0,
+  parameter real R1_RLS      = 250.0 / 600.0,
 
   // temperature of the fit
   parameter real T0_C        = 27.0,
@@ -18,6 +21,9 @@ module vref_model #(
   parameter real VR1_G0      = 1.4376,
   parameter real VR1_G1      = 0.1805,
   parameter real VR1_G2      = 0.2385,
+  parameter real VLS_G0      = 1.3,
+  parameter real VLS_G1      = 0.2,
+  parameter real VLS_G2      = 0.1,
   parameter real VSG_VX      = 0.3962,
   parameter real VSG_VSG0    = 0.3801,
   parameter real VSG_ETA     = 6.153,
@@ -59,6 +65,13 @@ module vref_model #(
     return thermal_voltage(kelvin) * $ln(N) * (VR1_G0 + VR1_G1 * x + VR1_G2 * x * x);
   endfunction
 
+  // level shift, na - g, carried by Rls
+  function automatic real level_shift(input real kelvin);
+    real x;
+    x = (kelvin - T0) / T0;
+    return thermal_voltage(kelvin) * $ln(N) * (VLS_G0 + VLS_G1 * x + VLS_G2 * x * x);
+  endfunction
+
   // DTMOS source-gate voltage
   function automatic real source_gate(input real kelvin);
     real ratio;
@@ -70,7 +83,7 @@ module vref_model #(
   function automatic real static_value(input real celsius, input real supply);
     real kelvin;
     kelvin = celsius + ZERO_CELSIUS;
-    return source_gate(kelvin) + K * RS_R1 * r1_drop(kelvin)
+    return source_gate(kelvin) + K * RS_R1 * (r1_drop(kelvin) + R1_RLS * level_shift(kelvin))
            + LINE_SLOPE * (supply - VDD_FIT);
   endfunction
 

@@ -9,8 +9,9 @@ import sys
 import model
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CONSTANTS = {"N": 8.0, "RS_R1": 2.0, "K": 1.0, "T0_C": 27.0}
+CONSTANTS = {"N": 8.0, "RS_R1": 2.8, "K": 2.0 / 3.0, "R1_RLS": 250.0 / 600.0, "T0_C": 27.0}
 TERMS = {"VR1_G0": 1.43, "VR1_G1": 0.18, "VR1_G2": 0.24,
+         "VLS_G0": 1.60, "VLS_G1": 0.21, "VLS_G2": -0.05,
          "VSG_VX": 0.40, "VSG_VSG0": 0.38, "VSG_ETA": 6.2}
 DROPOUT = {"VDD_MIN": 0.66, "VDD_MIN_TC1": 5.0e-4, "VDD_MIN_TC2": 4.0e-7}
 
@@ -32,9 +33,11 @@ def probes_of(terms):
     for temp in model.FIT_TEMPS:
         vr1 = sum(a * b for a, b in zip(model.r1_basis(temp, CONSTANTS),
                                         (terms["VR1_G0"], terms["VR1_G1"], terms["VR1_G2"])))
+        vls = sum(a * b for a, b in zip(model.r1_basis(temp, CONSTANTS),
+                                        (terms["VLS_G0"], terms["VLS_G1"], terms["VLS_G2"])))
         vsg = sum(a * b for a, b in zip(model.vsg_basis(temp, CONSTANTS),
                                         (terms["VSG_VX"], terms["VSG_VSG0"], terms["VSG_ETA"])))
-        probes[temp] = {"vr1": vr1, "vsg": vsg}
+        probes[temp] = {"vr1": vr1, "vsg": vsg, "vls": vls}
     return probes
 
 
@@ -64,15 +67,57 @@ def test_fit_passes_through_the_probes():
     probes = probes_of(TERMS)
     fitted = model.fit_temperature_terms(probes, CONSTANTS)
     for temp, values in probes.items():
-        close(model.static_vref(fitted, CONSTANTS, temp), values["vsg"] + 2.0 * values["vr1"], 1e-12)
+        summed = 2.0 / 3.0 * 2.8 * (values["vr1"] + 250.0 / 600.0 * values["vls"])
+        close(model.static_vref(fitted, CONSTANTS, temp), values["vsg"] + summed, 1e-12)
+
+
+def test_level_shift_counts_in_the_output_current():
+    # without Vls the output leg would carry two thirds of the M2 leg alone
+    probes = probes_of(TERMS)
+    fitted = model.fit_temperature_terms(probes, CONSTANTS)
+    values = probes[27.0]
+    without = values["vsg"] + 2.0 / 3.0 * 2.8 * values["vr1"]
+    assert model.static_vref(fitted, CONSTANTS, 27.0) - without > 0.02
 
 
 def test_ratio_slip_shows_as_error():
-    # RS of 22 units: the circuit sums 11/6 V(R1), the model keeps RS/R1 = 2
+    # RS of 26 units: the circuit has RS/R1 = 2.6, the model keeps 2.8
     probes = probes_of(TERMS)
     fitted = model.fit_temperature_terms(probes, CONSTANTS)
-    circuit = probes[27.0]["vsg"] + 22.0 / 12.0 * probes[27.0]["vr1"]
+    values = probes[27.0]
+    circuit = values["vsg"] + 2.0 / 3.0 * 2.6 * (values["vr1"] + 250.0 / 600.0 * values["vls"])
     assert abs(model.static_vref(fitted, CONSTANTS, 27.0) - circuit) > 2e-3
+
+
+def test_probes_read_off_the_sweep():
+    temps = [-40.0 + step for step in range(126)]
+    table = {"temp-sweep": temps, "vr1": [0.06 + 1e-4 * t for t in temps],
+             "vsg": [0.37 - 1e-3 * t for t in temps], "vls": [0.07] * 126, "vref": [0.54] * 126}
+    probes = model.probes_at(table)
+    assert sorted(probes) == sorted(model.FIT_TEMPS)
+    close(probes[-40.0]["vr1"], 0.056, 1e-12)
+    close(probes[85.0]["vsg"], 0.285, 1e-12)
+    close(probes[27.0]["vls"], 0.07, 1e-12)
+
+
+def test_probes_without_a_fit_temperature_fail():
+    temps = [-40.0 + 2.0 * step for step in range(63)]
+    table = {"temp-sweep": temps, "vr1": [0.06] * 63, "vsg": [0.37] * 63, "vls": [0.07] * 63, "vref": [0.54] * 63}
+    raises(model.probes_at, table)
+
+
+def test_probes_of_a_dead_core_fail():
+    temps = [-40.0 + step for step in range(126)]
+    table = {"temp-sweep": temps, "vr1": [1e-4] * 126, "vsg": [0.37] * 126, "vls": [0.07] * 126, "vref": [0.54] * 126}
+    raises(model.probes_at, table)
+
+
+def test_transient_fallback_of_a_dc_deck_fails():
+    log = "Warning: True gmin stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    raises(model.check_log, "probes", log)
+    model.check_log("enable", log, settled_start=False)
+    model.check_log("probes", "Doing analysis at TEMP = 27.000000\n")
+    raises(model.check_log, "probes", "Error: no such vector vr1\n")
 
 
 # ------------------------------------------------------------------------------
