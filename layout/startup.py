@@ -49,11 +49,15 @@ def device(kind, x, y, turn=pya.DTrans.R0, **params):
 # ------------------------------------------------------------------------------
 # Every terminal is a tap (x, y, net, side, level). A Metal1 tap rises in Metal2
 # to its net's Metal3 bus in the channel above or below its row, a Metal4 tap
-# (the capacitor's) drops onto it from Metal4. Every bus meets its net's Metal4
-# riser on the left, where the net is labelled.
+# (the capacitor's) drops onto it from Metal4. Buses of nets that leave their
+# row meet the net's Metal4 riser on the left, where the net is labelled.
 taps = []
 risers = {}
-RISERS = ["vss", "vdd", "en", "enb", "vgp", "vcp", "na", "vref", "sn", "sl"]
+RISERS = ["under", "vss", "vdd", "en", "enb", "vgp", "vcp", "na", "vref", "g",
+          "sense", "sl", "sn", "idle", "kick"]
+
+# sense, sl, sn and idle are labelled like the ports because benches probe
+# them, and under a layout fault only labelled nets keep their names.
 
 
 def riser_x(net):
@@ -84,9 +88,10 @@ def channel(y, tracks, row_taps, side):
         pad(3, x, y_bus)
         spans.setdefault((net, y_bus), []).append(x)
     for (net, y_bus), xs in spans.items():
-        xs.append(riser_x(net))
-        via(3, riser_x(net), y_bus)
-        risers.setdefault(net, []).append(y_bus)
+        if net in RISERS:
+            xs.append(riser_x(net))
+            via(3, riser_x(net), y_bus)
+            risers.setdefault(net, []).append(y_bus)
         box(METAL[3], min(xs) - WIDE / 2, y_bus - WIDE / 2, max(xs) + WIDE / 2, y_bus + WIDE / 2)
 
 
@@ -106,8 +111,17 @@ def row(y_bottom, height, below, above, build):
 # ------------------------------------------------------------------------------
 # Transistor helpers
 # ------------------------------------------------------------------------------
+# Under 0.3 um the PCell widens the diffusion to 0.3 um at both contacts and
+# sets the gate 0.03 um further in, so such a device is placed by its contact
+# ends and is 0.06 um longer.
 STRIP = 0.15  # centre of a PCell's source and drain Metal1 from the diffusion edge
 GAP = 1.2     # diffusion to diffusion between devices
+
+
+def body(w, l):
+    """Height of the contact ends, gate offset and length of one finger."""
+    inset = 0.37 if w < 0.3 else 0.34
+    return max(w, 0.3), inset, l + 2 * inset
 
 
 def gate_pad(x, y, l):
@@ -128,15 +142,15 @@ def mos(kind, x, y, w, l, source, gate, drain, side=("below", "above", "above"))
     A terminal whose side is None is wired by the caller. Returns the x where
     the next device may start.
     """
-    length = l + 0.68
+    height, inset, length = body(w, l)
     device(kind, x, y, w=f"{w}u", l=f"{l}u", ng=1)
-    left, centre, right = x + STRIP, x + 0.34 + l / 2, x + length - STRIP
-    gate_pad(centre, y + w, l)
+    left, centre, right = x + STRIP, x + inset + l / 2, x + length - STRIP
+    gate_pad(centre, y + height, l)
     for strip, net, strip_side in ((left, source, side[0]), (right, drain, side[2])):
         if strip_side:
-            tap(strip, y + (w - 0.25 if strip_side == "above" else min(0.25, w / 2)), net, strip_side)
+            tap(strip, y + (height - 0.25 if strip_side == "above" else min(0.25, height / 2)), net, strip_side)
     if side[1]:
-        tap(centre, y + w + 0.36, gate, side[1])
+        tap(centre, y + height + 0.36, gate, side[1])
     return x + length + GAP
 
 
@@ -148,29 +162,53 @@ def bar(x_left, x_right, y, w):
 
 def series(kind, x, y, w, l, nets, gate, ends=("below", "above"), gap=GAP):
     """Devices in series from nets[0] to nets[-1], joined on bars, gates strapped on Metal1."""
-    length = l + 0.68
+    height, inset, length = body(w, l)
     centres = []
     for index in range(len(nets) - 1):
         first, last = index == 0, index == len(nets) - 2
         mos(kind, x, y, w, l, nets[index], gate, nets[index + 1],
             side=(ends[0] if first else None, None, ends[1] if last else None))
-        centres.append(x + 0.34 + l / 2)
+        centres.append(x + inset + l / 2)
         if not last:
             bar(x + length - STRIP, x + length + gap + STRIP, y, w)
         x += length + gap
-    box(METAL[1], centres[0] - 0.15, y + w + 0.21, centres[-1] + 0.15, y + w + 0.51)
-    tap(centres[len(centres) // 2], y + w + 0.36, gate, "above")
+    box(METAL[1], centres[0] - 0.15, y + height + 0.21, centres[-1] + 0.15, y + height + 0.51)
+    tap(centres[len(centres) // 2], y + height + 0.36, gate, "above")
     return x - gap + GAP
 
 
+def pair(kind, x, y, w, lengths, nets, gates, sides, join=0.8):
+    """Two devices in series from nets[0] to nets[2] on their own gates, joined on a bar."""
+    length = body(w, lengths[0])[2]
+    mos(kind, x, y, w, lengths[0], nets[0], gates[0], nets[1], side=(sides[0], "above", None))
+    bar(x + length - STRIP, x + length + join + STRIP, y, w)
+    return mos(kind, x + length + join, y, w, lengths[1], nets[1], gates[1], nets[2], side=(None, "above", sides[1]))
+
+
+def substrate_tie(x, y, side="below"):
+    device("ptap1", x, y - 0.5, w="1u", l="2u")
+    tap(x + 0.5, y if side == "below" else y + 1.0, "vss", side)
+    return x + 1.0 + GAP
+
+
+def well_tie(x, y):
+    device("ntap1", x, y, w="1u", l="2u")
+    tap(x + 0.5, y + 1.5, "vdd", "above")
+    return x + 1.0 + GAP
+
+
 # ------------------------------------------------------------------------------
-# Sense resistor and hold capacitor
+# Sense resistor, hold capacitor and sense load
 # ------------------------------------------------------------------------------
 # XRM is eight straight 12.5 um units in a meander, turned on Metal1 bars. XCS
 # sits beside it. Its top plate leaves on TopMetal1 for a landing pad outside
-# the bottom plate, and both plates reach Metal4 through stacked vias.
+# the bottom plate, and both plates reach Metal4 through stacked vias. The
+# sense load lies at the top of the row between two substrate ties, so that
+# its taps reach the channel above. It is drawn as M1 is, three 4u/4u fingers
+# side by side in series.
 RM_W, RM_L, RM_PITCH, RM_UNITS = 0.5, 12.5, 2.0, 8
 CS_SIDE = 12.0
+LOAD_W, LOAD_L = 4.0, 4.0
 
 
 def passives(y):
@@ -180,7 +218,7 @@ def passives(y):
         turn = y - 0.28 if unit % 2 == 0 else y + RM_L + 0.28
         if unit < RM_UNITS - 1:
             box(METAL[1], x + 0.02, turn - 0.15, x + RM_PITCH + 0.48, turn + 0.15)
-    tap(RM_W / 2, y + RM_L + 0.28, "sn", "above")
+    tap(RM_W / 2, y + RM_L + 0.28, "sense", "above")
     tap((RM_UNITS - 1) * RM_PITCH + RM_W / 2, y + RM_L + 0.28, "sl", "above")
 
     x_cap, y_cap = RM_UNITS * RM_PITCH + 3.0, y + RM_L - CS_SIDE - 3.5
@@ -201,34 +239,33 @@ def passives(y):
     box(TOP_VIA, x_land - 0.21, plate_top + 1.9, x_land + 0.21, plate_top + 2.32)
     via(4, x_land, plate_top + 1.2)
     pad(4, x_land, plate_top + 1.2)
-    tap(x_land, plate_top + 1.2, "sn", "above", level=4)
+    tap(x_land, plate_top + 1.2, "sense", "above", level=4)
+
+    # sense load
+    y_load = y + RM_L - LOAD_W
+    x = substrate_tie(x_cap + CS_SIDE + 1.5, y_load, "above")
+    x = series("nmos", x, y_load, LOAD_W, LOAD_L, ["vss", "l3", "l2", "sl"], "g", ends=("above", "above"), gap=0.8)
+    substrate_tie(x, y_load, "above")
 
 
 # ------------------------------------------------------------------------------
-# NMOS row
+# vgp pull-down
 # ------------------------------------------------------------------------------
-# Substrate ties at both ends and in the middle keep every N+ area well within
-# 20 um of a tie. The sense load is drawn as M1 is, three 1u/4u units in series.
-def substrate_tie(x, y):
-    device("ptap1", x, y - 0.5, w="1u", l="2u")
-    tap(x + 0.5, y, "vss", "below")
-    return x + 1.0 + GAP
+# Two 20 um fingers with a substrate tie between them, so that every N+ area
+# stays well within 20 um of a tie.
+PULL_W, PULL_L = 0.15, 20.0
 
 
-def nmos_row(y):
+def pulldown_row(y):
     x = substrate_tie(0.0, y)
-    x = mos("nmos", x, y, 0.5, 1.0, "vss", "en", "enb")
-    x = mos("nmos", x, y, 1.0, 1.0, "vss", "enb", "na")
-    x = mos("nmos", x, y, 0.5, 1.0, "vss", "enb", "sn")
+    x = mos("nmos", x, y, PULL_W, PULL_L, "vss", "kick", "v1")
     x = substrate_tie(x, y)
-    x = series("nmos", x, y, 0.3, 0.13, ["vss", "o3", "o2", "vref"], "enb", gap=0.4)
-    x = substrate_tie(x, y)
-    x = series("nmos", x, y, 1.0, 4.0, ["vss", "l3", "l2", "sl"], "na", gap=0.8)
+    x = mos("nmos", x, y, PULL_W, PULL_L, "v1", "kick", "vgp", side=("above", "above", "above"))
     substrate_tie(x, y)
 
 
 # ------------------------------------------------------------------------------
-# PMOS row
+# Sense leg and kick
 # ------------------------------------------------------------------------------
 # The sense leg is one half of a mirror leg with its cascode, drawn as the
 # mirror's halves are. XSG's short gate sends its source and drain down, so
@@ -237,20 +274,15 @@ LEG_W, LEG_L, CAS_L = 5.0, 4.0, 1.0
 KICK_L, JOIN = 10.0, 0.8
 
 
-def well_tie(x, y):
-    device("ntap1", x, y, w="1u", l="2u")
-    tap(x + 0.5, y + 1.5, "vdd", "above")
-    return x + 1.0 + GAP
+def nwell(x_right, y, height):
+    box(NWELL, -0.8, y - 0.8, x_right - 0.2, y + height + 1.0)
 
 
-def pmos_row(y):
+def kick_row(y):
     x = well_tie(0.0, y)
 
     # sense leg and its cascode
-    x_cascode = x + LEG_L + 0.68 + JOIN
-    mos("pmos", x, y, LEG_W, LEG_L, "vdd", "vgp", "sp", side=("above", "above", None))
-    bar(x_cascode - JOIN - STRIP, x_cascode + STRIP, y, LEG_W)
-    x = mos("pmos", x_cascode, y, LEG_W, CAS_L, "sp", "vcp", "sn", side=(None, "above", "below"))
+    x = pair("pmos", x, y, LEG_W, (LEG_L, CAS_L), ["vdd", "sp", "sense"], ["vgp", "vcp"], ("above", "below"), JOIN)
     x = well_tie(x, y)
 
     # kick, two long devices on sn and the enable switch
@@ -263,15 +295,71 @@ def pmos_row(y):
     x = mos("pmos", x, y, 1.0, 0.5, "vdd", "en", "vgp", side=("below", "above", "below"))
     x = mos("pmos", x, y, 0.5, 1.0, "vdd", "en", "enb", side=("below", "above", "below"))
     x = well_tie(x, y)
-    box(NWELL, -0.8, y - 0.8, x - 0.2, y + LEG_W + 1.0)
+    nwell(x, y, LEG_W)
+
+
+# ------------------------------------------------------------------------------
+# Release logic
+# ------------------------------------------------------------------------------
+# under is driven by a few nA and must rise before idle falls when en rises,
+# so every device on it sits at the left end of the two logic rows, next to
+# its riser. XD and XH0 are drawn drain first for that reason. The two
+# arming-level copies XH0 and XH1 lie side by side.
+ARM_L = 16.0
+COPY_W, COPY_L = 0.3, 8.0
+
+
+def nmos_row(y):
+    x = substrate_tie(0.0, y)
+
+    # arming level and the pull-downs of sn and kick
+    x = mos("nmos", x, y, 0.5, 1.0, "vss", "under", "sn")
+    x = mos("nmos", x, y, 1.0, ARM_L, "under", "vref", "vss", side=("above", "above", "below"))
+    x = substrate_tie(x, y)
+    x = mos("nmos", x, y, 0.5, 1.0, "vss", "idle", "sn")
+    x = mos("nmos", x, y, 0.5, 1.0, "vss", "sn", "kick")
+    x = mos("nmos", x, y, 0.5, 1.0, "vss", "enb", "kick")
+    x = substrate_tie(x, y)
+
+    # output pull-down
+    x = series("nmos", x, y, 0.3, 0.13, ["vss", "o3", "o2", "vref"], "idle", gap=0.4)
+    x = substrate_tie(x, y)
+
+    # en inverter, power-down switches and the idle inverter
+    x = mos("nmos", x, y, 0.5, 1.0, "vss", "en", "enb")
+    x = mos("nmos", x, y, 1.0, 1.0, "vss", "enb", "na")
+    x = mos("nmos", x, y, 0.5, 1.0, "vss", "enb", "sense")
+    x = mos("nmos", x, y, 0.5, 1.0, "vss", "sense", "idle")
+    substrate_tie(x, y)
+
+
+def logic_row(y):
+    x = well_tie(0.0, y)
+
+    # sn gate, arming-level copies and the hysteresis switch
+    x = pair("pmos", x, y, 0.5, (1.0, 1.0), ["sn", "g1", "vdd"], ["under", "idle"], ("below", "above"))
+    x = mos("pmos", x, y, COPY_W, COPY_L, "under", "vgp", "vdd", side=("below", "above", "above"))
+    length = body(COPY_W, COPY_L)[2]
+    mos("pmos", x, y, COPY_W, COPY_L, "vdd", "vgp", "h1", side=("above", "above", None))
+    bar(x + length - STRIP, x + length + JOIN + STRIP, y, COPY_W)
+    x = mos("pmos", x + length + JOIN, y, 0.5, 1.0, "h1", "sn", "under", side=(None, "above", "below"))
+    x = well_tie(x, y)
+
+    # idle inverter and the kick gate
+    x = mos("pmos", x, y, 0.5, 1.0, "vdd", "sense", "idle", side=("above", "above", "below"))
+    x = pair("pmos", x, y, 0.5, (1.0, 1.0), ["vdd", "q1", "kick"], ["sn", "enb"], ("above", "below"))
+    x = well_tie(x, y)
+    nwell(x, y, 2.0)
 
 
 # ------------------------------------------------------------------------------
 # Floor plan, bottom to top
 # ------------------------------------------------------------------------------
-y = row(0.0, RM_L + 0.5, [], ["vss", "sn", "sl"], passives)
-y = row(y, 1.0, ["vss"], ["en", "enb", "na", "sn", "sl", "vref"], nmos_row)
-y = row(y + 1.0, LEG_W, ["vdd", "vgp", "na", "enb", "sn"], ["vdd", "vgp", "vcp", "sn", "en", "enb"], pmos_row)
+y = row(0.0, RM_L + 0.5, [], ["vss", "sense", "sl", "g"], passives)
+y = row(y, 1.0, ["vss"], ["kick", "v1", "vgp"], pulldown_row)
+y = row(y + 1.0, LEG_W, ["vdd", "vgp", "na", "enb", "sense"], ["vdd", "vgp", "vcp", "sn", "en", "enb"], kick_row)
+y = row(y + 1.0, 1.0, ["vss"], ["under", "sn", "vref", "idle", "kick", "enb", "en", "na", "sense"], nmos_row)
+y = row(y + 1.0, 2.0, ["under", "sn", "idle", "kick"], ["under", "vdd", "vgp", "idle", "sn", "sense", "enb"], logic_row)
 
 # ------------------------------------------------------------------------------
 # Risers and labels
