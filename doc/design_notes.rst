@@ -371,6 +371,91 @@ With the new block the kick bench's release ratio read 0.186, 0.222 and 0.240 at
 
 With the second vgp pull-down device gated by en, sample 9 of the kick bench at slow_cold stopped with "Timestep too small" at node en, at the instant the kick switched (``signoff sim signoff/startup.toml kick --schematic`` on commit 01119e8). With 50 fF on en, as the startup bench gives it, sample 28 at fast_hot stopped in the same way. Both pull-down devices are now gated by the kick state, which a NOR of sn and enb holds low in power-down, and en keeps its 50 fF. All 63 runs of the bench then completed.
 
+3.11 Sense-leg cascode drawn at the leg's length
+------------------------------------------------
+
+The first drawing of the level-armed block joined every pair of series devices with one helper, which gave both devices the first one's length. LVS found XS2 at 5u/4u against 5u/1u in the schematic (``signoff run signoff/startup.toml --only drc,lvs,pex -j 2``, drawing not committed). The helper now takes a length for each device.
+
+3.12 Arming node spread over the block
+--------------------------------------
+
+The next drawing passed DRC and LVS with XD beside the hold capacitor and the other devices on under in two rows far above it, so under carried 47 fF of extracted wiring. When en rises, under is charged by a few nA from XH0 to XH2 and must rise before idle falls. At slow_cold under had reached only 0.16 V when idle fell, so the kick released with vref at 8 mV and the core stayed at 0.9 nA (``signoff sim build/scratch.toml enable --corner slow_cold --samples 0``, start-up block extracted, core and OTA schematic, drawing not committed). XD, XGN2, XGP2 and XH0 to XH2 now sit at the left ends of the two logic rows, next to the riser of under, which carries 7.4 fF. In plain ngspice copies of the enable deck at slow_cold, under rises through 0.45 V 3.17 us after en on the schematic and 3.70 us after en with the block drawn on commit acb977d, and idle falls 4.48 and 4.80 us after en. The drawn block keeps 1.1 us of the 1.3 us margin of the schematic.
+
+3.13 Drawn level-armed start-up block
+-------------------------------------
+
+layout/startup.py draws the block in five rows with the kit's cells, each row tapped up in Metal2 to Metal3 buses in the channels above and below it. The bottom row holds the sense resistor as eight straight 12.5 um rppd units, the 12 x 12 um cap_cmim XCS and the sense load, three 4u/4u fingers side by side in series between substrate ties. The second row holds XV2 and XV1 as single 20 um fingers with a substrate tie between them. The first PMOS row holds the sense leg, drawn as one mirror unit with its cascode, the kick devices and the enable switches. The NMOS logic row holds XD, the NMOS of the sn and kick gates, the output pull-down stack and the inverters of en and idle, and the PMOS logic row above it holds the two arming-level copies side by side with XH2 and the PMOS of the three gates. Buses of nets that leave their row meet Metal4 risers on the left, which carry the labels of the ports and of the inner nets that benches probe (sense, sl, sn, idle) as well as under and kick.
+
+The table below gives the checks of ``signoff run signoff/startup.toml --only drc,lvs,pex -j 2`` and ``python3 layout/rules.py build/layout/startup.gds`` on commit acb977d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, kit deck
+     - no violation
+   * - LVS
+     - 41 devices and 9 ports match
+   * - Area (startup.area_um2)
+     - 4507 um2 (68.0 x 66.3 um)
+   * - Extracted wiring (startup.wiring_fF)
+     - 230 fF in all, with 39 fF on sense, 36 fF on sn, 34 fF on vgp, 30 fF on idle and 7.4 fF on under
+   * - LU.b, worst distance to a substrate tie
+     - 11.6 um (at most 20)
+   * - Wide-metal spacing violations
+     - 0
+   * - Planted fault, one sense-load unit left out
+     - caught by LVS
+   * - Planted fault, kick gates on vss in both views
+     - vref_typical missed, 0.649 V at typical
+
+The planted faults were run on a scratch copy of commit acb977d with each patch applied, the first by ``make layout`` and ``signoff run signoff/startup.toml --only lvs -j 2``, the second by ``make layout`` and ``signoff sim build/scratch.toml startup --corner typical --samples 0`` with the configuration described below.
+
+The table below sets the extracted block beside its schematic. Both columns have the core and the OTA as schematic, from ``signoff sim build/scratch.toml startup dip enable pulldown --corner typical,slow_cold,fast_hot --samples 0 -j 2`` with and without ``--schematic``, where build/scratch.toml is signoff/vref.toml with the layout keys of the core and the OTA removed, and from ``signoff sim signoff/startup.toml kick --corner typical,slow_cold,fast_hot --samples 0 -j 2`` with and without ``--schematic``, all on commit acb977d. Triples are typical, slow_cold and fast_hot, and the settling row is taken at 0.9 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic block
+     - Extracted block
+   * - Output voltage (startup)
+     - 0.5386, 0.5705, 0.4987 V
+     - 0.5386, 0.5705, 0.4987 V
+   * - Settling at 0.9 V (startup)
+     - 9.91, 13.32, 5.91 us
+     - 9.88, 13.31, 5.91 us
+   * - Supply current at the corner's supply (startup)
+     - 6.20, 4.17, 8.36 uA
+     - 6.20, 4.17, 8.36 uA
+   * - vref at the kick's release (startup)
+     - 0.280, 0.323, 0.223 V
+     - 0.290, 0.331, 0.232 V
+   * - Restart after the dip (dip)
+     - 11.8, 14.3, 11.1 us
+     - 11.8, 14.4, 7.5 us
+   * - Off time after en falls (enable)
+     - 0.98, 1.73, 0.95 us
+     - 1.00, 1.77, 0.96 us
+   * - Settling after en rises (enable)
+     - 16.2, 24.7, 13.5 us
+     - 16.2, 24.9, 13.4 us
+   * - Output shift of one off pull-down stack (pulldown)
+     - 0.15, 0.002, 13.2 uV
+     - 0.15, 0.002, 13.2 uV
+   * - Sense take-over share (kick, row kick_sense)
+     - 0.182, 0.117, 0.213
+     - 0.194, 0.128, 0.222
+   * - Arming level (kick, row kick_arm)
+     - 0.306, 0.335, 0.255 V
+     - 0.307, 0.337, 0.257 V
+   * - Hysteresis (kick, row kick_hysteresis)
+     - 122, 73, 140 mV
+     - 127, 78, 144 mV
+
+The extracted wiring delays the release logic a little, so the kick releases about 9 mV later in vref and the sense take-over share rises by about 0.01. The restart after the dip at fast_hot differs by 3.6 us only because vref dips to 0.4936 V on the schematic and 0.4938 V extracted near 321 us, either side of the 1 % band at 0.4937 V. The two traces differ by at most 0.35 mV after the supply returns.
+
 4 Measurement
 =============
 
