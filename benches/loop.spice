@@ -30,7 +30,11 @@ Iprobe 0       vgp dc 0 ac 0
 
 .option reltol=1e-4
 
+* Where Newton fails, ngspice falls back to a transient operating point of
+* 10 us by default, too short for the self-biased core and the 10 pF load.
+* One millisecond lands on the settled point.
 .control
+optran 1 1 1 1u 1m 0
 op
 set vr1_value = "$&v(xcore.ns1)"
 

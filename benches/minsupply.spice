@@ -17,7 +17,11 @@ Cload   vref 0 10p
 
 * 1 mV steps keep the interpolation error of the drop-out point far below the
 * spread between corners.
+* Where Newton fails, ngspice falls back to a transient operating point of
+* 10 us by default, too short for the self-biased core and the 10 pF load.
+* One millisecond lands on the settled point.
 .control
+optran 1 1 1 1u 1m 0
 dc vsupply 0.9 0.5 -0.001
 let vsupply = v(supply)
 let vr1 = v(xdut.xcore.ns1)

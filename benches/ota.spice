@@ -44,7 +44,11 @@ Vdn   drn  0    dc 0 ac -0.5
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
+* Where Newton fails, ngspice falls back to a transient operating point of
+* 10 us by default, too short for the self-biased core and the 10 pF load.
+* One millisecond lands on the settled point.
 .control
+optran 1 1 1 1u 1m 0
 op
 let vr1_op  = v(xcore.ns1)
 ac dec 20 1 100meg

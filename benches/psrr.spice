@@ -18,7 +18,11 @@ Cload   vref 0 10p
 
 .option reltol=1e-4
 
+* Where Newton fails, ngspice falls back to a transient operating point of
+* 10 us by default, too short for the self-biased core and the 10 pF load.
+* One millisecond lands on the settled point.
 .control
+optran 1 1 1 1u 1m 0
 op
 let vr1_op = v(xdut.xcore.ns1)
 set vr1_value = "$&vr1_op"

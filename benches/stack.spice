@@ -15,9 +15,14 @@ Cload   vref 0 10p
 
 .option reltol=1e-4
 
+* Where Newton fails, ngspice falls back to a transient operating point of
+* 10 us by default, too short for the self-biased core and the 10 pF load.
+* One millisecond lands on the settled point.
+
 * The tail's saturation voltage is a device probe, so this bench needs the
 * schematic core.
 .control
+optran 1 1 1 1u 1m 0
 save v(supply) v(xdut.xcore.ns1) @n.xdut.xota.xpt.nsg13_lv_pmos[vds] @n.xdut.xota.xpt.nsg13_lv_pmos[vdss]
 dc vsupply 1.32 0.5 -0.01
 let vsupply = v(supply)

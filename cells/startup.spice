@@ -43,6 +43,18 @@ XL1  sl   g    l2   vss  sg13_lv_nmos w=4u   l=4u   ng=1
 XL2  l2   g    l3   vss  sg13_lv_nmos w=4u   l=4u   ng=1
 XL3  l3   g    vss  vss  sg13_lv_nmos w=4u   l=4u   ng=1
 
+* Sense offset, 55 to 95 nA while en is high. The load alone compares the
+* sense leg with a copy of M1, a ratio that holds at any current, and a state
+* near 5 nA with vref at 0.28 V then kept the kick off at -40 C. With the
+* offset the leg reads as running only above about a fifth of the unit
+* current. The gates sit on en, so that their tunnelling current stops in
+* power-down.
+XSF1 sense en    sf1  vss  sg13_lv_nmos w=0.15u l=50u   ng=1
+XSF2 sf1   en    sf2  vss  sg13_lv_nmos w=0.15u l=50u   ng=1
+XSF3 sf2   en    sf3  vss  sg13_lv_nmos w=0.15u l=50u   ng=1
+XSF4 sf3   en    sf4  vss  sg13_lv_nmos w=0.15u l=50u   ng=1
+XSF5 sf4   en    vss  vss  sg13_lv_nmos w=0.15u l=50u   ng=1
+
 * kick into na, 0.34 to 0.98 uA from ss to ff
 XK1  k1   sn   vdd  vdd  sg13_lv_pmos w=0.5u l=10u  ng=1
 XK2  k2   sn   k1   vdd  sg13_lv_pmos w=0.5u l=10u  ng=1
@@ -61,10 +73,12 @@ XEN  idle  sense vss  vss  sg13_lv_nmos w=0.5u  l=1u    ng=1
 * the current of the copy XH0, about 1/50 of a mirror leg. While the kick is
 * on, XH1 and XH2 add as much again, which lifts the level for hysteresis.
 * A long XD keeps the level within about 80 mV from ss and -40 C to ff and
-* 85 C.
+* 85 C. The copies charge under only once the core runs, so XHP holds under
+* high while en is low, and the level is armed when en rises.
 XD   under vref  vss  vss  sg13_lv_nmos w=1u    l=16u   ng=1
 XH0  under vgp   vdd  vdd  sg13_lv_pmos w=0.3u  l=8u    ng=1
 XH1  h1    vgp   vdd  vdd  sg13_lv_pmos w=0.3u  l=8u    ng=1
+XHP  under en    vdd  vdd  sg13_lv_pmos w=0.5u  l=1u    ng=1
 XH2  under sn    h1   vdd  sg13_lv_pmos w=0.5u  l=1u    ng=1
 
 * kick gate sn, high only when the sense leg runs and vref is above the level

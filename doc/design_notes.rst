@@ -648,6 +648,13 @@ The table below sets the extracted block beside its schematic. Both columns have
 
 The extracted wiring delays the release logic a little, so the kick releases about 9 mV later in vref and the sense take-over share rises by about 0.01. The restart after the dip at fast_hot differs by 3.6 us only because vref dips to 0.4936 V on the schematic and 0.4938 V extracted near 321 us, either side of the 1 % band at 0.4937 V. The two traces differ by at most 0.35 mV after the supply returns.
 
+3.14 Near-zero state and the arming race
+----------------------------------------
+
+With all three blocks extracted, DC runs that fell back to a transient operating point found a state at typical and -40 C in which the core carried about 5 nA and vref sat at 0.28 V, held by the DTMOS alone. The sense leg compared with its load, both near zero, still read as running, and XD, whose pull-up copies the mirror, read vref as above the level, so the kick stayed off for the whole millisecond of the run. A power-up transient never entered that state, but nothing in the block led out of it. Five 0.15u/50u NMOS in series, with their gates on en, now sink a fixed 55 to 95 nA from the sense node, so the sense leg reads as running only above about a fifth of the unit current. In the same DC run the core then settled at 0.535 V. A first version with fixed pull-ups on under and the offset gates on vdd doubled the power-down current at fast_hot (0.19 to 0.39 uA) by gate tunnelling, so the offset gates moved to en and the pull-ups stayed copies of the mirror.
+
+The copies charge under only once the core runs, and in the enable bench at slow_cold under crossed 0.45 V only 1.1 us before idle fell (plain ngspice on the extracted block, design note 3.13). XHP, a PMOS on en, now holds under at vdd while en is low, so the level is armed when en rises. The kick bench's sense take-over share rose from 0.18, 0.12 and 0.21 to 0.33, 0.24 and 0.27 at typical, slow_cold and fast_hot with the offset (``signoff sim signoff/startup.toml kick --schematic``, limit 0.05 to 0.4).
+
 4 Measurement
 =============
 
@@ -736,4 +743,12 @@ With the level-shifted pair the model first kept its old law, vref = VSG,DT + K 
 6.5 Probe operating point at ff and 27 C
 ----------------------------------------
 
-The fit took its three probes from separate operating points at -40, 27 and 85 C. At fast_hot the point at 27 C did not converge, ngspice fell back to a transient operating point, and the probe read vref 11 mV below the temperature sweep at 25 and 30 C, because the 10 pF load was still charging. The probes are now read off one temperature sweep in 1 C steps, which follows the live branch, and every DC deck of the model bench fails if its operating point falls back to a transient one.
+The fit took its three probes from separate operating points at -40, 27 and 85 C. At fast_hot the point at 27 C did not converge, ngspice fell back to a transient operating point of 10 us (its default), and the probe read vref 11 mV below the temperature sweep at 25 and 30 C, because the 10 pF load was still charging. The probes are now read off one temperature sweep in 1 C steps, which follows the live branch, and every deck of the model bench sets the transient operating point to 1 ms (note 7.1).
+
+7 Simulation
+============
+
+7.1 Transient operating point
+-----------------------------
+
+With all three blocks extracted, Newton's method, gmin stepping and source stepping failed at many DC points, and ngspice fell back to a transient operating point of 10 us, its default. That left the 10 pF load still charging, so the temp, line, loop and psrr benches read points up to 45 mV below the settled output, and some DC sweeps started near zero current (``signoff sim signoff/vref.toml temp line psrr loop model --samples 0`` on commit 670a873 with the layouts of a298f25). Every DC and AC bench and every deck of the model bench now sets the transient operating point to 1 ms with ``optran 1 1 1 1u 1m 0``. At typical, -40 C and 1.32 V the 1 ms point read vref 0.538719 V where the schematic's Newton point read 0.538722 V. The transient benches start from a supply at 0 V and keep ngspice's default.

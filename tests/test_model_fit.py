@@ -112,11 +112,8 @@ def test_probes_of_a_dead_core_fail():
     raises(model.probes_at, table)
 
 
-def test_transient_fallback_of_a_dc_deck_fails():
-    log = "Warning: True gmin stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
-    raises(model.check_log, "probes", log)
-    model.check_log("enable", log, settled_start=False)
-    model.check_log("probes", "Doing analysis at TEMP = 27.000000\n")
+def test_deck_log_with_an_error_fails():
+    model.check_log("probes", "Doing analysis at TEMP = 27.000000\nNote: Transient op finished successfully\n")
     raises(model.check_log, "probes", "Error: no such vector vr1\n")
 
 
