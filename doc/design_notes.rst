@@ -751,4 +751,4 @@ The fit took its three probes from separate operating points at -40, 27 and 85 C
 7.1 Transient operating point
 -----------------------------
 
-With all three blocks extracted, Newton's method, gmin stepping and source stepping failed at many DC points, and ngspice fell back to a transient operating point of 10 us, its default. That left the 10 pF load still charging, so the temp, line, loop and psrr benches read points up to 45 mV below the settled output, and some DC sweeps started near zero current (``signoff sim signoff/vref.toml temp line psrr loop model --samples 0`` on commit 670a873 with the layouts of a298f25). Every DC and AC bench and every deck of the model bench now sets the transient operating point to 1 ms with ``optran 1 1 1 1u 1m 0``. At typical, -40 C and 1.32 V the 1 ms point read vref 0.538719 V where the schematic's Newton point read 0.538722 V. The transient benches start from a supply at 0 V and keep ngspice's default.
+With all three blocks extracted, Newton's method, gmin stepping and source stepping failed at many DC points, and ngspice fell back to a transient operating point of 10 us, its default. That left the 10 pF load still charging, so the temp, line, loop and psrr benches read points up to 45 mV below the settled output, and some DC sweeps started near zero current (``signoff sim signoff/vref.toml temp line psrr loop model --samples 0`` on commit 670a873 with the layouts of a298f25). Every DC and AC bench and every deck of the model bench now sets the transient operating point to 1 ms with ``optran 1 1 1 1u 1m 0``. At typical and 1.32 V the 1 ms point of the line bench read vref 0.538719 V, where Newton converged on the same deck with the schematic blocks at 0.538722 V (plain ngspice on the deck that signoff wrote). The transient benches start from a supply at 0 V and keep ngspice's default.
