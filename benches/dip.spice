@@ -1,12 +1,13 @@
 dip -- restart after a supply dip, en tied to vdd
 * ==============================================================================
-* dip.spice -- restart of the reference after its supply dips to 0.3 V
+* dip.spice -- restart of the reference after a supply dip
 * ==============================================================================
 .include cells/vref.spice
 
-* The supply ramps up at 1 us, falls to 0.3 V from 100 us to 110 us, stays
+* The supply ramps up at 1 us, falls to vdip from 100 us to 110 us, stays
 * there for 200 us and returns by 320 us. en follows vdd throughout.
-Vsupply supply 0 pwl(0 0 1u 0 11u {vdd} 100u {vdd} 110u 0.3 310u 0.3 320u {vdd})
+.param vdip=0.3
+Vsupply supply 0 pwl(0 0 1u 0 11u {vdd} 100u {vdd} 110u {vdip} 310u {vdip} 320u {vdd})
 Rsupply supply vdd 10
 Ren     vdd    en  10k
 Cen     en     0   50f
