@@ -249,6 +249,50 @@ def passives(y):
 
 
 # ------------------------------------------------------------------------------
+# Sense offset
+# ------------------------------------------------------------------------------
+# XSF1 to XSF5 are five 50 um fingers stacked one above the other, XSF1 on
+# top, and joined at alternate ends on Metal1 bars. A Metal1 strap joins their
+# gate pads across the channels below. A substrate tie strip runs under the
+# whole stack, because ties at the ends alone would leave the middle of a
+# finger 25 um from a tie (LU.b).
+OFFSET_W, OFFSET_L, OFFSET_UNITS = 0.15, 50.0, 5
+OFFSET_PITCH = 1.2
+OFFSET_NETS = ["sense", "sf1", "sf2", "sf3", "sf4", "vss"]
+STRIP_L = 0.3
+OFFSET_HEIGHT = STRIP_L + 1.0 + (OFFSET_UNITS - 1) * OFFSET_PITCH + 0.3
+
+
+def offset_row(y):
+    height, inset, length = body(OFFSET_W, OFFSET_L)
+    x_left, x_right = STRIP, length - STRIP
+    y_first = y + OFFSET_HEIGHT - height
+
+    # stack from the top, each finger joined to the one above at alternate ends
+    for index in range(OFFSET_UNITS):
+        y_unit = y_first - index * OFFSET_PITCH
+        left, right = OFFSET_NETS[index], OFFSET_NETS[index + 1]
+        if index % 2:
+            left, right = right, left
+        side = ("above", "above", None) if index == 0 else (None, None, None)
+        mos("nmos", 0.0, y_unit, OFFSET_W, OFFSET_L, left, "en", right, side=side)
+        if index:
+            x_join = x_right if index % 2 else x_left
+            box(METAL[1], x_join - 0.08, y_unit + 0.02, x_join + 0.08, y_unit + OFFSET_PITCH + 0.28)
+
+    # gate strap
+    y_last = y_first - (OFFSET_UNITS - 1) * OFFSET_PITCH
+    centre = inset + OFFSET_L / 2
+    box(METAL[1], centre - 0.15, y_last + height + 0.21, centre + 0.15, y_first + height + 0.51)
+
+    # tie strip, joined to the vss end of the last finger
+    strip_w = length + 2.0
+    device("ptap1", 0.0, y, w=f"{strip_w:g}u", l=f"{STRIP_L:g}u")
+    box(METAL[1], x_right - 0.08, y + 0.07, x_right + 0.08, y_last + 0.28)
+    tap(strip_w - 0.5, y + STRIP_L / 2, "vss", "above")
+
+
+# ------------------------------------------------------------------------------
 # vgp pull-down
 # ------------------------------------------------------------------------------
 # Two 20 um fingers with a substrate tie between them, so that every N+ area
@@ -304,7 +348,8 @@ def kick_row(y):
 # under is driven by a few nA and must rise before idle falls when en rises,
 # so every device on it sits at the left end of the two logic rows, next to
 # its riser. XD and XH0 are drawn drain first for that reason. The two
-# arming-level copies XH0 and XH1 lie side by side.
+# arming-level copies XH0 and XH1 lie side by side, and XHP, which holds under
+# at vdd while en is low, follows XH2.
 ARM_L = 16.0
 COPY_W, COPY_L = 0.3, 8.0
 
@@ -336,13 +381,14 @@ def nmos_row(y):
 def logic_row(y):
     x = well_tie(0.0, y)
 
-    # sn gate, arming-level copies and the hysteresis switch
+    # sn gate, arming-level copies, hysteresis switch and under's pull-up
     x = pair("pmos", x, y, 0.5, (1.0, 1.0), ["sn", "g1", "vdd"], ["under", "idle"], ("below", "above"))
     x = mos("pmos", x, y, COPY_W, COPY_L, "under", "vgp", "vdd", side=("below", "above", "above"))
     length = body(COPY_W, COPY_L)[2]
     mos("pmos", x, y, COPY_W, COPY_L, "vdd", "vgp", "h1", side=("above", "above", None))
     bar(x + length - STRIP, x + length + JOIN + STRIP, y, COPY_W)
     x = mos("pmos", x + length + JOIN, y, 0.5, 1.0, "h1", "sn", "under", side=(None, "above", "below"))
+    x = mos("pmos", x, y, 0.5, 1.0, "under", "en", "vdd", side=("below", "above", "above"))
     x = well_tie(x, y)
 
     # idle inverter and the kick gate
@@ -355,11 +401,12 @@ def logic_row(y):
 # ------------------------------------------------------------------------------
 # Floor plan, bottom to top
 # ------------------------------------------------------------------------------
-y = row(0.0, RM_L + 0.5, [], ["vss", "sense", "sl", "g"], passives)
+y = row(0.0, OFFSET_HEIGHT, [], ["sense", "en", "vss"], offset_row)
+y = row(y, RM_L + 0.5, [], ["vss", "sense", "sl", "g"], passives)
 y = row(y, 1.0, ["vss"], ["kick", "v1", "vgp"], pulldown_row)
 y = row(y + 1.0, LEG_W, ["vdd", "vgp", "na", "enb", "sense"], ["vdd", "vgp", "vcp", "sn", "en", "enb"], kick_row)
 y = row(y + 1.0, 1.0, ["vss"], ["under", "sn", "vref", "idle", "kick", "enb", "en", "na", "sense"], nmos_row)
-y = row(y + 1.0, 2.0, ["under", "sn", "idle", "kick"], ["under", "vdd", "vgp", "idle", "sn", "sense", "enb"], logic_row)
+y = row(y + 1.0, 2.0, ["under", "sn", "idle", "kick"], ["under", "vdd", "vgp", "idle", "sn", "sense", "enb", "en"], logic_row)
 
 # ------------------------------------------------------------------------------
 # Risers and labels
