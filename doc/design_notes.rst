@@ -655,6 +655,88 @@ With all three blocks extracted, DC runs that fell back to a transient operating
 
 The copies charge under only once the core runs, and in the enable bench at slow_cold under crossed 0.45 V only 1.1 us before idle fell (plain ngspice on the extracted block, design note 3.13). XHP, a PMOS on en, now holds under at vdd while en is low, so the level is armed when en rises. The kick bench's sense take-over share rose from 0.18, 0.12 and 0.21 to 0.33, 0.24 and 0.27 at typical, slow_cold and fast_hot with the offset (``signoff sim signoff/startup.toml kick --schematic``, limit 0.05 to 0.4).
 
+3.15 Drawn start-up block with the sense offset
+-----------------------------------------------
+
+The five 0.15u/50u offset fingers XSF1 to XSF5 lie in a row of their own under the resistor row. They are stacked at a pitch of 1.2 um with XSF1 on top, and each is joined to the one above it at alternate ends on Metal1. A Metal1 strap joins their gate pads across the fingers, and a substrate tie strip runs under the whole stack, because ties at its ends alone would leave the middle of a finger 25 um from a tie. The row's channel carries sense, en and vss to their risers. XHP follows XH2 at the left end of the PMOS logic row, so the bus of under grows by 1.5 um, and en gets a track above that row. The other rows are drawn as in note 3.13. The first drawing passed DRC and LVS.
+
+The table below gives the checks of ``signoff run signoff/startup.toml --only drc,lvs,pex -j 3`` and ``python3 layout/rules.py build/layout/startup.gds`` on commit 0468175.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, kit deck
+     - no violation
+   * - LVS
+     - 47 devices and 9 ports match
+   * - Area (startup.area_um2)
+     - 5006 um2 (68.0 x 73.6 um), against 4507 um2 in note 3.13
+   * - Extracted wiring (startup.wiring_fF)
+     - 277 fF in all, with 122 fF on vss, 70 fF on en, 42 fF on sense and 7.6 fF on under
+   * - LU.b, worst distance to a substrate tie
+     - 11.6 um (at most 20)
+   * - Wide-metal spacing violations
+     - 0
+   * - Planted fault, one sense-load unit left out
+     - caught by LVS, 21 NMOS in the layout against 22 in the schematic
+   * - Planted fault, kick gates on vss in both views
+     - vref_typical missed, 0.649 V at typical
+
+The planted faults were run on a scratch copy of commit ab25955 with each patch applied, the first by ``make layout`` and ``signoff run signoff/startup.toml --only lvs -j 3``, the second by ``make layout`` and ``signoff sim signoff/vref.toml startup --corner typical --samples 0`` with all three blocks extracted. The kick fault's patch was regenerated for the new floor plan.
+
+en carries 70 fF of wiring, against 24 fF in the drawing of note 3.13, and 37 fF of it is to vss. Magic, run on the offset row alone, gives about 27 fF to the substrate on the fingers' gates and strap. The PCell draws the poly of a 0.15 um wide finger 0.51 um wide.
+
+The table below sets all three blocks extracted beside all three schematic blocks. Both columns come from ``signoff sim signoff/vref.toml startup enable dip droop --samples 0 -j 3`` and ``signoff sim signoff/startup.toml kick --samples 0 -j 3``, with and without ``--schematic``, on commit ab25955. Triples are typical, slow_cold and fast_hot, and the settling row is taken at 0.9 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic blocks
+     - Extracted blocks
+   * - Output voltage (startup)
+     - 0.5386, 0.5705, 0.4987 V
+     - 0.5386, 0.5705, 0.4987 V
+   * - Settling at 0.9 V (startup)
+     - 9.90, 13.33, 5.91 us
+     - 10.11, 13.73, 5.99 us
+   * - Supply current at the corner's supply (startup)
+     - 6.31, 4.23, 8.53 uA
+     - 6.31, 4.23, 8.53 uA
+   * - vref at the kick's release (startup)
+     - 0.281, 0.323, 0.224 V
+     - 0.290, 0.331, 0.234 V
+   * - Output dip, supply falling 1.32 to 0.9 V (droop)
+     - 0.75, 1.28, 0.56 %
+     - 0.85, 1.44, 0.64 %
+   * - Restart after the dip (dip)
+     - 11.8, 14.2, 11.1 us
+     - 11.9, 16.2, 11.2 us
+   * - Off time after en falls (enable)
+     - 0.99, 1.73 us, stopped
+     - 1.01, 1.79, 0.97 us
+   * - Supply current with en low, 1.0 to 1.1 ms (enable)
+     - 0.0095, 0.0002 uA, stopped
+     - 0.0094, 0.0002, 0.188 uA
+   * - Settling after en rises (enable)
+     - 16.4, 25.1 us, stopped
+     - 16.7, 25.5, 13.6 us
+   * - Sense take-over share (kick, row kick_sense)
+     - 0.332, 0.241, 0.266
+     - stopped, 0.254, stopped
+   * - Arming level (kick, row kick_arm)
+     - 0.306, 0.335, 0.256 V
+     - stopped, 0.337 V, stopped
+   * - Hysteresis (kick, row kick_hysteresis)
+     - 123, 73, 140 mV
+     - stopped, 78 mV, stopped
+
+The droop bench completed at every corner in both columns. The schematic enable bench at fast_hot stopped with "Timestep too small" at node vdd at 1.2003 ms, while en rises. The extracted kick bench stopped in the same way at node en, at 78.2 us at typical and 65.7 us at fast_hot, so its three rows were not measured there.
+
+Both kick stops fall in a stretch in which the kick releases and restarts many times, and the schematic block does the same. In plain ngspice runs of the decks that signoff wrote, the schematic kick bench releases the kick 23 times from 68.7 to 87.9 us at typical, 5 times from 86.5 to 91.3 us at slow_cold and 38 times from 48.6 to 73.6 us at fast_hot, all while vgp is still being stepped, and at typical vgp swings between 0.80 and 0.96 V with it. The block of commit a298f25, without the sense offset, releases once at 62.5 us in the same typical deck. The extracted stops depend on small changes on en. With the wiring capacitors from en to vss deleted, the extracted deck at typical completes, and the schematic deck stops at 86.4 us with 200 fF on en in place of its 50 fF (150 fF still completes).
+
 4 Measurement
 =============
 
