@@ -7,6 +7,11 @@
 XIP  enb   en    vdd  vdd  sg13_lv_pmos w=0.5u  l=1u    ng=1
 XIN  enb   en    vss  vss  sg13_lv_nmos w=0.5u  l=1u    ng=1
 
+* enx, en buffered for the offset gates, which would otherwise load en with
+* 0.4 pF and couple the sense node's swing into it
+XBP  enx   enb   vdd  vdd  sg13_lv_pmos w=0.5u  l=1u    ng=1
+XBN  enx   enb   vss  vss  sg13_lv_nmos w=0.5u  l=1u    ng=1
+
 * power-down switches
 XSG  vgp   en    vdd  vdd  sg13_lv_pmos w=1u    l=0.5u  ng=1
 XSA  na    enb   vss  vss  sg13_lv_nmos w=1u    l=1u    ng=1
@@ -47,13 +52,13 @@ XL3  l3   g    vss  vss  sg13_lv_nmos w=4u   l=4u   ng=1
 * sense leg with a copy of M1, a ratio that holds at any current, and a state
 * near 5 nA with vref at 0.28 V then kept the kick off at -40 C. With the
 * offset the leg reads as running only above about a fifth of the unit
-* current. The gates sit on en, so that their tunnelling current stops in
+* current. The gates sit on enx, so that their tunnelling current stops in
 * power-down.
-XSF1 sense en    sf1  vss  sg13_lv_nmos w=0.15u l=50u   ng=1
-XSF2 sf1   en    sf2  vss  sg13_lv_nmos w=0.15u l=50u   ng=1
-XSF3 sf2   en    sf3  vss  sg13_lv_nmos w=0.15u l=50u   ng=1
-XSF4 sf3   en    sf4  vss  sg13_lv_nmos w=0.15u l=50u   ng=1
-XSF5 sf4   en    vss  vss  sg13_lv_nmos w=0.15u l=50u   ng=1
+XSF1 sense enx   sf1  vss  sg13_lv_nmos w=0.15u l=50u   ng=1
+XSF2 sf1   enx   sf2  vss  sg13_lv_nmos w=0.15u l=50u   ng=1
+XSF3 sf2   enx   sf3  vss  sg13_lv_nmos w=0.15u l=50u   ng=1
+XSF4 sf3   enx   sf4  vss  sg13_lv_nmos w=0.15u l=50u   ng=1
+XSF5 sf4   enx   vss  vss  sg13_lv_nmos w=0.15u l=50u   ng=1
 
 * kick into na, 0.34 to 0.98 uA from ss to ff
 XK1  k1   sn   vdd  vdd  sg13_lv_pmos w=0.5u l=10u  ng=1
