@@ -54,7 +54,7 @@ def device(kind, x, y, turn=pya.DTrans.R0, **params):
 taps = []
 risers = {}
 RISERS = ["under", "vss", "vdd", "en", "enb", "vgp", "vcp", "na", "vref", "g",
-          "sense", "sl", "sn", "idle", "kick"]
+          "sense", "sl", "sn", "idle", "kick", "enx"]
 
 # sense, sl, sn and idle are labelled like the ports because benches probe
 # them, and under a layout fault only labelled nets keep their names.
@@ -275,7 +275,7 @@ def offset_row(y):
         if index % 2:
             left, right = right, left
         side = ("above", "above", None) if index == 0 else (None, None, None)
-        mos("nmos", 0.0, y_unit, OFFSET_W, OFFSET_L, left, "en", right, side=side)
+        mos("nmos", 0.0, y_unit, OFFSET_W, OFFSET_L, left, "enx", right, side=side)
         if index:
             x_join = x_right if index % 2 else x_left
             box(METAL[1], x_join - 0.08, y_unit + 0.02, x_join + 0.08, y_unit + OFFSET_PITCH + 0.28)
@@ -335,9 +335,10 @@ def kick_row(y):
     bar(x_switch - JOIN - STRIP, x_switch + STRIP, y, 0.5)
     x = mos("pmos", x_switch, y, 0.5, 1.0, "k2", "enb", "na", side=(None, "above", "below"))
 
-    # vgp switch and the en inverter's PMOS
+    # vgp switch and the PMOS of the en inverter and buffer
     x = mos("pmos", x, y, 1.0, 0.5, "vdd", "en", "vgp", side=("below", "above", "below"))
     x = mos("pmos", x, y, 0.5, 1.0, "vdd", "en", "enb", side=("below", "above", "below"))
+    x = mos("pmos", x, y, 0.5, 1.0, "vdd", "enb", "enx", side=("below", "above", "below"))
     x = well_tie(x, y)
     nwell(x, y, LEG_W)
 
@@ -370,8 +371,9 @@ def nmos_row(y):
     x = series("nmos", x, y, 0.3, 0.13, ["vss", "o3", "o2", "vref"], "idle", gap=0.4)
     x = substrate_tie(x, y)
 
-    # en inverter, power-down switches and the idle inverter
+    # en inverter and buffer, power-down switches and the idle inverter
     x = mos("nmos", x, y, 0.5, 1.0, "vss", "en", "enb")
+    x = mos("nmos", x, y, 0.5, 1.0, "vss", "enb", "enx")
     x = mos("nmos", x, y, 1.0, 1.0, "vss", "enb", "na")
     x = mos("nmos", x, y, 0.5, 1.0, "vss", "enb", "sense")
     x = mos("nmos", x, y, 0.5, 1.0, "vss", "sense", "idle")
@@ -401,11 +403,11 @@ def logic_row(y):
 # ------------------------------------------------------------------------------
 # Floor plan, bottom to top
 # ------------------------------------------------------------------------------
-y = row(0.0, OFFSET_HEIGHT, [], ["sense", "en", "vss"], offset_row)
+y = row(0.0, OFFSET_HEIGHT, [], ["sense", "enx", "vss"], offset_row)
 y = row(y, RM_L + 0.5, [], ["vss", "sense", "sl", "g"], passives)
 y = row(y, 1.0, ["vss"], ["kick", "v1", "vgp"], pulldown_row)
-y = row(y + 1.0, LEG_W, ["vdd", "vgp", "na", "enb", "sense"], ["vdd", "vgp", "vcp", "sn", "en", "enb"], kick_row)
-y = row(y + 1.0, 1.0, ["vss"], ["under", "sn", "vref", "idle", "kick", "enb", "en", "na", "sense"], nmos_row)
+y = row(y + 1.0, LEG_W, ["vdd", "vgp", "na", "enb", "sense", "enx"], ["vdd", "vgp", "vcp", "sn", "en", "enb"], kick_row)
+y = row(y + 1.0, 1.0, ["vss"], ["under", "sn", "vref", "idle", "kick", "enb", "en", "na", "sense", "enx"], nmos_row)
 y = row(y + 1.0, 2.0, ["under", "sn", "idle", "kick"], ["under", "vdd", "vgp", "idle", "sn", "sense", "enb", "en"], logic_row)
 
 # ------------------------------------------------------------------------------
