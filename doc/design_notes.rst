@@ -742,6 +742,8 @@ Both kick stops fall in a stretch in which the kick releases and restarts many t
 
 With the offset gates on en, the extracted kick bench stopped with 'timestep too small' at node en at typical and fast_hot, and 200 fF more on en stopped the schematic run too (design note 3.15). In that bench the kick releases and re-arms many times while the drive steps vgp, 47 times at typical on the schematic, because vgp hangs on 200 kOhm: the vgp pull-down lifts the leg current over the offset's absolute threshold, the release removes the pull-down, and the leg current falls back under it. In the closed loop the OTA holds vgp after the release, and every power-up run of the startup bench at the three corners released exactly once (``signoff sim`` of the startup bench with the start-up block schematic, commit aad4226, sn read from the tables). The offset gates now sit on enx, a buffer of en made from enb, so the sense node's swing no longer couples into the 10 kOhm en input. On the schematic the kick bench then ran to its end at every corner also with 200 fF on en, and its rows kept their figures to four digits. The kick bench keeps its vgp drive and its rows read the first release.
 
+XBP is drawn beside the en inverter's PMOS in the kick row and XBN beside its NMOS in the NMOS logic row. enx replaces en on the offset row's gate strap and has its own riser at the left edge. The first drawing passed DRC and LVS with 49 devices and 9 ports, and the block measures 5377 um2 (71.7 x 75.0 um), 7 % more than in note 3.15, because XBN widens the NMOS logic row by 2.9 um and enx adds a riser and two bus tracks. Of the 295 fF of extracted wiring, en carries 34 fF in place of 70 fF and enx 55 fF, and under keeps 7.7 fF. LU.b stays at 11.6 um, with no wide-metal spacing violation (``signoff run signoff/startup.toml --only drc,lvs,pex -j 3`` and ``python3 layout/rules.py build/layout/startup.gds`` on commit 282a492). With the block extracted, the kick bench ran to its end at slow_cold and fast_hot, but at typical it still stopped with 'timestep too small' at node en at 85.1 us, on a fall of sn in the re-arming stretch (``signoff sim signoff/startup.toml kick --samples 0 -j 3`` on commit 282a492). A plain ngspice copy of that deck completes once the 3.6 fF wiring capacitor from en to vss is deleted.
+
 4 Measurement
 =============
 
