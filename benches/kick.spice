@@ -3,23 +3,25 @@ kick -- start-up kick, its release and its arming level, start-up block alone
 * kick.spice -- kick current, release point and arming level of the start-up block
 * ==============================================================================
 
-* supply, en held high through its source impedance
+* supply, en tied to vdd
 Vsupply vdd 0   {vdd}
-Ren     vdd en  10k
-Cen     en  0   50f
+Ven     en  0   {vdd}
 
 * vcp: the core's cascode-bias diode, fed with the unit current
 Icp     vcp 0   dc 1u
 XCP     vcp vcp vdd vdd sg13_lv_pmos w=1u l=10u ng=1
 
 * vgp: a diode copy of the output leg at the unit current gives the operating
-* level. The drive steps from vdd (all off) down to it over 100 us, through
-* the output resistance of the loop amplifier's second stage.
+* level. The drive steps from vdd (all off) down to it over 100 us through
+* 20 kOhm, so that the kick's own vgp pull-down (0.3 to 0.7 uA) moves vgp by
+* a few millivolts and the leg current follows the drive. Through 200 kOhm
+* the pull-down alone moved vgp by up to 140 mV, and the kick released and
+* re-armed tens of times on the way (design notes, section 3.17).
 Igp     gp  0   dc 1u
 XGP1    gp  gp  vdd vdd sg13_lv_pmos w=5u l=4u ng=1
 XGP2    gp  gp  vdd vdd sg13_lv_pmos w=5u l=4u ng=1
 Bdrive  drive 0 v = v(vdd) - (v(vdd) - v(gp)) * min(1, max(0, (time - 10u) / 100u))
-Rgp     drive vgp 200k
+Rgp     drive vgp 20k
 
 * na: the cascoded mirror leg o1 on vgp and vcp feeds M1's side of the pair
 * as in the core, a copy of M1 on g and a level-shift resistor to g, where half

@@ -19,9 +19,11 @@ Cload   vref 0 10p
 * spread between corners.
 * Where Newton fails, ngspice falls back to a transient operating point of
 * 10 us by default, too short for the self-biased core and the 10 pF load.
-* One millisecond lands on the settled point.
+* One millisecond lands on the settled point. The sources ramp up over its
+* first 100 us, as at a power-up, so that the start-up block takes its own
+* path; with a step of the supply that point lost the time step at slow_cold.
 .control
-optran 1 1 1 1u 1m 0
+optran 1 1 1 1u 1m 100u
 dc vsupply 0.9 0.5 -0.001
 let vsupply = v(supply)
 let vr1 = v(xdut.xcore.ns1)

@@ -192,7 +192,10 @@ def startup_terms(time, en, vref, supply):
 # ------------------------------------------------------------------------------
 # A failed Newton operating point falls back to a transient one, 10 us long
 # by default, which leaves the 10 pF load charging. One millisecond settles it.
-OPTRAN = "optran 1 1 1 1u 1m 0"
+# The sources ramp up over its first 100 us, as at a power-up, so that the
+# start-up block takes its own path; with a step of the supply the point of
+# the dropout sweep at slow_cold and 70 C lost the time step.
+OPTRAN = "optran 1 1 1 1u 1m 100u"
 
 
 def deck(title, body, stimulus, control):

@@ -744,6 +744,11 @@ With the offset gates on en, the extracted kick bench stopped with 'timestep too
 
 XBP is drawn beside the en inverter's PMOS in the kick row and XBN beside its NMOS in the NMOS logic row. enx replaces en on the offset row's gate strap and has its own riser at the left edge. The first drawing passed DRC and LVS with 49 devices and 9 ports, and the block measures 5377 um2 (71.7 x 75.0 um), 7 % more than in note 3.15, because XBN widens the NMOS logic row by 2.9 um and enx adds a riser and two bus tracks. Of the 295 fF of extracted wiring, en carries 34 fF in place of 70 fF and enx 55 fF, and under keeps 7.7 fF. LU.b stays at 11.6 um, with no wide-metal spacing violation (``signoff run signoff/startup.toml --only drc,lvs,pex -j 3`` and ``python3 layout/rules.py build/layout/startup.gds`` on commit 282a492). With the block extracted, the kick bench ran to its end at slow_cold and fast_hot, but at typical it still stopped with 'timestep too small' at node en at 85.1 us, on a fall of sn in the re-arming stretch (``signoff sim signoff/startup.toml kick --samples 0 -j 3`` on commit 282a492). A plain ngspice copy of that deck completes once the 3.6 fF wiring capacitor from en to vss is deleted.
 
+3.17 Kick bench drive through 200 kOhm
+--------------------------------------
+
+With the bench's maximum step cut to 10 ns, the extracted kick bench stopped at typical too, with 'timestep too small' at node en at 69.7 us, and with en tied straight to vdd it stopped at the same instant at node vcp; under mismatch 4 of 30 typical samples stopped (``signoff sim signoff/startup.toml kick --corner typical`` on commit ed96898 with the bench edited). The stops follow from the bench, not from the block. vgp hung on 200 kOhm, so the kick's own vgp pull-down of 0.3 to 0.7 uA moved vgp by up to 140 mV and set the leg current by itself: in the 20 ns run of the same commit at typical the leg current collapsed from 0.52 uA to 21 nA on each release, and idle toggled 43 times. The drive now reaches vgp through 20 kOhm, so the pull-down moves vgp by a few millivolts and the leg current follows the drive, as it follows the OTA in the closed loop; en is tied to vdd by a source and the step is ngspice's own again. The extracted bench then ran to its end at the three corners and in all 60 mismatch samples, idle fell once and sn toggled 3 times at typical (one release, the re-arming on the falling level and the release on the rising one), and the rows read sense share 0.342, 0.255, 0.271, arming level 0.240, 0.304, 0.178 V, 0.175 V in the lowest mismatch sample (fast_hot sample 2), and hysteresis 59.5, 45.3, 65.1 mV (``signoff sim signoff/startup.toml kick -j 4``, extracted block of commit ed96898 with this bench). The figures differ from note 3.15's schematic column because the take-over is now read on a drive that the pull-down no longer moves.
+
 4 Measurement
 =============
 
