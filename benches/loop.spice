@@ -32,11 +32,9 @@ Iprobe 0       vgp dc 0 ac 0
 
 * Where Newton fails, ngspice falls back to a transient operating point of
 * 10 us by default, too short for the self-biased core and the 10 pF load.
-* One millisecond lands on the settled point. The sources ramp up over its
-* first 100 us, as at a power-up, so that the start-up block takes its own
-* path; with a step of the supply that point lost the time step at slow_cold.
+* One millisecond lands on the settled point.
 .control
-optran 1 1 1 1u 1m 100u
+optran 1 1 1 1u 1m 0
 op
 set vr1_value = "$&v(xcore.ns1)"
 

@@ -1,17 +1,20 @@
 minsupply -- lowest supply that holds the output
 * ==============================================================================
-* minsupply.spice -- output against a supply falling from 0.9 V
+* minsupply.spice -- output against a supply falling from 1.32 V
 * ==============================================================================
 .include cells/vref.spice
 
 * swept supply, enable and load
-Vsupply supply 0 dc 0.9
+Vsupply supply 0 dc 1.32
 Rsupply supply vdd 10
 Ren     vdd    en  10k
 Xdut    vdd en vref 0 vref
 Cload   vref 0 10p
 
-.nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.22 v(xdut.vcp)=0.3 v(xdut.vgp)=0.4
+* The sweep starts at the top of the supply range, where the first operating
+* point converges; at 0.9 V and 70 C it did not at slow_cold with the extracted
+* blocks. The figures are read from 0.9 V down.
+.nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.22 v(xdut.vcp)=0.3 v(xdut.vgp)=0.8
 
 .option reltol=1e-4
 
@@ -19,12 +22,10 @@ Cload   vref 0 10p
 * spread between corners.
 * Where Newton fails, ngspice falls back to a transient operating point of
 * 10 us by default, too short for the self-biased core and the 10 pF load.
-* One millisecond lands on the settled point. The sources ramp up over its
-* first 100 us, as at a power-up, so that the start-up block takes its own
-* path; with a step of the supply that point lost the time step at slow_cold.
+* One millisecond lands on the settled point.
 .control
-optran 1 1 1 1u 1m 100u
-dc vsupply 0.9 0.5 -0.001
+optran 1 1 1 1u 1m 0
+dc vsupply 1.32 0.5 -0.001
 let vsupply = v(supply)
 let vr1 = v(xdut.xcore.ns1)
 set wr_vecnames

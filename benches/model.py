@@ -192,10 +192,7 @@ def startup_terms(time, en, vref, supply):
 # ------------------------------------------------------------------------------
 # A failed Newton operating point falls back to a transient one, 10 us long
 # by default, which leaves the 10 pF load charging. One millisecond settles it.
-# The sources ramp up over its first 100 us, as at a power-up, so that the
-# start-up block takes its own path; with a step of the supply the point of
-# the dropout sweep at slow_cold and 70 C lost the time step.
-OPTRAN = "optran 1 1 1 1u 1m 100u"
+OPTRAN = "optran 1 1 1 1u 1m 0"
 
 
 def deck(title, body, stimulus, control):
@@ -285,10 +282,12 @@ def run_sweep(folder):
     return dict(zip(column(table, "temp-sweep"), column(table, "vref")))
 
 
+SUPPLY_GUESS = ".nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.22 v(xdut.vcp)=0.3 v(xdut.vgp)=0.8"
+
+
 def run_supply(folder):
-    body = ".nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.22 v(xdut.vcp)=0.3 v(xdut.vgp)=0.8"
     stimulus = "Vsupply supply 0 dc 1.32\nRsupply supply vdd 10\nRen     vdd    en  10k"
-    table = run_table(folder, "supply", "supply sweep", body, stimulus,
+    table = run_table(folder, "supply", "supply sweep", SUPPLY_GUESS, stimulus,
                       f"dc vsupply {SUPPLY_HIGH} {SUPPLY_FLOOR} -0.001", "vsupply vref vr1")
     if not alive(core_at_supply(table, SUPPLY_LOW)):
         raise ModelError("the core is off at 0.9 V in the supply sweep")
@@ -296,14 +295,16 @@ def run_supply(folder):
 
 
 def run_dropout(folder, celsius):
-    """Minimum supply of the transistors at one temperature, swept as the minsupply bench does."""
+    """Minimum supply of the transistors at one temperature, read as the
+    minsupply bench reads it. The sweep starts at 1.32 V, as the supply deck
+    does: at slow_cold and 70 C the first point at 0.9 V found no operating
+    point, where one at 1.32 V converged at once."""
     name = f"dropout{celsius:+g}"
-    body = ".nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.22 v(xdut.vcp)=0.3 v(xdut.vgp)=0.4"
-    stimulus = (f"Vsupply supply 0 dc {minsupply.MINSUPPLY_TOP:g}\n"
+    stimulus = (f"Vsupply supply 0 dc {SUPPLY_HIGH:g}\n"
                 "Rsupply supply vdd 10\nRen     vdd    en  10k")
     analysis = (f"option temp={celsius:g}\n"
-                f"dc vsupply {minsupply.MINSUPPLY_TOP:g} {SUPPLY_FLOOR:g} {-DROPOUT_STEP:g}")
-    table = run_table(folder, name, f"supply sweep at {celsius:g} C", body, stimulus, analysis,
+                f"dc vsupply {SUPPLY_HIGH:g} {SUPPLY_FLOOR:g} {-DROPOUT_STEP:g}")
+    table = run_table(folder, name, f"supply sweep at {celsius:g} C", SUPPLY_GUESS, stimulus, analysis,
                       "vsupply vref vr1")
     if not alive(core_at_supply(table, minsupply.MINSUPPLY_TOP)):
         raise ModelError(f"the core is off at {minsupply.MINSUPPLY_TOP:g} V in the supply sweep at {celsius:g} C")

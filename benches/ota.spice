@@ -46,11 +46,9 @@ Vdn   drn  0    dc 0 ac -0.5
 * ------------------------------------------------------------------------------
 * Where Newton fails, ngspice falls back to a transient operating point of
 * 10 us by default, too short for the self-biased core and the 10 pF load.
-* One millisecond lands on the settled point. The sources ramp up over its
-* first 100 us, as at a power-up, so that the start-up block takes its own
-* path; with a step of the supply that point lost the time step at slow_cold.
+* One millisecond lands on the settled point.
 .control
-optran 1 1 1 1u 1m 100u
+optran 1 1 1 1u 1m 0
 op
 let vr1_op  = v(xcore.ns1)
 ac dec 20 1 100meg

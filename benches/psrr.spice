@@ -20,14 +20,12 @@ Cload   vref 0 10p
 
 * Where Newton fails, ngspice falls back to a transient operating point of
 * 10 us by default, too short for the self-biased core and the 10 pF load.
-* One millisecond lands on the settled point. The sources ramp up over its
-* first 100 us, as at a power-up, so that the start-up block takes its own
-* path; with a step of the supply that point lost the time step at slow_cold.
+* One millisecond lands on the settled point.
 * The AC analysis solves its own operating point, and at slow_cold a second
 * solve that started from the first one's state lost the time step; reset
 * starts it afresh, as the first.
 .control
-optran 1 1 1 1u 1m 100u
+optran 1 1 1 1u 1m 0
 op
 let vr1_op = v(xdut.xcore.ns1)
 set vr1_value = "$&vr1_op"

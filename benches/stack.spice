@@ -17,14 +17,12 @@ Cload   vref 0 10p
 
 * Where Newton fails, ngspice falls back to a transient operating point of
 * 10 us by default, too short for the self-biased core and the 10 pF load.
-* One millisecond lands on the settled point. The sources ramp up over its
-* first 100 us, as at a power-up, so that the start-up block takes its own
-* path; with a step of the supply that point lost the time step at slow_cold.
+* One millisecond lands on the settled point.
 
 * The tail's saturation voltage is a device probe, so this bench needs the
 * schematic core.
 .control
-optran 1 1 1 1u 1m 100u
+optran 1 1 1 1u 1m 0
 save v(supply) v(xdut.xcore.ns1) @n.xdut.xota.xpt.nsg13_lv_pmos[vds] @n.xdut.xota.xpt.nsg13_lv_pmos[vdss]
 dc vsupply 1.32 0.5 -0.01
 let vsupply = v(supply)
