@@ -1,20 +1,20 @@
 minsupply -- lowest supply that holds the output
 * ==============================================================================
-* minsupply.spice -- output against a supply falling from 1.32 V
+* minsupply.spice -- output against a supply falling from the corner's supply
 * ==============================================================================
 .include cells/vref.spice
 
 * swept supply, enable and load
-Vsupply supply 0 dc 1.32
+Vsupply top    0      dc {vdd}
+Vdrop   supply top    dc 0
 Rsupply supply vdd 10
 Ren     vdd    en  10k
 Xdut    vdd en vref 0 vref
 Cload   vref 0 10p
 
-* The sweep starts at the top of the supply range, where the first operating
-* point converges; at 0.9 V and 70 C it did not at slow_cold with the extracted
-* blocks. The figures are read from 0.9 V down.
-.nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.22 v(xdut.vcp)=0.3 v(xdut.vgp)=0.8
+* Vdrop lowers the supply from the corner's vdd by up to 0.82 V. The figures
+* are read from 0.9 V down.
+.nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.22 v(xdut.vcp)=0.3 v(xdut.vgp)={vdd-0.45}
 
 .option reltol=1e-4
 
@@ -25,7 +25,7 @@ Cload   vref 0 10p
 * One millisecond lands on the settled point.
 .control
 optran 1 1 1 1u 1m 0
-dc vsupply 1.32 0.5 -0.001
+dc vdrop 0 -0.82 -0.001
 let vsupply = v(supply)
 let vr1 = v(xdut.xcore.ns1)
 set wr_vecnames

@@ -1,17 +1,19 @@
 stack -- headroom of the OTA input stack against supply
 * ==============================================================================
-* stack.spice -- OTA tail headroom over a falling supply
+* stack.spice -- OTA tail headroom over a supply falling from the corner's supply
 * ==============================================================================
 .include cells/vref.spice
 
 * swept supply, enable and load
-Vsupply supply 0 dc 1.32
+Vsupply top    0      dc {vdd}
+Vdrop   supply top    dc 0
 Rsupply supply vdd 10
 Ren     vdd    en  10k
 Xdut    vdd en vref 0 vref
 Cload   vref 0 10p
 
-.nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.22 v(xdut.vcp)=0.3 v(xdut.vgp)=0.8
+* Vdrop lowers the supply from the corner's vdd by up to 0.82 V.
+.nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.22 v(xdut.vcp)=0.3 v(xdut.vgp)={vdd-0.45}
 
 .option reltol=1e-4
 
@@ -24,7 +26,7 @@ Cload   vref 0 10p
 .control
 optran 1 1 1 1u 1m 0
 save v(supply) v(xdut.xcore.ns1) @n.xdut.xota.xpt.nsg13_lv_pmos[vds] @n.xdut.xota.xpt.nsg13_lv_pmos[vdss]
-dc vsupply 1.32 0.5 -0.01
+dc vdrop 0 -0.82 -0.01
 let vsupply = v(supply)
 let vr1 = v(xdut.xcore.ns1)
 let tail_vsd = abs(@n.xdut.xota.xpt.nsg13_lv_pmos[vds])

@@ -153,3 +153,50 @@ The built reference, its model and its scripts were reviewed once more before th
      - Minor
      - The README keeps the tables and one line for each open item; the reasons are in the datasheet and the design notes.
      - Not a run.
+
+5 Review of the built reference, the level-shifted pair and the start-up release
+================================================================================
+
+The built reference, with every block drawn and extracted, was reviewed once more, with the plan for the level-shifted PTAT pair, the level-armed start-up release and the curvature correction. Its six serious findings and four minor ones are entered below. U3 concerns the curvature correction, which belongs to later work and is not built, so it has no fix and no run here. Every figure comes from transistors with the core, the OTA and the start-up block extracted, unless the schematic is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result now
+   * - U1
+     - The start-up kick released on the supply ramp's capacitive currents at slow_cold, -40 C and 0.9 V, and the core then crept up from about 0.15 uA; over 200 mismatch samples the settling spanned 18.7 to 44.5 us, and the settle row saw only the nominal sample.
+     - Serious
+     - The kick releases only once the sense leg has taken over from its load and vref has passed an arming level of 0.18 to 0.30 V, with hysteresis; vgp is pulled down through two long NMOS while the kick is on (design notes, sections 3.7 to 3.17).
+     - Project row settle_mismatch (every sample of the start-up mismatch run at 0.9 V, slow_cold and fast_hot, -40 and 85 C, at most 25 us): <<SETTLE_MM>>. The startup bench prints release_share, the core current at the release over its final value, at every corner: <<RELEASE>>. Over 200 samples at slow_cold, -40 C and 0.9 V with seed 7 the settling spans <<MC200>> (runs/startup-mismatch-200.md).
+   * - U2
+     - A weakly inverted M1 removes the curvature that the moderately inverted pair cancelled, so the bow and the fast_hot drift grow.
+     - Serious
+     - The level-shifted pair is kept because every row met before stays met, the stretch rows too; ptat_inversion is closed. The bow is recorded for the curvature correction.
+     - Rows drift, drift_0v8 and drift_100ppm: 48.9, 55.1 and 72.3 ppm/C at 0.9 V and 52.0, 63.5 and 75.1 ppm/C at 0.8 V (typical, slow_cold, fast_hot), against 29.8, 40.6 and 65.6 ppm/C of the diode pair; bow -0.82, -0.79 and -1.09 uV/C^2 (``signoff sim signoff/vref.toml model psrr loop temp line -j 6`` on commit 409154b, runs/temperature-bow.md).
+   * - U3
+     - The curvature correction's current path adds about 0.1 f1 uV/C^2, not 0.26 f1, and an always-on rhigh ratio path loses drift_100ppm at fast_hot.
+     - Serious
+     - None here: the curvature correction is later work and is not built.
+     - Not run.
+   * - U4
+     - The level shift was too small at fast_hot (VDS2 about 3.5 UT) and, in rhigh against a current set by rppd, drifted with the corner.
+     - Serious
+     - RLA and RLB are of R1's material (rppd, twelve 0.5u/25u units each), so Vls is PTAT and tracks R1 at every corner; a = 1/2 and M1 of four 4u/4u fingers (design notes, section 1.6).
+     - The inversion bench prints gm UT / ID, VDS2 in UT, Vls and na at every corner, and the stack bench the OTA input margin: <<INVERSION>>.
+   * - U5
+     - Five times the core gain slows the start-up, and the OTA's unity-gain frequency must fall as much.
+     - Serious
+     - a = 1/2 halves the level-shift resistance and the core gain; the OTA tail is a copy of its bias diode at half the second-stage current; vgp is pulled down while the kick is on.
+     - Row phase_margin: 64.8, 67.9 and 62.0 deg at crossovers of 509, 386 and 591 kHz (commit 409154b, as for U2). Rows settle and settle_mismatch: <<SETTLE>>.
+   * - U6
+     - A level cannot tell half current from full current, and after a supply dip with en tied to vdd the 10 pF holds vref above any arming level, so a level release is bypassed.
+     - Serious
+     - The level arms the release only, near 0.18 to 0.30 V; while the sense leg carries no current the output pull-down empties vref, so the kick re-arms after a dip.
+     - Rows kick_arm, kick_arm_mismatch and kick_hysteresis of signoff/startup.toml: arming level 0.178 to 0.304 V, 0.175 V in the lowest of 60 mismatch samples, hysteresis 45 to 65 mV (design notes, section 3.17). The dip bench restarts the core after a dip to 0.3 V with en tied to vdd: <<DIP>> (runs/crossings.md, section 5).
+
+The four minor findings of the same review are handled as follows. The legs o1 and o2 carry 1.5 I, M2's current and RLB's together, and o3 carries I, two thirds of it (the model's K = 2/3), and row supply_current reads <<IDD>> at typical (at most 8 uA). Rls mismatch enters V(R1) weakly: row mismatch reads <<MISMATCH>> sigma over mean over 30 samples (at most 2 %). The sense leg's ratio was set again, with its load on g: row kick_sense of signoff/startup.toml reads 0.255 to 0.342 of the operating leg current (limit 0.05 to 0.4, ``signoff run signoff/startup.toml`` on commit 5671562). rhigh's flicker noise concerns the curvature correction, which is not built; the noise bench ran on the circuit without it (datasheet, section 4.2).

@@ -16,24 +16,24 @@ module vref_model #(
   parameter real T0_C        = 27.0,
 
   // device terms, fitted per corner; defaults from the typical corner's fit
-  // (benches/model.py, every block extracted); VDD_MIN holds at T0_C, and its
-  // slopes are in V/C and V/C^2
-  parameter real VR1_G0      = 1.4376,
-  parameter real VR1_G1      = 0.1805,
-  parameter real VR1_G2      = 0.2385,
-  parameter real VLS_G0      = 1.3,
-  parameter real VLS_G1      = 0.2,
-  parameter real VLS_G2      = 0.1,
-  parameter real VSG_VX      = 0.3962,
-  parameter real VSG_VSG0    = 0.3801,
-  parameter real VSG_ETA     = 6.153,
-  parameter real LINE_SLOPE  = 0.00125,
+  // (benches/model.py on commit 409154b, every block extracted); VDD_MIN
+  // holds at T0_C, and its slopes are in V/C and V/C^2
+  parameter real VR1_G0      = 1.1557,
+  parameter real VR1_G1      = -0.00056,
+  parameter real VR1_G2      = 0.10846,
+  parameter real VLS_G0      = 1.3027,
+  parameter real VLS_G1      = -0.05218,
+  parameter real VLS_G2      = 0.10267,
+  parameter real VSG_VX      = 0.37141,
+  parameter real VSG_VSG0    = 0.36765,
+  parameter real VSG_ETA     = 6.4864,
+  parameter real LINE_SLOPE  = 0.000887,
   parameter real VDD_FIT     = 1.2,
-  parameter real VDD_MIN     = 0.6651,
-  parameter real VDD_MIN_TC1 = 5.15e-4,
-  parameter real VDD_MIN_TC2 = 3.8e-7,
-  parameter real DELAY_NS    = 1968.0,
-  parameter real TAU_NS      = 2498.0
+  parameter real VDD_MIN     = 0.66908,
+  parameter real VDD_MIN_TC1 = 4.971e-4,
+  parameter real VDD_MIN_TC2 = -4.267e-7,
+  parameter real DELAY_NS    = 5346.0,
+  parameter real TAU_NS      = 2390.0
 ) (
   input  real  vdd,
   input  real  temp_c,
