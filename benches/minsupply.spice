@@ -12,7 +12,7 @@ Ren     vdd    en  10k
 Xdut    vdd en vref 0 vref
 Cload   vref 0 10p
 
-* Vdrop lowers the supply from the corner's vdd by up to 0.82 V. The figures
+* Vdrop lowers the supply from the corner's vdd to 0.5 V. The figures
 * are read from 0.9 V down.
 .nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.22 v(xdut.vcp)=0.3 v(xdut.vgp)={vdd-0.45}
 
@@ -23,9 +23,11 @@ Cload   vref 0 10p
 * Where Newton fails, ngspice falls back to a transient operating point of
 * 10 us by default, too short for the self-biased core and the 10 pF load.
 * One millisecond lands on the settled point.
+.dc vdrop 0 {0.5-vdd} -0.001
+
 .control
 optran 1 1 1 1u 1m 0
-dc vdrop 0 -0.82 -0.001
+run
 let vsupply = v(supply)
 let vr1 = v(xdut.xcore.ns1)
 set wr_vecnames

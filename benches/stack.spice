@@ -12,7 +12,7 @@ Ren     vdd    en  10k
 Xdut    vdd en vref 0 vref
 Cload   vref 0 10p
 
-* Vdrop lowers the supply from the corner's vdd by up to 0.82 V.
+* Vdrop lowers the supply from the corner's vdd to 0.5 V.
 .nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.22 v(xdut.vcp)=0.3 v(xdut.vgp)={vdd-0.45}
 
 .option reltol=1e-4
@@ -23,10 +23,12 @@ Cload   vref 0 10p
 
 * The tail's saturation voltage is a device probe, so this bench needs the
 * schematic core.
+.dc vdrop 0 {0.5-vdd} -0.01
+
 .control
 optran 1 1 1 1u 1m 0
 save v(supply) v(xdut.xcore.ns1) @n.xdut.xota.xpt.nsg13_lv_pmos[vds] @n.xdut.xota.xpt.nsg13_lv_pmos[vdss]
-dc vdrop 0 -0.82 -0.01
+run
 let vsupply = v(supply)
 let vr1 = v(xdut.xcore.ns1)
 let tail_vsd = abs(@n.xdut.xota.xpt.nsg13_lv_pmos[vds])

@@ -5,13 +5,13 @@ Aitlow voltage reference: datasheet
 1 Description
 =============
 
-Aitlow is a MOS-only voltage reference for the always-on domain of a power-management chip on IHP SG13G2. It delivers 0.50 to 0.57 V untrimmed from a 0.9 to 1.32 V supply, drifts by at most 66 ppm/C from -40 to 85 C, and draws 6.1 uA at 1.2 V and 27 C. No junction sits in its signal path, so its output stays within 1 % down to a supply of 0.72 V.
+Aitlow is a MOS-only voltage reference for the always-on domain of a power-management chip on IHP SG13G2. It delivers <<VREF_RANGE>> V untrimmed from a 0.9 to 1.32 V supply, drifts by at most <<DRIFT_MAX>> ppm/C from -40 to 85 C, and draws <<IDD>> uA at 1.2 V and 27 C. No junction sits in its signal path, so its output stays within 1 % down to a supply of <<VMIN_WORST>> V.
 
-The output is the source-gate voltage of a dynamic-threshold PMOS (DTMOS), whose n-well is tied to its gate and which falls with temperature, plus the drop of a PTAT current across the summing resistor RS. The PTAT current comes from two NMOS at a current-density ratio N = 8 with R1 in the source of the sparser one, M2. A two-stage Miller OTA holds the drain nodes na and nb of the pair equal through a low-voltage cascode PMOS mirror, whose third leg feeds the output branch. The output is
+The output is the source-gate voltage of a dynamic-threshold PMOS (DTMOS), whose n-well is tied to its gate and which falls with temperature, plus the drop of a PTAT current across the summing resistor RS. The PTAT current comes from two weakly inverted NMOS at a current-density ratio N = 8 with R1 in the source of the sparser one, M2. M1 and M2 share a gate node g, which sits a level shift Vls below their drains na and nb: each drain reaches g through its own resistor (RLA, RLB) of R1's material, and Ms, a copy of M1, sinks both resistor currents. A two-stage Miller OTA holds na and nb equal through a low-voltage cascode PMOS mirror. The legs o1 and o2 carry 1.5 I, the pair's current and one level-shift current, and the third leg o3 carries I into the output branch. The output is
 
-    vref = VSG,DT + K (RS / R1) V(R1),   K = 1, RS / R1 = 2
+    vref = VSG,DT + K (RS / R1) (V(R1) + (R1 / Rls) Vls),   K = 2/3, RS / R1 = 2.8, R1 / Rls = 250 / 600
 
-where V(R1) is the difference of the two gate-source voltages, 76.9 mV at the typical corner, 0.9 V and 27 C (temp bench of the sign-off run in section 4.1). A start-up block injects a limited current into na at power-up and releases it once the mirror carries current and the output has charged past an arming level of about 0.3 V. With en low it switches every branch off and pulls the output to vss.
+where V(R1) is the difference of the two gate-source voltages, 62.1 mV at the typical corner, 0.9 V and 27 C, and Vls is 70 mV there (temp and inversion benches, sections 4.1 and 4.2). A start-up block injects a limited current into na at power-up and pulls vgp down through a current limit. It releases both once the mirror carries current and the output has charged past an arming level of 0.18 to 0.30 V, and re-arms when the output falls 45 to 65 mV below that level; while the sense leg carries no current it empties the output, so the kick re-arms after a supply dip with en tied to vdd. With en low it switches every branch off and pulls the output to vss.
 
 The diagram below shows the signal flow, with net names as in the netlists.
 
@@ -20,18 +20,19 @@ The diagram below shows the signal flow, with net names as in the netlists.
                          vdd
           +---------------+----------------+------------------+
           |  mirror: three cascoded PMOS legs, gate vgp, cascode gate vcp
-          |   o1 (I)          o2 (I)              o3 (I)      |
+          |   o1 (1.5 I)      o2 (1.5 I)          o3 (I)      |
           +------+---------------+--------------------+-------+
         vgp ^    |               |                    |
-            |    na              nb                   vref ---> output, 10 pF load
-     ota out|    |               |                    |
-            |    M1 (1 unit)     M2 (8 units)         RS (24 rppd units)
-    inn <---+--- na              |                    |
-    inp <----------------------- nb   R1 (12 units)   ns
-    bias <-- na                  |                    DTMOS 80u/2u, own n-well,
+            |    na --RLA-+-RLB--nb                   vref ---> output, 10 pF load
+     ota out|    |        g      |                    |
+            |    M1   Ms (diode) M2 (8 units)         RS (28 rppd units)
+            |    gates of M1, M2 and Ms on g          |
+    inn <---+--- na              |                    ns
+    inp <----------------------- nb   R1 (10 units)   |
+    bias <-- g                   |                    DTMOS 55u/2u, own n-well,
                                 vss                   gate = drain = well = vss
-    startup: en inverter (enb), kick into na, cascoded sense leg on vgp and vcp,
-             arming level on vref, vgp pull-down while kicking,
+    startup: en inverter (enb), kick into na, cascoded sense leg on vgp and vcp
+             with its load on g, arming level on vref, vgp pull-down while kicking,
              power-down switches on vgp, na and vref; the OTA clamps its first
              stage on enb
 
@@ -290,9 +291,9 @@ The curves below were generated by doc/curves.py from ``signoff sim`` runs on co
 6 Layout and area
 =================
 
-Each of the three blocks is drawn by its own KLayout script with the kit's cells, and every binding run simulates the three extracted netlists (capacitance only). The core (layout/core.py) places M1 in the centre of a 3 x 3 array of the eight M2 units inside a ring of dummies, splits the mirror legs and cascodes into halves placed 1 2 3 3 2 1, and builds R1 and RS as one interleaved row of equal rppd units with a dummy at each end. The DTMOS has its own n-well. The OTA (layout/ota.py) draws its input pair in two rows, A B B A over B A A B with dummies, in one n-well tied to the tail, its NMOS mirror load as 1 2 2 1 between dummies, the Miller and feed-forward capacitors as two 38 x 38 um cap_cmim and the nulling resistor as eight straight rppd units. The start-up block (layout/startup.py) keeps the sense leg, a half copy of a mirror leg and its cascode, beside its sense load, a copy of M1, and folds the sense resistor into eight rppd units beside the hold capacitor.
+Each of the three blocks is drawn by its own KLayout script with the kit's cells, and every binding run simulates the three extracted netlists (capacitance only). The core (layout/core.py) places M1 and Ms side by side in the centre of a common-centroid array of the eight M2 units inside a ring of dummies, splits the mirror legs and cascodes into halves placed symmetrically, builds R1 and RS as one interleaved row of equal rppd units with a dummy at each end, and RLA and RLB as one row of narrow units interleaved with each other, with dummies, at the riser end of the resistor row. The DTMOS has its own n-well. The OTA (layout/ota.py) draws its input pair in two rows, A B B A over B A A B with dummies, in one n-well tied to the tail, its NMOS mirror load as 1 2 2 1 between dummies, the Miller and feed-forward capacitors as two cap_cmim and the nulling resistor as straight rppd units. The start-up block (layout/startup.py) draws the kick, the sense leg and its cascode beside the sense load (copies of M1's fingers on g), the arming devices, the offset stack, the logic rows with the enable buffer, and the power-down switches.
 
-The table below gives the checks of ``signoff run signoff/NAME.toml`` on commit 629ef87 (ota, startup) and f8e84b9 (core, with the same cells and layouts), and of ``make rules``. The area is the bounding box that signoff measures for each cell.
+The table below gives the checks of ``signoff run signoff/NAME.toml -j 2`` on commit 5671562, whose cells and layouts are those of the later commits, and of ``make rules``. The area is the bounding box that signoff measures for each cell.
 
 .. list-table::
    :header-rows: 1
@@ -307,27 +308,35 @@ The table below gives the checks of ``signoff run signoff/NAME.toml`` on commit 
      - no violation
      - no violation
    * - LVS
-     - 60 devices, 7 ports
+     - 91 devices, 8 ports
      - 14 devices, 7 ports
-     - 25 devices, 8 ports
+     - 49 devices, 9 ports
    * - Extracted wiring (fF)
-     - 412
-     - 334
-     - 104
+     - 782
+     - 355
+     - 295
    * - LU.b, worst distance to a substrate tie (at most 20 um)
-     - 14.9 um
+     - 17.2 um
      - 17.6 um
-     - 9.0 um
+     - 11.6 um
    * - Wide-metal spacing violations
      - 0
      - 0
      - 0
    * - Area (um2)
-     - 9074
-     - 9020
-     - 2383
+     - 14686
+     - 10195
+     - 5377
+   * - Planted layout fault, caught by LVS
+     - one R1 unit left out
+     - one input-pair finger on the other input
+     - one sense-load unit left out
+   * - Verdict
+     - SIGNOFF PASS
+     - SIGNOFF PASS
+     - SIGNOFF PASS
 
-The three cells add up to 20,477 um2. The blocks are not yet assembled into one macro, so the wiring between them is still an estimate in cells/vref.spice (20 to 40 fF on na, nb, vgp and vcp), and the macro's own area, with that wiring and its ports, is not measured.
+The three cells add up to 30,258 um2, against 20,477 um2 for the diode-connected pair and the first start-up block. The blocks are not yet assembled into one macro, so the wiring between them is still an estimate in cells/vref.spice, and the macro's own area, with that wiring and its ports, is not measured.
 
 .. figure:: figures/core_layout.png
 
@@ -346,9 +355,9 @@ The three cells add up to 20,477 um2. The blocks are not yet assembled into one 
 
 model/vref_model.sv is a real-number SystemVerilog model for chip simulations. Its ports are vdd and temp_c (reals, in V and C), en and the real output vref. It computes
 
-    vref = VSG,DT(T) + K (RS / R1) V(R1)(T) + LINE_SLOPE (vdd - VDD_FIT)
+    vref = VSG,DT(T) + K (RS / R1) (V(R1)(T) + R1_RLS Vls(T)) + LINE_SLOPE (vdd - VDD_FIT)
 
-with V(R1)(T) = UT ln N (G0 + G1 x + G2 x^2), x = (T - T0) / T0, and VSG,DT(T) = VX (1 - T/T0) + VSG0 T/T0 - ETA UT ln(T/T0), temperatures in kelvin and T0 = 300.15 K. N, RS/R1 and K are design constants of the model and are never fitted, so that a slip in a resistor count or a mirror leg shows as model error. vref is 0 V while en is low (an x or z counts as low) or while vdd is under the minimum supply at the present temperature,
+with V(R1)(T) = UT ln N (VR1_G0 + VR1_G1 x + VR1_G2 x^2), Vls(T) = UT ln N (VLS_G0 + VLS_G1 x + VLS_G2 x^2), x = (T - T0) / T0, and VSG,DT(T) = VX (1 - T/T0) + VSG0 T/T0 - ETA UT ln(T/T0), temperatures in kelvin and T0 = 300.15 K. N = 8, RS/R1 = 28/10, K = 2/3 (the output leg over the M2 leg, in mirror units) and R1_RLS = 250/600 (R1 over one level-shift resistor, in squares) are design constants of the model and are never fitted, so that a slip in a resistor count or a mirror leg shows as model error. The equations changed with the circuit in one place only: the level-shifted pair sends the level-shift current through the M2 leg as well, so the PTAT term gained R1_RLS Vls(T), with its own three fitted terms, and K and RS/R1 took the new leg and resistor counts. vref is 0 V while en is low (an x or z counts as low) or while vdd is under the minimum supply at the present temperature,
 
     VDD_MIN(T) = VDD_MIN + VDD_MIN_TC1 (T - T0) + VDD_MIN_TC2 (T - T0)^2
 
@@ -356,7 +365,7 @@ with T and T0 = 27 C in degrees Celsius. After en rises, or vdd comes above VDD_
 
 The model is event-driven. A change of en, vdd or temp_c updates vref at once. Timed updates run only while the output settles. The delay is waited out in one pause and the rise is drawn in 10 ns steps. After ten time constants the output is within 45 ppm of its final value (24 uV at typical), and vref is then set to that value and the steps stop. A settled model therefore wakes the simulator only when an input changes.
 
-The device terms of each corner were fitted by benches/model.py, the model bench of ``signoff run signoff/vref.toml`` on commit 629ef87, with the core, the OTA and the start-up block extracted. It probes V(R1) (net ns1) and VSG,DT (net ns) of the closed-loop circuit at -40, 27 and 85 C, takes the line slope from a supply sweep and the delay and time constant from a transient after en rises, and compares the model with a transistor sweep every 5 C. The dropout law is fitted to the minimum supply of the transistors at -25, 27 and 70 C, each found as the minsupply bench finds it (section 4.2) by a DC sweep from 0.9 V down in 1 mV steps. The table below gives the fitted terms, and the parameter defaults of the model are those of typical.
+The device terms of each corner were fitted by benches/model.py in ``signoff sim signoff/vref.toml model psrr loop temp line -j 6`` on commit 409154b, with the core, the OTA and the start-up block extracted. It probes V(R1) (net ns1), Vls (na less g) and VSG,DT (net ns) of the closed-loop circuit at -40, 27 and 85 C on one temperature sweep, takes the line slope from a supply sweep and the delay and time constant from a transient after en rises, and compares the model with a transistor sweep every 5 C. The dropout law is fitted to the minimum supply of the transistors at -25, 27 and 70 C, each found as the minsupply bench finds it (section 4.2), by a DC sweep from 1.32 V down in 1 mV steps read from 0.9 V down. The table below gives the fitted terms, and the parameter defaults of the model are those of typical.
 
 .. list-table::
    :header-rows: 1
@@ -368,24 +377,29 @@ The device terms of each corner were fitted by benches/model.py, the model bench
      - fast_hot
      - Unit
    * - VR1_G0, VR1_G1, VR1_G2
-     - 1.438, 0.181, 0.238
-     - 1.410, 0.179, 0.255
-     - 1.465, 0.156, 0.090
+     - 1.156, -0.001, 0.108
+     - 1.145, 0.002, 0.117
+     - 1.165, -0.013, 0.047
+     -
+   * - VLS_G0, VLS_G1, VLS_G2
+     - 1.303, -0.052, 0.103
+     - 1.290, -0.044, 0.141
+     - 1.314, -0.102, -0.127
      -
    * - VSG_VX, VSG_VSG0
-     - 0.396, 0.380
-     - 0.431, 0.416
-     - 0.352, 0.343
+     - 0.371, 0.368
+     - 0.408, 0.404
+     - 0.325, 0.331
      - V
    * - VSG_ETA
-     - 6.15
-     - 6.36
-     - 6.29
+     - 6.49
+     - 6.58
+     - 6.71
      -
    * - LINE_SLOPE
-     - 0.00125
-     - 0.00101
-     - 0.00190
+     - 0.00089
+     - 0.00070
+     - 0.00152
      - V/V
    * - VDD_FIT
      - 1.2
@@ -393,34 +407,32 @@ The device terms of each corner were fitted by benches/model.py, the model bench
      - 1.32
      - V
    * - VDD_MIN
-     - 0.6651
-     - 0.6944
-     - 0.6371
+     - 0.6691
+     - 0.6989
+     - 0.6388
      - V
    * - VDD_MIN_TC1
-     - 0.515
-     - 0.429
-     - 0.574
+     - 0.497
+     - 0.451
+     - 0.525
      - mV/C
    * - VDD_MIN_TC2
-     - 0.38
-     - 0.72
-     - -0.06
+     - -0.43
+     - -0.13
+     - -0.72
      - uV/C^2
    * - DELAY_NS, TAU_NS
-     - 1968, 2498
-     - 6503, 3273
-     - 1161, 1996
+     - 5346, 2391
+     - 8520, 4858
+     - 3376, 2060
      - ns
    * - Largest error, -40 to 85 C
-     - 0.32
-     - 0.28
-     - 0.73
+     - 0.67
+     - 0.53
+     - 0.90
      - mV
 
-Fitted on and compared with the schematic blocks instead (``signoff sim signoff/vref.toml model --corner CORNER --schematic`` on commit f0b992c), the largest errors were 0.32, 0.28 and 0.74 mV at typical, slow_cold and fast_hot.
-
-The model's minimum supply is compared with that of the transistors at -40 and 85 C, where the law extrapolates from its fit. The bench measures the model in the same way as the transistors, on supply sweeps of the compiled model from 0.9 V down in 0.1 mV steps. The table below gives both from the runs above. The project row model_dropout of signoff/vref.toml holds the difference to 2 mV.
+The model's minimum supply is compared with that of the transistors at -40 and 85 C, where the law extrapolates from its fit. The bench measures the model in the same way as the transistors, on supply sweeps of the compiled model from 0.9 V down in 0.1 mV steps. The table below gives both from the same runs. The project row model_dropout of signoff/vref.toml holds the difference to 2 mV.
 
 .. list-table::
    :header-rows: 1
@@ -432,29 +444,29 @@ The model's minimum supply is compared with that of the transistors at -40 and 8
      - fast_hot
      - Unit
    * - Transistors at -40 C
-     - 0.6327
-     - 0.6692
-     - 0.5989
+     - 0.6342
+     - 0.6684
+     - 0.6007
      - V
    * - Model at -40 C
-     - 0.6324
-     - 0.6689
-     - 0.5984
+     - 0.6339
+     - 0.6682
+     - 0.6004
      - V
    * - Transistors at 85 C
-     - 0.6956
-     - 0.7211
-     - 0.6693
+     - 0.6961
+     - 0.7243
+     - 0.6661
      - V
    * - Model at 85 C
-     - 0.6963
-     - 0.7217
-     - 0.6703
+     - 0.6965
+     - 0.7247
+     - 0.6669
      - V
    * - Largest difference
-     - 0.67
-     - 0.57
-     - 1.01
+     - 0.36
+     - 0.42
+     - 0.83
      - mV
 
 The testbench model/tb_vref_model.sv checks the model in Icarus (``make model``, 62 checks). Besides the output after enable, supply and temperature changes, it checks the dropout law of two sets of terms 0.5 mV either side of it at -40 and 85 C, and it counts the model's updates. The count must stay unchanged over 200 us of quiet after start-up, after a temperature step (which costs exactly one update), below the dropout and with en low.
@@ -462,12 +474,12 @@ The testbench model/tb_vref_model.sv checks the model in Icarus (``make model``,
 8 Application notes
 ===================
 
-The output is unbuffered. It is driven by a cascoded current source into RS (24 units of 6.5 kOhm, 156 kOhm) and the DTMOS, so its source impedance is at least that of RS, and a DC load current moves vref by its product with that impedance. Load it only with a capacitor or a high-impedance input.
+The output is unbuffered. It is driven by a cascoded current source into RS (28 units of 6.5 kOhm, 182 kOhm) and the DTMOS, so its source impedance is at least that of RS, and a DC load current moves vref by its product with that impedance. Load it only with a capacitor or a high-impedance input.
 
-The output noise is dominated by flicker noise of the mirror and the PTAT pair up to about 10 kHz. A circuit that needs less noise below 10 Hz must filter the output or average it, because 64.8 uV rms in that band is 0.012 % of the output.
+The output noise is dominated by flicker noise of the mirror and the PTAT pair up to about 10 kHz. A circuit that needs less noise below 10 Hz must filter the output or average it (section 4.2).
 
-The output is untrimmed. Mismatch spreads it by 0.79 % (one sigma) at typical, so the process corners and mismatch together span 0.485 to 0.575 V.
+The output is untrimmed. Mismatch spreads it by <<MISMATCH>> (one sigma) at typical, so the process corners and mismatch together span <<SU_MM_RANGE>> V.
 
-At fast_hot the supply current with en low is 0.11 uA, through subthreshold leakage of long NMOS whose gates sit at vss (the OTA second stage, the OTA bias and the vcp sink). The specification sets no limit on it.
+With en low the supply current at fast_hot is <<IDD_OFF_FH>> uA, through subthreshold leakage of long NMOS whose gates sit at vss (the OTA second stage, the OTA bias and the vcp sink). The specification sets no limit on it.
 
-The denser device of the PTAT pair, M1, sits in moderate inversion (gm UT / ID of 0.44 to 0.51), which the plan set out to avoid. Three shorter units each missed the mismatch or the drift row, so the 4u/4u unit is kept, and the item stays open in signoff/pending as ptat_inversion. The output and drift figures above already include its effect.
+After a supply dip with en tied to vdd the start-up block restarts the core once the sense leg has lost its current: a dip from 1.2 V to 0.3 V restarts it, while a dip to 0.6 V does not stop it (dip bench, section 4.2). A user who needs a restart after a shallower brown-out must pulse en low.

@@ -747,7 +747,7 @@ XBP is drawn beside the en inverter's PMOS in the kick row and XBN beside its NM
 3.17 Kick bench drive through 200 kOhm
 --------------------------------------
 
-With the bench's maximum step cut to 10 ns, the extracted kick bench stopped at typical too, with 'timestep too small' at node en at 69.7 us, and with en tied straight to vdd it stopped at the same instant at node vcp; under mismatch 4 of 30 typical samples stopped (``signoff sim signoff/startup.toml kick --corner typical`` on commit ed96898 with the bench edited). The stops follow from the bench, not from the block. vgp hung on 200 kOhm, so the kick's own vgp pull-down of 0.3 to 0.7 uA moved vgp by up to 140 mV and set the leg current by itself: in the 20 ns run of the same commit at typical the leg current collapsed from 0.52 uA to 21 nA on each release, and idle toggled 43 times. The drive now reaches vgp through 20 kOhm, so the pull-down moves vgp by a few millivolts and the leg current follows the drive, as it follows the OTA in the closed loop; en is tied to vdd by a source and the step is ngspice's own again. The extracted bench then ran to its end at the three corners and in all 60 mismatch samples, idle fell once and sn toggled 3 times at typical (one release, the re-arming on the falling level and the release on the rising one), and the rows read sense share 0.342, 0.255, 0.271, arming level 0.240, 0.304, 0.178 V, 0.175 V in the lowest mismatch sample (fast_hot sample 2), and hysteresis 59.5, 45.3, 65.1 mV (``signoff sim signoff/startup.toml kick -j 4``, extracted block of commit ed96898 with this bench). The figures differ from note 3.15's schematic column because the take-over is now read on a drive that the pull-down no longer moves.
+With the bench's maximum step cut to 10 ns, the extracted kick bench stopped at typical too, with 'timestep too small' at node en at 69.7 us, and with en tied straight to vdd it stopped at the same instant at node vcp; under mismatch 4 of 30 typical samples stopped (``signoff sim signoff/startup.toml kick --corner typical`` on commit ed96898 with the bench edited). The stops follow from the bench, not from the block. vgp hung on 200 kOhm, so the kick's own vgp pull-down of 0.3 to 0.7 uA moved vgp by up to 140 mV and set the leg current by itself: in the 20 ns run of the same commit at typical the leg current collapsed from 0.52 uA to 21 nA on each release, and idle toggled 43 times. The drive now reaches vgp through 20 kOhm, so the pull-down moves vgp by a few millivolts and the leg current follows the drive, as it follows the OTA in the closed loop; en is tied to vdd by a source and the step is ngspice's own again. The extracted bench then ran to its end at the three corners and in all 60 mismatch samples, idle fell once and sn toggled 3 times at typical (one release, the re-arming on the falling level and the release on the rising one), and the rows read sense share 0.342, 0.255, 0.271, arming level 0.240, 0.304, 0.178 V, 0.175 V in the lowest mismatch sample (fast_hot sample 2), and hysteresis 59.5, 45.3, 65.1 mV (``signoff sim signoff/startup.toml kick -j 4`` on the bench of commit 5671562, and ``signoff run signoff/startup.toml -j 2`` on that commit, which ended in SIGNOFF PASS with the same figures). The figures differ from note 3.15's schematic column because the take-over is now read on a drive that the pull-down no longer moves.
 
 4 Measurement
 =============
@@ -853,3 +853,8 @@ With all three blocks extracted, Newton's method, gmin stepping and source stepp
 In CI on commit ed96898, with the start-up block's enable buffer drawn, two runs at slow_cold gave no value. The psrr bench's AC analysis solved its own operating point after the bench's op had settled by the 1 ms transient, and that second transient point, started from the first one's state, lost the time step with every node at NaN. The model bench's dropout sweep at 70 C lost the time step in its first transient point, with the supply stepped to 0.9 V. Plain ngspice copies of both decks reproduced each stop.
 
 The first repair ramped the sources over the first 100 us of the transient point (``optran 1 1 1 1u 1m 100u``). The dropout deck's op then settled at vref 0.5705 V, but ngspice keeps the ramp on in the analyses that follow, so every DC sweep after it solved with its sources at 0: ``signoff run signoff/vref.toml -j 6`` on commit 5671562 printed only i_core_ua 5.6e-23 uA in the temp bench at every corner and failed rows drift, line, psrr, phase_margin and the model rows. The ramp was taken out again. The psrr bench now resets the circuit before its AC analysis, so that the second point is solved from the start like the first, and it reads vref's guess from the output node, where an inner name that does not exist had left it ignored. The model bench's dropout sweeps and the minsupply bench start at 1.32 V, as the model's supply sweep does, and the figures are read from 0.9 V down: at slow_cold and 70 C the operating point at 1.32 V converged at once by Newton's method (vref 0.5710 V), where gmin stepping, source stepping and the transient point all failed at 0.9 V, also from guesses within a few millivolts of the live point. With these changes ``signoff sim signoff/vref.toml model psrr loop temp line -j 6`` on commit 409154b, all blocks extracted, met every row of those benches at the three corners: psrr 62.1, 59.5 and 58.4 dB, phase margin 64.8, 68.0 and 62.0 deg, model error 0.67, 0.53 and 0.90 mV and dropout error 0.36, 0.42 and 0.83 mV at typical, slow_cold and fast_hot.
+
+7.3 Benches that sweep their own supply
+---------------------------------------
+
+``signoff sim signoff/vref.toml minsupply noise enable pulldown dip`` and ``signoff sim signoff/vref.toml inversion stack --schematic`` on commit 409154b stopped before any simulation with 'the deck of bench minsupply (stack) never uses {vdd}, which this row or its corners set', and ``signoff sim runs/crossings.toml`` stopped in the same way on the droop bench. The two design benches had started their sweeps at a fixed supply and have no row whose reason could say so. They now start at the corner's vdd and lower the supply to 0.5 V, as before, through a second source, Vdrop, swept by a ``.dc`` card from 0 to {0.5-vdd}; so at every sign-off corner the sweep still passes 0.9 V, where minsupply takes its reference and stack its margin. A first version swept Vdrop by a fixed 0.82 V and lost the time step at slow_cold at a supply of 0.42 V, far below the dropout. The crossings configuration gained the droop row of the sign-off configuration (dip at most 2 %), whose reason says that the bench drives its own supply.
