@@ -5,13 +5,13 @@ Aitlow voltage reference: datasheet
 1 Description
 =============
 
-Aitlow is a MOS-only voltage reference for the always-on domain of a power-management chip on IHP SG13G2. It delivers <<VREF_RANGE>> V untrimmed from a 0.9 to 1.32 V supply, drifts by at most <<DRIFT_MAX>> ppm/C from -40 to 85 C, and draws <<IDD>> uA at 1.2 V and 27 C. No junction sits in its signal path, so its output stays within 1 % down to a supply of <<VMIN_WORST>> V.
+Aitlow is a MOS-only voltage reference for the always-on domain of a power-management chip on IHP SG13G2. It delivers <<VREF_RANGE>> V untrimmed from a 0.9 to 1.32 V supply, drifts by at most 73 ppm/C from -40 to 85 C, and draws <<IDD>> uA at 1.2 V and 27 C. No junction sits in its signal path, so its output stays within 1 % down to a supply of 0.73 V at every corner and temperature (0.724 V at slow_cold and 85 C, section 4.2).
 
 The output is the source-gate voltage of a dynamic-threshold PMOS (DTMOS), whose n-well is tied to its gate and which falls with temperature, plus the drop of a PTAT current across the summing resistor RS. The PTAT current comes from two weakly inverted NMOS at a current-density ratio N = 8 with R1 in the source of the sparser one, M2. M1 and M2 share a gate node g, which sits a level shift Vls below their drains na and nb: each drain reaches g through its own resistor (RLA, RLB) of R1's material, and Ms, a copy of M1, sinks both resistor currents. A two-stage Miller OTA holds na and nb equal through a low-voltage cascode PMOS mirror. The legs o1 and o2 carry 1.5 I, the pair's current and one level-shift current, and the third leg o3 carries I into the output branch. The output is
 
     vref = VSG,DT + K (RS / R1) (V(R1) + (R1 / Rls) Vls),   K = 2/3, RS / R1 = 2.8, R1 / Rls = 250 / 600
 
-where V(R1) is the difference of the two gate-source voltages, 62.1 mV at the typical corner, 0.9 V and 27 C, and Vls is 70 mV there (temp and inversion benches, sections 4.1 and 4.2). A start-up block injects a limited current into na at power-up and pulls vgp down through a current limit. It releases both once the mirror carries current and the output has charged past an arming level of 0.18 to 0.30 V, and re-arms when the output falls 45 to 65 mV below that level; while the sense leg carries no current it empties the output, so the kick re-arms after a supply dip with en tied to vdd. With en low it switches every branch off and pulls the output to vss.
+where V(R1) is the difference of the two gate-source voltages, 62.1 mV at the typical corner, 0.9 V and 27 C, and Vls is 70.1 mV there (temp bench with all blocks extracted, and inversion bench on the schematic, ``signoff sim signoff/vref.toml inversion stack --schematic -j 2`` on commit b9654f3). A start-up block injects a limited current into na at power-up and pulls vgp down through a current limit. It releases both once the mirror carries current and the output has charged past an arming level of 0.18 to 0.30 V, and re-arms when the output falls 45 to 65 mV below that level; while the sense leg carries no current it empties the output, so the kick re-arms after a supply dip with en tied to vdd. With en low it switches every branch off and pulls the output to vss.
 
 The diagram below shows the signal flow, with net names as in the netlists.
 
@@ -191,7 +191,7 @@ The mismatch rows ran 30 samples with fixed seeds in the same run, as given in t
 4.2 Figures without a limit
 ---------------------------
 
-The specification asks the datasheet for the minimum operating supply, the output noise and the area, and a user also needs the behaviour with en low. The figures in the table below come from the design benches minsupply, noise, enable and pulldown, each run by ``signoff sim signoff/vref.toml BENCH --corner CORNER`` on commit f8e84b9 with the core, the OTA and the start-up block extracted. runs/datasheet-benches.md gives every command.
+The specification asks the datasheet for the minimum operating supply, the output noise and the area, and a user also needs the behaviour with en low and after a supply dip. The figures in the table below come from the design benches minsupply, noise, enable, pulldown and dip, run by ``signoff sim signoff/vref.toml minsupply noise enable pulldown dip -j 2`` on commit 52cb626 and, for minsupply, ``signoff sim signoff/vref.toml minsupply -j 3`` on commit b9654f3, with the core, the OTA and the start-up block extracted. The minimum supply at -40 and 85 C is the transistors' figure of the model bench (``signoff sim signoff/vref.toml model psrr loop temp line -j 6`` on commit 409154b), which finds it in the same way. runs/datasheet-benches.md gives every command.
 
 .. list-table::
    :header-rows: 1
@@ -202,35 +202,40 @@ The specification asks the datasheet for the minimum operating supply, the outpu
      - slow_cold
      - fast_hot
      - Unit
-   * - Minimum operating supply at -40 C
-     - 0.633
+   * - Minimum operating supply at the corner's temperature (27, -40, 85 C)
      - 0.669
-     - 0.599
+     - 0.668
+     - 0.666
+     - V
+   * - Minimum operating supply at -40 C
+     - 0.634
+     - 0.668
+     - 0.601
      - V
    * - Minimum operating supply at 85 C
      - 0.696
-     - 0.721
-     - 0.669
+     - 0.724
+     - 0.666
      - V
    * - Output noise, 0.1 to 10 Hz
-     - 64.8
-     - 56.8
-     - 72.3
+     - 70.9
+     - 63.8
+     - 77.7
      - uV rms
    * - Output noise, 10 Hz to 100 kHz
-     - 125
-     - 111
-     - 140
+     - 143
+     - 129
+     - 158
      - uV rms
    * - Noise density at 1 kHz
-     - 1.01
-     - 0.89
      - 1.12
+     - 1.01
+     - 1.22
      - uV/sqrt(Hz)
    * - Supply current with en low
-     - 0.0056
+     - 0.0097
      - 0.0002
-     - 0.109
+     - 0.191
      - uA
    * - Output with en low
      - under 0.01
@@ -238,22 +243,27 @@ The specification asks the datasheet for the minimum operating supply, the outpu
      - under 0.01
      - mV
    * - Settling to 1 % after en rises
-     - 12.5
-     - 19.4
-     - 10.2
+     - 16.7
+     - 25.5
+     - 13.6
      - us
    * - Output below 10 mV after en falls
      - 1.01
-     - 1.76
-     - 0.98
+     - 1.80
+     - 0.97
      - us
    * - Output shift by the leakage of the off pull-down, en high
-     - 0.13
-     - 0.001
-     - 11.4
+     - 0.16
+     - 0.00
+     - 13.2
      - uV
+   * - Restart after a supply dip to 0.3 V for 200 us, en tied to vdd
+     - 11.9
+     - 16.2
+     - 11.2
+     - us
 
-The minimum operating supply is the highest supply below 0.9 V at which vref leaves a band of 1 % around its value at 0.9 V, found by a DC sweep in 1 mV steps at the corner's process and passives. A slow transient ramp at slow_cold and 85 C gave the same edge within 0.3 mV on the earlier circuit (runs/datasheet-benches.md, section 1.1). The noise comes from ``.noise`` with the 10 pF load. The rppd resistors, whose noise the bench checks before it quotes a figure, make 6.6 to 6.7 % of the noise power from 10 Hz to 100 kHz, and flicker noise of the transistors makes about half of it. The power-down current is the average from 1.0 to 1.1 ms after en falls. The output pull-down is three minimum-length lv NMOS in series, and its leakage with en high is measured by the pulldown bench, which powers two equal references and adds one more off stack to one of them. The difference of their outputs is the shift that one stack causes (68 pA of leakage into about 170 kOhm at fast_hot). The stack's own mismatch was not simulated in that bench.
+The minimum operating supply is the highest supply below 0.9 V at which vref leaves a band of 1 % around its value at 0.9 V, found by a DC sweep in 1 mV steps from the corner's supply (1.32 V in the model bench) down to 0.5 V at the corner's process and passives. The noise comes from ``.noise`` with the 10 pF load. The rppd resistors, whose noise the bench checks before it quotes a figure, make 10.3 to 10.6 % of the noise power from 10 Hz to 100 kHz, and flicker noise of the transistors makes most of the rest. The power-down current is the average from 1.0 to 1.1 ms after en falls. The output pull-down is three minimum-length lv NMOS in series, and its leakage with en high is measured by the pulldown bench, which powers two equal references and adds one more off stack to one of them. The difference of their outputs is the shift that one stack causes (68 pA of leakage into about 194 kOhm at fast_hot). The stack's own mismatch was not simulated in that bench. The dip bench lowers the supply from the corner's vdd to 0.3 V and back with en tied to vdd through 10 kOhm; restart_us is the settling time of vref counted from the end of the dip at 310 us, when the output still held 0.275 V at typical, and the core's current fell to 10 % of its settled value during the dip. A dip to 0.6 V does not stop the core (runs/crossings.md, section 5).
 
 5 Curves
 ========
@@ -480,6 +490,6 @@ The output noise is dominated by flicker noise of the mirror and the PTAT pair u
 
 The output is untrimmed. Mismatch spreads it by <<MISMATCH>> (one sigma) at typical, so the process corners and mismatch together span <<SU_MM_RANGE>> V.
 
-With en low the supply current at fast_hot is <<IDD_OFF_FH>> uA, through subthreshold leakage of long NMOS whose gates sit at vss (the OTA second stage, the OTA bias and the vcp sink). The specification sets no limit on it.
+With en low the supply current at fast_hot is 0.19 uA, through subthreshold leakage of long NMOS whose gates sit at vss (the OTA second stage, the OTA bias and the vcp sink). The specification sets no limit on it.
 
 After a supply dip with en tied to vdd the start-up block restarts the core once the sense leg has lost its current: a dip from 1.2 V to 0.3 V restarts it, while a dip to 0.6 V does not stop it (dip bench, section 4.2). A user who needs a restart after a shallower brown-out must pulse en low.

@@ -484,6 +484,12 @@ The table below gives the checks of ``signoff run signoff/ota.toml --only drc,lv
 
 With only the OTA drawn (build/scratch_ota.toml, note 1.8, on commit 8a2e252), the loop gave a phase margin of 71.3 and 68.4 deg at typical and fast_hot (72.1 and 69.0 deg on the schematic) and settling at slow_cold of 43.5 us (30.9 us on the schematic). Its loop bench at slow_cold settled at the zero-current point (note 1.8).
 
+2.11 ota bench at the cold crossings
+------------------------------------
+
+The ota bench closes the loop at DC through inductors, so its operating point has more than one solution. With the level-shifted core and every block extracted it settled at a wrong one at the crossings ss -40 C 0.9 V bcs, sf -40 C 0.9 V and fs -40 C 0.9 V (a_1khz 0.011, 0.22 and 1.22), while the loop bench gave 61.2, 64.1 and 64.2 deg there and the ota_gain bench 680, 646 and 652 at 1 kHz (``signoff sim runs/crossings.toml startup temp loop ota enable droop dip ota_gain kick -j 4`` on commit 52cb626). The bench's guesses (design notes, section 2.9) were set for the diode-connected pair; they were not set again for the level-shifted pair, and the bench stands in signoff/pending as ota_bench_cold_crossings. At the three sign-off corners it is not judged by any row.
+
+
 3 Start-up
 ==========
 
@@ -748,6 +754,12 @@ XBP is drawn beside the en inverter's PMOS in the kick row and XBN beside its NM
 --------------------------------------
 
 With the bench's maximum step cut to 10 ns, the extracted kick bench stopped at typical too, with 'timestep too small' at node en at 69.7 us, and with en tied straight to vdd it stopped at the same instant at node vcp; under mismatch 4 of 30 typical samples stopped (``signoff sim signoff/startup.toml kick --corner typical`` on commit ed96898 with the bench edited). The stops follow from the bench, not from the block. vgp hung on 200 kOhm, so the kick's own vgp pull-down of 0.3 to 0.7 uA moved vgp by up to 140 mV and set the leg current by itself: in the 20 ns run of the same commit at typical the leg current collapsed from 0.52 uA to 21 nA on each release, and idle toggled 43 times. The drive now reaches vgp through 20 kOhm, so the pull-down moves vgp by a few millivolts and the leg current follows the drive, as it follows the OTA in the closed loop; en is tied to vdd by a source and the step is ngspice's own again. The extracted bench then ran to its end at the three corners and in all 60 mismatch samples, idle fell once and sn toggled 3 times at typical (one release, the re-arming on the falling level and the release on the rising one), and the rows read sense share 0.342, 0.255, 0.271, arming level 0.240, 0.304, 0.178 V, 0.175 V in the lowest mismatch sample (fast_hot sample 2), and hysteresis 59.5, 45.3, 65.1 mV (``signoff sim signoff/startup.toml kick -j 4`` on the bench of commit 5671562, and ``signoff run signoff/startup.toml -j 2`` on that commit, which ended in SIGNOFF PASS with the same figures). The figures differ from note 3.15's schematic column because the take-over is now read on a drive that the pull-down no longer moves.
+
+3.18 Sense take-over share at the ss, cold, high-supply crossing
+----------------------------------------------------------------
+
+At the crossing ss, -40 C, 1.32 V, passives bcs, the kick bench reads a sense take-over share of 0.514, above the 0.4 of row kick_sense, which signoff/startup.toml judges at the three sign-off corners (0.255 to 0.342 there). The kick's PMOS source carries 1.12 uA at that supply, against 0.34 uA at slow_cold's 0.9 V, and the sense leg takes over once the mirror carries a fixed share of the kick, so the share grows with the supply at ss and -40 C. The closed-loop power-up at the same crossing released the kick at 1.43 times the final core current and settled in 7.75 us, so a running core still releases the kick, with 1.9 times margin in place of the row's 2.5 (``signoff sim runs/crossings.toml startup temp loop ota enable droop dip ota_gain kick -j 4`` on commit 52cb626, Crossings of the voltage reference, section 4). Not repaired: a kick whose strength does not follow the supply would remove the cause, and the figure stands in signoff/pending as kick_sense_crossing.
+
 
 4 Measurement
 =============

@@ -187,7 +187,7 @@ The built reference, with every block drawn and extracted, was reviewed once mor
      - The level shift was too small at fast_hot (VDS2 about 3.5 UT) and, in rhigh against a current set by rppd, drifted with the corner.
      - Serious
      - RLA and RLB are of R1's material (rppd, twelve 0.5u/25u units each), so Vls is PTAT and tracks R1 at every corner; a = 1/2 and M1 of four 4u/4u fingers (design notes, section 1.6).
-     - The inversion bench prints gm UT / ID, VDS2 in UT, Vls and na at every corner, and the stack bench the OTA input margin: <<INVERSION>>.
+     - The inversion bench prints gm UT / ID, VDS2 in UT, Vls and na at every corner, and the stack bench the OTA input margin: with the schematic blocks (``signoff sim signoff/vref.toml inversion stack --schematic -j 2`` on commit b9654f3) gm UT / ID of M1 is 0.662, 0.685 and 0.633 and of the least M2 unit 0.799, 0.802 and 0.790, VDS2 is 7.73, 13.6 and 4.25 UT, Vls 70.1, 54.6 and 82.7 mV and na 262, 321 and 207 mV at typical, slow_cold and fast_hot, and the OTA tail keeps 112 mV of margin at slow_cold and 0.9 V (at least 55 mV). The two benches probe devices, so they run on the schematic.
    * - U5
      - Five times the core gain slows the start-up, and the OTA's unity-gain frequency must fall as much.
      - Serious
@@ -197,6 +197,6 @@ The built reference, with every block drawn and extracted, was reviewed once mor
      - A level cannot tell half current from full current, and after a supply dip with en tied to vdd the 10 pF holds vref above any arming level, so a level release is bypassed.
      - Serious
      - The level arms the release only, near 0.18 to 0.30 V; while the sense leg carries no current the output pull-down empties vref, so the kick re-arms after a dip.
-     - Rows kick_arm, kick_arm_mismatch and kick_hysteresis of signoff/startup.toml: arming level 0.178 to 0.304 V, 0.175 V in the lowest of 60 mismatch samples, hysteresis 45 to 65 mV (design notes, section 3.17). The dip bench restarts the core after a dip to 0.3 V with en tied to vdd: <<DIP>> (runs/crossings.md, section 5).
+     - Rows kick_arm, kick_arm_mismatch and kick_hysteresis of signoff/startup.toml: arming level 0.178 to 0.304 V, 0.175 V in the lowest of 60 mismatch samples, hysteresis 45 to 65 mV (design notes, section 3.17). The dip bench restarts the core after a dip to 0.3 V with en tied to vdd: the core restarted in 11.9, 16.2 and 11.2 us at typical, slow_cold and fast_hot (``signoff sim signoff/vref.toml minsupply noise enable pulldown dip -j 2`` on commit 52cb626) and in 11.5 to 16.2 us at the eight crossings, while a dip to 0.6 V did not stop it (runs/crossings.md, section 5).
 
 The four minor findings of the same review are handled as follows. The legs o1 and o2 carry 1.5 I, M2's current and RLB's together, and o3 carries I, two thirds of it (the model's K = 2/3), and row supply_current reads <<IDD>> at typical (at most 8 uA). Rls mismatch enters V(R1) weakly: row mismatch reads <<MISMATCH>> sigma over mean over 30 samples (at most 2 %). The sense leg's ratio was set again, with its load on g: row kick_sense of signoff/startup.toml reads 0.255 to 0.342 of the operating leg current (limit 0.05 to 0.4, ``signoff run signoff/startup.toml`` on commit 5671562). rhigh's flicker noise concerns the curvature correction, which is not built; the noise bench ran on the circuit without it (datasheet, section 4.2).

@@ -55,7 +55,7 @@ Each drawn block is judged by its own configuration, and the core configuration 
 | Planted layout fault | one R1 unit left out, caught by LVS | one input-pair finger on the other input, caught by LVS | one sense-load unit left out, caught by LVS |
 | Verdict | SIGNOFF PASS | SIGNOFF PASS | SIGNOFF PASS |
 
-<<VREF_VERDICT>> The item ptat_inversion, M1 of the diode-connected pair in moderate inversion, is closed by the level-shifted pair, whose M1 reads gm UT / ID of <<GM_M1>> on the schematic (inversion bench, design notes, section 1.6).
+<<VREF_VERDICT>> The item ptat_inversion, M1 of the diode-connected pair in moderate inversion, is closed by the level-shifted pair, whose M1 reads gm UT / ID of 0.633 at worst (fast_hot), with VDS2 of 4.25 UT there, on the schematic (``signoff sim signoff/vref.toml inversion stack --schematic -j 2`` on commit b9654f3; design notes, section 1.6).
 
 The datasheet (doc/datasheet.rst) gives the figures that no row limits, the curves and the area. runs/crossings.md records the eight crossings, runs/startup-mismatch-200.md the 200-sample start-up run at slow_cold, and runs/temperature-bow.md the drift and bow at each corner, all run once outside CI with every block extracted.
 

@@ -1,10 +1,28 @@
 # Datasheet benches of the voltage reference
 
-The datasheet reports figures that no row of the specification limits: the minimum operating supply, the output noise, and the behaviour with en low. They come from the design benches minsupply, noise, enable and pulldown of signoff/vref.toml, each run with `signoff sim` at the sign-off corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 0.9 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Section 0 gives the runs behind the datasheet, with the core, the OTA and the start-up block extracted from their drawn layouts. Sections 1 to 4 keep the earlier runs, made on commit 7fc1ead unless a table names another, with the core extracted and the OTA and the start-up block as schematic. They also describe how each bench works.
+The datasheet reports figures that no row of the specification limits: the minimum operating supply, the output noise, and the behaviour with en low. They come from the design benches minsupply, noise, enable and pulldown of signoff/vref.toml, each run with `signoff sim` at the sign-off corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 0.9 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The first section gives the runs behind the datasheet, with the level-shifted PTAT pair and every block extracted; it also adds the dip bench. Section 0 keeps the runs of the diode-connected pair with every block extracted, and sections 1 to 4 the earlier runs, made on commit 7fc1ead unless a table names another, with the core extracted and the OTA and the start-up block as schematic. They also describe how each bench works.
 
 Each bench also prints the core current (i_core_ua) from the voltage across R1 (78 kOhm), and its script voids every other figure when that current is below 0.1 uA. The core was alive in every run below.
 
-## 0 Runs with every block extracted
+## Runs of the level-shifted reference
+
+The datasheet's figures come from the runs below, with the level-shifted PTAT pair and the level-armed start-up block, and with the core, the OTA and the start-up block extracted from their drawn layouts (capacitance only). Every figure is rounded to three or four digits and was copied from the lines that the runs printed.
+
+`signoff sim signoff/vref.toml minsupply noise enable pulldown dip -j 2` on commit 52cb626 (minsupply stopped there at slow_cold, design notes, section 7.3), and `signoff sim signoff/vref.toml minsupply -j 3` on commit b9654f3:
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| minsupply: vref_0v9 (V), vdd_min_v (V) at the corner's temperature | 0.5384, 0.669 | 0.5705, 0.668 | 0.4980, 0.666 |
+| noise: noise_lf_uv, noise_hf_uv (uV rms), noise_1k_nv (nV/sqrt(Hz)), rppd_share_pct (%) | 70.9, 143.0, 1117, 10.5 | 63.8, 128.7, 1008, 10.3 | 77.7, 158.0, 1223, 10.6 |
+| enable: idd_off1_ua, idd_off2_ua | 0.0122, 0.00972 | 0.00297, 0.000245 | 0.191, 0.191 |
+| enable: vref_off_mv, off_us, vref_on (V), settle_on_us | 0.00013, 1.01, 0.5386, 16.7 | 0.00001, 1.80, 0.5705, 25.5 | 0.0043, 0.97, 0.4987, 13.6 |
+| pulldown: shift_uv, leak_pa, r_out_kohm | 0.160, 0.712, 225 | -0.011, 0.0039, (not meaningful at 4 fA) | 13.2, 68.0, 194 |
+| dip to 0.3 V: vref_held (V), core_share_dip, restart_us | 0.2748, 0.101, 11.9 | 0.3016, 0.00103, 16.2 | 0.2670, 0.435, 11.2 |
+| i_core_ua of every run | 0.956 | 0.739 | 1.15 |
+
+The minimum supply at -40 and 85 C at each corner is the transistors' figure of the model bench, `signoff sim signoff/vref.toml model psrr loop temp line -j 6` on commit 409154b, which sweeps the supply from 1.32 V down in 1 mV steps and reads it as the minsupply bench does: 0.6342 and 0.6961 V at typical, 0.6684 and 0.7243 V at slow_cold, 0.6007 and 0.6661 V at fast_hot.
+
+## 0 Earlier runs with every block extracted (diode-connected pair)
 
 Every run in the tables below was made on commit f8e84b9, with `-j 1` added to the command given, and every figure is rounded to three or four digits.
 
