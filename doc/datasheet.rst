@@ -5,7 +5,7 @@ Aitlow voltage reference: datasheet
 1 Description
 =============
 
-Aitlow is a MOS-only voltage reference for the always-on domain of a power-management chip on IHP SG13G2. It delivers <<VREF_RANGE>> V untrimmed from a 0.9 to 1.32 V supply, drifts by at most 73 ppm/C from -40 to 85 C, and draws <<IDD>> uA at 1.2 V and 27 C. No junction sits in its signal path, so its output stays within 1 % down to a supply of 0.73 V at every corner and temperature (0.724 V at slow_cold and 85 C, section 4.2).
+Aitlow is a MOS-only voltage reference for the always-on domain of a power-management chip on IHP SG13G2. It delivers 0.50 to 0.57 V untrimmed from a 0.9 to 1.32 V supply, drifts by at most 73 ppm/C from -40 to 85 C, and draws 6.3 uA at 1.2 V and 27 C. No junction sits in its signal path, so its output stays within 1 % down to a supply of 0.73 V at every corner and temperature (0.724 V at slow_cold and 85 C, section 4.2).
 
 The output is the source-gate voltage of a dynamic-threshold PMOS (DTMOS), whose n-well is tied to its gate and which falls with temperature, plus the drop of a PTAT current across the summing resistor RS. The PTAT current comes from two weakly inverted NMOS at a current-density ratio N = 8 with R1 in the source of the sparser one, M2. M1 and M2 share a gate node g, which sits a level shift Vls below their drains na and nb: each drain reaches g through its own resistor (RLA, RLB) of R1's material, and Ms, a copy of M1, sinks both resistor currents. A two-stage Miller OTA holds na and nb equal through a low-voltage cascode PMOS mirror. The legs o1 and o2 carry 1.5 I, the pair's current and one level-shift current, and the third leg o3 carries I into the output branch. The output is
 
@@ -93,7 +93,7 @@ The reference is specified under the conditions in the table below. The three si
 4.1 Rows of the specification
 -----------------------------
 
-The table below gives each row of the specification at the three corners. Every figure comes from transistors with the core, the OTA and the start-up block extracted from their drawn layouts (capacitance only), made by ``signoff run signoff/vref.toml`` on commit 629ef87 (runs/signoff-table.md). The model rows compare the real-number model with the same circuit. The supply current at slow_cold and fast_hot is the idd_ua figure of the same run's startup bench at the corner's own supply, which no row limits.
+The table below gives each row of the specification at the three corners. Every figure comes from transistors with the core, the OTA and the start-up block extracted from their drawn layouts (capacitance only), made by ``signoff run signoff/vref.toml`` in the CI run of commit b9654f3 (record Sign-off tables). The model rows compare the real-number model with the same circuit. The supply current at slow_cold and fast_hot is the idd_ua figure of the same run's startup bench at the corner's own supply, which no row limits.
 
 .. list-table::
    :header-rows: 1
@@ -107,72 +107,72 @@ The table below gives each row of the specification at the three corners. Every 
      - Unit
    * - Output voltage
      - 0.45 to 0.60
-     - 0.535
-     - 0.567
-     - 0.499
+     - 0.5386
+     - 0.5705
+     - 0.4987
      - V
    * - Temperature drift, box method, -40 to 85 C, vdd 0.9 V
      - at most 200
-     - 29.8
-     - 40.6
-     - 65.6
+     - 48.9
+     - 55.1
+     - 72.3
      - ppm/C
    * - Temperature drift at vdd 0.8 V (stretch)
      - at most 200
-     - 27.9
-     - 50.9
-     - 63.4
+     - 52.0
+     - 63.5
+     - 75.1
      - ppm/C
    * - Line regulation, 0.9 to 1.32 V
      - at most 2
-     - 0.233
-     - 0.177
-     - 0.380
+     - 0.165
+     - 0.123
+     - 0.304
      - %/V
    * - Supply rejection at 1 kHz
      - at least 30
-     - 59.0
-     - 56.7
-     - 56.1
+     - 62.1
+     - 59.5
+     - 58.4
      - dB
    * - Settling to 1 % after a 10 us ramp to 0.9 V
      - at most 50
-     - 8.27
-     - 27.6
-     - 3.73
+     - 10.1
+     - 13.7
+     - 6.00
      - us
    * - Supply current at the corner's supply
      - at most 8 at typical
-     - 6.10
-     - 3.88
-     - 8.57
+     - 6.31
+     - 4.23
+     - 8.53
      - uA
    * - OTA loop phase margin
      - at least 45
-     - 60.7
-     - 63.5
-     - 58.4
+     - 64.8
+     - 67.9
+     - 62.0
      - deg
-   * - Output dip, supply falling from 1.32 to 0.9 V in 10 us
+   * - Output dip, supply falling from 1.32 to 0.9 V in 10 us (own row)
      - at most 2
-     - 0.322
-     - 0.484
-     - 0.268
+     - 0.847
+     - 1.44
+     - 0.636
      - %
    * - Model against transistors, -40 to 85 C
      - at most 2
-     - 0.32
-     - 0.28
-     - 0.73
+     - 0.67
+     - 0.53
+     - 0.90
      - mV
    * - Model minimum supply against transistors, -40 and 85 C (own row)
      - at most 2
-     - 0.67
-     - 0.57
-     - 1.01
+     - 0.36
+     - 0.42
+     - 0.83
      - mV
 
-The mismatch rows ran 30 samples with fixed seeds in the same run, as given in the table below.
+The mismatch rows ran 30 samples with fixed seeds at each of their conditions in the same run, as given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -183,10 +183,13 @@ The mismatch rows ran 30 samples with fixed seeds in the same run, as given in t
      - Result
    * - Output sigma over mean, typical, 27 C, vdd 0.9 V
      - at most 2 %
-     - 0.79 %
+     - 0.74 %
    * - Output of every sample, slow_cold and fast_hot, -40 and 85 C, 0.9 and 1.32 V
      - 0.45 to 0.60 V
-     - 0.485 to 0.575 V
+     - 0.490 to 0.577 V (240 samples)
+   * - Settling of every sample, slow_cold and fast_hot, -40 and 85 C, 0.9 V (own row settle_mismatch)
+     - at most 25 us
+     - 5.85 to 14.08 us (120 samples)
 
 4.2 Figures without a limit
 ---------------------------
@@ -263,12 +266,12 @@ The specification asks the datasheet for the minimum operating supply, the outpu
      - 11.2
      - us
 
-The minimum operating supply is the highest supply below 0.9 V at which vref leaves a band of 1 % around its value at 0.9 V, found by a DC sweep in 1 mV steps from the corner's supply (1.32 V in the model bench) down to 0.5 V at the corner's process and passives. The noise comes from ``.noise`` with the 10 pF load. The rppd resistors, whose noise the bench checks before it quotes a figure, make 10.3 to 10.6 % of the noise power from 10 Hz to 100 kHz, and flicker noise of the transistors makes most of the rest. The power-down current is the average from 1.0 to 1.1 ms after en falls. The output pull-down is three minimum-length lv NMOS in series, and its leakage with en high is measured by the pulldown bench, which powers two equal references and adds one more off stack to one of them. The difference of their outputs is the shift that one stack causes (68 pA of leakage into about 194 kOhm at fast_hot). The stack's own mismatch was not simulated in that bench. The dip bench lowers the supply from the corner's vdd to 0.3 V and back with en tied to vdd through 10 kOhm; restart_us is the settling time of vref counted from the end of the dip at 310 us, when the output still held 0.275 V at typical, and the core's current fell to 10 % of its settled value during the dip. A dip to 0.6 V does not stop the core (runs/crossings.md, section 5).
+The minimum operating supply is the highest supply below 0.9 V at which vref leaves a band of 1 % around its value at 0.9 V, found by a DC sweep in 1 mV steps from the corner's supply (1.32 V in the model bench) down to 0.5 V at the corner's process and passives. The noise comes from ``.noise`` with the 10 pF load. The rppd resistors, whose noise the bench checks before it quotes a figure, make 10.3 to 10.6 % of the noise power from 10 Hz to 100 kHz, and flicker noise of the transistors makes most of the rest. The power-down current is the average from 1.0 to 1.1 ms after en falls. The output pull-down is three minimum-length lv NMOS in series, and its leakage with en high is measured by the pulldown bench, which powers two equal references and adds one more off stack to one of them. The difference of their outputs is the shift that one stack causes (68 pA of leakage into about 194 kOhm at fast_hot). The stack's own mismatch was not simulated in that bench. The dip bench lowers the supply from the corner's vdd to 0.3 V and back with en tied to vdd through 10 kOhm; restart_us is the settling time of vref counted from the end of the dip at 310 us, when the output still held 0.275 V at typical, and the core's current fell to 10 % of its settled value during the dip. A dip to 0.6 V does not stop the core (Crossings of the voltage reference, section 5).
 
 5 Curves
 ========
 
-The curves below were generated by doc/curves.py from ``signoff sim`` runs on commit 590a77b, with the core, the OTA and the start-up block extracted (runs/curves.md). Each picture names its runs in a footnote.
+The curves below were generated by doc/curves.py from ``signoff sim`` runs on commit 409154b, with the core, the OTA and the start-up block extracted (record Datasheet curves). Each picture names its runs in a footnote.
 
 .. figure:: figures/vref_temp.png
 
@@ -280,7 +283,7 @@ The curves below were generated by doc/curves.py from ``signoff sim`` runs on co
 
 .. figure:: figures/psrr.png
 
-   Supply rejection against frequency with the 10 pF load. Near the loop crossover it dips to 13.0, 11.4 and 13.5 dB at 708, 562 and 891 kHz (typical, slow_cold, fast_hot, read from the psrr tables of ``signoff run signoff/vref.toml --release`` on commit 71821b6).
+   Supply rejection against frequency with the 10 pF load. Near the loop crossover it dips to 9.9, 8.3 and 10.4 dB at 501, 355 and 562 kHz (typical, slow_cold, fast_hot, read from the psrr tables of ``signoff sim signoff/vref.toml model psrr loop temp line -j 6`` on commit 409154b).
 
 .. figure:: figures/loop_gain.png
 
@@ -288,7 +291,7 @@ The curves below were generated by doc/curves.py from ``signoff sim`` runs on co
 
 .. figure:: figures/startup.png
 
-   Power-up from a 10 us supply ramp with en tied to vdd through 10 kOhm.
+   Power-up from a 10 us supply ramp with en tied to vdd through 10 kOhm. The output pull-down holds vref at vss until the sense leg takes over.
 
 .. figure:: figures/noise_density.png
 
@@ -488,7 +491,7 @@ The output is unbuffered. It is driven by a cascoded current source into RS (28 
 
 The output noise is dominated by flicker noise of the mirror and the PTAT pair up to about 10 kHz. A circuit that needs less noise below 10 Hz must filter the output or average it (section 4.2).
 
-The output is untrimmed. Mismatch spreads it by <<MISMATCH>> (one sigma) at typical, so the process corners and mismatch together span <<SU_MM_RANGE>> V.
+The output is untrimmed. Mismatch spreads it by 0.74 % (one sigma) at typical, so the process corners and mismatch together span 0.490 to 0.577 V.
 
 With en low the supply current at fast_hot is 0.19 uA, through subthreshold leakage of long NMOS whose gates sit at vss (the OTA second stage, the OTA bias and the vcp sink). The specification sets no limit on it.
 

@@ -753,7 +753,7 @@ XBP is drawn beside the en inverter's PMOS in the kick row and XBN beside its NM
 3.17 Kick bench drive through 200 kOhm
 --------------------------------------
 
-With the bench's maximum step cut to 10 ns, the extracted kick bench stopped at typical too, with 'timestep too small' at node en at 69.7 us, and with en tied straight to vdd it stopped at the same instant at node vcp; under mismatch 4 of 30 typical samples stopped (``signoff sim signoff/startup.toml kick --corner typical`` on commit ed96898 with the bench edited). The stops follow from the bench, not from the block. vgp hung on 200 kOhm, so the kick's own vgp pull-down of 0.3 to 0.7 uA moved vgp by up to 140 mV and set the leg current by itself: in the 20 ns run of the same commit at typical the leg current collapsed from 0.52 uA to 21 nA on each release, and idle toggled 43 times. The drive now reaches vgp through 20 kOhm, so the pull-down moves vgp by a few millivolts and the leg current follows the drive, as it follows the OTA in the closed loop; en is tied to vdd by a source and the step is ngspice's own again. The extracted bench then ran to its end at the three corners and in all 60 mismatch samples, idle fell once and sn toggled 3 times at typical (one release, the re-arming on the falling level and the release on the rising one), and the rows read sense share 0.342, 0.255, 0.271, arming level 0.240, 0.304, 0.178 V, 0.175 V in the lowest mismatch sample (fast_hot sample 2), and hysteresis 59.5, 45.3, 65.1 mV (``signoff sim signoff/startup.toml kick -j 4`` on the bench of commit 5671562, and ``signoff run signoff/startup.toml -j 2`` on that commit, which ended in SIGNOFF PASS with the same figures). The figures differ from note 3.15's schematic column because the take-over is now read on a drive that the pull-down no longer moves.
+With the bench's maximum step cut to 10 ns, the extracted kick bench stopped at typical too, with 'timestep too small' at node en at 69.7 us, and with en tied straight to vdd it stopped at the same instant at node vcp; under mismatch 4 of 30 typical samples stopped (``signoff sim signoff/startup.toml kick --corner typical`` on commit ed96898 with the bench edited). The stops follow from the bench, not from the block. vgp hung on 200 kOhm, so the kick's own vgp pull-down of 0.3 to 0.7 uA moved vgp by up to 140 mV and set the leg current by itself: in a schematic run at typical with that drive, made on the block of commit aad4226 before the enable buffer, the leg current collapsed from 0.52 uA to 21 nA on each release, and idle toggled 43 times. The drive now reaches vgp through 20 kOhm, so the pull-down moves vgp by a few millivolts and the leg current follows the drive, as it follows the OTA in the closed loop; en is tied to vdd by a source and the step is ngspice's own again. The extracted bench then ran to its end at the three corners and in all 60 mismatch samples, idle fell once and sn toggled 3 times at typical (one release, the re-arming on the falling level and the release on the rising one), and the rows read sense share 0.342, 0.255, 0.271, arming level 0.240, 0.304, 0.178 V, 0.175 V in the lowest mismatch sample (fast_hot sample 2), and hysteresis 59.5, 45.3, 65.1 mV (``signoff sim signoff/startup.toml kick -j 4`` on the bench of commit 5671562, and ``signoff run signoff/startup.toml -j 2`` on that commit, which ended in SIGNOFF PASS with the same figures). The figures differ from note 3.15's schematic column because the take-over is now read on a drive that the pull-down no longer moves.
 
 3.18 Sense take-over share at the ss, cold, high-supply crossing
 ----------------------------------------------------------------

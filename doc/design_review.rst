@@ -172,12 +172,12 @@ The built reference, with every block drawn and extracted, was reviewed once mor
      - The start-up kick released on the supply ramp's capacitive currents at slow_cold, -40 C and 0.9 V, and the core then crept up from about 0.15 uA; over 200 mismatch samples the settling spanned 18.7 to 44.5 us, and the settle row saw only the nominal sample.
      - Serious
      - The kick releases only once the sense leg has taken over from its load and vref has passed an arming level of 0.18 to 0.30 V, with hysteresis; vgp is pulled down through two long NMOS while the kick is on (design notes, sections 3.7 to 3.17).
-     - Project row settle_mismatch (every sample of the start-up mismatch run at 0.9 V, slow_cold and fast_hot, -40 and 85 C, at most 25 us): <<SETTLE_MM>>. The startup bench prints release_share, the core current at the release over its final value, at every corner: <<RELEASE>>. Over 200 samples at slow_cold, -40 C and 0.9 V with seed 7 the settling spans <<MC200>> (runs/startup-mismatch-200.md).
+     - Project row settle_mismatch (every sample of the start-up mismatch run at 0.9 V, slow_cold and fast_hot, -40 and 85 C, at most 25 us): 5.85 to 14.08 us over 120 samples (``signoff run signoff/vref.toml`` in the CI run of commit b9654f3). The startup bench prints release_share, the core current at the release over its final value, at every corner: 1.258, 1.205 and 1.146 at typical, slow_cold and fast_hot, with vref at 0.290, 0.331 and 0.234 V at the release (``signoff sim signoff/vref.toml startup --corner CORNER --samples 0`` in the curve runs on commit 409154b), and 1.11 to 1.43 at the eight crossings. Over 200 samples at slow_cold, -40 C and 0.9 V with seed 7 the settling spans 13.41 to 14.09 us, mean 13.73 us, on commit 5671562, against 18.69 to 44.47 us, mean 28.49 us, before the repair (record Start-up settling over 200 mismatch samples).
    * - U2
      - A weakly inverted M1 removes the curvature that the moderately inverted pair cancelled, so the bow and the fast_hot drift grow.
      - Serious
      - The level-shifted pair is kept because every row met before stays met, the stretch rows too; ptat_inversion is closed. The bow is recorded for the curvature correction.
-     - Rows drift, drift_0v8 and drift_100ppm: 48.9, 55.1 and 72.3 ppm/C at 0.9 V and 52.0, 63.5 and 75.1 ppm/C at 0.8 V (typical, slow_cold, fast_hot), against 29.8, 40.6 and 65.6 ppm/C of the diode pair; bow -0.82, -0.79 and -1.09 uV/C^2 (``signoff sim signoff/vref.toml model psrr loop temp line -j 6`` on commit 409154b, runs/temperature-bow.md).
+     - Rows drift, drift_0v8 and drift_100ppm: 48.9, 55.1 and 72.3 ppm/C at 0.9 V and 52.0, 63.5 and 75.1 ppm/C at 0.8 V (typical, slow_cold, fast_hot), against 29.8, 40.6 and 65.6 ppm/C of the diode pair; bow -0.82, -0.79 and -1.09 uV/C^2 (``signoff sim signoff/vref.toml model psrr loop temp line -j 6`` on commit 409154b, record Drift and bow of the level-shifted reference).
    * - U3
      - The curvature correction's current path adds about 0.1 f1 uV/C^2, not 0.26 f1, and an always-on rhigh ratio path loses drift_100ppm at fast_hot.
      - Serious
@@ -192,11 +192,11 @@ The built reference, with every block drawn and extracted, was reviewed once mor
      - Five times the core gain slows the start-up, and the OTA's unity-gain frequency must fall as much.
      - Serious
      - a = 1/2 halves the level-shift resistance and the core gain; the OTA tail is a copy of its bias diode at half the second-stage current; vgp is pulled down while the kick is on.
-     - Row phase_margin: 64.8, 67.9 and 62.0 deg at crossovers of 509, 386 and 591 kHz (commit 409154b, as for U2). Rows settle and settle_mismatch: <<SETTLE>>.
+     - Row phase_margin: 64.8, 67.9 and 62.0 deg at crossovers of 509, 386 and 591 kHz (commit 409154b, as for U2; the CI run of commit b9654f3 gave the same margins). Rows settle and settle_mismatch: settle 10.11, 13.72 and 6.00 us at typical, slow_cold and fast_hot at 0.9 V (at most 50 us) and settle_mismatch 5.85 to 14.08 us (at most 25 us), in the CI run of commit b9654f3.
    * - U6
      - A level cannot tell half current from full current, and after a supply dip with en tied to vdd the 10 pF holds vref above any arming level, so a level release is bypassed.
      - Serious
      - The level arms the release only, near 0.18 to 0.30 V; while the sense leg carries no current the output pull-down empties vref, so the kick re-arms after a dip.
-     - Rows kick_arm, kick_arm_mismatch and kick_hysteresis of signoff/startup.toml: arming level 0.178 to 0.304 V, 0.175 V in the lowest of 60 mismatch samples, hysteresis 45 to 65 mV (design notes, section 3.17). The dip bench restarts the core after a dip to 0.3 V with en tied to vdd: the core restarted in 11.9, 16.2 and 11.2 us at typical, slow_cold and fast_hot (``signoff sim signoff/vref.toml minsupply noise enable pulldown dip -j 2`` on commit 52cb626) and in 11.5 to 16.2 us at the eight crossings, while a dip to 0.6 V did not stop it (runs/crossings.md, section 5).
+     - Rows kick_arm, kick_arm_mismatch and kick_hysteresis of signoff/startup.toml: arming level 0.178 to 0.304 V, 0.175 V in the lowest of 60 mismatch samples, hysteresis 45 to 65 mV (design notes, section 3.17). The dip bench restarts the core after a dip to 0.3 V with en tied to vdd: the core restarted in 11.9, 16.2 and 11.2 us at typical, slow_cold and fast_hot (``signoff sim signoff/vref.toml minsupply noise enable pulldown dip -j 2`` on commit 52cb626) and in 11.5 to 16.2 us at the eight crossings, while a dip to 0.6 V did not stop it (Crossings of the voltage reference, section 5).
 
-The four minor findings of the same review are handled as follows. The legs o1 and o2 carry 1.5 I, M2's current and RLB's together, and o3 carries I, two thirds of it (the model's K = 2/3), and row supply_current reads <<IDD>> at typical (at most 8 uA). Rls mismatch enters V(R1) weakly: row mismatch reads <<MISMATCH>> sigma over mean over 30 samples (at most 2 %). The sense leg's ratio was set again, with its load on g: row kick_sense of signoff/startup.toml reads 0.255 to 0.342 of the operating leg current (limit 0.05 to 0.4, ``signoff run signoff/startup.toml`` on commit 5671562). rhigh's flicker noise concerns the curvature correction, which is not built; the noise bench ran on the circuit without it (datasheet, section 4.2).
+The four minor findings of the same review are handled as follows. The legs o1 and o2 carry 1.5 I, M2's current and RLB's together, and o3 carries I, two thirds of it (the model's K = 2/3), and row supply_current reads 6.31 uA at typical (at most 8 uA). Row mismatch, whose samples include the mismatch of the level-shift units, reads 0.74 % sigma over mean over 30 samples (at most 2 %); the share of Rls in it was not run on its own. The sense leg's ratio was set again, with its load on g: row kick_sense of signoff/startup.toml reads 0.255 to 0.342 of the operating leg current (limit 0.05 to 0.4, ``signoff run signoff/startup.toml`` on commit 5671562); at the crossing ss, -40 C, 1.32 V, passives bcs, it reads 0.514, which stands in signoff/pending as kick_sense_crossing (design notes, section 3.18). rhigh's flicker noise concerns the curvature correction, which is not built; the noise bench ran on the circuit without it (datasheet, section 4.2).

@@ -37,9 +37,26 @@ The reference has the four ports in the table below.
 
 ## 3 Results
 
-The table below gives the worst figure of each row over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 0.9 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every figure comes from transistors with all three blocks extracted from their drawn layouts (capacitance only), made by `signoff run signoff/vref.toml` in the CI run of commit <<CI_COMMIT>> (runs/signoff-table.md). The two model rows compare the real-number model, fitted at each corner, with the same circuit.
+The table below gives the worst figure of each row over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 0.9 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every figure comes from transistors with all three blocks extracted from their drawn layouts (capacitance only), made by `signoff run signoff/vref.toml` in the CI run of commit b9654f3 (runs/signoff-table.md). The two model rows compare the real-number model, fitted at each corner, with the same circuit. The table is signoff's own table of that run (build/signoff/vref/spec/table.md), copied unchanged.
 
-<<VREF_TABLE>>
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output voltage, typical corner | at least 0.45, at most 0.6 | 0.53864 | V | typical | 0.53864 | 0.53864 | met |
+| Output voltage at every corner | at least 0.45, at most 0.6 | 0.57048 | V | slow_cold | 0.49866 | 0.57048 | met |
+| Temperature drift, box method, -40 to 85 C, VDD 0.9 V | at most 200 | 72.274 | ppm/C | fast_hot vdd=0.9 | 48.949 | 72.274 | met |
+| Temperature drift at VDD 0.8 V | at most 200 | 75.077 | ppm/C | fast_hot vdd=0.8 | 51.969 | 75.077 | met (stretch) |
+| Temperature drift at VDD 0.9 V, tight | at most 100 | 72.274 | ppm/C | fast_hot vdd=0.9 | 48.949 | 72.274 | met (stretch) |
+| Line regulation, VDD 0.9 to 1.32 V | at most 2 | 0.30392 | %/V | fast_hot | 0.12263 | 0.30392 | met |
+| Output sigma over mean, mismatch, 27 C, VDD 0.9 V | at most 0.02 | 0.0073721 |  | typical temp=27 vdd=0.9, sigma/mean of 30 samples | 0.0073721 | 0.0073721 | met |
+| Every mismatch sample starts, slow and fast, -40 and 85 C | at least 0.45, at most 0.6 | 0.57657 | V | slow_cold temp=-40 vdd=1.32 sample 25 | 0.4898 | 0.57657 | met |
+| Supply rejection at 1 kHz | at least 30 | 58.427 | dB | fast_hot | 58.427 | 62.131 | met |
+| Settling to 1 % after a 10 us ramp to 0.9 V | at most 50 | 13.715 | us | slow_cold vdd=0.9 | 6.0006 | 13.715 | met |
+| Supply current, typical, 1.2 V, 27 C | at most 8 | 6.3099 | uA | typical temp=27 vdd=1.2 | 6.3099 | 6.3099 | met |
+| OTA loop phase margin | at least 45 | 61.989 | deg | fast_hot | 61.989 | 67.935 | met |
+| Model against transistors over temperature | at most 2 | 0.90226 | mV | fast_hot | 0.52504 | 0.90226 | met |
+| Output dip, supply falling from 1.32 V to 0.9 V in 10 us | at most 2 | 1.4437 | % | slow_cold | 0.6357 | 1.4437 | met |
+| Settling of every mismatch sample after a 10 us ramp to 0.9 V, slow and fast, -40 and 85 C | at most 25 | 14.077 | us | slow_cold temp=-40 vdd=0.9 sample 4 | 5.85 | 14.077 | met |
+| Model minimum supply against transistors, -40 and 85 C | at most 2 | 0.83024 | mV | fast_hot | 0.36438 | 0.83024 | met |
 
 Each drawn block is judged by its own configuration, and the core configuration also runs the power-up bench with every block extracted (row vref_core). The table below gives their figures from `signoff run signoff/NAME.toml -j 2` on commit 5671562, whose cells and layouts the later commits keep, and from `make rules`.
 
@@ -55,9 +72,9 @@ Each drawn block is judged by its own configuration, and the core configuration 
 | Planted layout fault | one R1 unit left out, caught by LVS | one input-pair finger on the other input, caught by LVS | one sense-load unit left out, caught by LVS |
 | Verdict | SIGNOFF PASS | SIGNOFF PASS | SIGNOFF PASS |
 
-<<VREF_VERDICT>> The item ptat_inversion, M1 of the diode-connected pair in moderate inversion, is closed by the level-shifted pair, whose M1 reads gm UT / ID of 0.633 at worst (fast_hot), with VDS2 of 4.25 UT there, on the schematic (``signoff sim signoff/vref.toml inversion stack --schematic -j 2`` on commit b9654f3; design notes, section 1.6).
+In the same CI run `signoff run` ended in SIGNOFF PASS on vref (its four planted faults caught), core, ota and startup. Two items stand open in signoff/pending, both from the crossings run outside CI: the kick bench's sense take-over share of 0.514 at ss, -40 C, 1.32 V, above the 0.4 of row kick_sense (design notes, section 3.18), and the ota bench's wrong operating point at three cold crossings (design notes, section 2.11). The item ptat_inversion, M1 of the diode-connected pair in moderate inversion, is closed by the level-shifted pair, whose M1 reads gm UT / ID of 0.633 at worst (fast_hot), with VDS2 of 4.25 UT there, on the schematic (``signoff sim signoff/vref.toml inversion stack --schematic -j 2`` on commit b9654f3; design notes, section 1.6).
 
-The datasheet (doc/datasheet.rst) gives the figures that no row limits, the curves and the area. runs/crossings.md records the eight crossings, runs/startup-mismatch-200.md the 200-sample start-up run at slow_cold, and runs/temperature-bow.md the drift and bow at each corner, all run once outside CI with every block extracted.
+The datasheet (doc/datasheet.rst) gives the figures that no row limits, the curves and the area. In runs/, the records Crossings of the voltage reference, Start-up settling over 200 mismatch samples, and Drift and bow of the level-shifted reference give the eight crossings, the 200-sample start-up run at slow_cold and the drift and bow at each corner, all run once outside CI with every block extracted.
 
 ## 4 Use
 
@@ -76,7 +93,7 @@ The commands below are the whole set-up.
 
 The design benches inversion (gm UT / ID of the PTAT pair, M2's drain-source voltage, the level shift and na) and stack (headroom of the OTA input stack against supply) probe devices, so they run on the schematic blocks, for example `signoff sim signoff/vref.toml inversion --corner fast_hot --schematic`.
 
-<<CI_TIME>>
+The whole of .ci/run, with `make test` inside it, took 57 min 46 s in a fresh clone of commit b9654f3 with an empty HOME and no shared folder beside the clone (only the run's log), on a machine with 8 cores, against the 30-minute aim for CI. For its first 40 minutes the machine also ran other simulations of this work (load near 10), so the time is longer than on an idle machine; an idle run was not made. The vref configuration took 2772 s for its rows and 315 s for its faults. The run ended with the model testbench at 62 passed, 0 failed, the project's tests at 130 passed, 0 failed, and core, ota, startup and vref at SIGNOFF PASS. The previous CI run on record, of commit ed96898 on the CI machine, failed after 4373 s on two rows at slow_cold (design notes, section 7.2).
 
 ## 5 Repository
 

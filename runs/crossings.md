@@ -152,7 +152,7 @@ The kick bench's sense take-over share at ss_cold_bcs_1v32 is 0.514, above the u
 
 The ota bench closes the loop at DC through inductors and opens it for AC at the OTA's inputs, so its operating point has more than one solution. At ss_cold_bcs_0v9, sf_cold_0v9 and fs_cold_0v9 it settled at a wrong one (a_1khz 0.011, 0.22 and 1.22, and at the two sf and fs crossings a core current of 1.51 and 1.66 uA against 0.75 uA in every other bench there). The loop bench, which measures the same loop through a Tian probe, gave 61.2, 64.1 and 64.2 deg of phase margin at those crossings, and the ota_gain bench, with the OTA alone, 680, 646 and 652 at 1 kHz. The ota bench has no row; the wrong operating point is a fault of that bench's guesses with the present blocks, not repaired here, and stands in signoff/pending (ota_bench_cold_crossings).
 
-The drift at ff_hot_wcs_0v9 is 145.5 ppm/C. It meets the 200 ppm/C row and is over the 100 ppm/C stretch row, which gates nothing; the diode-connected pair had read 136.5 ppm/C there. The bow of the level-shifted pair (runs/temperature-bow.md) is largest at the fast, hot corners.
+The drift at ff_hot_wcs_0v9 is 145.5 ppm/C. It meets the 200 ppm/C row and is over the 100 ppm/C stretch row, which gates nothing; the diode-connected pair had read 136.5 ppm/C there. The bow of the level-shifted pair (record Drift and bow of the level-shifted reference) is largest at the fast, hot corners.
 
 The temperature bench sweeps its own temperature from -40 to 85 C, and the droop bench drives its own supply from 1.32 V down to 0.9 V, so the cold and hot corners of sf and of fs, and the two ss_cold_bcs corners in the droop bench, give the same figures. The supply current at ff_hot_bcs_0v9 is 8.13 uA. The 8 uA row applies at the typical corner only, so it is not judged here.
 
