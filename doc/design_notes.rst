@@ -864,7 +864,7 @@ With all three blocks extracted, Newton's method, gmin stepping and source stepp
 
 In CI on commit ed96898, with the start-up block's enable buffer drawn, two runs at slow_cold gave no value. The psrr bench's AC analysis solved its own operating point after the bench's op had settled by the 1 ms transient, and that second transient point, started from the first one's state, lost the time step with every node at NaN. The model bench's dropout sweep at 70 C lost the time step in its first transient point, with the supply stepped to 0.9 V. Plain ngspice copies of both decks reproduced each stop.
 
-The first repair ramped the sources over the first 100 us of the transient point (``optran 1 1 1 1u 1m 100u``). The dropout deck's op then settled at vref 0.5705 V, but ngspice keeps the ramp on in the analyses that follow, so every DC sweep after it solved with its sources at 0: ``signoff run signoff/vref.toml -j 6`` on commit 5671562 printed only i_core_ua 5.6e-23 uA in the temp bench at every corner and failed rows drift, line, psrr, phase_margin and the model rows. The ramp was taken out again. The psrr bench now resets the circuit before its AC analysis, so that the second point is solved from the start like the first, and it reads vref's guess from the output node, where an inner name that does not exist had left it ignored. The model bench's dropout sweeps and the minsupply bench start at 1.32 V, as the model's supply sweep does, and the figures are read from 0.9 V down: at slow_cold and 70 C the operating point at 1.32 V converged at once by Newton's method (vref 0.5710 V), where gmin stepping, source stepping and the transient point all failed at 0.9 V, also from guesses within a few millivolts of the live point. With these changes ``signoff sim signoff/vref.toml model psrr loop temp line -j 6`` on commit 409154b, all blocks extracted, met every row of those benches at the three corners: psrr 62.1, 59.5 and 58.4 dB, phase margin 64.8, 68.0 and 62.0 deg, model error 0.67, 0.53 and 0.90 mV and dropout error 0.36, 0.42 and 0.83 mV at typical, slow_cold and fast_hot.
+The first repair ramped the sources over the first 100 us of the transient point (``optran 1 1 1 1u 1m 100u``). The dropout deck's op then settled at vref 0.5705 V, but ngspice keeps the ramp on in the analyses that follow, so every DC sweep after it solved with its sources at 0: ``signoff run signoff/vref.toml -j 6`` on commit 5671562 printed only i_core_ua 5.6e-23 uA in the temp bench at every corner and failed rows drift, line, psrr, phase_margin and the model rows. The ramp was taken out again. The psrr bench now resets the circuit before its AC analysis, so that the second point is solved from the start like the first, and it reads vref's guess from the output node, where an inner name that does not exist had left it ignored. The model bench's dropout sweeps start at 1.32 V, as the model's supply sweep does, and the figures are read from 0.9 V down (the minsupply bench starts at the corner's vdd, section 7.3): at slow_cold and 70 C the operating point at 1.32 V converged at once by Newton's method (vref 0.5710 V), where gmin stepping, source stepping and the transient point all failed at 0.9 V, also from guesses within a few millivolts of the live point. With these changes ``signoff sim signoff/vref.toml model psrr loop temp line -j 6`` on commit 409154b, all blocks extracted, met every row of those benches at the three corners: psrr 62.1, 59.5 and 58.4 dB, phase margin 64.8, 68.0 and 62.0 deg, model error 0.67, 0.53 and 0.90 mV and dropout error 0.36, 0.42 and 0.83 mV at typical, slow_cold and fast_hot.
 
 7.3 Benches that sweep their own supply
 ---------------------------------------
