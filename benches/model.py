@@ -283,11 +283,11 @@ def run_sweep(folder):
 
 
 SUPPLY_GUESS = ".nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.22 v(xdut.vcp)=0.3 v(xdut.vgp)=0.8"
+HIGH_SUPPLY = f"Vsupply supply 0 dc {SUPPLY_HIGH:g}\nRsupply supply vdd 10\nRen     vdd    en  10k"
 
 
 def run_supply(folder):
-    stimulus = "Vsupply supply 0 dc 1.32\nRsupply supply vdd 10\nRen     vdd    en  10k"
-    table = run_table(folder, "supply", "supply sweep", SUPPLY_GUESS, stimulus,
+    table = run_table(folder, "supply", "supply sweep", SUPPLY_GUESS, HIGH_SUPPLY,
                       f"dc vsupply {SUPPLY_HIGH} {SUPPLY_FLOOR} -0.001", "vsupply vref vr1")
     if not alive(core_at_supply(table, SUPPLY_LOW)):
         raise ModelError("the core is off at 0.9 V in the supply sweep")
@@ -300,11 +300,9 @@ def run_dropout(folder, celsius):
     does: at slow_cold and 70 C the first point at 0.9 V found no operating
     point, where one at 1.32 V converged at once."""
     name = f"dropout{celsius:+g}"
-    stimulus = (f"Vsupply supply 0 dc {SUPPLY_HIGH:g}\n"
-                "Rsupply supply vdd 10\nRen     vdd    en  10k")
     analysis = (f"option temp={celsius:g}\n"
                 f"dc vsupply {SUPPLY_HIGH:g} {SUPPLY_FLOOR:g} {-DROPOUT_STEP:g}")
-    table = run_table(folder, name, f"supply sweep at {celsius:g} C", SUPPLY_GUESS, stimulus, analysis,
+    table = run_table(folder, name, f"supply sweep at {celsius:g} C", SUPPLY_GUESS, HIGH_SUPPLY, analysis,
                       "vsupply vref vr1")
     if not alive(core_at_supply(table, minsupply.MINSUPPLY_TOP)):
         raise ModelError(f"the core is off at {minsupply.MINSUPPLY_TOP:g} V in the supply sweep at {celsius:g} C")
