@@ -93,7 +93,7 @@ The commands below are the whole set-up.
 
 The design benches inversion (gm UT / ID of the PTAT pair, M2's drain-source voltage, the level shift and na) and stack (headroom of the OTA input stack against supply) probe devices, so they run on the schematic blocks, for example `signoff sim signoff/vref.toml inversion --corner fast_hot --schematic`.
 
-The whole of .ci/run, with `make test` inside it, took 57 min 46 s in a fresh clone of commit b9654f3 with an empty HOME and no shared folder beside the clone (only the run's log), on a machine with 8 cores, against the 30-minute aim for CI. For its first 40 minutes the machine also ran other simulations of this work (load near 10), so the time is longer than on an idle machine; an idle run was not made. The vref configuration took 2772 s for its rows and 315 s for its faults. The run ended with the model testbench at 62 passed, 0 failed, the project's tests at 130 passed, 0 failed, and core, ota, startup and vref at SIGNOFF PASS. The previous CI run on record, of commit ed96898 on the CI machine, failed after 4373 s on two rows at slow_cold (design notes, section 7.2).
+The whole of .ci/run, with `make test` inside it, took 47 min 9 s in a fresh clone of commit 8a6a399 with an empty HOME and no shared folder beside the clone (only the run's log), on an otherwise idle machine with 8 cores, against the 30-minute aim for CI; the vref configuration took 2265 s for its rows and 324 s for its faults. It ended with the model testbench at 62 passed, 0 failed, the project's tests at 130 passed, 0 failed, and core, ota, startup and vref at SIGNOFF PASS, and its vref table was the same, figure for figure, as that of the earlier CI run of commit b9654f3 quoted above, which took 57 min 46 s while other simulations loaded the machine. The previous CI run on record, of commit ed96898 on the CI machine, failed after 4373 s on two rows at slow_cold (design notes, section 7.2).
 
 ## 5 Repository
 
