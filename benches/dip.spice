@@ -13,7 +13,7 @@ Ren     vdd    en  10k
 Cen     en     0   50f
 
 * device and load
-Xdut  vdd en vref 0 vref
+Xdut  vdd en vref 0 0 0 0 0 0 0 vref
 Cload vref 0 10p
 
 .option method=gear reltol=1e-4

@@ -12,7 +12,7 @@ Aitlow supply droop testbench
 Vsup  vsup 0    PWL(0 0 1u 0 11u 1.32 150u 1.32 160u 0.9)
 Rsup  vsup vdd  10
 Ren   vdd  en   10k
-Xdut  vdd  en   vref 0 vref
+Xdut  vdd  en   vref 0 0 0 0 0 0 0 vref
 Cload vref 0    10p
 
 .option method=gear reltol=1e-4

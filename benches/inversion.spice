@@ -8,7 +8,7 @@ inversion -- operating point of the PTAT pair
 Vsupply supply 0 dc {vdd}
 Rsupply supply vdd 10
 Ren     vdd    en  10k
-Xdut    vdd en vref 0 vref
+Xdut    vdd en vref 0 0 0 0 0 0 0 vref
 Cload   vref 0 10p
 
 .nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.22 v(xdut.vcp)=0.3 v(xdut.vgp)={vdd-0.5}

@@ -8,7 +8,7 @@ psrr -- supply rejection
 Vsupply supply 0 dc {vdd} ac 1
 Rsupply supply vdd 10
 Ren     vdd    en  10k
-Xdut    vdd en vref 0 vref
+Xdut    vdd en vref 0 0 0 0 0 0 0 vref
 Cload   vref 0 10p
 
 * Guesses near the live point. Under mismatch at slow_cold, coarser ones left

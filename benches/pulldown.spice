@@ -15,9 +15,9 @@ Cenx    enx    0   50f
 * Two equal references share the supply. The second carries one more copy of
 * the output pull-down stack, gate at vss as enb sits while en is high, so the
 * output difference is the shift that one stack causes.
-Xdut  vdd en  vref  0 vref
+Xdut  vdd en  vref  0 0 0 0 0 0 0 vref
 Cload vref  0 10p
-Xdup  vdd enx vrefx 0 vref
+Xdup  vdd enx vrefx 0 0 0 0 0 0 0 vref
 Cdup  vrefx 0 10p
 
 * extra stack, its current read through a zero source

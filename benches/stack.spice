@@ -9,7 +9,7 @@ Vsupply top    0      dc {vdd}
 Vdrop   supply top    dc 0
 Rsupply supply vdd 10
 Ren     vdd    en  10k
-Xdut    vdd en vref 0 vref
+Xdut    vdd en vref 0 0 0 0 0 0 0 vref
 Cload   vref 0 10p
 
 * Vdrop lowers the supply from the corner's vdd to 0.5 V.

@@ -8,7 +8,7 @@ temp -- output against temperature
 Vsupply supply 0 dc {vdd}
 Rsupply supply vdd 10
 Ren     vdd    en  10k
-Xdut    vdd en vref 0 vref
+Xdut    vdd en vref 0 0 0 0 0 0 0 vref
 Cload   vref 0 10p
 
 * Start the sweep on the live branch. At -40 C and 0.8 V the level-shifted

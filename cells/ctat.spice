@@ -1,10 +1,11 @@
 * ==============================================================================
-* ctat.spice -- summing resistor RS and DTMOS
+* ctat.spice -- fixed part of RS and DTMOS
 * ==============================================================================
-.subckt ctat vref ns vss
+.subckt ctat rsb ns vss
 
-* RS, 28 units of the R1 unit, RS/R1 = 2.8 for the flattest box drift
-XRS1   vref  rs2   vss rppd w=1.2u l=30u
+* RSb, 24 units of the R1 unit, with three segments and code 0 of the trim
+* string it makes RS/R1 = 2.8 for the flattest box drift
+XRS1   rsb   rs2   vss rppd w=1.2u l=30u
 XRS2   rs2   rs3   vss rppd w=1.2u l=30u
 XRS3   rs3   rs4   vss rppd w=1.2u l=30u
 XRS4   rs4   rs5   vss rppd w=1.2u l=30u
@@ -27,11 +28,7 @@ XRS20  rs20  rs21  vss rppd w=1.2u l=30u
 XRS21  rs21  rs22  vss rppd w=1.2u l=30u
 XRS22  rs22  rs23  vss rppd w=1.2u l=30u
 XRS23  rs23  rs24  vss rppd w=1.2u l=30u
-XRS24  rs24  rs25  vss rppd w=1.2u l=30u
-XRS25  rs25  rs26  vss rppd w=1.2u l=30u
-XRS26  rs26  rs27  vss rppd w=1.2u l=30u
-XRS27  rs27  rs28  vss rppd w=1.2u l=30u
-XRS28  rs28  ns    vss rppd w=1.2u l=30u
+XRS24  rs24  ns    vss rppd w=1.2u l=30u
 
 * DTMOS, gate, drain and n-well at vss
 * 55u/2u sets the zero-slope output near 0.54 V, mid-window

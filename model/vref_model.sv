@@ -6,11 +6,18 @@
 module vref_model #(
   // design constants, never fitted
   // K is the output leg over the M2 leg in mirror units, and R1_RLS is R1
-  // over one level-shift resistor in squares
+  // over one level-shift resistor in squares. RS is RSb plus 32 + code trim
+  // segments. A segment is 3.2 um of the RS unit's 30 um with the same two
+  // contacts (rppd 260 Ohm/sq, 35 Ohm um a contact, 1.206 um wide).
   parameter real N           = 8.0,
-  parameter real RS_R1       = 28.0 / 10.0,
   parameter real K           = 2.0 / 3.0,
   parameter real R1_RLS      = 250.0 / 600.0,
+  parameter real R1_UNITS    = 10.0,
+  parameter real RSB_UNITS   = 24.0,
+  parameter int  RSB_FIXED   = 3,
+  parameter int  SEGMENTS    = 64,
+  parameter real SEGMENT_UNIT = (260.0 * 3.2 / 1.206 + 2.0 * 35.0 / 1.206)
+                              / (260.0 * 30.0 / 1.206 + 2.0 * 35.0 / 1.206),
 
   // temperature of the fit
   parameter real T0_C        = 27.0,
@@ -37,8 +44,9 @@ module vref_model #(
 ) (
   input  real  vdd,
   input  real  temp_c,
-  input  logic en,
-  output real  vref
+  input  logic       en,
+  input  logic [5:0] trim,
+  output real        vref
 );
 
   // ---------------------------------------------------------------------------
@@ -80,10 +88,17 @@ module vref_model #(
            - VSG_ETA * thermal_voltage(kelvin) * $ln(ratio);
   endfunction
 
+  // RS over R1 at the code's tap; an unknown code counts as 0, the untrimmed part
+  function automatic real rs_r1(input logic [5:0] code);
+    int taps;
+    taps = SEGMENTS / 2 + ($isunknown(code) ? 0 : int'($signed(code)));
+    return (RSB_UNITS + (RSB_FIXED + taps) * SEGMENT_UNIT) / R1_UNITS;
+  endfunction
+
   function automatic real static_value(input real celsius, input real supply);
     real kelvin;
     kelvin = celsius + ZERO_CELSIUS;
-    return source_gate(kelvin) + K * RS_R1 * (r1_drop(kelvin) + R1_RLS * level_shift(kelvin))
+    return source_gate(kelvin) + K * rs_r1(trim) * (r1_drop(kelvin) + R1_RLS * level_shift(kelvin))
            + LINE_SLOPE * (supply - VDD_FIT);
   endfunction
 
@@ -131,7 +146,7 @@ module vref_model #(
   // 45 ppm), when vref snaps onto its target and the steps stop. A pause is
   // never shorter than a step, because a remainder under the time precision
   // would wake the loop again at the same instant.
-  always @(vdd, temp_c, en) update();
+  always @(vdd, temp_c, en, trim) update();
 
   always begin
     wait (settling);

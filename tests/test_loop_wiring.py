@@ -52,8 +52,15 @@ def deck_instances(path):
     return instances, probes
 
 
+TRIM_PORTS = {f"trim{bit}" for bit in range(6)}
+
+
 def connection_differences(bench_path):
     reference = subcircuit_instances(os.path.join(ROOT, "cells", "vref.spice"), "vref")
+
+    # every bench ties the trim code to vss
+    reference = {name: (tuple("vss" if node in TRIM_PORTS else node for node in nodes), cell)
+                 for name, (nodes, cell) in reference.items()}
     bench, probes = deck_instances(bench_path)
     differences = []
     if probes != [PROBE_SIDES]:

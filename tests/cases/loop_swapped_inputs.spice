@@ -11,9 +11,15 @@ Ren     vdd    en  10k
 Cload   vref   0   10p
 
 * reference as wired in vref.spice, the OTA output opened by the probe
-Xcore    vdd vgp     vcp na nb vref 0 g core
+Xcore    vdd vgp     vcp na nb vref 0 g
++        coarse_n0 coarse_n1 coarse_n2 coarse_n3 coarse_n4 coarse_n5 coarse_n6 coarse_n7
++        fine_n0 fine_n1 fine_n2 fine_n3 fine_n4 fine_n5 fine_n6 fine_n7 core
 Xota     vdd na nb g enb vgp_ota 0 ota
 Xstartup vdd en enb vgp vcp na vref 0 g startup
+Xdecoder 0 0 0 0 0 0
++        coarse_n7 coarse_n6 coarse_n5 coarse_n4 coarse_n3 coarse_n2 coarse_n1 coarse_n0
++        fine_n7 fine_n6 fine_n5 fine_n4 fine_n3 fine_n2 fine_n1 fine_n0
++        vdd 0 trim_decoder
 Xwna     na  0 cparasitic c=20f
 Xwnb     nb  0 cparasitic c=20f
 Xwvgp    vgp 0 cparasitic c=40f
