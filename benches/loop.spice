@@ -3,6 +3,8 @@ loop -- loop gain of the OTA and core, Tian probe in vgp
 * loop.spice -- loop gain through a Tian probe in the vgp net
 * ==============================================================================
 
+.include cells/trim_decoder.spice
+
 * supply, enable and load
 Vsupply supply 0 dc {vdd}
 Rsupply supply vdd 10
