@@ -17,7 +17,7 @@ Cload vref 0 10p
 .option method=gear reltol=1e-4
 
 .control
-tran 20n 150u
+tran 100n 150u
 let idd = -i(vsupply)
 let vr1 = v(xdut.xcore.ns1)
 let na  = v(xdut.na)
