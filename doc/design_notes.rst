@@ -874,4 +874,4 @@ The first repair ramped the sources over the first 100 us of the transient point
 7.4 Time step of the power-up bench
 -----------------------------------
 
-The trim string, its mux and the decoder roughly triple the power-up bench's run time, which the startup_mismatch and mismatch rows repeat 277 times in a sign-off run. At typical, 1.2 V and 27 C, one run took 11.7 s with the schematic blocks before the trim, 24.5 s with the string and mux and the selects tied to the rails, and 36.8 s with the decoder as well (``signoff sim signoff/vref.toml startup --corner typical --samples 0 --at vdd=1.2 --at temp=27 --schematic``, commit e87968f and a copy of it without the decoder, one run at a time on an idle machine); with the three blocks extracted the same run took 44.4 s before the trim (commit daf41b2). The deck asked for ``tran 20n 150u``, and ngspice takes the print step as its largest step, so every run made at least 7,500 steps, most of them on a settled output. With a 100 ns print step the extracted run of commit daf41b2 took 14.2 s and read the same vref and idd_ua, settle_us 8.13 in place of 8.07 us and release_share 1.252 in place of 1.258. On the schematic with the trim at slow_cold, -40 C and 0.9 V the run took 11.7 s in place of 34.6 s, with settle_us 16.431 in place of 16.421 us. A 300 ns step read 16.656 us, because the settling time is interpolated between stored points, and a 1 us step lost the time step at 15.4 us. The bench now prints every 100 ns.
+The trim string, its mux and the decoder roughly triple the power-up bench's run time, which the startup_mismatch and mismatch rows repeat 277 times in a sign-off run. At typical, 1.2 V and 27 C, one run took 11.7 s with the schematic blocks before the trim, 24.5 s with the string and mux and the selects tied to the rails, and 36.8 s with the decoder as well (``signoff sim signoff/vref.toml startup --corner typical --samples 0 --at vdd=1.2 --at temp=27 --schematic``, commit e87968f and a copy of it without the decoder, the three runs side by side on 8 cores); with the three blocks extracted the same run took 44.4 s before the trim (commit daf41b2). The deck asked for ``tran 20n 150u``, and ngspice takes the print step as its largest step, so every run made at least 7,500 steps, most of them on a settled output. With a 100 ns print step the extracted run of commit daf41b2 took 14.2 s (five runs side by side) and read the same vref and idd_ua, settle_us 8.13 in place of 8.07 us and release_share 1.252 in place of 1.258. On the schematic with the trim at slow_cold, -40 C and 0.9 V the run took 11.7 s in place of 34.6 s (four step sizes side by side), with settle_us 16.431 in place of 16.421 us. A 300 ns step read 16.656 us, because the settling time is interpolated between stored points, and a 1 us step lost the time step at 15.4 us. The bench now prints every 100 ns.
