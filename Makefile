@@ -10,7 +10,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all figures layout model rules startup test tools
+.PHONY: all decoder figures layout model rules startup test tools
 
 all: startup
 
@@ -69,6 +69,18 @@ model: tools
 	cat build/model/tb_vref_model.log; \
 	[ $$status -eq 0 ] && tail -n 1 build/model/tb_vref_model.log | grep -Eqx '[0-9]+ passed, 0 failed' \
 	  || { echo "the model testbench did not end in 'N passed, 0 failed'" >&2; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Trim decoder
+# ------------------------------------------------------------------------------
+# RTL testbench around the model
+decoder: tools
+	@mkdir -p build/decoder
+	$(IVERILOG) -g2012 -s tb_trim_decoder -o build/decoder/tb_trim_decoder \
+	  rtl/trim_decoder.sv model/vref_model.sv rtl/tb_trim_decoder.sv
+	@$(VVP) -n build/decoder/tb_trim_decoder > build/decoder/tb_trim_decoder.log 2>&1; status=$$?; \
+	cat build/decoder/tb_trim_decoder.log; \
+	$(PYTHON) benches/decoder.py build/decoder/tb_trim_decoder.log $$status
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
