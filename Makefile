@@ -10,7 +10,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all decoder figures layout model rules startup test tools
+.PHONY: all decoder figures flow layout model rules startup test tools
 
 all: startup
 
@@ -81,6 +81,10 @@ decoder: tools
 	@$(VVP) -n build/decoder/tb_trim_decoder > build/decoder/tb_trim_decoder.log 2>&1; status=$$?; \
 	cat build/decoder/tb_trim_decoder.log; \
 	$(PYTHON) benches/decoder.py build/decoder/tb_trim_decoder.log $$status
+
+# stock OpenROAD flow in build/flow
+flow:
+	flow/run.sh
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
