@@ -6,11 +6,12 @@ PYTHON   ?= python3
 KLAYOUT  ?= klayout
 IVERILOG ?= iverilog
 VVP      ?= vvp
+YOSYS    ?= yosys
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all decoder figures flow layout model rules startup test tools
+.PHONY: all decoder figures flow layout model netlist rules startup test tools
 
 all: startup
 
@@ -85,6 +86,10 @@ decoder: tools
 # stock OpenROAD flow in build/flow
 flow:
 	flow/run.sh
+
+# routed cells as kit SPICE
+netlist: flow
+	$(YOSYS) -q -c flow/spice.tcl
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
