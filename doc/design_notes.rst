@@ -870,3 +870,31 @@ The first repair ramped the sources over the first 100 us of the transient point
 ---------------------------------------
 
 ``signoff sim signoff/vref.toml minsupply noise enable pulldown dip`` and ``signoff sim signoff/vref.toml inversion stack --schematic`` on commit 409154b stopped before any simulation with 'the deck of bench minsupply (stack) never uses {vdd}, which this row or its corners set', and ``signoff sim runs/crossings.toml`` stopped in the same way on the droop bench. The two design benches had started their sweeps at a fixed supply and have no row whose reason could say so. They now start at the corner's vdd and lower the supply to 0.5 V, as before, through a second source, Vdrop, swept by a ``.dc`` card from 0 to {0.5-vdd}; so at every sign-off corner the sweep still passes 0.9 V, where minsupply takes its reference and stack its margin. A first version swept Vdrop by a fixed 0.82 V and lost the time step at slow_cold at a supply of 0.42 V, far below the dropout. The crossings configuration gained the droop row of the sign-off configuration (dip at most 2 %), whose reason says that the bench drives its own supply.
+
+8 Trim decoder
+==============
+
+8.1 Unknown selects tested as one bus
+-------------------------------------
+
+The first testbench tested both select buses for x and z with one ``$isunknown`` of their concatenation. Icarus 13 answered 0 on the first call and 1 on every later one, so 63 of the 64 codes failed with defined selects (iverilog and vvp on the first testbench with the decoder of commit dd8f2c7). Each bus is now tested alone, and a planted x on fine_n[0] at code 5 fails exactly the two checks of that code (tests/test_decoder.py).
+
+8.2 Kit cells as black boxes
+----------------------------
+
+Yosys 0.69 stops on the specify blocks of the kit's Verilog cells, first on their edge-sensitive paths and, with -specify, on ifnone. Those cells also lack VDD and VSS. The generator (flow/spice.tcl) now makes its black boxes from the .subckt lines of the kit's SPICE, so each cell has the SPICE pin order with its supplies, and connects VDD and VSS of every instance inside Yosys.
+
+8.3 Port order of the routed netlist
+------------------------------------
+
+OpenROAD writes the routed netlist with its ports in name order (coarse_n, fine_n, trim), so the first generated subcircuit had trim last, and cells/vref.spice would have driven the selects from the trim inputs. The generator now puts the ports back in the RTL's order before Yosys reads the netlist, and a port set that differs stops read_verilog. tests/test_decoder_netlist.py checks the interface and decodes all 64 codes through the committed cells.
+
+8.4 Top module written without a subcircuit
+-------------------------------------------
+
+write_spice writes the design's top module as bare instances, without .SUBCKT. The generator clears the module's top attribute before writing.
+
+8.5 Start-up bench losing its time step
+---------------------------------------
+
+With the routed netlist in place of the interim one, ``signoff sim signoff/vref.toml startup --samples 0 --schematic -j 3`` (commit 87ca6ba) stopped with 'Timestep too small' on node vdd at slow_cold (15.9 us), at fast_hot (7.0 us) and at typical and 0.9 V (12.6 us), where the interim netlist gave every figure. Plain ngspice copies of the typical 0.9 V deck stopped in the same way with the decoder replaced by ideal selects, and with the interim netlist and Cen at 50.1 fF in place of 50 fF. With a largest step of 50 ns (``tran 100n 150u 0 50n``) the routed netlist ran at all five conditions of the copies. The cause is the bench's 100 ns step, raised from 20 ns in commit dd8f2c7, and not the decoder. Not repaired.

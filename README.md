@@ -74,11 +74,21 @@ Each drawn block is judged by its own configuration, and the core configuration 
 
 In the same CI run `signoff run` ended in SIGNOFF PASS on vref (its four planted faults caught), core, ota and startup. Two items stand open in signoff/pending, both from the crossings run outside CI: the kick bench's sense take-over share of 0.514 at ss, -40 C, 1.32 V, above the 0.4 of row kick_sense (design notes, section 3.18), and the ota bench's wrong operating point at three cold crossings (design notes, section 2.11). The item ptat_inversion, M1 of the diode-connected pair in moderate inversion, is closed by the level-shifted pair, whose M1 reads gm UT / ID of 0.633 at worst (fast_hot), with VDS2 of 4.25 UT there, on the schematic (``signoff sim signoff/vref.toml inversion stack --schematic -j 2`` on commit b9654f3; design notes, section 1.6).
 
+The trim decoder (rtl/trim_decoder.sv) is placed and routed by the stock OpenROAD flow, and every bench simulates its routed cells through cells/trim_decoder.spice, which holds 24 cells with 108 MOS and 206.8 um2 of cell area. The table below gives its figures from `signoff sim signoff/vref.toml decoder`, `flow` and `selects --corner CORNER` on commit 87ca6ba. The testbench runs the RTL with the real-number model, the slack comes from OpenSTA on the routed netlist with its extracted parasitics, and the select levels from the schematic of the kit's standard cells.
+
+| Figure | Limit | Value | Source |
+|---|---|---|---|
+| Testbench failures over the selects of all 64 codes, unknown outputs and the model's rise with the code at -40, 27 and 85 C | 0 | 0 of 382 checks | RTL and model |
+| Routed DRC violations | 0 | 0 | routed layout |
+| Setup and hold slack, slow Liberty corner (1.08 V, 125 C), 5 % derate, 20 ns virtual clock | at least 0 ns | 10.55 and 8.65 ns | routed layout |
+| Setup and hold slack, fast Liberty corner (1.32 V, -40 C), 5 % derate | at least 0 ns | 11.39 and 8.27 ns | routed layout |
+| Worst distance of a select from its rail, codes -32, 0 and +31 | no row | 6.6e-6 mV at slow_cold (0.9 V, -40 C), 5.3e-4 mV at typical, 0.041 mV at fast_hot, 0.049 mV at fast_hot and 0.9 V | schematic |
+
 The datasheet (doc/datasheet.rst) gives the figures that no row limits, the curves and the area. In runs/, the records Crossings of the voltage reference, Start-up settling over 200 mismatch samples, and Drift and bow of the level-shifted reference give the eight crossings, the 200-sample start-up run at slow_cold and the drift and bow at each corner, all run once outside CI with every block extracted.
 
 ## 4 Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, KLayout (with its Python module), Magic, Netgen, Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, KLayout (with its Python module), Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with OpenSTA (`sta`), the OpenROAD flow scripts under `$FLOW_HOME` and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 The commands below are the whole set-up.
 
@@ -89,9 +99,14 @@ The commands below are the whole set-up.
 | `make figures PYTHON=...` | redraws doc/figures/BLOCK_layout.png of each drawn block with layout/plot.py and the datasheet curves with doc/curves.py, which needs a Python with matplotlib |
 | `make rules` | measures LU.b and the wide-metal spacing on each drawn block with layout/rules.py |
 | `make model` | runs the model's self-checking testbench in Icarus Verilog |
+| `make decoder` | runs the trim decoder's self-checking testbench with the model in Icarus Verilog and prints its failure count |
+| `make flow` | places and routes the trim decoder with the stock flow in build/flow and prints its DRC violations, slack at the slow and fast corners, cells and area |
+| `make netlist` | runs the flow and writes the routed cells to cells/trim_decoder.spice with Yosys, which is committed |
 | `make test` | the project's own tests, the rule script, the model testbench, `signoff run` on every configuration in signoff/, then the pending list |
 
 The design benches inversion (gm UT / ID of the PTAT pair, M2's drain-source voltage, the level shift and na) and stack (headroom of the OTA input stack against supply) probe devices, so they run on the schematic blocks, for example `signoff sim signoff/vref.toml inversion --corner fast_hot --schematic`.
+
+The trim decoder's flow bench, which CI runs with the vref configuration, took 56 s in `signoff sim signoff/vref.toml flow` on commit 87ca6ba with the flow on 3 threads, and its testbench bench 1 s.
 
 The whole of .ci/run, with `make test` inside it, took 47 min 9 s in a fresh clone of commit 8a6a399 with an empty HOME and no shared folder beside the clone (only the run's log), on an otherwise idle machine with 8 cores, against the 30-minute aim for CI; the vref configuration took 2265 s for its rows and 324 s for its faults. It ended with the model testbench at 62 passed, 0 failed, the project's tests at 130 passed, 0 failed, and core, ota, startup and vref at SIGNOFF PASS, and its vref table was the same, figure for figure, as that of the earlier CI run of commit b9654f3 quoted above, which took 57 min 46 s while other simulations loaded the machine. The previous CI run on record, of commit ed96898 on the CI machine, failed after 4373 s on two rows at slow_cold (design notes, section 7.2).
 
@@ -101,11 +116,13 @@ The folders hold the parts listed below.
 
 | Folder | Content |
 |---|---|
-| cells | one subcircuit a file: ptat, mirror, ctat, core, ota, startup and the top level vref |
-| benches | ngspice testbenches, each with the script beside it that turns its table into figures, table.py, the table reader that they share, and model.py, the command bench that fits and checks the model |
+| cells | one subcircuit a file: ptat, mirror, ctat, core, ota, startup, trim, the generated trim_decoder and the top level vref |
+| benches | ngspice testbenches, each with the script beside it that turns its table into figures, table.py, the table reader that they share, model.py, the command bench that fits and checks the model, and decoder.py, which reads the decoder testbench's log |
+| rtl | the trim decoder and its self-checking testbench |
+| flow | the stock flow's settings and constraints for the trim decoder, run.sh, which runs it, timing.tcl and figures.py, which give its figures, and spice.tcl, which writes its netlist |
 | layout | core.py, ota.py and startup.py, which draw the three blocks, rules.py, which measures two kit rules, and plot.py, which draws doc/figures/BLOCK_layout.png |
 | signoff | vref.toml and core.toml with the locked limits that they include, ota.toml and startup.toml for the two blocks alone, and the pending list |
 | model | the real-number model, its self-checking testbench and the temperature sweep that model.py runs |
-| tests | tests of the bench scripts, model.py, the rule script, the model testbench and the loop bench wiring, test cases and planted faults |
+| tests | tests of the bench scripts, model.py, the rule script, the model and decoder testbenches, the flow's figures, the decoder netlist and the loop bench wiring, test cases and planted faults |
 | doc | datasheet, design review, design notes, figures, and curves.py, which draws the datasheet curves |
 | runs | recorded results of runs outside CI, and runs/crossings.toml, which holds the crossing corners |
