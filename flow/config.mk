@@ -31,7 +31,6 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # A smaller die leaves no room for the power grid's TopMetal1 straps.
 export DIE_AREA      = 0 0 200 200
 export CORE_AREA     = 40 40 160 160
-export PLACE_DENSITY = 0.65
 export MAKE_TRACKS   = $(PROJECT_DIR)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_DIR)/flow/fastroute.tcl
 
