@@ -1,7 +1,7 @@
 # ==============================================================================
 # config.mk -- stock flow settings of the trim decoder
 # ==============================================================================
-export PROJECT_DIR    := $(abspath $(dir $(DESIGN_CONFIG))/..)
+export PROJECT_DIR     := $(abspath $(dir $(DESIGN_CONFIG))/..)
 
 export DESIGN_NAME     = trim_decoder
 export DESIGN_NICKNAME = trim_decoder
