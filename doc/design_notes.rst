@@ -894,7 +894,12 @@ OpenROAD writes the routed netlist with its ports in name order (coarse_n, fine_
 
 write_spice writes the design's top module as bare instances, without .SUBCKT. The generator clears the module's top attribute before writing.
 
-8.5 Start-up bench losing its time step
+8.5 Output load of 0.2 pF
+-------------------------
+
+With 0.2 pF on every select in the constraints, ``make netlist`` (on commit acfab5f with that load) gave 36 cells and 489.9 um2, because repair to Liberty's 2.5 ns transition limit at the slow corner put a buf_8 behind 12 of the 16 selects. The eight fine switches take 59 fF of gate charge over a 1.2 V swing (schematic devices at tt and 27 C in a plain ngspice deck), so the constraints now give 0.1 pF, which leaves room for the core's wiring, and the flow keeps 24 cells.
+
+8.6 Start-up bench losing its time step
 ---------------------------------------
 
 With the routed netlist in place of the interim one, ``signoff sim signoff/vref.toml startup --samples 0 --schematic -j 3`` (commit 87ca6ba) stopped with 'Timestep too small' on node vdd at slow_cold (15.9 us), at fast_hot (7.0 us) and at typical and 0.9 V (12.6 us), where the interim netlist gave every figure. Plain ngspice copies of the typical 0.9 V deck stopped in the same way with the decoder replaced by ideal selects, and with the interim netlist and Cen at 50.1 fF in place of 50 fF. With a largest step of 50 ns (``tran 100n 150u 0 50n``) the routed netlist ran at all five conditions of the copies. The cause is the bench's 100 ns step, raised from 20 ns in commit dd8f2c7, and not the decoder. Not repaired.
