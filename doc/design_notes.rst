@@ -875,3 +875,36 @@ The first repair ramped the sources over the first 100 us of the transient point
 -----------------------------------
 
 The trim string, its mux and the decoder roughly triple the power-up bench's run time, which the startup_mismatch and mismatch rows repeat 277 times in a sign-off run. At typical, 1.2 V and 27 C, one run took 11.7 s with the schematic blocks before the trim, 24.5 s with the string and mux and the selects tied to the rails, and 36.8 s with the decoder as well (``signoff sim signoff/vref.toml startup --corner typical --samples 0 --at vdd=1.2 --at temp=27 --schematic``, commit e87968f and a copy of it without the decoder, the three runs side by side on 8 cores); with the three blocks extracted the same run took 44.4 s before the trim (commit daf41b2). The deck asked for ``tran 20n 150u``, and ngspice takes the print step as its largest step, so every run made at least 7,500 steps, most of them on a settled output. With a 100 ns print step the extracted run of commit daf41b2 took 14.2 s (five runs side by side) and read the same vref and idd_ua, settle_us 8.13 in place of 8.07 us and release_share 1.252 in place of 1.258. On the schematic with the trim at slow_cold, -40 C and 0.9 V the run took 11.7 s in place of 34.6 s (four step sizes side by side), with settle_us 16.431 in place of 16.421 us. A 300 ns step read 16.656 us, because the settling time is interpolated between stored points, and a 1 us step lost the time step at 15.4 us. The bench now prints every 100 ns.
+
+8 Trim decoder
+==============
+
+8.1 Unknown selects tested as one bus
+-------------------------------------
+
+The first testbench tested both select buses for x and z with one ``$isunknown`` of their concatenation. Icarus 13 answered 0 on the first call and 1 on every later one, so 63 of the 64 codes failed with defined selects (iverilog and vvp on the first testbench with the decoder of commit dd8f2c7). Each bus is now tested alone, and a planted x on fine_n[0] at code 5 fails exactly the two checks of that code (tests/test_decoder.py).
+
+8.2 Kit cells as black boxes
+----------------------------
+
+Yosys 0.69 stops on the specify blocks of the kit's Verilog cells, first on their edge-sensitive paths and, with -specify, on ifnone. Those cells also lack VDD and VSS. The generator (flow/spice.tcl) now makes its black boxes from the .subckt lines of the kit's SPICE, so each cell has the SPICE pin order with its supplies, and connects VDD and VSS of every instance inside Yosys.
+
+8.3 Port order of the routed netlist
+------------------------------------
+
+OpenROAD writes the routed netlist with its ports in name order (coarse_n, fine_n, trim), so the first generated subcircuit had trim last, and cells/vref.spice would have driven the selects from the trim inputs. The generator now puts the ports back in the RTL's order before Yosys reads the netlist, and a port set that differs stops read_verilog. tests/test_decoder_netlist.py checks the interface and decodes all 64 codes through the committed cells.
+
+8.4 Top module written without a subcircuit
+-------------------------------------------
+
+write_spice writes the design's top module as bare instances, without .SUBCKT. The generator clears the module's top attribute before writing.
+
+8.5 Output load of 0.2 pF
+-------------------------
+
+With 0.2 pF on every select in the constraints, ``make netlist`` (on commit acfab5f with that load) gave 36 cells and 489.9 um2, because repair to Liberty's 2.5 ns transition limit at the slow corner put a buf_8 behind 12 of the 16 selects. The eight fine switches take 59 fF of gate charge over a 1.2 V swing (schematic devices at tt and 27 C in a plain ngspice deck), so the constraints now give 0.1 pF, which leaves room for the core's wiring, and the flow keeps 24 cells.
+
+8.6 Start-up bench losing its time step
+---------------------------------------
+
+With the routed netlist in place of the interim one, ``signoff sim signoff/vref.toml startup --samples 0 --schematic -j 3`` (commit 87ca6ba) stopped with 'Timestep too small' on node vdd at slow_cold (15.9 us), at fast_hot (7.0 us) and at typical and 0.9 V (12.6 us), where the interim netlist gave every figure. Plain ngspice copies of the typical 0.9 V deck stopped in the same way with the decoder replaced by ideal selects, and with the interim netlist and Cen at 50.1 fF in place of 50 fF. With a largest step of 50 ns (``tran 100n 150u 0 50n``) the routed netlist ran at all five conditions of the copies. The cause is the bench's 100 ns step, raised from 20 ns in commit dd8f2c7, and not the decoder. Not repaired.
