@@ -907,4 +907,4 @@ With 0.2 pF on every select in the constraints, ``make netlist`` (on commit acfa
 8.6 Start-up bench losing its time step
 ---------------------------------------
 
-With the routed netlist in place of the interim one, ``signoff sim signoff/vref.toml startup --samples 0 --schematic -j 3`` (commit 87ca6ba) stopped with 'Timestep too small' on node vdd at slow_cold (15.9 us), at fast_hot (7.0 us) and at typical and 0.9 V (12.6 us), where the interim netlist gave every figure. Plain ngspice copies of the typical 0.9 V deck stopped in the same way with the decoder replaced by ideal selects, and with the interim netlist and Cen at 50.1 fF in place of 50 fF. With a largest step of 50 ns (``tran 100n 150u 0 50n``) the routed netlist ran at all five conditions of the copies. The cause is the bench's 100 ns step, raised from 20 ns in commit dd8f2c7, and not the decoder. The stop comes from ngspice's truncation-error control: with its default trtol of 7 the step grows to the 100 ns bound on the slow ramp and meets the release's fast edge too long, and the step then shrinks to 1e-19 s without converging. With trtol=1, which holds the truncation error seven times tighter, the bench ran to its end at every sign-off condition, 16 s a run, where a 50 ns bound took 28 s, and both read the same figures (settle_us 16.466 and 16.443 us at slow_cold, 11.945 and 11.928 us at typical and 0.9 V; ``signoff sim signoff/vref.toml startup --samples 0 --schematic`` on commit 58cdd1e with the bench edited). Ten mismatch samples at slow_cold, -40 C and 0.9 V ran to their end too, with settle_us 16.25 to 17.01 us (``--samples 10 --at temp=-40 --at vdd=0.9``). The bench now sets trtol=1.
+With the routed netlist in place of the interim one, ``signoff sim signoff/vref.toml startup --samples 0 --schematic -j 3`` (commit 87ca6ba) stopped with 'Timestep too small' on node vdd at slow_cold (15.9 us), at fast_hot (7.0 us) and at typical and 0.9 V (12.6 us), where the interim netlist gave every figure. Plain ngspice copies of the typical 0.9 V deck stopped in the same way with the decoder replaced by ideal selects, and with the interim netlist and Cen at 50.1 fF in place of 50 fF. With a largest step of 50 ns (``tran 100n 150u 0 50n``) the routed netlist ran at all five conditions of the copies. The cause is the bench's 100 ns step, raised from 20 ns in commit dd8f2c7, and not the decoder. The stop comes from ngspice's truncation-error control: with its default trtol of 7 the step grows to the 100 ns bound on the slow ramp and meets the release's fast edge too long, and the step then shrinks to 1e-19 s without converging. With trtol=1, which holds the truncation error seven times tighter, the bench ran to its end at every sign-off condition in 19 s a run, where a 50 ns bound took 28 s, and both read the same figures (settle_us 16.466 and 16.443 us at slow_cold, 11.945 and 11.928 us at typical and 0.9 V; ``signoff sim signoff/vref.toml startup --samples 0 --schematic`` on commit 58cdd1e with the bench edited). Ten mismatch samples at slow_cold, -40 C and 0.9 V ran to their end too, with settle_us 16.25 to 17.01 us (``--samples 10 --at temp=-40 --at vdd=0.9``). The bench now sets trtol=1.
