@@ -39,7 +39,7 @@ The diagram below shows the signal flow, with net names as in the netlists.
 2 Ports
 =======
 
-The reference has the four ports in the table below.
+The reference has the ports in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -60,6 +60,9 @@ The reference has the four ports in the table below.
    * - vref
      - output
      - reference voltage, unbuffered, pulled to vss while en is low
+   * - trim[5:0]
+     - input
+     - trim code of the PTAT ratio, two's complement, static, at vdd level; 0 (all low) is the untrimmed part (section 9)
 
 3 Operating conditions
 ======================

@@ -26,7 +26,7 @@ The diagram below shows the signal flow. Net names are those of the netlists.
 
 ## 2 Ports
 
-The reference has the four ports in the table below.
+The reference has the ports in the table below.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -34,6 +34,7 @@ The reference has the four ports in the table below.
 | vss  | ground | substrate and ground |
 | en   | input  | high enables the reference, at vdd level |
 | vref | output | reference voltage, unbuffered, pulled to vss while en is low |
+| trim[5:0] | input | trim code of the PTAT ratio, two's complement, static, at vdd level; 0 (all low) is the untrimmed part |
 
 ## 3 Results
 
