@@ -908,3 +908,8 @@ With 0.2 pF on every select in the constraints, ``make netlist`` (on commit acfa
 ---------------------------------------
 
 With the routed netlist in place of the interim one, ``signoff sim signoff/vref.toml startup --samples 0 --schematic -j 3`` (commit 87ca6ba) stopped with 'Timestep too small' on node vdd at slow_cold (15.9 us), at fast_hot (7.0 us) and at typical and 0.9 V (12.6 us), where the interim netlist gave every figure. Plain ngspice copies of the typical 0.9 V deck stopped in the same way with the decoder replaced by ideal selects, and with the interim netlist and Cen at 50.1 fF in place of 50 fF. With a largest step of 50 ns (``tran 100n 150u 0 50n``) the routed netlist ran at all five conditions of the copies. The cause is the bench's 100 ns step, raised from 20 ns in commit dd8f2c7, and not the decoder. The stop comes from ngspice's truncation-error control: with its default trtol of 7 the step grows to the 100 ns bound on the slow ramp and meets the release's fast edge too long, and the step then shrinks to 1e-19 s without converging. With trtol=1, which holds the truncation error seven times tighter, the bench ran to its end at every sign-off condition in 19 s a run, where a 50 ns bound took 28 s, and both read the same figures (settle_us 16.466 and 16.443 us at slow_cold, 11.945 and 11.928 us at typical and 0.9 V; ``signoff sim signoff/vref.toml startup --samples 0 --schematic`` on commit 58cdd1e with the bench edited). Ten mismatch samples at slow_cold, -40 C and 0.9 V ran to their end too, with settle_us 16.25 to 17.01 us (``--samples 10 --at temp=-40 --at vdd=0.9``). The bench now sets trtol=1.
+
+8.7 Sparse solver on the extracted blocks
+-----------------------------------------
+
+With the string and the mux drawn, one power-up run at slow_cold, -40 C and 0.9 V took 105 s in plain ngspice on the deck that signoff wrote, against about 19 s on the schematic. Both made the same number of time points and iterations (1821 and 4834), so the time went into the linear solver. The extracted core carries 1920 capacitors, 965 of them couplings under 0.1 fF between distant nets, and ngspice's default Sparse 1.3 solver fills the matrix in around them: the same deck with those couplings deleted took 31 s. KLU took 27 s on the whole extracted deck and printed the same figures to the last digit (``.option klu``, a scratch copy of commit 78c8c28 with the core of the trim layout, on a machine loaded with other runs). The startup, temp, line, psrr, loop and droop benches now solve with KLU. At typical the five DC, AC and droop benches took 122 s in place of 590 s with every figure unchanged (``signoff sim signoff/vref.toml temp line psrr loop droop --corner typical --samples 0 -j 2``). The noise bench keeps the Sparse solver, because KLU breaks ngspice's noise analysis.
