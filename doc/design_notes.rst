@@ -876,6 +876,11 @@ The first repair ramped the sources over the first 100 us of the transient point
 
 The trim string, its mux and the decoder roughly triple the power-up bench's run time, which the startup_mismatch and mismatch rows repeat 277 times in a sign-off run. At typical, 1.2 V and 27 C, one run took 11.7 s with the schematic blocks before the trim, 24.5 s with the string and mux and the selects tied to the rails, and 36.8 s with the decoder as well (``signoff sim signoff/vref.toml startup --corner typical --samples 0 --at vdd=1.2 --at temp=27 --schematic``, commit e87968f and a copy of it without the decoder, the three runs side by side on 8 cores); with the three blocks extracted the same run took 44.4 s before the trim (commit daf41b2). The deck asked for ``tran 20n 150u``, and ngspice takes the print step as its largest step, so every run made at least 7,500 steps, most of them on a settled output. With a 100 ns print step the extracted run of commit daf41b2 took 14.2 s (five runs side by side) and read the same vref and idd_ua, settle_us 8.13 in place of 8.07 us and release_share 1.252 in place of 1.258. On the schematic with the trim at slow_cold, -40 C and 0.9 V the run took 11.7 s in place of 34.6 s (four step sizes side by side), with settle_us 16.431 in place of 16.421 us. A 300 ns step read 16.656 us, because the settling time is interpolated between stored points, and a 1 us step lost the time step at 15.4 us. The bench now prints every 100 ns.
 
+7.5 Sparse solver on the extracted blocks
+-----------------------------------------
+
+With the string and the mux drawn, one power-up run at slow_cold, -40 C and 0.9 V took 105 s in plain ngspice on the deck that signoff wrote, against about 19 s on the schematic. Both made the same number of time points and iterations (1821 and 4834), so the time went into the linear solver. The extracted core carries 1920 capacitors, 965 of them couplings under 0.1 fF between distant nets, and ngspice's default Sparse 1.3 solver fills the matrix in around them: the same deck with those couplings deleted took 31 s. KLU took 27 s on the whole extracted deck and printed the same figures to the last digit (``.option klu``, a scratch copy of commit 78c8c28 with the core of the trim layout, on a machine loaded with other runs). The startup, temp, line, psrr, loop and droop benches now solve with KLU. At typical the five DC, AC and droop benches took 122 s in place of 590 s with every figure unchanged (``signoff sim signoff/vref.toml temp line psrr loop droop --corner typical --samples 0 -j 2``). The noise bench keeps the Sparse solver, because KLU breaks ngspice's noise analysis.
+
 8 Trim decoder
 ==============
 
@@ -908,8 +913,3 @@ With 0.2 pF on every select in the constraints, ``make netlist`` (on commit acfa
 ---------------------------------------
 
 With the routed netlist in place of the interim one, ``signoff sim signoff/vref.toml startup --samples 0 --schematic -j 3`` (commit 87ca6ba) stopped with 'Timestep too small' on node vdd at slow_cold (15.9 us), at fast_hot (7.0 us) and at typical and 0.9 V (12.6 us), where the interim netlist gave every figure. Plain ngspice copies of the typical 0.9 V deck stopped in the same way with the decoder replaced by ideal selects, and with the interim netlist and Cen at 50.1 fF in place of 50 fF. With a largest step of 50 ns (``tran 100n 150u 0 50n``) the routed netlist ran at all five conditions of the copies. The cause is the bench's 100 ns step, raised from 20 ns in commit dd8f2c7, and not the decoder. The stop comes from ngspice's truncation-error control: with its default trtol of 7 the step grows to the 100 ns bound on the slow ramp and meets the release's fast edge too long, and the step then shrinks to 1e-19 s without converging. With trtol=1, which holds the truncation error seven times tighter, the bench ran to its end at every sign-off condition in 19 s a run, where a 50 ns bound took 28 s, and both read the same figures (settle_us 16.466 and 16.443 us at slow_cold, 11.945 and 11.928 us at typical and 0.9 V; ``signoff sim signoff/vref.toml startup --samples 0 --schematic`` on commit 58cdd1e with the bench edited). Ten mismatch samples at slow_cold, -40 C and 0.9 V ran to their end too, with settle_us 16.25 to 17.01 us (``--samples 10 --at temp=-40 --at vdd=0.9``). The bench now sets trtol=1.
-
-8.7 Sparse solver on the extracted blocks
------------------------------------------
-
-With the string and the mux drawn, one power-up run at slow_cold, -40 C and 0.9 V took 105 s in plain ngspice on the deck that signoff wrote, against about 19 s on the schematic. Both made the same number of time points and iterations (1821 and 4834), so the time went into the linear solver. The extracted core carries 1920 capacitors, 965 of them couplings under 0.1 fF between distant nets, and ngspice's default Sparse 1.3 solver fills the matrix in around them: the same deck with those couplings deleted took 31 s. KLU took 27 s on the whole extracted deck and printed the same figures to the last digit (``.option klu``, a scratch copy of commit 78c8c28 with the core of the trim layout, on a machine loaded with other runs). The startup, temp, line, psrr, loop and droop benches now solve with KLU. At typical the five DC, AC and droop benches took 122 s in place of 590 s with every figure unchanged (``signoff sim signoff/vref.toml temp line psrr loop droop --corner typical --samples 0 -j 2``). The noise bench keeps the Sparse solver, because KLU breaks ngspice's noise analysis.
