@@ -12,6 +12,7 @@ script prints error_mv, vdd_min_error_mv and the fitted terms, and exits
 non-zero when a simulation, the fit or Icarus fails.
 """
 
+import ast
 import math
 import os
 import re
@@ -35,7 +36,7 @@ SUPPLY_HIGH, SUPPLY_LOW = 1.32, 0.9
 SUPPLY_FLOOR = 0.5
 EN_RISE = 5.0e-6
 STOP = 100.0e-6
-CONSTANTS = ("N", "RS_R1", "K", "R1_RLS", "T0_C")
+CONSTANTS = ("N", "K", "R1_RLS", "R1_UNITS", "RSB_UNITS", "RSB_FIXED", "SEGMENTS", "SEGMENT_UNIT", "T0_C")
 
 # The dropout law is fitted at three inner temperatures and compared at the
 # ends of the range, where it extrapolates, so that the comparison can fail.
@@ -56,20 +57,56 @@ class ModelError(Exception):
 def model_constants(path=MODEL):
     """The design constants as the model's parameter defaults state them."""
     with open(path) as handle:
-        text = handle.read()
+        text = re.sub(r"//[^\n]*", "", handle.read())
     constants = {}
-    number = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s*/\s*([0-9.]+(?:[eE][-+]?[0-9]+)?))?"
     for name in CONSTANTS:
-        match = re.search(r"parameter\s+real\s+" + name + r"\s*=\s*" + number + r"\s*[,;)]", text)
-        if not match:
-            match = re.search(r"\b" + name + r"\s*=\s*" + number + r"\s*[,;)]", text)
+        match = re.search(r"\b(?:local)?parameter\s+(?:real|int)\s+" + name + r"\s*=", text)
         if not match:
             raise ModelError(f"{path} states no value for {name}")
-        value = float(match.group(1))
-        if match.group(2) is not None:
-            value /= float(match.group(2))
-        constants[name] = value
+        constants[name] = arithmetic(default_text(text, match.end()), name)
     return constants
+
+
+def default_text(text, start):
+    """A parameter's default, up to the comma, semicolon or bracket that ends it."""
+    depth = 0
+    for index in range(start, len(text)):
+        char = text[index]
+        if char == "(":
+            depth += 1
+        elif char == ")" and depth > 0:
+            depth -= 1
+        elif char in ",;)":
+            return text[start:index]
+    return text[start:]
+
+
+def arithmetic(text, name):
+    """Value of a default made of numbers, + - * / and brackets."""
+    def value(node):
+        if isinstance(node, ast.Constant) and type(node.value) in (int, float):
+            return float(node.value)
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.UAdd, ast.USub)):
+            operand = value(node.operand)
+            return -operand if isinstance(node.op, ast.USub) else operand
+        if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Add, ast.Sub, ast.Mult, ast.Div)):
+            left, right = value(node.left), value(node.right)
+            if isinstance(node.op, ast.Add):
+                return left + right
+            if isinstance(node.op, ast.Sub):
+                return left - right
+            if isinstance(node.op, ast.Mult):
+                return left * right
+            if right == 0.0:
+                raise ModelError(f"the default of {name} divides by zero")
+            return left / right
+        raise ModelError(f"the default of {name} is not plain arithmetic: {text!r}")
+    text = " ".join(text.split())
+    try:
+        tree = ast.parse(text, mode="eval")
+    except SyntaxError:
+        raise ModelError(f"the default of {name} does not parse: {text!r}")
+    return value(tree.body)
 
 
 # ------------------------------------------------------------------------------
@@ -124,19 +161,28 @@ def fit_temperature_terms(probes, constants):
             "VSG_VX": vsg[0], "VSG_VSG0": vsg[1], "VSG_ETA": vsg[2]}
 
 
-def summed_drop(constants, vr1, vls):
+def rs_r1(constants, code=0):
+    """RS over R1 at a trim code: RSb, its fixed segments and 32 + code more."""
+    half = int(constants["SEGMENTS"]) // 2
+    if code != int(code) or not -half <= code < half:
+        raise ModelError(f"trim code {code} lies outside {-half} to {half - 1}")
+    taps = half + code
+    return (constants["RSB_UNITS"] + (constants["RSB_FIXED"] + taps) * constants["SEGMENT_UNIT"]) / constants["R1_UNITS"]
+
+
+def summed_drop(constants, vr1, vls, code=0):
     """RS times the output-leg current over R1: K RS/R1 (V(R1) + R1/Rls Vls)."""
-    return constants["K"] * constants["RS_R1"] * (vr1 + constants["R1_RLS"] * vls)
+    return constants["K"] * rs_r1(constants, code) * (vr1 + constants["R1_RLS"] * vls)
 
 
-def static_vref(terms, constants, celsius):
+def static_vref(terms, constants, celsius, code=0):
     """The model's settled output at VDD_FIT, for the tests of this script."""
     def series(basis, names):
         return sum(a * terms[name] for a, name in zip(basis, names))
     r1 = series(r1_basis(celsius, constants), ("VR1_G0", "VR1_G1", "VR1_G2"))
     shift = series(r1_basis(celsius, constants), ("VLS_G0", "VLS_G1", "VLS_G2"))
     vsg = series(vsg_basis(celsius, constants), ("VSG_VX", "VSG_VSG0", "VSG_ETA"))
-    return vsg + summed_drop(constants, r1, shift)
+    return vsg + summed_drop(constants, r1, shift, code)
 
 
 def dropout_basis(celsius, constants):
@@ -205,7 +251,7 @@ def deck(title, body, stimulus, control):
         f".include {netlist}",
         f".include {top}",
         stimulus,
-        "Xdut  vdd en vref 0 vref",
+        "Xdut  vdd en vref 0 0 0 0 0 0 0 vref",
         "Cload vref 0 10p",
         body,
         ".control",

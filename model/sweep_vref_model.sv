@@ -18,12 +18,13 @@ module sweep_vref_model;
   localparam real DROPOUT_COLD  = -40.0;
   localparam real DROPOUT_HOT   = 85.0;
 
-  real  vdd    = 0.0;
-  real  temp_c = -40.0;
-  logic en     = 1'b0;
-  real  vref;
+  real        vdd    = 0.0;
+  real        temp_c = -40.0;
+  logic       en     = 1'b0;
+  logic [5:0] trim   = 6'd0;
+  real        vref;
 
-  vref_model #(`VREF_FIT) dut (.vdd(vdd), .temp_c(temp_c), .en(en), .vref(vref));
+  vref_model #(`VREF_FIT) dut (.vdd(vdd), .temp_c(temp_c), .en(en), .trim(trim), .vref(vref));
 
   // down from SUPPLY_TOP after a settled start, one step a nanosecond
   task automatic supply_sweep(input real celsius);

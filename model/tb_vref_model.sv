@@ -9,9 +9,13 @@ module tb_vref_model;
   // Design constants and limits
   // ---------------------------------------------------------------------------
   localparam real N_DESIGN         = 8.0;
-  localparam real RS_R1_DESIGN     = 2.8;
   localparam real K_DESIGN         = 2.0 / 3.0;
   localparam real R1_RLS_DESIGN    = 250.0 / 600.0;
+  localparam real R1_UNITS_DESIGN  = 10.0;
+  localparam real RSB_UNITS_DESIGN = 24.0;
+  localparam int  RSB_FIXED_DESIGN = 3;
+  localparam int  SEGMENTS_DESIGN  = 64;
+  localparam real UNTRIMMED_RS_R1  = 2.8;             // RS of 28 units before the trim string
   localparam real BOLTZMANN_OVER_Q = 8.617333262e-5;  // V/K
   localparam real EXACT            = 1.0e-9;          // V, no settle residue
   localparam real LINE_TOLERANCE   = 1.0e-6;          // V
@@ -20,6 +24,15 @@ module tb_vref_model;
   localparam real SUPPLY_HIGH      = 1.32;            // V
   localparam real DROPOUT_MARGIN   = 0.5e-3;          // V, either side of the law
   localparam real QUIET_NS         = 200.0e3;         // settled, nothing changes
+
+  // trim segment over the RS unit, from the drawn sizes
+  localparam real SHEET            = 260.0;           // Ohm/sq, rppd
+  localparam real CONTACT          = 35.0;            // Ohm um, one contact
+  localparam real WIDTH            = 1.206;           // um
+  localparam real UNIT_LENGTH      = 30.0;            // um
+  localparam real SEGMENT_LENGTH   = 3.2;             // um
+  localparam real SEGMENT_DESIGN   = (SHEET * SEGMENT_LENGTH / WIDTH + 2.0 * CONTACT / WIDTH)
+                                   / (SHEET * UNIT_LENGTH / WIDTH + 2.0 * CONTACT / WIDTH);
 
   // terms of a second model, with every fitted term in use
   localparam real FIT_T0_C        = 25.0;
@@ -41,13 +54,14 @@ module tb_vref_model;
   // ---------------------------------------------------------------------------
   // Models under test
   // ---------------------------------------------------------------------------
-  real  vdd    = 0.0;
-  real  temp_c = 27.0;
-  logic en     = 1'b0;
-  real  vref;
-  real  vref_fitted;
+  real        vdd    = 0.0;
+  real        temp_c = 27.0;
+  logic       en     = 1'b0;
+  logic [5:0] trim   = 6'd0;
+  real        vref;
+  real        vref_fitted;
 
-  vref_model dut (.vdd(vdd), .temp_c(temp_c), .en(en), .vref(vref));
+  vref_model dut (.vdd(vdd), .temp_c(temp_c), .en(en), .trim(trim), .vref(vref));
 
   vref_model #(
     .T0_C(FIT_T0_C), .VR1_G0(FIT_G0), .VR1_G1(FIT_G1), .VR1_G2(FIT_G2),
@@ -56,13 +70,18 @@ module tb_vref_model;
     .LINE_SLOPE(FIT_LINE_SLOPE), .VDD_FIT(FIT_VDD_FIT),
     .VDD_MIN(FIT_VDD_MIN), .VDD_MIN_TC1(FIT_VDD_MIN_TC1), .VDD_MIN_TC2(FIT_VDD_MIN_TC2),
     .DELAY_NS(1000.0), .TAU_NS(500.0)
-  ) fitted (.vdd(vdd), .temp_c(temp_c), .en(en), .vref(vref_fitted));
+  ) fitted (.vdd(vdd), .temp_c(temp_c), .en(en), .trim(trim), .vref(vref_fitted));
 
   // ---------------------------------------------------------------------------
   // Reference equation
   // ---------------------------------------------------------------------------
+  function automatic real rs_r1_design(input int code);
+    return (RSB_UNITS_DESIGN + (RSB_FIXED_DESIGN + SEGMENTS_DESIGN / 2 + code) * SEGMENT_DESIGN)
+           / R1_UNITS_DESIGN;
+  endfunction
+
   function automatic real equation(
-    input real celsius, input real supply, input real t0_c,
+    input real celsius, input real supply, input int code, input real t0_c,
     input real g0, input real g1, input real g2,
     input real ls0, input real ls1, input real ls2,
     input real vx, input real vsg0, input real eta,
@@ -76,17 +95,22 @@ module tb_vref_model;
     drop        = ut * $ln(N_DESIGN) * (g0 + x * (g1 + x * g2));
     shift       = ut * $ln(N_DESIGN) * (ls0 + x * (ls1 + x * ls2));
     source_gate = vx - (vx - vsg0) * kelvin / kelvin_fit - eta * ut * ($ln(kelvin) - $ln(kelvin_fit));
-    return source_gate + K_DESIGN * RS_R1_DESIGN * (drop + R1_RLS_DESIGN * shift)
+    return source_gate + K_DESIGN * rs_r1_design(code) * (drop + R1_RLS_DESIGN * shift)
            + line_slope * (supply - vdd_fit);
   endfunction
 
-  function automatic real expected_static(input real celsius, input real supply);
-    return equation(celsius, supply, dut.T0_C, dut.VR1_G0, dut.VR1_G1, dut.VR1_G2,
+  function automatic real expected_coded(input real celsius, input real supply, input int code);
+    return equation(celsius, supply, code, dut.T0_C, dut.VR1_G0, dut.VR1_G1, dut.VR1_G2,
                     dut.VLS_G0, dut.VLS_G1, dut.VLS_G2, dut.VSG_VX, dut.VSG_VSG0, dut.VSG_ETA, dut.LINE_SLOPE, dut.VDD_FIT);
   endfunction
 
+  // code 0, which the sequence keeps outside its trim checks
+  function automatic real expected_static(input real celsius, input real supply);
+    return expected_coded(celsius, supply, 0);
+  endfunction
+
   function automatic real expected_fitted(input real celsius, input real supply);
-    return equation(celsius, supply, FIT_T0_C, FIT_G0, FIT_G1, FIT_G2,
+    return equation(celsius, supply, 0, FIT_T0_C, FIT_G0, FIT_G1, FIT_G2,
                     FIT_LS0, FIT_LS1, FIT_LS2, FIT_VX, FIT_VSG0, FIT_ETA, FIT_LINE_SLOPE, FIT_VDD_FIT);
   endfunction
 
@@ -239,6 +263,37 @@ module tb_vref_model;
     check_output({name, "_fitted_below_zero"}, vref_fitted, 0.0, 0.0);
   endtask
 
+  // Every code in turn from -32 to +31, each step the design step, and the
+  // ends where the equation puts them.
+  task automatic check_trim_steps(input string name, input real celsius);
+    real previous, step, expected;
+    int  wrong, first_wrong;
+    temp_c      = celsius;
+    wrong       = 0;
+    first_wrong = 0;
+    for (int code = -SEGMENTS_DESIGN / 2; code < SEGMENTS_DESIGN / 2; code++) begin
+      trim = code[5:0];
+      hold(1.0);
+      if (code > -SEGMENTS_DESIGN / 2) begin
+        step     = vref - previous;
+        expected = expected_coded(celsius, vdd, code) - expected_coded(celsius, vdd, code - 1);
+        if (!(expected > 0.0 && distance(step, expected) <= EXACT)) begin
+          if (wrong == 0)
+            first_wrong = code;
+          wrong++;
+        end
+      end else
+        check_vref({name, "_lowest"}, expected_coded(celsius, vdd, code), EXACT);
+      previous = vref;
+    end
+    check_vref({name, "_highest"}, expected_coded(celsius, vdd, SEGMENTS_DESIGN / 2 - 1), EXACT);
+    check({name, "_steps"}, wrong == 0,
+          $sformatf("%0d of %0d steps off the design step, the first into code %0d", wrong,
+                    SEGMENTS_DESIGN - 1, first_wrong));
+    trim = 6'd0;
+    hold(1.0);
+  endtask
+
   // ---------------------------------------------------------------------------
   // Sequence
   // ---------------------------------------------------------------------------
@@ -250,9 +305,16 @@ module tb_vref_model;
     settled_ns = dut.DELAY_NS + dut.SETTLED_TAUS * dut.TAU_NS + 100.0;
 
     check("design_constants",
-          dut.N == N_DESIGN && dut.RS_R1 == RS_R1_DESIGN && dut.K == K_DESIGN
-          && dut.R1_RLS == R1_RLS_DESIGN,
-          $sformatf("N %0g, RS_R1 %0g, K %0g, R1_RLS %0g", dut.N, dut.RS_R1, dut.K, dut.R1_RLS));
+          dut.N == N_DESIGN && dut.K == K_DESIGN && dut.R1_RLS == R1_RLS_DESIGN
+          && dut.R1_UNITS == R1_UNITS_DESIGN && dut.RSB_UNITS == RSB_UNITS_DESIGN
+          && dut.RSB_FIXED == RSB_FIXED_DESIGN && dut.SEGMENTS == SEGMENTS_DESIGN
+          && distance(dut.SEGMENT_UNIT, SEGMENT_DESIGN) < 1.0e-12,
+          $sformatf("N %0g, K %0g, R1_RLS %0g, R1 %0g units, RSb %0g units and %0d segments, %0d trim segments of %0g units",
+                    dut.N, dut.K, dut.R1_RLS, dut.R1_UNITS, dut.RSB_UNITS, dut.RSB_FIXED, dut.SEGMENTS,
+                    dut.SEGMENT_UNIT));
+    check("code_zero_untrimmed",
+          distance(rs_r1_design(0), UNTRIMMED_RS_R1) <= SEGMENT_DESIGN / R1_UNITS_DESIGN,
+          $sformatf("RS/R1 %0.5f at code 0 against %0.5f untrimmed", rs_r1_design(0), UNTRIMMED_RS_R1));
 
     // power-up with en low
     hold(1.0);
@@ -303,6 +365,37 @@ module tb_vref_model;
     hold(1.0);
     check_output("fitted_terms_hot", vref_fitted, expected_fitted(85.0, dut.VDD_FIT), EXACT);
     temp_c = 27.0;
+    hold(1.0);
+
+    // trim code, two's complement, 0 untrimmed
+    check_vref("trim_zero", expected_coded(27.0, dut.VDD_FIT, 0), EXACT);
+    check_trim_steps("trim_27", 27.0);
+    check_trim_steps("trim_cold", -40.0);
+    check_trim_steps("trim_hot", 85.0);
+    temp_c = 27.0;
+    hold(1.0);
+    check_vref("trim_back_to_zero", expected_coded(27.0, dut.VDD_FIT, 0), EXACT);
+
+    updates_before = dut.updates;
+    trim = 6'b011111;
+    hold(1.0);
+    check("trim_change_one_update", dut.updates == updates_before + 1,
+          $sformatf("%0d updates after one change of the code", dut.updates - updates_before));
+    check_vref("trim_top", expected_coded(27.0, dut.VDD_FIT, 31), EXACT);
+    check_quiet("trim_change");
+
+    // an unknown code reads as the untrimmed part
+    trim = 6'bxxxxxx;
+    hold(1.0);
+    check_vref("trim_x_untrimmed", expected_coded(27.0, dut.VDD_FIT, 0), EXACT);
+    trim = 6'b10x011;
+    hold(1.0);
+    check_vref("trim_one_x_untrimmed", expected_coded(27.0, dut.VDD_FIT, 0), EXACT);
+    trim = 6'bz00001;
+    hold(1.0);
+    check_vref("trim_z_untrimmed", expected_coded(27.0, dut.VDD_FIT, 0), EXACT);
+    check_output("trim_x_fitted_untrimmed", vref_fitted, expected_fitted(27.0, dut.VDD_FIT), EXACT);
+    trim = 6'd0;
     hold(1.0);
 
     // supply below the dropout and back

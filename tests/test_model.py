@@ -62,4 +62,7 @@ def test_free_running_steps_are_caught():
     status, lines, errors = run_testbench("model_steps_forever.patch")
     assert status != 0, "the testbench exited 0 on a model that never stops stepping"
     failures = [line for line in lines if line.startswith("FAIL ")]
-    assert failures and all("_quiet:" in line for line in failures), "\n".join(failures)
+    quiet = [line for line in failures if "_quiet:" in line]
+    # A free-running wake-up may also land inside a one-update window.
+    others = [line for line in failures if "_quiet:" not in line and "_one_update:" not in line]
+    assert quiet and not others, "\n".join(failures)

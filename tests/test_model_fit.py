@@ -9,7 +9,10 @@ import sys
 import model
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CONSTANTS = {"N": 8.0, "RS_R1": 2.8, "K": 2.0 / 3.0, "R1_RLS": 250.0 / 600.0, "T0_C": 27.0}
+SEGMENT_UNIT = (260.0 * 3.2 / 1.206 + 2.0 * 35.0 / 1.206) / (260.0 * 30.0 / 1.206 + 2.0 * 35.0 / 1.206)
+CONSTANTS = {"N": 8.0, "K": 2.0 / 3.0, "R1_RLS": 250.0 / 600.0, "R1_UNITS": 10.0, "RSB_UNITS": 24.0,
+             "RSB_FIXED": 3.0, "SEGMENTS": 64.0, "SEGMENT_UNIT": SEGMENT_UNIT, "T0_C": 27.0}
+RS_R1_CODE_0 = (24.0 + 35.0 * SEGMENT_UNIT) / 10.0
 TERMS = {"VR1_G0": 1.43, "VR1_G1": 0.18, "VR1_G2": 0.24,
          "VLS_G0": 1.60, "VLS_G1": 0.21, "VLS_G2": -0.05,
          "VSG_VX": 0.40, "VSG_VSG0": 0.38, "VSG_ETA": 6.2}
@@ -57,6 +60,50 @@ def test_constants_missing_fail(tmp=os.path.join(ROOT, "build", "test_model_fit"
     raises(model.model_constants, path)
 
 
+def test_constants_with_arithmetic_and_comments():
+    tmp = os.path.join(ROOT, "build", "test_model_fit")
+    os.makedirs(tmp, exist_ok=True)
+    path = os.path.join(tmp, "arithmetic.sv")
+    with open(path, "w") as handle:
+        handle.write("module vref_model #(\n"
+                     "  parameter real N = 8.0,  // a comment, with a comma\n"
+                     "  parameter real K = 2.0 / 3.0,\n"
+                     "  parameter real R1_RLS = 250.0 / 600.0,\n"
+                     "  parameter real R1_UNITS = 10.0, parameter real RSB_UNITS = 24.0,\n"
+                     "  parameter int  RSB_FIXED = 3, parameter int SEGMENTS = 64,\n"
+                     "  parameter real SEGMENT_UNIT = (260.0 * 3.2 / 1.206 + 2.0 * 35.0 / 1.206)\n"
+                     "                              / (260.0 * 30.0 / 1.206 + 2.0 * 35.0 / 1.206),\n"
+                     "  parameter real T0_C = -(-27.0)\n"
+                     ") ();\nendmodule\n")
+    constants = model.model_constants(path)
+    for name, value in CONSTANTS.items():
+        close(constants[name], value, 1e-15)
+
+
+def test_constants_not_plain_arithmetic_fail():
+    tmp = os.path.join(ROOT, "build", "test_model_fit")
+    os.makedirs(tmp, exist_ok=True)
+    for default in ("$ln(8.0)", "2.0 / 0.0", "8.0 *", "N0"):
+        path = os.path.join(tmp, "garbled.sv")
+        with open(path, "w") as handle:
+            handle.write(f"module vref_model #(parameter real N = {default}) ();\nendmodule\n")
+        raises(model.model_constants, path)
+
+
+def test_summing_ratio_at_the_codes():
+    # 24 units, then 3 + 32 + code segments of 747.9 Ohm over units of 6525.7 Ohm
+    close(model.rs_r1(CONSTANTS, 0), 2.801144, 1e-6)
+    close(model.rs_r1(CONSTANTS, -32), 2.434384, 1e-6)
+    close(model.rs_r1(CONSTANTS, 31), 3.156442, 1e-6)
+    close(model.rs_r1(CONSTANTS, 1) - model.rs_r1(CONSTANTS, 0), 0.0114612, 1e-7)
+
+
+def test_summing_ratio_outside_the_range_fails():
+    raises(model.rs_r1, CONSTANTS, 32)
+    raises(model.rs_r1, CONSTANTS, -33)
+    raises(model.rs_r1, CONSTANTS, 0.5)
+
+
 def test_fit_recovers_the_terms():
     fitted = model.fit_temperature_terms(probes_of(TERMS), CONSTANTS)
     for name, value in TERMS.items():
@@ -67,7 +114,7 @@ def test_fit_passes_through_the_probes():
     probes = probes_of(TERMS)
     fitted = model.fit_temperature_terms(probes, CONSTANTS)
     for temp, values in probes.items():
-        summed = 2.0 / 3.0 * 2.8 * (values["vr1"] + 250.0 / 600.0 * values["vls"])
+        summed = 2.0 / 3.0 * RS_R1_CODE_0 * (values["vr1"] + 250.0 / 600.0 * values["vls"])
         close(model.static_vref(fitted, CONSTANTS, temp), values["vsg"] + summed, 1e-12)
 
 
@@ -76,12 +123,12 @@ def test_level_shift_counts_in_the_output_current():
     probes = probes_of(TERMS)
     fitted = model.fit_temperature_terms(probes, CONSTANTS)
     values = probes[27.0]
-    without = values["vsg"] + 2.0 / 3.0 * 2.8 * values["vr1"]
+    without = values["vsg"] + 2.0 / 3.0 * RS_R1_CODE_0 * values["vr1"]
     assert model.static_vref(fitted, CONSTANTS, 27.0) - without > 0.02
 
 
 def test_ratio_slip_shows_as_error():
-    # RS of 26 units: the circuit has RS/R1 = 2.6, the model keeps 2.8
+    # RS two units short: the circuit has RS/R1 = 2.6, the model keeps 2.8
     probes = probes_of(TERMS)
     fitted = model.fit_temperature_terms(probes, CONSTANTS)
     values = probes[27.0]
