@@ -2,14 +2,15 @@
 # ==============================================================================
 # model.py -- fit and check of the real-number model
 # ==============================================================================
-"""Fits the device terms of model/vref_model.sv at one corner and compares the
-model with a transistor temperature sweep of the same circuit, and its minimum
-supply with that of the transistors.
+"""Fits the device terms of model/vref_model.sv at one corner, at trim code 0,
+and compares the model with transistor temperature sweeps of the same circuit
+at codes -32, 0 and +31, and its minimum supply with that of the transistors.
 
 Run by signoff as a command bench: the decks include $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, so the core is the extracted one whenever it is drawn. The
-script prints error_mv, vdd_min_error_mv and the fitted terms, and exits
-non-zero when a simulation, the fit or Icarus fails.
+script prints error_mv and slope_error_uv (the worst of the three codes),
+vdd_min_error_mv and the fitted terms, and exits non-zero when a simulation,
+the fit or Icarus fails.
 """
 
 import ast
@@ -32,11 +33,14 @@ MODEL = "model/vref_model.sv"
 SWEEP_TOP = "model/sweep_vref_model.sv"
 FIT_TEMPS = (-40.0, 27.0, 85.0)
 SWEEP_TEMPS = [float(t) for t in range(-40, 90, 5)]
+COMPARE_CODES = (-32, 0, 31)
 SUPPLY_HIGH, SUPPLY_LOW = 1.32, 0.9
 SUPPLY_FLOOR = 0.5
 EN_RISE = 5.0e-6
 STOP = 100.0e-6
-CONSTANTS = ("N", "K", "R1_RLS", "R1_UNITS", "RSB_UNITS", "RSB_FIXED", "SEGMENTS", "SEGMENT_UNIT", "T0_C")
+CONSTANTS = ("N", "K", "R1_UNITS", "RLS_UNITS", "RSB_UNITS", "RSB_FIXED", "SEGMENTS", "UNIT_BODY", "UNIT_CONTACTS",
+             "LEVEL_BODY", "LEVEL_CONTACTS", "SEGMENT_BODY", "BODY_TC1", "BODY_TC2", "CONTACT_TC1", "RPPD_TNOM_C",
+             "T0_C")
 
 # The dropout law is fitted at three inner temperatures and compared at the
 # ends of the range, where it extrapolates, so that the comparison can fail.
@@ -161,18 +165,32 @@ def fit_temperature_terms(probes, constants):
             "VSG_VX": vsg[0], "VSG_VSG0": vsg[1], "VSG_ETA": vsg[2]}
 
 
-def rs_r1(constants, code=0):
+def rppd(constants, unit, celsius):
+    """One rppd unit ("UNIT", "LEVEL" or "SEGMENT") with its two contacts."""
+    offset = celsius - constants["RPPD_TNOM_C"]
+    contacts = constants["LEVEL_CONTACTS" if unit == "LEVEL" else "UNIT_CONTACTS"]
+    return (constants[unit + "_BODY"] * (1.0 + offset * (constants["BODY_TC1"] + offset * constants["BODY_TC2"]))
+            + contacts * (1.0 + constants["CONTACT_TC1"] * offset))
+
+
+def r1_rls(constants, celsius):
+    """R1 over one level-shift resistor."""
+    return (constants["R1_UNITS"] * rppd(constants, "UNIT", celsius)
+            / (constants["RLS_UNITS"] * rppd(constants, "LEVEL", celsius)))
+
+
+def rs_r1(constants, code, celsius):
     """RS over R1 at a trim code: RSb, its fixed segments and 32 + code more."""
     half = int(constants["SEGMENTS"]) // 2
     if code != int(code) or not -half <= code < half:
         raise ModelError(f"trim code {code} lies outside {-half} to {half - 1}")
-    taps = half + code
-    return (constants["RSB_UNITS"] + (constants["RSB_FIXED"] + taps) * constants["SEGMENT_UNIT"]) / constants["R1_UNITS"]
+    segment = rppd(constants, "SEGMENT", celsius) / rppd(constants, "UNIT", celsius)
+    return (constants["RSB_UNITS"] + (constants["RSB_FIXED"] + half + code) * segment) / constants["R1_UNITS"]
 
 
-def summed_drop(constants, vr1, vls, code=0):
+def summed_drop(constants, vr1, vls, celsius, code=0):
     """RS times the output-leg current over R1: K RS/R1 (V(R1) + R1/Rls Vls)."""
-    return constants["K"] * rs_r1(constants, code) * (vr1 + constants["R1_RLS"] * vls)
+    return constants["K"] * rs_r1(constants, code, celsius) * (vr1 + r1_rls(constants, celsius) * vls)
 
 
 def static_vref(terms, constants, celsius, code=0):
@@ -182,7 +200,7 @@ def static_vref(terms, constants, celsius, code=0):
     r1 = series(r1_basis(celsius, constants), ("VR1_G0", "VR1_G1", "VR1_G2"))
     shift = series(r1_basis(celsius, constants), ("VLS_G0", "VLS_G1", "VLS_G2"))
     vsg = series(vsg_basis(celsius, constants), ("VSG_VX", "VSG_VSG0", "VSG_ETA"))
-    return vsg + summed_drop(constants, r1, shift, code)
+    return vsg + summed_drop(constants, r1, shift, celsius, code)
 
 
 def dropout_basis(celsius, constants):
@@ -241,17 +259,17 @@ def startup_terms(time, en, vref, supply):
 OPTRAN = "optran 1 1 1 1u 1m 0"
 
 
-def deck(title, body, stimulus, control):
+def deck(title, body, stimulus, control, trim="0 0 0 0 0 0", bench="model"):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     top = os.path.join(os.getcwd(), "cells", "vref.spice")
     return "\n".join([
-        f"model -- {title}",
+        f"{bench} -- {title}",
         f".include {header}",
         f".include {netlist}",
         f".include {top}",
         stimulus,
-        "Xdut  vdd en vref 0 0 0 0 0 0 0 vref",
+        f"Xdut  vdd en vref 0 {trim} vref",
         "Cload vref 0 10p",
         body,
         ".control",
@@ -262,7 +280,7 @@ def deck(title, body, stimulus, control):
         ""])
 
 
-def run_deck(folder, name, text):
+def run_deck(folder, name, text, error=None):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -271,29 +289,81 @@ def run_deck(folder, name, text):
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(log)
     if result.returncode != 0:
-        raise ModelError(f"ngspice exited with {result.returncode} on {name}.sp")
-    check_log(name, log)
+        raise (error or ModelError)(f"ngspice exited with {result.returncode} on {name}.sp")
+    check_log(name, log, error)
     return log
 
 
-def check_log(name, log):
+def check_log(name, log, error=None):
     errors = [line for line in log.splitlines() if re.match(r"\s*Error\b", line, re.IGNORECASE)]
     if errors:
-        raise ModelError(f"{name}.sp: {errors[0].strip()}")
+        raise (error or ModelError)(f"{name}.sp: {errors[0].strip()}")
 
 
-LIVE = (".nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.24 v(xdut.vcp)={vdd-0.6} v(xdut.vgp)={vdd-0.45}\n"
-        "+        v(vref)=0.55 v(xdut.xcore.ns1)=0.06")
+# Guesses on every labelled net of the running state, start-up latch and OTA
+# included. With them the operating point at 85 C converges by Newton at
+# every corner, where at -40 C it often falls back to the 1 ms transient.
+# Temperature sweeps therefore start hot and run down.
+def live_nodeset(supply):
+    return (f".nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.24 v(xdut.vcp)={{{supply}-0.6}}"
+            f" v(xdut.vgp)={{{supply}-0.45}}\n"
+            "+        v(vref)=0.55 v(xdut.xcore.ns1)=0.06 v(xdut.xcore.ns)=0.4 v(xdut.enb)=0\n"
+            "+        v(xdut.xstartup.idle)=0 v(xdut.xstartup.kick)=0 v(xdut.xstartup.under)=0\n"
+            f"+        v(xdut.xstartup.sn)={{{supply}}} v(xdut.xstartup.sense)={{{supply}-0.02}}"
+            f" v(xdut.xstartup.enx)={{{supply}}}\n"
+            f"+        v(xdut.xota.x)=0.25 v(xdut.xota.y)=0.24 v(xdut.xota.pb)={{{supply}-0.43}}"
+            f" v(xdut.xota.tail)={{{supply}-0.29}}")
+
+
+LIVE = live_nodeset("vdd")
 DC_SUPPLY = "Vsupply supply 0 dc {vdd}\nRsupply supply vdd 10\nRen     vdd    en  10k"
+HOT_TO_COLD = f"dc temp {max(SWEEP_TEMPS):g} {min(SWEEP_TEMPS):g} -5"
+
+# ------------------------------------------------------------------------------
+# Trim pins
+# ------------------------------------------------------------------------------
+# Each pin has its own bench source at 0 or at Vsupply's value, and a code is
+# set between analyses with alter. Each analysis then solves its own
+# operating point with the new code, which a code change inside one sweep
+# did not survive (the decoder's cells all switch in one Newton step).
+TRIM_PINS = " ".join(f"trim{bit}" for bit in range(5, -1, -1))
+TRIM_SOURCES = "\n".join(f"Vtrim{bit}  trim{bit} 0 dc 0" for bit in range(5, -1, -1))
+
+
+def code_lines(code):
+    """Control lines that put a code on the trim sources. code is a number or
+    a vector of the control block, -32 to +31, two's complement on six pins."""
+    lines = ["let high = @vsupply[dc]", f"let unsigned = {code} + 64"]
+    for bit in range(6):
+        lines.append(f"alter vtrim{bit} dc = high * (floor(unsigned / {2 ** bit})"
+                     f" - 2 * floor(unsigned / {2 ** (bit + 1)}))")
+    return lines
+
+
+def pin_code(table):
+    """The code on the trim pins of a swept table, read back from their levels."""
+    levels = [column(table, f"v(trim{bit})") for bit in range(6)]
+    high = max(max(level) for level in levels)
+    code = 0
+    for bit, level in enumerate(levels):
+        if max(level) - min(level) > 1e-6:
+            raise MeasureError(f"trim pin {bit} moves during the sweep")
+        if high > 0.0 and abs(level[0] - high) < 1e-6:
+            code += 1 << bit
+        elif abs(level[0]) > 1e-6:
+            raise MeasureError(f"trim pin {bit} sits at {level[0]:g} V, neither 0 nor the supply")
+    return code - 64 if code >= 32 else code
 
 
 def run_probes(folder):
     """V(R1), Vls and VSG,DT at FIT_TEMPS, read off one temperature sweep in
     1 C steps. A sweep follows the live branch from point to point, where
-    separate operating points at ff failed to converge at 27 C."""
-    analysis = f"dc temp {min(FIT_TEMPS):g} {max(FIT_TEMPS):g} 1"
+    separate operating points at ff failed to converge at 27 C. Vls is taken
+    on the M2 side (nb - g), because the output leg copies that leg, and the
+    OTA leaves na up to 1.3 mV above nb at ff and 85 C."""
+    analysis = f"dc temp {max(FIT_TEMPS):g} {min(FIT_TEMPS):g} -1"
     control = "\n".join([analysis, "let vr1 = v(xdut.xcore.ns1)", "let vsg = v(xdut.xcore.ns)",
-                         "let vls = v(xdut.na) - v(xdut.g)",
+                         "let vls = v(xdut.nb) - v(xdut.g)",
                          "set wr_vecnames", "set wr_singlescale", "wrdata probes.dat vr1 vsg vls vref"])
     run_deck(folder, "probes", deck("device probes", LIVE, DC_SUPPLY, control))
     return probes_at(read_table(os.path.join(folder, "probes.dat")))
@@ -320,15 +390,31 @@ def run_table(folder, name, title, body, stimulus, analysis, vectors):
     return read_table(os.path.join(folder, name + ".dat"))
 
 
-def run_sweep(folder):
-    table = run_table(folder, "sweep", "temperature sweep", LIVE, DC_SUPPLY,
-                      "dc temp -40 85 5", "vref vr1")
-    if not alive(core_over_sweep(table)):
-        raise ModelError("the core is off somewhere in the temperature sweep")
-    return dict(zip(column(table, "temp-sweep"), column(table, "vref")))
+def run_sweeps(folder):
+    """Transistor temperature sweeps at COMPARE_CODES, {code: {temp: vref}}."""
+    control = []
+    for code in COMPARE_CODES:
+        control += code_lines(code)
+        control += [HOT_TO_COLD, "let vr1 = v(xdut.xcore.ns1)", "set wr_vecnames", "set wr_singlescale",
+                    f"wrdata {sweep_name(code)}.dat vref vr1 " + " ".join(f"v(trim{bit})" for bit in range(6))]
+    run_deck(folder, "sweep", deck("temperature sweeps at three codes", LIVE, DC_SUPPLY + "\n" + TRIM_SOURCES,
+                                   "\n".join(control), TRIM_PINS))
+    sweeps = {}
+    for code in COMPARE_CODES:
+        table = read_table(os.path.join(folder, sweep_name(code) + ".dat"))
+        if pin_code(table) != code:
+            raise ModelError(f"the sweep meant for code {code} ran at code {pin_code(table)}")
+        if not alive(core_over_sweep(table)):
+            raise ModelError(f"the core is off somewhere in the temperature sweep at code {code}")
+        sweeps[code] = dict(zip(column(table, "temp-sweep"), column(table, "vref")))
+    return sweeps
 
 
-SUPPLY_GUESS = ".nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.22 v(xdut.vcp)=0.3 v(xdut.vgp)=0.8"
+def sweep_name(code):
+    return f"sweep{code:+d}"
+
+
+SUPPLY_GUESS = live_nodeset(f"{SUPPLY_HIGH:g}")
 HIGH_SUPPLY = f"Vsupply supply 0 dc {SUPPLY_HIGH:g}\nRsupply supply vdd 10\nRen     vdd    en  10k"
 
 
@@ -402,23 +488,27 @@ def run_model(folder, fit_path):
 
 
 def parse_model_sweep(text):
-    sweep = {}
+    """The model's temperature sweeps, {code: {temp: vref}}."""
+    sweeps = {}
     done = False
     for line in text.splitlines():
         line = line.strip()
-        match = re.match(r"^temp=(\S+) vref=(\S+)$", line)
+        match = re.match(r"^code=(\S+) temp=(\S+) vref=(\S+)$", line)
         if match:
-            sweep[float(match.group(1))] = float(match.group(2))
+            code, temp, value = int(match.group(1)), float(match.group(2)), float(match.group(3))
+            if not math.isfinite(value):
+                raise ModelError(f"the model gives {value} at code {code} and {temp:g} C")
+            sweeps.setdefault(code, {})[temp] = value
         elif line == "sweep done":
             done = True
     if not done:
         raise ModelError("the model sweep did not finish")
-    if sorted(sweep) != SWEEP_TEMPS:
-        raise ModelError(f"the model sweep printed {len(sweep)} of {len(SWEEP_TEMPS)} temperatures")
-    for temp, value in sweep.items():
-        if not math.isfinite(value):
-            raise ModelError(f"the model gives {value} at {temp:g} C")
-    return sweep
+    if sorted(sweeps) != sorted(COMPARE_CODES):
+        raise ModelError(f"the model swept codes {sorted(sweeps)}, not {list(COMPARE_CODES)}")
+    for code, sweep in sweeps.items():
+        if sorted(sweep) != SWEEP_TEMPS:
+            raise ModelError(f"the model sweep at code {code} printed {len(sweep)} of {len(SWEEP_TEMPS)} temperatures")
+    return sweeps
 
 
 def parse_model_dropout(text):
@@ -466,6 +556,28 @@ def largest_error_mv(model, transistors):
     return max(abs(modelled - simulated) * 1e3 for _, simulated, modelled in paired(model, transistors))
 
 
+def chord_slope_uv(sweep):
+    """Chord slope from the coldest to the hottest point, uV/C."""
+    cold, hot = min(SWEEP_TEMPS), max(SWEEP_TEMPS)
+    for temp in (cold, hot):
+        if temp not in sweep:
+            raise ModelError(f"the sweep has no point at {temp:g} C")
+    return (sweep[hot] - sweep[cold]) / (hot - cold) * 1e6
+
+
+def code_errors(model, transistors):
+    """Largest output error (mV) and chord slope error (uV/C) at each code."""
+    if sorted(model) != sorted(COMPARE_CODES) or sorted(transistors) != sorted(COMPARE_CODES):
+        raise ModelError(f"the comparison needs both kinds of sweep at codes {list(COMPARE_CODES)}")
+    return {code: (largest_error_mv(model[code], transistors[code]),
+                   abs(chord_slope_uv(model[code]) - chord_slope_uv(transistors[code])))
+            for code in COMPARE_CODES}
+
+
+def code_figure(code):
+    return f"m{-code}" if code < 0 else f"p{code}" if code > 0 else "0"
+
+
 def write_comparison(folder, model, transistors):
     """Model and transistors side by side, for the datasheet's curve."""
     with open(os.path.join(folder, "model.dat"), "w") as handle:
@@ -492,18 +604,22 @@ def main():
         dropouts = run_dropouts(folder)
         terms.update(fit_dropout(dropouts, constants))
         terms.update(run_enable(folder, supply))
-        transistors = run_sweep(folder)
+        transistors = run_sweeps(folder)
         model, model_dropouts = run_model(folder, write_fit(folder, terms))
-        error = largest_error_mv(model, transistors)
+        errors = code_errors(model, transistors)
         dropout_error = dropout_error_mv(model_dropouts, dropouts)
-        write_comparison(folder, model, transistors)
+        write_comparison(folder, model[0], transistors[0])
     except (ModelError, MeasureError, OSError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
     for name, value in terms.items():
         print(f"{name.lower()} = {value:.6g}")
     print(f"i_core_ua = {core_current_ua(probes[27.0]['vr1']):.6g}")
-    print(f"error_mv = {error:.6g}")
+    for code, (error, slope_error) in errors.items():
+        print(f"error_code_{code_figure(code)}_mv = {error:.6g}")
+        print(f"slope_error_code_{code_figure(code)}_uv = {slope_error:.6g}")
+    print(f"error_mv = {max(error for error, _ in errors.values()):.6g}")
+    print(f"slope_error_uv = {max(slope_error for _, slope_error in errors.values()):.6g}")
     for temp in DROPOUT_CHECK_TEMPS:
         print(f"vdd_min_{DROPOUT_NAMES[temp]}_v = {dropouts[temp]:.6g}")
         print(f"model_vdd_min_{DROPOUT_NAMES[temp]}_v = {model_dropouts[temp]:.6g}")

@@ -26,6 +26,16 @@ module sweep_vref_model;
 
   vref_model #(`VREF_FIT) dut (.vdd(vdd), .temp_c(temp_c), .en(en), .trim(trim), .vref(vref));
 
+  // -40 to 85 C at one trim code
+  task automatic temperature_sweep(input int code);
+    trim = code[5:0];
+    for (int step = 0; step <= 25; step++) begin
+      temp_c = -40.0 + 5.0 * step;
+      #20;
+      $display("code=%0d temp=%0.1f vref=%0.9f", code, temp_c, vref);
+    end
+  endtask
+
   // down from SUPPLY_TOP after a settled start, one step a nanosecond
   task automatic supply_sweep(input real celsius);
     temp_c = celsius;
@@ -43,11 +53,11 @@ module sweep_vref_model;
     en  = 1'b1;
     #(dut.DELAY_NS + dut.SETTLED_TAUS * dut.TAU_NS + 1000.0);
 
-    for (int step = 0; step <= 25; step++) begin
-      temp_c = -40.0 + 5.0 * step;
-      #20;
-      $display("temp=%0.1f vref=%0.9f", temp_c, vref);
-    end
+    // the codes of the transistor sweeps in benches/model.py
+    temperature_sweep(-32);
+    temperature_sweep(0);
+    temperature_sweep(31);
+    trim = 6'd0;
 
     supply_sweep(DROPOUT_COLD);
     supply_sweep(DROPOUT_HOT);

@@ -10,8 +10,8 @@ module tb_vref_model;
   // ---------------------------------------------------------------------------
   localparam real N_DESIGN         = 8.0;
   localparam real K_DESIGN         = 2.0 / 3.0;
-  localparam real R1_RLS_DESIGN    = 250.0 / 600.0;
   localparam real R1_UNITS_DESIGN  = 10.0;
+  localparam real RLS_UNITS_DESIGN = 12.0;
   localparam real RSB_UNITS_DESIGN = 24.0;
   localparam int  RSB_FIXED_DESIGN = 3;
   localparam int  SEGMENTS_DESIGN  = 64;
@@ -25,14 +25,18 @@ module tb_vref_model;
   localparam real DROPOUT_MARGIN   = 0.5e-3;          // V, either side of the law
   localparam real QUIET_NS         = 200.0e3;         // settled, nothing changes
 
-  // trim segment over the RS unit, from the drawn sizes
-  localparam real SHEET            = 260.0;           // Ohm/sq, rppd
+  // rppd units and trim segments, drawn sizes and the kit's model terms
+  localparam real SHEET            = 260.0;           // Ohm/sq
   localparam real CONTACT          = 35.0;            // Ohm um, one contact
-  localparam real WIDTH            = 1.206;           // um
+  localparam real WIDTH            = 1.2;             // um, drawn, RS, R1 and trim
+  localparam real LEVEL_WIDTH      = 0.5;             // um, drawn, Rls
+  localparam real BODY_WIDENING    = 0.012;           // um, electrical over drawn
   localparam real UNIT_LENGTH      = 30.0;            // um
+  localparam real LEVEL_LENGTH     = 25.0;            // um
   localparam real SEGMENT_LENGTH   = 3.2;             // um
-  localparam real SEGMENT_DESIGN   = (SHEET * SEGMENT_LENGTH / WIDTH + 2.0 * CONTACT / WIDTH)
-                                   / (SHEET * UNIT_LENGTH / WIDTH + 2.0 * CONTACT / WIDTH);
+  localparam real TC1              = 170.0e-6;        // 1/C, body
+  localparam real TC2              = 0.4e-6;          // 1/C^2, body
+  localparam real TC1_CONTACT      = -950.0e-6;       // 1/C
 
   // terms of a second model, with every fitted term in use
   localparam real FIT_T0_C        = 25.0;
@@ -75,9 +79,22 @@ module tb_vref_model;
   // ---------------------------------------------------------------------------
   // Reference equation
   // ---------------------------------------------------------------------------
-  function automatic real rs_r1_design(input int code);
-    return (RSB_UNITS_DESIGN + (RSB_FIXED_DESIGN + SEGMENTS_DESIGN / 2 + code) * SEGMENT_DESIGN)
-           / R1_UNITS_DESIGN;
+  function automatic real resistor(input real length, input real width, input real celsius);
+    real dt;
+    dt = celsius - 27.0;
+    return SHEET * length / (width + BODY_WIDENING) * (1.0 + TC1 * dt + TC2 * dt * dt)
+           + 2.0 * CONTACT / width * (1.0 + TC1_CONTACT * dt);
+  endfunction
+
+  function automatic real rs_r1_design(input int code, input real celsius);
+    return (RSB_UNITS_DESIGN * resistor(UNIT_LENGTH, WIDTH, celsius)
+            + (RSB_FIXED_DESIGN + SEGMENTS_DESIGN / 2 + code) * resistor(SEGMENT_LENGTH, WIDTH, celsius))
+           / (R1_UNITS_DESIGN * resistor(UNIT_LENGTH, WIDTH, celsius));
+  endfunction
+
+  function automatic real r1_rls_design(input real celsius);
+    return R1_UNITS_DESIGN * resistor(UNIT_LENGTH, WIDTH, celsius)
+           / (RLS_UNITS_DESIGN * resistor(LEVEL_LENGTH, LEVEL_WIDTH, celsius));
   endfunction
 
   function automatic real equation(
@@ -95,7 +112,7 @@ module tb_vref_model;
     drop        = ut * $ln(N_DESIGN) * (g0 + x * (g1 + x * g2));
     shift       = ut * $ln(N_DESIGN) * (ls0 + x * (ls1 + x * ls2));
     source_gate = vx - (vx - vsg0) * kelvin / kelvin_fit - eta * ut * ($ln(kelvin) - $ln(kelvin_fit));
-    return source_gate + K_DESIGN * rs_r1_design(code) * (drop + R1_RLS_DESIGN * shift)
+    return source_gate + K_DESIGN * rs_r1_design(code, celsius) * (drop + r1_rls_design(celsius) * shift)
            + line_slope * (supply - vdd_fit);
   endfunction
 
@@ -305,16 +322,15 @@ module tb_vref_model;
     settled_ns = dut.DELAY_NS + dut.SETTLED_TAUS * dut.TAU_NS + 100.0;
 
     check("design_constants",
-          dut.N == N_DESIGN && dut.K == K_DESIGN && dut.R1_RLS == R1_RLS_DESIGN
-          && dut.R1_UNITS == R1_UNITS_DESIGN && dut.RSB_UNITS == RSB_UNITS_DESIGN
-          && dut.RSB_FIXED == RSB_FIXED_DESIGN && dut.SEGMENTS == SEGMENTS_DESIGN
-          && distance(dut.SEGMENT_UNIT, SEGMENT_DESIGN) < 1.0e-12,
-          $sformatf("N %0g, K %0g, R1_RLS %0g, R1 %0g units, RSb %0g units and %0d segments, %0d trim segments of %0g units",
-                    dut.N, dut.K, dut.R1_RLS, dut.R1_UNITS, dut.RSB_UNITS, dut.RSB_FIXED, dut.SEGMENTS,
-                    dut.SEGMENT_UNIT));
+          dut.N == N_DESIGN && dut.K == K_DESIGN && dut.R1_UNITS == R1_UNITS_DESIGN
+          && dut.RLS_UNITS == RLS_UNITS_DESIGN && dut.RSB_UNITS == RSB_UNITS_DESIGN
+          && dut.RSB_FIXED == RSB_FIXED_DESIGN && dut.SEGMENTS == SEGMENTS_DESIGN,
+          $sformatf("N %0g, K %0g, R1 %0g units, Rls %0g units, RSb %0g units and %0d segments, %0d trim segments",
+                    dut.N, dut.K, dut.R1_UNITS, dut.RLS_UNITS, dut.RSB_UNITS, dut.RSB_FIXED, dut.SEGMENTS));
     check("code_zero_untrimmed",
-          distance(rs_r1_design(0), UNTRIMMED_RS_R1) <= SEGMENT_DESIGN / R1_UNITS_DESIGN,
-          $sformatf("RS/R1 %0.5f at code 0 against %0.5f untrimmed", rs_r1_design(0), UNTRIMMED_RS_R1));
+          distance(rs_r1_design(0, 27.0), UNTRIMMED_RS_R1) <= rs_r1_design(1, 27.0) - rs_r1_design(0, 27.0),
+          $sformatf("RS/R1 %0.5f at code 0 and 27 C against %0.5f untrimmed", rs_r1_design(0, 27.0),
+                    UNTRIMMED_RS_R1));
 
     // power-up with en low
     hold(1.0);

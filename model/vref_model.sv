@@ -5,42 +5,58 @@
 
 module vref_model #(
   // design constants, never fitted
-  // K is the output leg over the M2 leg in mirror units, and R1_RLS is R1
-  // over one level-shift resistor in squares. RS is RSb plus 32 + code trim
-  // segments. A segment is 3.2 um of the RS unit's 30 um with the same two
-  // contacts (rppd 260 Ohm/sq, 35 Ohm um a contact, 1.206 um wide).
-  parameter real N           = 8.0,
-  parameter real K           = 2.0 / 3.0,
-  parameter real R1_RLS      = 250.0 / 600.0,
-  parameter real R1_UNITS    = 10.0,
-  parameter real RSB_UNITS   = 24.0,
-  parameter int  RSB_FIXED   = 3,
-  parameter int  SEGMENTS    = 64,
-  parameter real SEGMENT_UNIT = (260.0 * 3.2 / 1.206 + 2.0 * 35.0 / 1.206)
-                              / (260.0 * 30.0 / 1.206 + 2.0 * 35.0 / 1.206),
+  // K is the output leg over the M2 leg in mirror units. R1 is 10 units and
+  // each level-shift resistor 12 level units. RS is RSb plus 32 + code trim
+  // segments.
+  parameter real N              = 8.0,
+  parameter real K              = 2.0 / 3.0,
+  parameter real R1_UNITS       = 10.0,
+  parameter real RLS_UNITS      = 12.0,
+  parameter real RSB_UNITS      = 24.0,
+  parameter int  RSB_FIXED      = 3,
+  parameter int  SEGMENTS       = 64,
+
+  // Resistors in Ohm, from the drawn sizes and the kit's rppd model: the
+  // body 260 Ohm/sq over the drawn width plus 12 nm, +170 ppm/C and
+  // +0.4 ppm/C^2, and two contacts of 35 Ohm um over the drawn width at
+  // -950 ppm/C, both from 27 C. The unit of RS and R1 is 1.2 x 30 um, the
+  // level unit 0.5 x 25 um and the segment 1.2 x 3.2 um. The contacts take
+  // 8 % of a segment against 1 % of a unit, so a segment's share of RS falls
+  // by 1 % from -40 to 85 C, about 2 uV/C of vref at code 0. Counted in
+  // squares alone, R1 over Rls would read 1.2 % low.
+  parameter real UNIT_BODY      = 260.0 * 30.0 / 1.212,
+  parameter real UNIT_CONTACTS  = 2.0 * 35.0 / 1.2,
+  parameter real LEVEL_BODY     = 260.0 * 25.0 / 0.512,
+  parameter real LEVEL_CONTACTS = 2.0 * 35.0 / 0.5,
+  parameter real SEGMENT_BODY   = 260.0 * 3.2 / 1.212,
+  parameter real BODY_TC1       = 170.0e-6,               // 1/C
+  parameter real BODY_TC2       = 0.4e-6,                 // 1/C^2
+  parameter real CONTACT_TC1    = -950.0e-6,              // 1/C
+  parameter real RPPD_TNOM_C    = 27.0,
 
   // temperature of the fit
-  parameter real T0_C        = 27.0,
+  parameter real T0_C           = 27.0,
 
   // device terms, fitted per corner; defaults from the typical corner's fit
-  // (benches/model.py on commit 409154b, every block extracted); VDD_MIN
-  // holds at T0_C, and its slopes are in V/C and V/C^2
-  parameter real VR1_G0      = 1.1557,
-  parameter real VR1_G1      = -0.00056,
-  parameter real VR1_G2      = 0.10846,
-  parameter real VLS_G0      = 1.3027,
-  parameter real VLS_G1      = -0.05218,
-  parameter real VLS_G2      = 0.10267,
-  parameter real VSG_VX      = 0.37141,
-  parameter real VSG_VSG0    = 0.36765,
-  parameter real VSG_ETA     = 6.4864,
-  parameter real LINE_SLOPE  = 0.000887,
-  parameter real VDD_FIT     = 1.2,
-  parameter real VDD_MIN     = 0.66908,
-  parameter real VDD_MIN_TC1 = 4.971e-4,
-  parameter real VDD_MIN_TC2 = -4.267e-7,
-  parameter real DELAY_NS    = 5346.0,
-  parameter real TAU_NS      = 2390.0
+  // (benches/model.py on commit 409154b, every block extracted, the level
+  // shift then read as na - g); VDD_MIN holds at T0_C, and its slopes are in
+  // V/C and V/C^2
+  parameter real VR1_G0         = 1.1557,
+  parameter real VR1_G1         = -0.00056,
+  parameter real VR1_G2         = 0.10846,
+  parameter real VLS_G0         = 1.3027,
+  parameter real VLS_G1         = -0.05218,
+  parameter real VLS_G2         = 0.10267,
+  parameter real VSG_VX         = 0.37141,
+  parameter real VSG_VSG0       = 0.36765,
+  parameter real VSG_ETA        = 6.4864,
+  parameter real LINE_SLOPE     = 0.000887,
+  parameter real VDD_FIT        = 1.2,
+  parameter real VDD_MIN        = 0.66908,
+  parameter real VDD_MIN_TC1    = 4.971e-4,
+  parameter real VDD_MIN_TC2    = -4.267e-7,
+  parameter real DELAY_NS       = 5346.0,
+  parameter real TAU_NS         = 2390.0
 ) (
   input  real  vdd,
   input  real  temp_c,
@@ -73,7 +89,7 @@ module vref_model #(
     return thermal_voltage(kelvin) * $ln(N) * (VR1_G0 + VR1_G1 * x + VR1_G2 * x * x);
   endfunction
 
-  // level shift, na - g, carried by Rls
+  // level shift of the M2 leg, nb - g, across Rls2
   function automatic real level_shift(input real kelvin);
     real x;
     x = (kelvin - T0) / T0;
@@ -88,17 +104,31 @@ module vref_model #(
            - VSG_ETA * thermal_voltage(kelvin) * $ln(ratio);
   endfunction
 
+  // one rppd of the given body at a temperature
+  function automatic real rppd(input real body, input real contacts, input real celsius);
+    real offset;
+    offset = celsius - RPPD_TNOM_C;
+    return body * (1.0 + offset * (BODY_TC1 + offset * BODY_TC2)) + contacts * (1.0 + CONTACT_TC1 * offset);
+  endfunction
+
+  function automatic real r1_rls(input real celsius);
+    return R1_UNITS * rppd(UNIT_BODY, UNIT_CONTACTS, celsius)
+           / (RLS_UNITS * rppd(LEVEL_BODY, LEVEL_CONTACTS, celsius));
+  endfunction
+
   // RS over R1 at the code's tap; an unknown code counts as 0, the untrimmed part
-  function automatic real rs_r1(input logic [5:0] code);
-    int taps;
-    taps = SEGMENTS / 2 + ($isunknown(code) ? 0 : int'($signed(code)));
-    return (RSB_UNITS + (RSB_FIXED + taps) * SEGMENT_UNIT) / R1_UNITS;
+  function automatic real rs_r1(input logic [5:0] code, input real celsius);
+    int  taps;
+    real segment_unit;
+    taps         = SEGMENTS / 2 + ($isunknown(code) ? 0 : int'($signed(code)));
+    segment_unit = rppd(SEGMENT_BODY, UNIT_CONTACTS, celsius) / rppd(UNIT_BODY, UNIT_CONTACTS, celsius);
+    return (RSB_UNITS + (RSB_FIXED + taps) * segment_unit) / R1_UNITS;
   endfunction
 
   function automatic real static_value(input real celsius, input real supply);
     real kelvin;
     kelvin = celsius + ZERO_CELSIUS;
-    return source_gate(kelvin) + K * rs_r1(trim) * (r1_drop(kelvin) + R1_RLS * level_shift(kelvin))
+    return source_gate(kelvin) + K * rs_r1(trim, celsius) * (r1_drop(kelvin) + r1_rls(celsius) * level_shift(kelvin))
            + LINE_SLOPE * (supply - VDD_FIT);
   endfunction
 

@@ -9,10 +9,16 @@ import sys
 import model
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SEGMENT_UNIT = (260.0 * 3.2 / 1.206 + 2.0 * 35.0 / 1.206) / (260.0 * 30.0 / 1.206 + 2.0 * 35.0 / 1.206)
-CONSTANTS = {"N": 8.0, "K": 2.0 / 3.0, "R1_RLS": 250.0 / 600.0, "R1_UNITS": 10.0, "RSB_UNITS": 24.0,
-             "RSB_FIXED": 3.0, "SEGMENTS": 64.0, "SEGMENT_UNIT": SEGMENT_UNIT, "T0_C": 27.0}
-RS_R1_CODE_0 = (24.0 + 35.0 * SEGMENT_UNIT) / 10.0
+CONSTANTS = {"N": 8.0, "K": 2.0 / 3.0, "R1_UNITS": 10.0, "RLS_UNITS": 12.0, "RSB_UNITS": 24.0,
+             "RSB_FIXED": 3.0, "SEGMENTS": 64.0, "UNIT_BODY": 260.0 * 30.0 / 1.212,
+             "UNIT_CONTACTS": 2.0 * 35.0 / 1.2, "LEVEL_BODY": 260.0 * 25.0 / 0.512,
+             "LEVEL_CONTACTS": 2.0 * 35.0 / 0.5, "SEGMENT_BODY": 260.0 * 3.2 / 1.212, "BODY_TC1": 170.0e-6,
+             "BODY_TC2": 0.4e-6, "CONTACT_TC1": -950.0e-6, "RPPD_TNOM_C": 27.0, "T0_C": 27.0}
+
+# 24 units and 35 segments of 744.80 Ohm over units of 6493.98 Ohm, at 27 C,
+# and 10 units over 12 level units of 12835.31 Ohm
+RS_R1_CODE_0 = (24.0 + 35.0 * 744.8020 / 6493.9769) / 10.0
+R1_RLS_27 = 10.0 * 6493.9769 / (12.0 * 12835.3125)
 TERMS = {"VR1_G0": 1.43, "VR1_G1": 0.18, "VR1_G2": 0.24,
          "VLS_G0": 1.60, "VLS_G1": 0.21, "VLS_G2": -0.05,
          "VSG_VX": 0.40, "VSG_VSG0": 0.38, "VSG_ETA": 6.2}
@@ -49,7 +55,9 @@ def probes_of(terms):
 # ------------------------------------------------------------------------------
 def test_constants_read_from_the_model():
     constants = model.model_constants(os.path.join(ROOT, model.MODEL))
-    assert constants == CONSTANTS, constants
+    assert sorted(constants) == sorted(CONSTANTS), constants
+    for name, value in CONSTANTS.items():
+        close(constants[name], value, 1e-12 * abs(value))
 
 
 def test_constants_missing_fail(tmp=os.path.join(ROOT, "build", "test_model_fit")):
@@ -68,16 +76,21 @@ def test_constants_with_arithmetic_and_comments():
         handle.write("module vref_model #(\n"
                      "  parameter real N = 8.0,  // a comment, with a comma\n"
                      "  parameter real K = 2.0 / 3.0,\n"
-                     "  parameter real R1_RLS = 250.0 / 600.0,\n"
-                     "  parameter real R1_UNITS = 10.0, parameter real RSB_UNITS = 24.0,\n"
+                     "  parameter real R1_UNITS = 10.0, parameter real RLS_UNITS = 12.0,\n"
+                     "  parameter real RSB_UNITS = 24.0,\n"
                      "  parameter int  RSB_FIXED = 3, parameter int SEGMENTS = 64,\n"
-                     "  parameter real SEGMENT_UNIT = (260.0 * 3.2 / 1.206 + 2.0 * 35.0 / 1.206)\n"
-                     "                              / (260.0 * 30.0 / 1.206 + 2.0 * 35.0 / 1.206),\n"
+                     "  parameter real UNIT_BODY = 260.0 * 30.0\n"
+                     "                           / 1.212,\n"
+                     "  parameter real SEGMENT_BODY = 260.0 * 3.2 / (1.2 + 0.012),\n"
+                     "  parameter real UNIT_CONTACTS = 2.0 * 35.0 / 1.2, parameter real BODY_TC1 = 170.0e-6,\n"
+                     "  parameter real LEVEL_BODY = 260.0 * 25.0 / 0.512, parameter real LEVEL_CONTACTS = 140.0,\n"
+                     "  parameter real BODY_TC2 = 0.4e-6, parameter real CONTACT_TC1 = -950.0e-6,\n"
+                     "  parameter real RPPD_TNOM_C = 27.0,\n"
                      "  parameter real T0_C = -(-27.0)\n"
                      ") ();\nendmodule\n")
     constants = model.model_constants(path)
     for name, value in CONSTANTS.items():
-        close(constants[name], value, 1e-15)
+        close(constants[name], value, 1e-12 * abs(value))
 
 
 def test_constants_not_plain_arithmetic_fail():
@@ -91,17 +104,35 @@ def test_constants_not_plain_arithmetic_fail():
 
 
 def test_summing_ratio_at_the_codes():
-    # 24 units, then 3 + 32 + code segments of 747.9 Ohm over units of 6525.7 Ohm
-    close(model.rs_r1(CONSTANTS, 0), 2.801144, 1e-6)
-    close(model.rs_r1(CONSTANTS, -32), 2.434384, 1e-6)
-    close(model.rs_r1(CONSTANTS, 31), 3.156442, 1e-6)
-    close(model.rs_r1(CONSTANTS, 1) - model.rs_r1(CONSTANTS, 0), 0.0114612, 1e-7)
+    # 24 units, then 3 + 32 + code segments; segment over unit 744.80 / 6493.98
+    # at 27 C, 0.1152789 at -40 C and 0.1141694 at 85 C (the kit's model, 1 uA
+    # through each in ngspice)
+    close(model.rs_r1(CONSTANTS, 0, 27.0), RS_R1_CODE_0, 1e-6)
+    close(model.rs_r1(CONSTANTS, -32, 27.0), 2.4 + 0.3 * 0.1146912, 1e-6)
+    close(model.rs_r1(CONSTANTS, 31, 27.0), 2.4 + 6.6 * 0.1146912, 1e-6)
+    close(model.rs_r1(CONSTANTS, 1, 27.0) - model.rs_r1(CONSTANTS, 0, 27.0), 0.01146912, 1e-8)
+    close(model.rs_r1(CONSTANTS, 0, -40.0), 2.4 + 3.5 * 0.1152789, 1e-6)
+    close(model.rs_r1(CONSTANTS, 0, 85.0), 2.4 + 3.5 * 0.1141694, 1e-6)
+
+
+def test_summing_ratio_falls_with_temperature():
+    # the contacts' share of a segment falls when hot, so RS/R1 does
+    cold, hot = (model.rs_r1(CONSTANTS, 31, t) for t in (-40.0, 85.0))
+    close((hot - cold) / model.rs_r1(CONSTANTS, 31, 27.0) / 125.0 * 1e6, -18.56, 0.05)
+
+
+def test_level_shift_ratio_counts_the_contacts():
+    # 10 units over 12 level units, 1.2 % above the 250 over 600 squares
+    close(model.r1_rls(CONSTANTS, 27.0), R1_RLS_27, 1e-7)
+    close(model.r1_rls(CONSTANTS, -40.0), 10.0 * 6435.944 / (12.0 * 12722.42), 1e-6)
+    close(model.r1_rls(CONSTANTS, 85.0), 10.0 * 6562.878 / (12.0 * 12969.86), 1e-6)
+    close(model.r1_rls(CONSTANTS, 27.0) / (250.0 / 600.0), 1.0119, 2e-4)
 
 
 def test_summing_ratio_outside_the_range_fails():
-    raises(model.rs_r1, CONSTANTS, 32)
-    raises(model.rs_r1, CONSTANTS, -33)
-    raises(model.rs_r1, CONSTANTS, 0.5)
+    raises(model.rs_r1, CONSTANTS, 32, 27.0)
+    raises(model.rs_r1, CONSTANTS, -33, 27.0)
+    raises(model.rs_r1, CONSTANTS, 0.5, 27.0)
 
 
 def test_fit_recovers_the_terms():
@@ -113,9 +144,14 @@ def test_fit_recovers_the_terms():
 def test_fit_passes_through_the_probes():
     probes = probes_of(TERMS)
     fitted = model.fit_temperature_terms(probes, CONSTANTS)
+    # RS/R1 and R1/Rls at -40, 27 and 85 C from 1 uA through each resistor
+    ratios = {-40.0: (2.4 + 3.5 * 0.1152789, 10.0 * 6435.944 / (12.0 * 12722.42)),
+              27.0: (RS_R1_CODE_0, R1_RLS_27),
+              85.0: (2.4 + 3.5 * 0.1141694, 10.0 * 6562.878 / (12.0 * 12969.86))}
     for temp, values in probes.items():
-        summed = 2.0 / 3.0 * RS_R1_CODE_0 * (values["vr1"] + 250.0 / 600.0 * values["vls"])
-        close(model.static_vref(fitted, CONSTANTS, temp), values["vsg"] + summed, 1e-12)
+        rs_r1, r1_rls = ratios[temp]
+        summed = 2.0 / 3.0 * rs_r1 * (values["vr1"] + r1_rls * values["vls"])
+        close(model.static_vref(fitted, CONSTANTS, temp), values["vsg"] + summed, 1e-6)
 
 
 def test_level_shift_counts_in_the_output_current():
@@ -132,7 +168,7 @@ def test_ratio_slip_shows_as_error():
     probes = probes_of(TERMS)
     fitted = model.fit_temperature_terms(probes, CONSTANTS)
     values = probes[27.0]
-    circuit = values["vsg"] + 2.0 / 3.0 * 2.6 * (values["vr1"] + 250.0 / 600.0 * values["vls"])
+    circuit = values["vsg"] + 2.0 / 3.0 * 2.6 * (values["vr1"] + R1_RLS_27 * values["vls"])
     assert abs(model.static_vref(fitted, CONSTANTS, 27.0) - circuit) > 2e-3
 
 
@@ -264,19 +300,26 @@ def test_model_dropout_garbled_fails():
 # ------------------------------------------------------------------------------
 # Model output
 # ------------------------------------------------------------------------------
-def sweep_text(temps):
-    return "\n".join(f"temp={t:.1f} vref=0.534000000" for t in temps) + "\nsweep done\n"
+def sweep_text(temps, codes=model.COMPARE_CODES):
+    lines = [f"code={code} temp={t:.1f} vref={0.534 + 0.0007 * code:.9f}" for code in codes for t in temps]
+    return "\n".join(lines) + "\nsweep done\n"
 
 
 def test_model_sweep_parsed():
-    sweep = model.parse_model_sweep(sweep_text(model.SWEEP_TEMPS))
-    assert sorted(sweep) == model.SWEEP_TEMPS
+    sweeps = model.parse_model_sweep(sweep_text(model.SWEEP_TEMPS))
+    assert sorted(sweeps) == [-32, 0, 31]
+    for code, sweep in sweeps.items():
+        assert sorted(sweep) == model.SWEEP_TEMPS
+        close(sweep[25.0], 0.534 + 0.0007 * code, 1e-12)
 
 
 def test_model_sweep_short_or_unfinished_fails():
     raises(model.parse_model_sweep, sweep_text(model.SWEEP_TEMPS[:-1]))
     raises(model.parse_model_sweep, sweep_text(model.SWEEP_TEMPS).replace("sweep done", ""))
     raises(model.parse_model_sweep, sweep_text(model.SWEEP_TEMPS).replace("vref=0.534000000", "vref=nan", 1))
+    raises(model.parse_model_sweep, sweep_text(model.SWEEP_TEMPS, (-32, 0)))
+    raises(model.parse_model_sweep, sweep_text(model.SWEEP_TEMPS, (-32, 0, 31, 5)))
+    raises(model.parse_model_sweep, "")
 
 
 def test_largest_error():
@@ -288,6 +331,82 @@ def test_largest_error():
     raises(model.largest_error_mv, sweep, transistors)
 
 
+def line_sweep(slope_uv, offset=0.534):
+    return {t: offset + slope_uv * 1e-6 * t for t in model.SWEEP_TEMPS}
+
+
+def test_chord_slope():
+    # 125 C at +8 uV/C, then a bow with equal ends that leaves no chord
+    close(model.chord_slope_uv(line_sweep(8.0)), 8.0, 1e-9)
+    close(model.chord_slope_uv(line_sweep(-3.0)), -3.0, 1e-9)
+    bowed = {t: 0.534 - 0.8e-6 * (t - 22.5) ** 2 for t in model.SWEEP_TEMPS}
+    close(model.chord_slope_uv(bowed), 0.0, 1e-9)
+    raises(model.chord_slope_uv, {t: 0.534 for t in model.SWEEP_TEMPS[1:]})
+
+
+def test_code_errors_take_each_code_and_both_orders():
+    transistors = {-32: line_sweep(-40.0, 0.52), 0: line_sweep(1.0), 31: line_sweep(45.0, 0.55)}
+    model_sweeps = {-32: line_sweep(-37.5, 0.52), 0: line_sweep(1.0, 0.5346), 31: line_sweep(45.0, 0.55)}
+    errors = model.code_errors(model_sweeps, transistors)
+    close(errors[-32][1], 2.5, 1e-9)
+    close(errors[0][0], 0.6, 1e-9)
+    close(errors[31][0], 0.0, 1e-12)
+    # a model slope 2.5 uV/C low at -32 reads as 2.5 uV/C as well
+    swapped = model.code_errors(transistors, model_sweeps)
+    close(swapped[-32][1], 2.5, 1e-9)
+    close(swapped[0][0], 0.6, 1e-9)
+    # the two lines at -32 cross at 0 C, so the error is 2.5 uV/C x 85 C
+    close(errors[-32][0], 0.2125, 1e-9)
+
+
+def test_code_errors_without_a_code_fail():
+    sweeps = {code: line_sweep(1.0) for code in model.COMPARE_CODES}
+    short = {code: sweep for code, sweep in sweeps.items() if code != 31}
+    raises(model.code_errors, short, sweeps)
+    raises(model.code_errors, sweeps, short)
+
+
+def test_code_figure_names():
+    assert [model.code_figure(code) for code in (-32, 0, 31)] == ["m32", "0", "p31"]
+
+
+def table_of_pins(code, high=0.9, temps=3):
+    pins = [(code >> bit) & 1 for bit in range(6)]
+    table = {"temp-sweep": [85.0 - 5.0 * n for n in range(temps)]}
+    for bit, level in enumerate(pins):
+        table[f"v(trim{bit})"] = [high * level] * temps
+    return table
+
+
+def test_pin_code_read_back():
+    for code in (-32, -1, 0, 1, 7, -9, 31):
+        assert model.pin_code(table_of_pins(code)) == code, code
+
+
+def test_pin_code_of_bad_levels_fails():
+    table = table_of_pins(5)
+    table["v(trim1)"] = [0.45] * 3
+    raises(model.pin_code, table)
+    table = table_of_pins(5)
+    table["v(trim2)"] = [0.9, 0.9, 0.0]
+    raises(model.pin_code, table)
+    table = table_of_pins(5)
+    del table["v(trim4)"]
+    raises(model.pin_code, table)
+
+
+def test_code_lines_set_every_pin():
+    lines = model.code_lines(-7)
+    assert lines[:2] == ["let high = @vsupply[dc]", "let unsigned = -7 + 64"]
+    # -7 + 64 = 57 = 111001, the two's complement of -7 on six pins
+    unsigned = 57
+    for bit in range(6):
+        line = [line for line in lines if line.startswith(f"alter vtrim{bit} ")]
+        assert len(line) == 1
+        level = (unsigned // 2 ** bit) - 2 * (unsigned // 2 ** (bit + 1))
+        assert level == [1, 0, 0, 1, 1, 1][bit]
+
+
 def test_fit_file_compiles_into_the_sweep():
     # the override list that write_fit writes must compile and take effect
     folder = os.path.join(ROOT, "build", "test_model_fit")
@@ -296,11 +415,12 @@ def test_fit_file_compiles_into_the_sweep():
     cwd = os.getcwd()
     os.chdir(ROOT)
     try:
-        sweep, dropouts = model.run_model(folder, model.write_fit(folder, terms))
+        sweeps, dropouts = model.run_model(folder, model.write_fit(folder, terms))
     finally:
         os.chdir(cwd)
-    for temp in model.SWEEP_TEMPS:
-        close(sweep[temp], model.static_vref(terms, CONSTANTS, temp), 2e-9)
+    for code in model.COMPARE_CODES:
+        for temp in model.SWEEP_TEMPS:
+            close(sweeps[code][temp], model.static_vref(terms, CONSTANTS, temp, code), 2e-9)
     # the model's sweeps step by 0.1 mV, so the edge reads up to a step high
     for temp in model.DROPOUT_CHECK_TEMPS:
         law = model.dropout_law(DROPOUT, CONSTANTS, temp)
