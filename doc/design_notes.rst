@@ -851,6 +851,38 @@ With the level-shifted pair the model first kept its old law, vref = VSG,DT + K 
 
 The fit took its three probes from separate operating points at -40, 27 and 85 C. At fast_hot the point at 27 C did not converge, ngspice fell back to a transient operating point of 10 us (its default), and the probe read vref 11 mV below the temperature sweep at 25 and 30 C, because the 10 pF load was still charging. The probes are now read off one temperature sweep in 1 C steps, which follows the live branch, and every deck of the model bench sets the transient operating point to 1 ms (note 7.1).
 
+6.6 Summing ratio held constant over temperature
+------------------------------------------------
+
+The model first took RS/R1 and R1/Rls as counts of squares, constant over temperature, with the trim string's segments as 3.2 um of a 30 um unit. Compared with the transistors at codes -32, 0 and +31 (``signoff sim signoff/vref.toml model --corner typical --schematic`` on commit 5f1cd9c with the three-code comparison added), its chord slope from -40 to 85 C was off by 0.71, 2.50 and 4.26 uV/C, above the 2 uV/C of row model_slope. In the kit's rppd model each contact is 35 Ohm um at -950 ppm/C against +170 ppm/C for the body. The contacts are 8 % of a segment against 1 % of a unit, so the segments' share of RS falls by 1 % over the range, and more so at the high codes. With the segments taken from the kit's terms, the same command gave 0.56, 0.71 and 0.88 uV/C, but at fast_hot (the same command at every corner with -j 3) it read 2.90, 3.16 and 3.53 uV/C with an error of 1.48 mV (note 6.7).
+
+6.7 Level shift read on the M1 side
+-----------------------------------
+
+The output leg copies the M2 leg, whose level-shift current is set by nb - g, but the probe read Vls as na - g. The OTA leaves na above nb by 0.17 mV at -40 C and 0.71 mV at 85 C at typical and by 1.32 mV at 85 C at fast_hot (plain ngspice temperature sweep of the schematic at 0.9 V). Over the range the transistors' summed drop then moved from 0.24 % to 0.06 % above the model's at typical and from 0.34 % above to 0.09 % below at fast_hot. Read as nb - g, it stayed 0.34 % and 0.43 % above at every temperature, which is R1/Rls counted in squares: the kit widens the body by 12 nm and adds the contacts, so R1/Rls is 1.2 % above 250/600. The model now takes RS/R1 and R1/Rls from the drawn sizes and the kit's rppd terms at each temperature, and the bench reads Vls as nb - g. ``signoff sim signoff/vref.toml model --schematic -j 3`` on commit 6fa4578 gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Largest error over codes -32, 0 and +31 (mV)
+     - 0.26
+     - 0.51
+     - 1.22
+   * - Largest chord slope error (uV/C)
+     - 0.12
+     - 1.31
+     - 0.76
+   * - Minimum supply error (mV)
+     - 0.41
+     - 0.47
+     - 1.07
+
+The fast_hot error is an offset that grows with the code (0.75 mV at -32, 1.22 mV at +31), while its slope error stays under 0.8 uV/C.
+
 7 Simulation
 ============
 
@@ -870,3 +902,42 @@ The first repair ramped the sources over the first 100 us of the transient point
 ---------------------------------------
 
 ``signoff sim signoff/vref.toml minsupply noise enable pulldown dip`` and ``signoff sim signoff/vref.toml inversion stack --schematic`` on commit 409154b stopped before any simulation with 'the deck of bench minsupply (stack) never uses {vdd}, which this row or its corners set', and ``signoff sim runs/crossings.toml`` stopped in the same way on the droop bench. The two design benches had started their sweeps at a fixed supply and have no row whose reason could say so. They now start at the corner's vdd and lower the supply to 0.5 V, as before, through a second source, Vdrop, swept by a ``.dc`` card from 0 to {0.5-vdd}; so at every sign-off corner the sweep still passes 0.9 V, where minsupply takes its reference and stack its margin. A first version swept Vdrop by a fixed 0.82 V and lost the time step at slow_cold at a supply of 0.42 V, far below the dropout. The crossings configuration gained the droop row of the sign-off configuration (dip at most 2 %), whose reason says that the bench drives its own supply.
+
+7.4 Operating points of the temperature sweeps
+-----------------------------------------------
+
+Sweeps that started at -40 C solved their first point by gmin stepping or by the 1 ms transient point, 3,000 to 8,800 iterations or 7 to 24 s a deck on the schematic, and in the model bench the probe and sweep decks took 22 and 21 s of its 131 s at typical (``signoff sim signoff/vref.toml model --corner typical --schematic``, commit 5f1cd9c). Guesses on every labelled net of the running state, the start-up latch and the OTA made the point at -40 C converge by Newton's method at typical and fast_hot, but not at slow_cold or in its first mismatch sample, while at 85 C it converged within 51 to 67 iterations in all four (plain ngspice on the schematic at 0.9 V). The temperature sweeps of the model and trim benches now start at 85 C and run down from those guesses, and the model bench took 96, 93 and 92 s at the three corners on commit 6fa4578. With the trim string in the schematic, the model bench's supply deck at slow_cold found no operating point at -40 C and 1.32 V from its old guess, so it takes the same guesses at 1.32 V.
+
+8 Trim
+======
+
+8.1 Code changed within one sweep
+---------------------------------
+
+The first trim decks changed the code within one nested DC sweep, through a code source that bench-level B sources decoded onto the trim pins. With the code inside and temperature outside, the decoder's cells switched at each code change in one Newton step, which failed and fell back to gmin stepping or the transient point: the typical run took 588 s and slow_cold lost its operating point. With the code outside, a code change came with a jump from 85 to -40 C and the runs took 7 to 24 s. Separate sweeps for each code, each from its own operating point at -40 C, fell back to gmin stepping and the transient point for codes +31 and -32 at fast_hot (32 s). The trim bench now sets six pin sources to 0 or the supply by alter between analyses, and each of its four sweeps starts at 85 C from the guesses of note 7.4 (plain ngspice decks on the schematic at 0.9 V).
+
+8.2 Trimmed drift held by the bow
+---------------------------------
+
+Trimmed to a zero chord, every part keeps the bow of VSG,DT. A cap of quadratic coefficient c leaves a box of c (62.5 C)^2 over -40 to 85 C, 47 ppm/C at typical. Over 30 mismatch samples and the nominal part, the trim bench at 0.9 V gave the figures below (``signoff sim signoff/vref.toml trim --schematic -j 3`` on commit 41329c4), so row trim_drift is missed at every corner. It stays pending until the curvature correction of the architecture (section 10).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Trimmed drift (ppm/C)
+     - 48.0 to 51.1
+     - 43.4 to 44.9
+     - 66.3 to 77.8
+   * - Bow of the trimmed curve (uV/C^2)
+     - -0.85 to -0.82
+     - -0.81 to -0.79
+     - -1.17 to -1.04
+
+8.3 Trim range at the ff, wcs crossing
+--------------------------------------
+
+The step is 2.18 to 2.26 uV/C a code at the three corners and 2.04 to 2.10 uV/C at the ff, wcs crossing, against the 3.0 uV/C of the trim budget, because the level-shifted pair's V(R1) rises by about 0.21 mV/C at typical, where the budget took the 0.31 mV/C of the diode-connected pair. The range is then about -71 to +68 uV/C. At the ff, wcs crossing (0.9 V) the nominal part needs code 27, and over 30 samples the unrounded code spans 22.3 to 31.4, so samples 5 and 13 choose +31 and fail (``signoff sim runs/crossings.toml trim --corner ff_hot_wcs_0v9 --samples 30 --schematic -j 3`` on commit 41329c4). The range must grow by at least four codes upwards, or the code-0 ratio move up, before the crossing closes.

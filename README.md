@@ -72,9 +72,11 @@ Each drawn block is judged by its own configuration, and the core configuration 
 | Planted layout fault | one R1 unit left out, caught by LVS | one input-pair finger on the other input, caught by LVS | one sense-load unit left out, caught by LVS |
 | Verdict | SIGNOFF PASS | SIGNOFF PASS | SIGNOFF PASS |
 
-In the same CI run `signoff run` ended in SIGNOFF PASS on vref (its four planted faults caught), core, ota and startup. Two items stand open in signoff/pending, both from the crossings run outside CI: the kick bench's sense take-over share of 0.514 at ss, -40 C, 1.32 V, above the 0.4 of row kick_sense (design notes, section 3.18), and the ota bench's wrong operating point at three cold crossings (design notes, section 2.11). The item ptat_inversion, M1 of the diode-connected pair in moderate inversion, is closed by the level-shifted pair, whose M1 reads gm UT / ID of 0.633 at worst (fast_hot), with VDS2 of 4.25 UT there, on the schematic (``signoff sim signoff/vref.toml inversion stack --schematic -j 2`` on commit b9654f3; design notes, section 1.6).
+In the same CI run `signoff run` ended in SIGNOFF PASS on vref (its four planted faults caught), core, ota and startup. Two items stood open in signoff/pending after that run, both from the crossings run outside CI: the kick bench's sense take-over share of 0.514 at ss, -40 C, 1.32 V, above the 0.4 of row kick_sense (design notes, section 3.18), and the ota bench's wrong operating point at three cold crossings (design notes, section 2.11). The item ptat_inversion, M1 of the diode-connected pair in moderate inversion, is closed by the level-shifted pair, whose M1 reads gm UT / ID of 0.633 at worst (fast_hot), with VDS2 of 4.25 UT there, on the schematic (``signoff sim signoff/vref.toml inversion stack --schematic -j 2`` on commit b9654f3; design notes, section 1.6).
 
 The datasheet (doc/datasheet.rst) gives the figures that no row limits, the curves and the area. In runs/, the records Crossings of the voltage reference, Start-up settling over 200 mismatch samples, and Drift and bow of the level-shifted reference give the eight crossings, the 200-sample start-up run at slow_cold and the drift and bow at each corner, all run once outside CI with every block extracted.
+
+The one-time trim of the PTAT ratio (trim[5:0], two's complement, code 0 untrimmed) came after that CI run, and its string, mux and decoder are simulated as schematics until the core is drawn again. The record Trim of the PTAT ratio in runs/ gives the trim bench at the three corners and two crossings with 30 mismatch samples. The trimmed drift is 43 to 78 ppm/C, above the 40 ppm/C of the project row trim_drift, because the bow of the DTMOS remains until the curvature correction. At the ff, wcs crossing 2 of 30 samples reach the end of the trim range. Both items stand in signoff/pending.
 
 ## 4 Use
 
@@ -102,7 +104,7 @@ The folders hold the parts listed below.
 | Folder | Content |
 |---|---|
 | cells | one subcircuit a file: ptat, mirror, ctat, core, ota, startup and the top level vref |
-| benches | ngspice testbenches, each with the script beside it that turns its table into figures, table.py, the table reader that they share, and model.py, the command bench that fits and checks the model |
+| benches | ngspice testbenches, each with the script beside it that turns its table into figures, table.py, the table reader that they share, model.py, the command bench that fits and checks the model, and trim.py, the command bench that trims each part at -40 and 85 C and sweeps it at the chosen code |
 | layout | core.py, ota.py and startup.py, which draw the three blocks, rules.py, which measures two kit rules, and plot.py, which draws doc/figures/BLOCK_layout.png |
 | signoff | vref.toml and core.toml with the locked limits that they include, ota.toml and startup.toml for the two blocks alone, and the pending list |
 | model | the real-number model, its self-checking testbench and the temperature sweep that model.py runs |
