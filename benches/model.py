@@ -258,6 +258,10 @@ def startup_terms(time, en, vref, supply):
 # by default, which leaves the 10 pF load charging. One millisecond settles it.
 OPTRAN = "optran 1 1 1 1u 1m 0"
 
+# KLU, because the default solver fills in around the extracted core's many
+# small coupling capacitors and runs several times slower
+SOLVER = ".option klu"
+
 
 def deck(title, body, stimulus, control, trim="0 0 0 0 0 0", bench="model"):
     header = os.environ["SIGNOFF_HEADER"]
@@ -268,6 +272,7 @@ def deck(title, body, stimulus, control, trim="0 0 0 0 0 0", bench="model"):
         f".include {header}",
         f".include {netlist}",
         f".include {top}",
+        SOLVER,
         stimulus,
         f"Xdut  vdd en vref 0 {trim} vref",
         "Cload vref 0 10p",
