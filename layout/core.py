@@ -1,6 +1,7 @@
 # ==============================================================================
 # core.py -- layout of the reference core
 # ==============================================================================
+import math
 import os
 import pya
 
@@ -17,11 +18,17 @@ def layer(number, purpose=0):
 POLY, CONT, NWELL = layer(5), layer(6), layer(31)
 METAL = {1: layer(8), 2: layer(10), 3: layer(30), 4: layer(50)}
 VIA = {1: layer(19), 2: layer(29), 3: layer(49)}
-LABEL4 = layer(50, 25)
+LABEL = {2: layer(10, 25), 3: layer(30, 25), 4: layer(50, 25)}
 
 WIDE = 0.3     # wires and via pads, kept at 0.3 um to stay out of the wide-metal rules
 PITCH = 0.7    # bus pitch in a channel
 cells = {}
+
+# trim switches and their well, as in cells/trim.spice
+FINE_W,   FINE_L   = 4.0, 0.3
+COARSE_W, COARSE_L = 8.0, 0.3
+SWITCH_FINGERS     = 1
+SWITCH_WELL        = "vtop"
 
 
 def box(target, x1, y1, x2, y2):
@@ -30,6 +37,14 @@ def box(target, x1, y1, x2, y2):
 
 def pad(level, x, y):
     box(METAL[level], x - WIDE / 2, y - WIDE / 2, x + WIDE / 2, y + WIDE / 2)
+
+
+def via(level, x, y):
+    box(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def label(level, net, x, y):
+    top.shapes(LABEL[level]).insert(pya.DText(net, pya.DTrans(x, y)))
 
 
 def device(kind, x, y, turn=pya.DTrans.R0, **params):
@@ -44,15 +59,15 @@ def device(kind, x, y, turn=pya.DTrans.R0, **params):
 # ------------------------------------------------------------------------------
 # Every terminal is a tap (x, y, net, side). A tap rises in Metal2 to its net's
 # Metal3 bus in the channel above or below its row, and buses of nets that leave
-# the row meet the Metal4 risers on the left. Chain nets such as r1_2 take the
-# track of their prefix, a track named "r1 la" is shared by two chains that
-# never overlap in x, and a track named "" stays free.
+# the row meet the Metal4 risers on the left. A net takes the track of its own
+# name, or else that of its prefix (r1 for r1_2), a track named "r1 la" is shared
+# by nets that never overlap in x, and a track named "" stays free.
 taps = []
 risers = {}
-RISERS = ["vss", "vdd", "vgp", "vcp", "ns", "na", "vref", "nb", "ns1", "g"]
+RISERS = ["vss", "vdd", "vgp", "vcp", "ns", "na", "vtop", "nb", "ns1", "g", "rsb", "vref"]
 
-# ns1 and ns are labelled like the ports because benches probe them, and under
-# a layout fault only labelled nets keep their names.
+# ns1, ns, vtop and t32 are labelled like the ports because benches probe them,
+# and under a layout fault only labelled nets keep their names.
 
 
 def riser_x(net):
@@ -71,17 +86,17 @@ def channel(y, tracks, row_taps, side):
     for x, y_tap, net, tap_side in row_taps:
         if tap_side != side:
             continue
-        y_bus = track_y[net.split("_")[0]]
+        y_bus = track_y[net] if net in track_y else track_y[net.split("_")[0]]
         box(METAL[2], x - WIDE / 2, min(y_tap, y_bus) - WIDE / 2, x + WIDE / 2, max(y_tap, y_bus) + WIDE / 2)
-        box(VIA[1], x - 0.095, y_tap - 0.095, x + 0.095, y_tap + 0.095)
-        box(VIA[2], x - 0.095, y_bus - 0.095, x + 0.095, y_bus + 0.095)
+        via(1, x, y_tap)
+        via(2, x, y_bus)
         pad(1, x, y_tap)
         pad(3, x, y_bus)
         spans.setdefault((net, y_bus), []).append(x)
     for (net, y_bus), xs in spans.items():
         if net in RISERS:
             xs.append(riser_x(net))
-            box(VIA[3], riser_x(net) - 0.095, y_bus - 0.095, riser_x(net) + 0.095, y_bus + 0.095)
+            via(3, riser_x(net), y_bus)
             risers.setdefault(net, []).append(y_bus)
         box(METAL[3], min(xs) - WIDE / 2, y_bus - WIDE / 2, max(xs) + WIDE / 2, y_bus + WIDE / 2)
     return y + step * (len(tracks) - 1)
@@ -159,12 +174,13 @@ def well_tie(x, y, height):
 # Resistor arrays
 # ------------------------------------------------------------------------------
 # RLA and RLB are one row of narrow units, A B A B ... A B B A ... B A, which
-# is mirrored about its centre, so both centroids fall on it. R1 and RS follow
-# in one row of equal straight units, ten R1 units among the RS units in the
-# order S R S S S R ..., mirrored the same way. Each array ends in a dummy at
-# both sides. Chains turn at alternate ends.
+# is mirrored about its centre, so both centroids fall on it. R1 and RSb follow
+# in one row of equal straight units, ten R1 units among 24 RSb units in the
+# order S R S S S R S S R S S R S S S R S, mirrored the same way. Each array
+# ends in a dummy at both sides. Chains turn at alternate ends.
 R_WIDTH, R_LENGTH, R_PITCH = 1.2, 30.0, 2.1
 RL_WIDTH, RL_LENGTH, RL_PITCH = 0.5, 25.0, 1.4
+R_HALF = "srsssrssrssrsssrs"
 
 
 def unit_array(x, y, order, chains, width, length, pitch):
@@ -190,9 +206,9 @@ def resistors(y):
               "lb": ["nb"] + [f"lb_{n}" for n in range(2, 13)] + ["g"]}
     x = unit_array(0.0, y, ["dummy"] + half + half[::-1] + ["dummy"], chains, RL_WIDTH, RL_LENGTH, RL_PITCH)
 
-    half = ["r1" if index % 4 == 1 else "rs" for index in range(19)]
+    half = ["r1" if letter == "r" else "rs" for letter in R_HALF]
     chains = {"r1": ["ns1"] + [f"r1_{n}" for n in range(2, 11)] + ["vss"],
-              "rs": ["vref"] + [f"rs_{n}" for n in range(2, 29)] + ["ns"]}
+              "rs": ["rsb"] + [f"rs_{n}" for n in range(2, 25)] + ["ns"]}
     unit_array(x + 0.5, y, ["dummy"] + half + half[::-1] + ["dummy"], chains, R_WIDTH, R_LENGTH, R_PITCH)
 
 
@@ -270,7 +286,7 @@ JOIN = 0.8    # leg to its cascode
 def mirror_row(y):
     leg, cascode = LEG_L + 0.68, CAS_L + 0.68
     place = leg + JOIN + cascode + GAP
-    outputs = {1: "na", 2: "nb", 3: "vref"}
+    outputs = {1: "na", 2: "nb", 3: "vtop"}
 
     x = well_tie(0.0, y, LEG_W)
     x = mos("pmos", x, y, LEG_W, CAS_L, "vdd", "vdd", "vdd") + GAP
@@ -297,13 +313,144 @@ def mirror_row(y):
 
 
 # ------------------------------------------------------------------------------
+# Trim string and tap mux
+# ------------------------------------------------------------------------------
+# The 67 segments stand in one row between two dummies, from rsb on the left to
+# vtop on the right, and each tap joins its two segments at alternate ends. Below
+# the string lie the fine select buses, the fine switches, one under each tap,
+# then the group buses with vref and the well tie, and the coarse switches, each
+# on its side under its group. All 72 switches share one n-well.
+SEGMENT_W, SEGMENT_L = 1.2, 3.2
+GROUPS, TAPS = 8, 8
+
+
+def switch_length(length):
+    return SWITCH_FINGERS * (length + 0.38) + 0.3
+
+
+# The tap pitch leaves room for a fine switch and its gate contact under each tap.
+TAP_PITCH = max(R_PITCH, math.ceil((switch_length(FINE_L) + 0.9) * 10) / 10)
+
+# heights in the band, from the bottom of the coarse switches
+FINE_Y   = switch_length(COARSE_L) + 4.6
+STRING_Y = FINE_Y + FINE_W / SWITCH_FINGERS + 8.1
+BAND     = STRING_Y + SEGMENT_L
+
+
+def switch(x, y, width, length, nets, sides, gate_top, lying=False):
+    """A PMOS of SWITCH_FINGERS fingers; returns its source, gate and drain points.
+
+    Drawn with u across the fingers and v along them, and a lying switch has v
+    along x. Sources are joined beyond the top of the diffusion, drains beyond
+    its bottom, and the gates by a poly bar at the top or bottom, contacted
+    beside the device. A point whose side is None is wired by the caller.
+    """
+    def at(u, v):
+        return (x + v, y + u) if lying else (x + u, y + v)
+
+    def rect(target, u1, v1, u2, v2):
+        box(target, *at(u1, v1), *at(u2, v2))
+
+    finger = width / SWITCH_FINGERS
+    device("pmos", x, y, pya.DTrans.M45 if lying else pya.DTrans.R0,
+           w=f"{width:g}u", l=f"{length:g}u", ng=SWITCH_FINGERS)
+    strips = [STRIP + index * (length + 0.38) for index in range(SWITCH_FINGERS + 1)]
+    sources, drains = strips[0::2], strips[1::2]
+    rect(METAL[1], sources[0] - 0.08, finger, sources[-1] + 0.08, finger + 0.3)
+    rect(METAL[1], drains[0] - 0.08, -0.3, drains[-1] + 0.08, 0.0)
+
+    u_gate = switch_length(length) + 0.3
+    v_bar = finger + 0.65 if gate_top else -0.65
+    for strip in strips[:-1]:
+        rect(POLY, strip + 0.19, finger if gate_top else 0.0, strip + 0.19 + length, v_bar)
+    rect(POLY, strips[0] + 0.19, v_bar - 0.15, u_gate + 0.15, v_bar + 0.15)
+    rect(CONT, u_gate - 0.08, v_bar - 0.08, u_gate + 0.08, v_bar + 0.08)
+    rect(METAL[1], u_gate - 0.15, v_bar - 0.15, u_gate + 0.15, v_bar + 0.15)
+
+    points = [at(sources[0], finger - 0.25), at(u_gate, v_bar), at(drains[0], 0.25)]
+    for point, net, side in zip(points, nets, sides):
+        if side:
+            tap(*point, net, side)
+    return points
+
+
+def drop(x, y_from, y_to):
+    """Metal2 from a string tap straight down to its fine switch."""
+    box(METAL[2], x - WIDE / 2, y_to - WIDE / 2, x + WIDE / 2, y_from + WIDE / 2)
+    for y in (y_from, y_to):
+        via(1, x, y)
+        pad(1, x, y)
+
+
+def trim_band(y):
+    nodes = ["rsb", "f2", "f1"] + [f"t{index}" for index in range(GROUPS * TAPS)] + ["vtop"]
+    y_fine, y_string = y + FINE_Y, y + STRING_Y
+    head = {"top": y_string + SEGMENT_L + 0.28, "bottom": y_string - 0.28}
+
+    def column(index):
+        return TAP_PITCH * index
+
+    def joint_x(node):
+        return column(node) + (TAP_PITCH + SEGMENT_W) / 2
+
+    # string and dummies
+    for index in range(len(nodes) + 1):
+        device("rppd", column(index), y_string, w=f"{SEGMENT_W:g}u", l=f"{SEGMENT_L:g}u", b=0)
+    for index in (0, len(nodes)):
+        for side in ("top", "bottom"):
+            tap(column(index) + SEGMENT_W / 2, head[side], "vss", "above")
+    tap(column(1) + SEGMENT_W / 2, head["top"], nodes[0], "above")
+    tap(column(len(nodes) - 1) + SEGMENT_W / 2, head["bottom"], nodes[-1], "selects")
+
+    # taps and fine switches
+    for node in range(1, len(nodes) - 1):
+        y_head = head["bottom" if node % 2 else "top"]
+        box(METAL[1], column(node) + 0.02, y_head - 0.15, column(node + 1) + SEGMENT_W - 0.02, y_head + 0.15)
+        if node < 3:
+            continue
+        group, select = divmod(node - 3, TAPS)
+        x = joint_x(node)
+        source, gate, drain = switch(x - STRIP, y_fine, FINE_W, FINE_L,
+                                     (nodes[node], f"fine_n{select}", f"group{group}"),
+                                     (None, "selects", "groups"), gate_top=True)
+        drop(x, y_head, source[1])
+        if group == 0:
+            label(3, f"fine_n{select}", gate[0], y_string - 1.2 - PITCH * (select + 1))
+        if nodes[node] == "t32":
+            label(2, "t32", x, (y_head + source[1]) / 2)
+
+    # coarse switches, the source under a fine drain of the group
+    for group in range(GROUPS):
+        x_source = joint_x(3 + TAPS * group + TAPS - 2) + FINE_L + 0.38
+        source, gate, drain = switch(x_source + 0.25 - COARSE_W / SWITCH_FINGERS, y, COARSE_W, COARSE_L,
+                                     (f"group{group}", f"coarse_n{group}", "vref"),
+                                     ("groups", "below", "groups"), gate_top=False, lying=True)
+        box(METAL[3], gate[0] - 1.0, y - 1.2 - WIDE / 2, gate[0] + 1.0, y - 1.2 + WIDE / 2)
+        label(3, f"coarse_n{group}", gate[0], y - 1.2)
+
+    # well and its tie
+    x_left = joint_x(3) - STRIP - 1.5
+    x_right = joint_x(len(nodes) - 2) + switch_length(FINE_L) + 1.0
+    y_tie = y_fine - 3.2
+    device("ntap1", x_left, y_tie, w=f"{x_right - x_left:.2f}u", l="1u")
+    tap(x_left + 0.5, y_tie + 0.5, SWITCH_WELL, "groups")
+    box(NWELL, x_left - 0.8, y - 1.0, x_right + 0.8, y_fine + FINE_W / SWITCH_FINGERS + 1.0)
+
+    channel(y_string - 1.2, ["vtop"] + [f"fine_n{select}" for select in range(TAPS)], taps, "selects")
+    groups = " ".join(f"group{group}" for group in range(GROUPS))
+    channel(y_fine - 1.0, [groups, "vref", SWITCH_WELL], taps, "groups")
+
+
+# ------------------------------------------------------------------------------
 # Floor plan, bottom to top
 # ------------------------------------------------------------------------------
 # nb takes the track next to its row with a free track beyond it, and the
 # resistor arrays put RLB at the riser end. Wiring on nb, much more than on na,
 # costs loop phase margin and slows the start-up at slow_cold.
-y = row(0.0, R_LENGTH, ["r1 la", "rs lb", "vss"],
-        ["nb", "na", "g", "r1 la", "rs lb", "vss", "ns1", "vref", "ns"], resistors) + 1.0
+coarse_selects = " ".join(f"coarse_n{group}" for group in range(GROUPS))
+y = row(0.0, BAND, [coarse_selects], ["rsb", "vss"], trim_band) + 1.0
+y = row(y, R_LENGTH, ["r1 la", "rs lb", "vss"],
+        ["nb", "na", "g", "r1 la", "rs lb", "vss", "ns1", "rsb", "ns"], resistors) + 1.0
 y = row(y, DT_L + 3.2, ["vss"], ["ns"], dtmos_row) + 1.0
 for index, pattern in enumerate(PAIR):
     if set(pattern) == {"d"}:
@@ -311,7 +458,7 @@ for index, pattern in enumerate(PAIR):
     else:
         above = ["nb", "", "vss", "g", "na"] + (["vcp"] if index == 2 else [])
         y = row(y, FINGER_W, ["ns1", "vss"], above, pair_row(pattern, vcp_sink=index == 2))
-y = row(y + 1.0, LEG_W, ["nb", "", "p1", "p2", "p3", "na", "vref"], ["vgp", "", "vcp", "vdd"], mirror_row)
+y = row(y + 1.0, LEG_W, ["nb", "", "p1", "p2", "p3", "na", "vtop"], ["vgp", "", "vcp", "vdd"], mirror_row)
 
 # ------------------------------------------------------------------------------
 # Risers and labels
@@ -319,7 +466,7 @@ y = row(y + 1.0, LEG_W, ["nb", "", "p1", "p2", "p3", "na", "vref"], ["vgp", "", 
 for net, ys in risers.items():
     x = riser_x(net)
     box(METAL[4], x - WIDE / 2, min(ys) - WIDE / 2, x + WIDE / 2, max(max(ys), min(ys) + 0.4) + WIDE / 2)
-    top.shapes(LABEL4).insert(pya.DText(net, pya.DTrans(x, max(ys))))
+    label(4, net, x, max(ys))
 
 os.makedirs("build/layout", exist_ok=True)
 layout.write("build/layout/core.gds")
