@@ -356,11 +356,16 @@ def switch(x, y, width, length, nets, sides, gate_top, lying=False):
            w=f"{width:g}u", l=f"{length:g}u", ng=SWITCH_FINGERS)
     strips = [STRIP + index * (length + 0.38) for index in range(SWITCH_FINGERS + 1)]
     sources, drains = strips[0::2], strips[1::2]
-    rect(METAL[1], sources[0] - 0.08, finger, sources[-1] + 0.08, finger + 0.3)
-    rect(METAL[1], drains[0] - 0.08, -0.3, drains[-1] + 0.08, 0.0)
+    # bars clear the other strips' ends by 0.2 um
+    for strip in sources:
+        rect(METAL[1], strip - 0.08, finger, strip + 0.08, finger + 0.5)
+    for strip in drains:
+        rect(METAL[1], strip - 0.08, -0.5, strip + 0.08, 0.0)
+    rect(METAL[1], sources[0] - 0.08, finger + 0.2, sources[-1] + 0.08, finger + 0.5)
+    rect(METAL[1], drains[0] - 0.08, -0.5, drains[-1] + 0.08, -0.2)
 
     u_gate = switch_length(length) + 0.3
-    v_bar = finger + 0.65 if gate_top else -0.65
+    v_bar = finger + 0.85 if gate_top else -0.85
     for strip in strips[:-1]:
         rect(POLY, strip + 0.19, finger if gate_top else 0.0, strip + 0.19 + length, v_bar)
     rect(POLY, strips[0] + 0.19, v_bar - 0.15, u_gate + 0.15, v_bar + 0.15)
@@ -434,7 +439,7 @@ def trim_band(y):
     y_tie = y_fine - 3.2
     device("ntap1", x_left, y_tie, w=f"{x_right - x_left:.2f}u", l="1u")
     tap(x_left + 0.5, y_tie + 0.5, SWITCH_WELL, "groups")
-    box(NWELL, x_left - 0.8, y - 1.0, x_right + 0.8, y_fine + FINE_W / SWITCH_FINGERS + 1.0)
+    box(NWELL, x_left - 0.8, y - 1.0, x_right + 0.8, y_fine + FINE_W / SWITCH_FINGERS + 1.2)
 
     channel(y_string - 1.2, ["vtop"] + [f"fine_n{select}" for select in range(TAPS)], taps, "selects")
     groups = " ".join(f"group{group}" for group in range(GROUPS))
