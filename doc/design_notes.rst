@@ -339,6 +339,92 @@ The settling at slow_cold misses its limit with the core and OTA extracted. ``si
 
 After the kick releases at slow_cold, the loop climbs from a state near zero current, and the climb slows with the wiring on nb and vgp in the core and on the first-stage nodes x and y of the OTA, whose tail now runs at half its former current. The OTA's x and y carry about what they carried before (note 2.8), and the kick's release share at slow_cold is 0.071 on the schematic, close to its floor of 0.05 (note 1.6). The settling row therefore needs more start-up margin than the drawn blocks leave.
 
+1.9 Drawn core with the trim string and tap mux
+-----------------------------------------------
+
+layout/core.py draws the trim string and the tap mux as a fifth band at the bottom of the core, below the resistor row. The resistor row keeps its RLA and RLB array and now holds 24 RSb units and the ten R1 units, in the order S R S S S R S S R S S R S S S R S, mirrored about the centre, so the centroids of R1 and RSb coincide. Each array still ends in a dummy unit at both sides.
+
+The 67 segments of the string stand in one row at the 2.1 um pitch of the resistor units, between two dummies, from rsb at the left to vtop at the right. Neighbouring segments are joined at alternate ends by Metal1, and each tap drops in Metal2 straight to the source of its fine switch below it. Under the string lie the vtop track and the eight fine select buses, the 64 fine switches at the tap pitch, one track shared by the eight group nodes, the vref and well tracks, an n-tap the length of the row, and the eight coarse switches, laid on their side under their groups. The 72 switches share one n-well, tied to vtop by that n-tap, and no part of a switch lies more than 6.2 um from it (LU.a allows 20 um).
+
+The switch widths and lengths, their finger count and the well's net are constants at the head of the script, and the tap pitch widens by itself when a fine switch no longer fits under its tap. Each constant was changed together with a scratch copy of the trim cell, and every such core was clean in DRC and matched in LVS (``signoff run signoff/core.toml --only drc,lvs -j 3`` in a scratch worktree of commit 4809100). The table below gives the variants.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Area
+   * - two fingers
+     - 26158 um2
+   * - four fingers
+     - 39461 um2
+   * - well on vdd
+     - 21586 um2
+   * - fine 5u/0.4u, coarse 10u/0.35u
+     - 21810 um2
+
+The 16 selects are labelled on their Metal3 buses, the fine ones at the left end and the coarse ones at the bottom edge under their switches, vtop, rsb and vref on their risers, and t32 on its Metal2 drop. The extracted netlist names the tap xtrim_t32 after the schematic, both with LVS matched and under the planted R1 fault, because t32 is a net inside the trim cell.
+
+The table below gives the checks of ``signoff run signoff/core.toml --only drc,lvs,pex -j 3`` and ``python3 layout/rules.py build/layout/core.gds`` on commit 4809100. The wiring of each net counts its coupling capacitors in full.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, kit deck
+     - no violation
+   * - LVS
+     - 226 devices and 24 ports match
+   * - Area (core.area_um2)
+     - 21648 um2, 154.7 by 140.0 um
+   * - Extracted wiring (core.wiring_fF)
+     - 1156 fF, of which g 185 fF, vtop 116 fF, nb 65 fF, na 63 fF, vcp 33 fF, vref 31 fF, vgp 30 fF, and 24 to 39 fF on each fine select
+   * - LU.b, worst distance to a substrate tie
+     - 17.2 um (at most 20)
+   * - Wide-metal spacing violations
+     - 0
+   * - Planted fault, one R1 unit left out
+     - caught by LVS, which finds R1 at 270 um against 300 um
+
+The wiring of na, nb, g, vcp and vgp is that of note 1.8, within 0.5 fF. The string sets the width of the core, so the band adds 25.6 um to the width and 26.2 um to the height, and the area grows from 14686 to 21648 um2. The rows above the band end 32 um or more short of its right edge.
+
+The table below sets the extracted core beside the schematic at code 0. The power-up figures come from ``signoff sim signoff/vref.toml startup --corner typical --samples 0`` and the drift from ``signoff sim signoff/vref.toml temp --samples 0 -j 3``, both on commit 4809100, with and without ``--schematic``. The extracted column has the core, OTA and start-up block drawn, and both columns simulate the trim decoder as the kit cells' SPICE. Triples are typical, slow_cold and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Schematic
+     - Extracted
+   * - Output voltage, typical
+     - 0.45 to 0.60 V
+     - 0.53874 V
+     - 0.53873 V
+   * - Settling after a 10 us ramp, typical, 1.2 V and 0.9 V
+     - at most 50 us
+     - 9.73, 11.9 us
+     - 9.95, 12.1 us
+   * - Supply current, typical
+     - at most 8 uA
+     - 6.312 uA
+     - 6.312 uA
+   * - Drift at 0.9 V
+     - at most 200 (100) ppm/C
+     - 49.8, 57.9, 73.6 ppm/C
+     - 49.8, 57.9, 73.7 ppm/C
+   * - Drift at 0.8 V
+     - at most 200 ppm/C
+     - 58.3, 74.5, 78.4 ppm/C
+     - 58.3, 74.5, 78.5 ppm/C
+
+The extracted runs took 1 min 31 s for the power-up bench and 11 min 40 s for the temperature bench, which took 54 s on the schematic.
+
+1.10 Source bar on the drain strips
+-----------------------------------
+
+The first drawing of the switches (commit a9fe4d8) joined the source strips of a switch by a Metal1 bar at the end of the diffusion. With one finger, as drawn, it was clean, but a core with two fingers a switch, tried in a scratch copy, failed DRC with 72 M1.b violations, one a switch, and LVS found vref shorted to string taps and to switch terminals. The bar lay where the drain strips end, so it touched each of them. The source and drain bars now stand 0.2 um beyond the strip ends, reached by the strips of their own net, and the gate bar moves out by as much (commit 4809100). Two and four fingers then draw clean and match (note 1.9).
+
 2 OTA
 =====
 
