@@ -3,8 +3,8 @@
 * ==============================================================================
 .subckt ctat rsb ns vss
 
-* RSb, 24 units of the R1 unit, with three segments and code 0 of the trim
-* string it makes RS/R1 = 2.8 for the flattest box drift
+* RSb, 23 units of the R1 unit; with the 32 segments below tap 32 of the trim
+* string it makes RS/R1 = 2.8 at code 0, for the flattest box drift
 XRS1   rsb   rs2   vss rppd w=1.2u l=30u
 XRS2   rs2   rs3   vss rppd w=1.2u l=30u
 XRS3   rs3   rs4   vss rppd w=1.2u l=30u
@@ -27,8 +27,7 @@ XRS19  rs19  rs20  vss rppd w=1.2u l=30u
 XRS20  rs20  rs21  vss rppd w=1.2u l=30u
 XRS21  rs21  rs22  vss rppd w=1.2u l=30u
 XRS22  rs22  rs23  vss rppd w=1.2u l=30u
-XRS23  rs23  rs24  vss rppd w=1.2u l=30u
-XRS24  rs24  ns    vss rppd w=1.2u l=30u
+XRS23  rs23  ns    vss rppd w=1.2u l=30u
 
 * DTMOS, gate, drain and n-well at vss
 * 55u/2u sets the zero-slope output near 0.54 V, mid-window

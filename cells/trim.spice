@@ -1,84 +1,81 @@
 * ==============================================================================
 * trim.spice -- tapped trim string and two-level tap mux
 * ==============================================================================
-.subckt trim vdd vtop vref rsb coarse_n0 coarse_n1 coarse_n2 coarse_n3 coarse_n4 coarse_n5 coarse_n6 coarse_n7 fine_n0 fine_n1 fine_n2 fine_n3 fine_n4 fine_n5 fine_n6 fine_n7 vss
+.subckt trim vtop vref rsb t32 coarse_n0 coarse_n1 coarse_n2 coarse_n3 coarse_n4 coarse_n5 coarse_n6 coarse_n7 fine_n0 fine_n1 fine_n2 fine_n3 fine_n4 fine_n5 fine_n6 fine_n7 vss
 
-* string, 64 segments of 0.75 kOhm from vtop down to tap 0
-* 1.2u wide like the RS units, 3.2u long for 748 Ohm with both contacts
-XRT64  vtop  t63  vss rppd w=1.2u l=3.2u
-XRT63  t63   t62  vss rppd w=1.2u l=3.2u
-XRT62  t62   t61  vss rppd w=1.2u l=3.2u
-XRT61  t61   t60  vss rppd w=1.2u l=3.2u
-XRT60  t60   t59  vss rppd w=1.2u l=3.2u
-XRT59  t59   t58  vss rppd w=1.2u l=3.2u
-XRT58  t58   t57  vss rppd w=1.2u l=3.2u
-XRT57  t57   t56  vss rppd w=1.2u l=3.2u
-XRT56  t56   t55  vss rppd w=1.2u l=3.2u
-XRT55  t55   t54  vss rppd w=1.2u l=3.2u
-XRT54  t54   t53  vss rppd w=1.2u l=3.2u
-XRT53  t53   t52  vss rppd w=1.2u l=3.2u
-XRT52  t52   t51  vss rppd w=1.2u l=3.2u
-XRT51  t51   t50  vss rppd w=1.2u l=3.2u
-XRT50  t50   t49  vss rppd w=1.2u l=3.2u
-XRT49  t49   t48  vss rppd w=1.2u l=3.2u
-XRT48  t48   t47  vss rppd w=1.2u l=3.2u
-XRT47  t47   t46  vss rppd w=1.2u l=3.2u
-XRT46  t46   t45  vss rppd w=1.2u l=3.2u
-XRT45  t45   t44  vss rppd w=1.2u l=3.2u
-XRT44  t44   t43  vss rppd w=1.2u l=3.2u
-XRT43  t43   t42  vss rppd w=1.2u l=3.2u
-XRT42  t42   t41  vss rppd w=1.2u l=3.2u
-XRT41  t41   t40  vss rppd w=1.2u l=3.2u
-XRT40  t40   t39  vss rppd w=1.2u l=3.2u
-XRT39  t39   t38  vss rppd w=1.2u l=3.2u
-XRT38  t38   t37  vss rppd w=1.2u l=3.2u
-XRT37  t37   t36  vss rppd w=1.2u l=3.2u
-XRT36  t36   t35  vss rppd w=1.2u l=3.2u
-XRT35  t35   t34  vss rppd w=1.2u l=3.2u
-XRT34  t34   t33  vss rppd w=1.2u l=3.2u
-XRT33  t33   t32  vss rppd w=1.2u l=3.2u
-XRT32  t32   t31  vss rppd w=1.2u l=3.2u
-XRT31  t31   t30  vss rppd w=1.2u l=3.2u
-XRT30  t30   t29  vss rppd w=1.2u l=3.2u
-XRT29  t29   t28  vss rppd w=1.2u l=3.2u
-XRT28  t28   t27  vss rppd w=1.2u l=3.2u
-XRT27  t27   t26  vss rppd w=1.2u l=3.2u
-XRT26  t26   t25  vss rppd w=1.2u l=3.2u
-XRT25  t25   t24  vss rppd w=1.2u l=3.2u
-XRT24  t24   t23  vss rppd w=1.2u l=3.2u
-XRT23  t23   t22  vss rppd w=1.2u l=3.2u
-XRT22  t22   t21  vss rppd w=1.2u l=3.2u
-XRT21  t21   t20  vss rppd w=1.2u l=3.2u
-XRT20  t20   t19  vss rppd w=1.2u l=3.2u
-XRT19  t19   t18  vss rppd w=1.2u l=3.2u
-XRT18  t18   t17  vss rppd w=1.2u l=3.2u
-XRT17  t17   t16  vss rppd w=1.2u l=3.2u
-XRT16  t16   t15  vss rppd w=1.2u l=3.2u
-XRT15  t15   t14  vss rppd w=1.2u l=3.2u
-XRT14  t14   t13  vss rppd w=1.2u l=3.2u
-XRT13  t13   t12  vss rppd w=1.2u l=3.2u
-XRT12  t12   t11  vss rppd w=1.2u l=3.2u
-XRT11  t11   t10  vss rppd w=1.2u l=3.2u
-XRT10  t10   t9   vss rppd w=1.2u l=3.2u
-XRT9   t9    t8   vss rppd w=1.2u l=3.2u
-XRT8   t8    t7   vss rppd w=1.2u l=3.2u
-XRT7   t7    t6   vss rppd w=1.2u l=3.2u
-XRT6   t6    t5   vss rppd w=1.2u l=3.2u
-XRT5   t5    t4   vss rppd w=1.2u l=3.2u
-XRT4   t4    t3   vss rppd w=1.2u l=3.2u
-XRT3   t3    t2   vss rppd w=1.2u l=3.2u
-XRT2   t2    t1   vss rppd w=1.2u l=3.2u
-XRT1   t1    t0   vss rppd w=1.2u l=3.2u
+* string, 64 segments of 1.03 kOhm from vtop down to tap 0, the top of RSb
+* 1.2u wide like the RS units, 4.5u long for 1028 Ohm with both contacts, so a
+* step moves the slope by about 3 uV/C and the range covers the ff, wcs crossing
+XRT64  vtop  t63  vss rppd w=1.2u l=4.5u
+XRT63  t63   t62  vss rppd w=1.2u l=4.5u
+XRT62  t62   t61  vss rppd w=1.2u l=4.5u
+XRT61  t61   t60  vss rppd w=1.2u l=4.5u
+XRT60  t60   t59  vss rppd w=1.2u l=4.5u
+XRT59  t59   t58  vss rppd w=1.2u l=4.5u
+XRT58  t58   t57  vss rppd w=1.2u l=4.5u
+XRT57  t57   t56  vss rppd w=1.2u l=4.5u
+XRT56  t56   t55  vss rppd w=1.2u l=4.5u
+XRT55  t55   t54  vss rppd w=1.2u l=4.5u
+XRT54  t54   t53  vss rppd w=1.2u l=4.5u
+XRT53  t53   t52  vss rppd w=1.2u l=4.5u
+XRT52  t52   t51  vss rppd w=1.2u l=4.5u
+XRT51  t51   t50  vss rppd w=1.2u l=4.5u
+XRT50  t50   t49  vss rppd w=1.2u l=4.5u
+XRT49  t49   t48  vss rppd w=1.2u l=4.5u
+XRT48  t48   t47  vss rppd w=1.2u l=4.5u
+XRT47  t47   t46  vss rppd w=1.2u l=4.5u
+XRT46  t46   t45  vss rppd w=1.2u l=4.5u
+XRT45  t45   t44  vss rppd w=1.2u l=4.5u
+XRT44  t44   t43  vss rppd w=1.2u l=4.5u
+XRT43  t43   t42  vss rppd w=1.2u l=4.5u
+XRT42  t42   t41  vss rppd w=1.2u l=4.5u
+XRT41  t41   t40  vss rppd w=1.2u l=4.5u
+XRT40  t40   t39  vss rppd w=1.2u l=4.5u
+XRT39  t39   t38  vss rppd w=1.2u l=4.5u
+XRT38  t38   t37  vss rppd w=1.2u l=4.5u
+XRT37  t37   t36  vss rppd w=1.2u l=4.5u
+XRT36  t36   t35  vss rppd w=1.2u l=4.5u
+XRT35  t35   t34  vss rppd w=1.2u l=4.5u
+XRT34  t34   t33  vss rppd w=1.2u l=4.5u
+XRT33  t33   t32  vss rppd w=1.2u l=4.5u
+XRT32  t32   t31  vss rppd w=1.2u l=4.5u
+XRT31  t31   t30  vss rppd w=1.2u l=4.5u
+XRT30  t30   t29  vss rppd w=1.2u l=4.5u
+XRT29  t29   t28  vss rppd w=1.2u l=4.5u
+XRT28  t28   t27  vss rppd w=1.2u l=4.5u
+XRT27  t27   t26  vss rppd w=1.2u l=4.5u
+XRT26  t26   t25  vss rppd w=1.2u l=4.5u
+XRT25  t25   t24  vss rppd w=1.2u l=4.5u
+XRT24  t24   t23  vss rppd w=1.2u l=4.5u
+XRT23  t23   t22  vss rppd w=1.2u l=4.5u
+XRT22  t22   t21  vss rppd w=1.2u l=4.5u
+XRT21  t21   t20  vss rppd w=1.2u l=4.5u
+XRT20  t20   t19  vss rppd w=1.2u l=4.5u
+XRT19  t19   t18  vss rppd w=1.2u l=4.5u
+XRT18  t18   t17  vss rppd w=1.2u l=4.5u
+XRT17  t17   t16  vss rppd w=1.2u l=4.5u
+XRT16  t16   t15  vss rppd w=1.2u l=4.5u
+XRT15  t15   t14  vss rppd w=1.2u l=4.5u
+XRT14  t14   t13  vss rppd w=1.2u l=4.5u
+XRT13  t13   t12  vss rppd w=1.2u l=4.5u
+XRT12  t12   t11  vss rppd w=1.2u l=4.5u
+XRT11  t11   t10  vss rppd w=1.2u l=4.5u
+XRT10  t10   t9   vss rppd w=1.2u l=4.5u
+XRT9   t9    t8   vss rppd w=1.2u l=4.5u
+XRT8   t8    t7   vss rppd w=1.2u l=4.5u
+XRT7   t7    t6   vss rppd w=1.2u l=4.5u
+XRT6   t6    t5   vss rppd w=1.2u l=4.5u
+XRT5   t5    t4   vss rppd w=1.2u l=4.5u
+XRT4   t4    t3   vss rppd w=1.2u l=4.5u
+XRT3   t3    t2   vss rppd w=1.2u l=4.5u
+XRT2   t2    t1   vss rppd w=1.2u l=4.5u
+XRT1   t1    rsb  vss rppd w=1.2u l=4.5u
 
-* fixed segments of RSb, so that code 0 matches 28 RS units within one step
-XRF1   t0    f1    vss rppd w=1.2u l=3.2u
-XRF2   f1    f2    vss rppd w=1.2u l=3.2u
-XRF3   f2    rsb   vss rppd w=1.2u l=3.2u
 
 * fine switches, one per tap, gate shared by the same tap of every group
 * PMOS alone, because at 0.9 V the NMOS of a gate pair is off near 0.55 V
 * 4u/0.3u gives about 19 kOhm at ss, -40 C and VSG 0.55 V
-XF00  group0 fine_n0 t0  vtop sg13_lv_pmos w=4u l=0.3u ng=1
+XF00  group0 fine_n0 rsb vtop sg13_lv_pmos w=4u l=0.3u ng=1
 XF01  group0 fine_n1 t1  vtop sg13_lv_pmos w=4u l=0.3u ng=1
 XF02  group0 fine_n2 t2  vtop sg13_lv_pmos w=4u l=0.3u ng=1
 XF03  group0 fine_n3 t3  vtop sg13_lv_pmos w=4u l=0.3u ng=1

@@ -12,8 +12,8 @@ module tb_vref_model;
   localparam real K_DESIGN         = 2.0 / 3.0;
   localparam real R1_UNITS_DESIGN  = 10.0;
   localparam real RLS_UNITS_DESIGN = 12.0;
-  localparam real RSB_UNITS_DESIGN = 24.0;
-  localparam int  RSB_FIXED_DESIGN = 3;
+  localparam real RSB_UNITS_DESIGN = 23.0;
+  localparam int  RSB_FIXED_DESIGN = 0;
   localparam int  SEGMENTS_DESIGN  = 64;
   localparam real UNTRIMMED_RS_R1  = 2.8;             // RS of 28 units before the trim string
   localparam real BOLTZMANN_OVER_Q = 8.617333262e-5;  // V/K
@@ -33,7 +33,7 @@ module tb_vref_model;
   localparam real BODY_WIDENING    = 0.012;           // um, electrical over drawn
   localparam real UNIT_LENGTH      = 30.0;            // um
   localparam real LEVEL_LENGTH     = 25.0;            // um
-  localparam real SEGMENT_LENGTH   = 3.2;             // um
+  localparam real SEGMENT_LENGTH   = 4.5;             // um
   localparam real TC1              = 170.0e-6;        // 1/C, body
   localparam real TC2              = 0.4e-6;          // 1/C^2, body
   localparam real TC1_CONTACT      = -950.0e-6;       // 1/C

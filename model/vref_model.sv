@@ -12,23 +12,23 @@ module vref_model #(
   parameter real K              = 2.0 / 3.0,
   parameter real R1_UNITS       = 10.0,
   parameter real RLS_UNITS      = 12.0,
-  parameter real RSB_UNITS      = 24.0,
-  parameter int  RSB_FIXED      = 3,
+  parameter real RSB_UNITS      = 23.0,
+  parameter int  RSB_FIXED      = 0,
   parameter int  SEGMENTS       = 64,
 
   // Resistors in Ohm, from the drawn sizes and the kit's rppd model: the
   // body 260 Ohm/sq over the drawn width plus 12 nm, +170 ppm/C and
   // +0.4 ppm/C^2, and two contacts of 35 Ohm um over the drawn width at
   // -950 ppm/C, both from 27 C. The unit of RS and R1 is 1.2 x 30 um, the
-  // level unit 0.5 x 25 um and the segment 1.2 x 3.2 um. The contacts take
-  // 8 % of a segment against 1 % of a unit, so a segment's share of RS falls
-  // by 1 % from -40 to 85 C, about 2 uV/C of vref at code 0. Counted in
+  // level unit 0.5 x 25 um and the segment 1.2 x 4.5 um. The contacts take
+  // 6 % of a segment against 1 % of a unit, so a segment's share of RS falls
+  // by 0.7 % from -40 to 85 C, about 1.5 uV/C of vref at code 0. Counted in
   // squares alone, R1 over Rls would read 1.2 % low.
   parameter real UNIT_BODY      = 260.0 * 30.0 / 1.212,
   parameter real UNIT_CONTACTS  = 2.0 * 35.0 / 1.2,
   parameter real LEVEL_BODY     = 260.0 * 25.0 / 0.512,
   parameter real LEVEL_CONTACTS = 2.0 * 35.0 / 0.5,
-  parameter real SEGMENT_BODY   = 260.0 * 3.2 / 1.212,
+  parameter real SEGMENT_BODY   = 260.0 * 4.5 / 1.212,
   parameter real BODY_TC1       = 170.0e-6,               // 1/C
   parameter real BODY_TC2       = 0.4e-6,                 // 1/C^2
   parameter real CONTACT_TC1    = -950.0e-6,              // 1/C

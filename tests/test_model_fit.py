@@ -9,15 +9,15 @@ import sys
 import model
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CONSTANTS = {"N": 8.0, "K": 2.0 / 3.0, "R1_UNITS": 10.0, "RLS_UNITS": 12.0, "RSB_UNITS": 24.0,
-             "RSB_FIXED": 3.0, "SEGMENTS": 64.0, "UNIT_BODY": 260.0 * 30.0 / 1.212,
+CONSTANTS = {"N": 8.0, "K": 2.0 / 3.0, "R1_UNITS": 10.0, "RLS_UNITS": 12.0, "RSB_UNITS": 23.0,
+             "RSB_FIXED": 0.0, "SEGMENTS": 64.0, "UNIT_BODY": 260.0 * 30.0 / 1.212,
              "UNIT_CONTACTS": 2.0 * 35.0 / 1.2, "LEVEL_BODY": 260.0 * 25.0 / 0.512,
-             "LEVEL_CONTACTS": 2.0 * 35.0 / 0.5, "SEGMENT_BODY": 260.0 * 3.2 / 1.212, "BODY_TC1": 170.0e-6,
+             "LEVEL_CONTACTS": 2.0 * 35.0 / 0.5, "SEGMENT_BODY": 260.0 * 4.5 / 1.212, "BODY_TC1": 170.0e-6,
              "BODY_TC2": 0.4e-6, "CONTACT_TC1": -950.0e-6, "RPPD_TNOM_C": 27.0, "T0_C": 27.0}
 
 # 24 units and 35 segments of 744.80 Ohm over units of 6493.98 Ohm, at 27 C,
 # and 10 units over 12 level units of 12835.31 Ohm
-RS_R1_CODE_0 = (24.0 + 35.0 * 744.8020 / 6493.9769) / 10.0
+RS_R1_CODE_0 = (23.0 + 32.0 * 1023.680 / 6493.977) / 10.0
 R1_RLS_27 = 10.0 * 6493.9769 / (12.0 * 12835.3125)
 TERMS = {"VR1_G0": 1.43, "VR1_G1": 0.18, "VR1_G2": 0.24,
          "VLS_G0": 1.60, "VLS_G1": 0.21, "VLS_G2": -0.05,
@@ -77,11 +77,11 @@ def test_constants_with_arithmetic_and_comments():
                      "  parameter real N = 8.0,  // a comment, with a comma\n"
                      "  parameter real K = 2.0 / 3.0,\n"
                      "  parameter real R1_UNITS = 10.0, parameter real RLS_UNITS = 12.0,\n"
-                     "  parameter real RSB_UNITS = 24.0,\n"
-                     "  parameter int  RSB_FIXED = 3, parameter int SEGMENTS = 64,\n"
+                     "  parameter real RSB_UNITS = 23.0,\n"
+                     "  parameter int  RSB_FIXED = 0, parameter int SEGMENTS = 64,\n"
                      "  parameter real UNIT_BODY = 260.0 * 30.0\n"
                      "                           / 1.212,\n"
-                     "  parameter real SEGMENT_BODY = 260.0 * 3.2 / (1.2 + 0.012),\n"
+                     "  parameter real SEGMENT_BODY = 260.0 * 4.5 / (1.2 + 0.012),\n"
                      "  parameter real UNIT_CONTACTS = 2.0 * 35.0 / 1.2, parameter real BODY_TC1 = 170.0e-6,\n"
                      "  parameter real LEVEL_BODY = 260.0 * 25.0 / 0.512, parameter real LEVEL_CONTACTS = 140.0,\n"
                      "  parameter real BODY_TC2 = 0.4e-6, parameter real CONTACT_TC1 = -950.0e-6,\n"
@@ -104,21 +104,21 @@ def test_constants_not_plain_arithmetic_fail():
 
 
 def test_summing_ratio_at_the_codes():
-    # 24 units, then 3 + 32 + code segments; segment over unit 744.80 / 6493.98
-    # at 27 C, 0.1152789 at -40 C and 0.1141694 at 85 C (the kit's model, 1 uA
+    # 23 units, then 32 + code segments; segment over unit 1023.68 / 6493.98
+    # at 27 C, 0.1581945 at -40 C and 0.1571388 at 85 C (the kit's model, 1 uA
     # through each in ngspice)
     close(model.rs_r1(CONSTANTS, 0, 27.0), RS_R1_CODE_0, 1e-6)
-    close(model.rs_r1(CONSTANTS, -32, 27.0), 2.4 + 0.3 * 0.1146912, 1e-6)
-    close(model.rs_r1(CONSTANTS, 31, 27.0), 2.4 + 6.6 * 0.1146912, 1e-6)
-    close(model.rs_r1(CONSTANTS, 1, 27.0) - model.rs_r1(CONSTANTS, 0, 27.0), 0.01146912, 1e-8)
-    close(model.rs_r1(CONSTANTS, 0, -40.0), 2.4 + 3.5 * 0.1152789, 1e-6)
-    close(model.rs_r1(CONSTANTS, 0, 85.0), 2.4 + 3.5 * 0.1141694, 1e-6)
+    close(model.rs_r1(CONSTANTS, -32, 27.0), 2.3, 1e-6)
+    close(model.rs_r1(CONSTANTS, 31, 27.0), 2.3 + 6.3 * 0.1576353, 1e-6)
+    close(model.rs_r1(CONSTANTS, 1, 27.0) - model.rs_r1(CONSTANTS, 0, 27.0), 0.01576353, 1e-8)
+    close(model.rs_r1(CONSTANTS, 0, -40.0), 2.3 + 3.2 * 0.1581945, 1e-6)
+    close(model.rs_r1(CONSTANTS, 0, 85.0), 2.3 + 3.2 * 0.1571388, 1e-6)
 
 
 def test_summing_ratio_falls_with_temperature():
     # the contacts' share of a segment falls when hot, so RS/R1 does
     cold, hot = (model.rs_r1(CONSTANTS, 31, t) for t in (-40.0, 85.0))
-    close((hot - cold) / model.rs_r1(CONSTANTS, 31, 27.0) / 125.0 * 1e6, -18.56, 0.05)
+    close((hot - cold) / model.rs_r1(CONSTANTS, 31, 27.0) / 125.0 * 1e6, -16.16, 0.05)
 
 
 def test_level_shift_ratio_counts_the_contacts():
@@ -145,9 +145,9 @@ def test_fit_passes_through_the_probes():
     probes = probes_of(TERMS)
     fitted = model.fit_temperature_terms(probes, CONSTANTS)
     # RS/R1 and R1/Rls at -40, 27 and 85 C from 1 uA through each resistor
-    ratios = {-40.0: (2.4 + 3.5 * 0.1152789, 10.0 * 6435.944 / (12.0 * 12722.42)),
+    ratios = {-40.0: (2.3 + 3.2 * 0.1581945, 10.0 * 6435.944 / (12.0 * 12722.42)),
               27.0: (RS_R1_CODE_0, R1_RLS_27),
-              85.0: (2.4 + 3.5 * 0.1141694, 10.0 * 6562.878 / (12.0 * 12969.86))}
+              85.0: (2.3 + 3.2 * 0.1571388, 10.0 * 6562.878 / (12.0 * 12969.86))}
     for temp, values in probes.items():
         rs_r1, r1_rls = ratios[temp]
         summed = 2.0 / 3.0 * rs_r1 * (values["vr1"] + r1_rls * values["vls"])
