@@ -175,12 +175,13 @@ def well_tie(x, y, height):
 # ------------------------------------------------------------------------------
 # RLA and RLB are one row of narrow units, A B A B ... A B B A ... B A, which
 # is mirrored about its centre, so both centroids fall on it. R1 and RSb follow
-# in one row of equal straight units, ten R1 units among 24 RSb units in the
-# order S R S S S R S S R S S R S S S R S, mirrored the same way. Each array
-# ends in a dummy at both sides. Chains turn at alternate ends.
+# in one row of equal straight units, ten R1 units among 23 RSb units in the
+# order S S R S S R S S R S S R S S R S, then one RSb unit in the centre, then
+# the same order mirrored. Each array ends in a dummy at both sides. Chains
+# turn at alternate ends.
 R_WIDTH, R_LENGTH, R_PITCH = 1.2, 30.0, 2.1
 RL_WIDTH, RL_LENGTH, RL_PITCH = 0.5, 25.0, 1.4
-R_HALF = "srsssrssrssrsssrs"
+R_HALF = "ssrssrssrssrssrs"
 
 
 def unit_array(x, y, order, chains, width, length, pitch):
@@ -208,8 +209,8 @@ def resistors(y):
 
     half = ["r1" if letter == "r" else "rs" for letter in R_HALF]
     chains = {"r1": ["ns1"] + [f"r1_{n}" for n in range(2, 11)] + ["vss"],
-              "rs": ["rsb"] + [f"rs_{n}" for n in range(2, 25)] + ["ns"]}
-    unit_array(x + 0.5, y, ["dummy"] + half + half[::-1] + ["dummy"], chains, R_WIDTH, R_LENGTH, R_PITCH)
+              "rs": ["rsb"] + [f"rs_{n}" for n in range(2, 24)] + ["ns"]}
+    unit_array(x + 0.5, y, ["dummy"] + half + ["rs"] + half[::-1] + ["dummy"], chains, R_WIDTH, R_LENGTH, R_PITCH)
 
 
 # ------------------------------------------------------------------------------
@@ -315,12 +316,13 @@ def mirror_row(y):
 # ------------------------------------------------------------------------------
 # Trim string and tap mux
 # ------------------------------------------------------------------------------
-# The 67 segments stand in one row between two dummies, from rsb on the left to
-# vtop on the right, and each tap joins its two segments at alternate ends. Below
-# the string lie the fine select buses, the fine switches, one under each tap,
-# then the group buses with vref and the well tie, and the coarse switches, each
-# on its side under its group. All 72 switches share one n-well.
-SEGMENT_W, SEGMENT_L = 1.2, 3.2
+# The 64 segments stand in one row between two dummies, from rsb on the left to
+# vtop on the right, and each tap joins its two segments at alternate ends. Tap 0
+# is rsb itself, whose stub stops short of the left dummy. Below the string lie
+# the fine select buses, the fine switches, one under each tap, then the group
+# buses with vref and the well tie, and the coarse switches, each on its side
+# under its group. All 72 switches share one n-well.
+SEGMENT_W, SEGMENT_L = 1.2, 4.5
 GROUPS, TAPS = 8, 8
 
 
@@ -388,7 +390,7 @@ def drop(x, y_from, y_to):
 
 
 def trim_band(y):
-    nodes = ["rsb", "f2", "f1"] + [f"t{index}" for index in range(GROUPS * TAPS)] + ["vtop"]
+    nodes = ["rsb"] + [f"t{index}" for index in range(1, GROUPS * TAPS)] + ["vtop"]
     y_fine, y_string = y + FINE_Y, y + STRING_Y
     head = {"top": y_string + SEGMENT_L + 0.28, "bottom": y_string - 0.28}
 
@@ -405,15 +407,14 @@ def trim_band(y):
         for side in ("top", "bottom"):
             tap(column(index) + SEGMENT_W / 2, head[side], "vss", "above")
     tap(column(1) + SEGMENT_W / 2, head["top"], nodes[0], "above")
-    tap(column(len(nodes) - 1) + SEGMENT_W / 2, head["bottom"], nodes[-1], "selects")
+    tap(column(len(nodes) - 1) + SEGMENT_W / 2, head["top" if len(nodes) % 2 else "bottom"], nodes[-1], "selects")
 
     # taps and fine switches
-    for node in range(1, len(nodes) - 1):
+    for node in range(len(nodes) - 1):
         y_head = head["bottom" if node % 2 else "top"]
-        box(METAL[1], column(node) + 0.02, y_head - 0.15, column(node + 1) + SEGMENT_W - 0.02, y_head + 0.15)
-        if node < 3:
-            continue
-        group, select = divmod(node - 3, TAPS)
+        x_start = column(node) + 0.02 if node else joint_x(node) - WIDE / 2
+        box(METAL[1], x_start, y_head - 0.15, column(node + 1) + SEGMENT_W - 0.02, y_head + 0.15)
+        group, select = divmod(node, TAPS)
         x = joint_x(node)
         source, gate, drain = switch(x - STRIP, y_fine, FINE_W, FINE_L,
                                      (nodes[node], f"fine_n{select}", f"group{group}"),
@@ -426,7 +427,7 @@ def trim_band(y):
 
     # coarse switches, the source under a fine drain of the group
     for group in range(GROUPS):
-        x_source = joint_x(3 + TAPS * group + TAPS - 2) + FINE_L + 0.38
+        x_source = joint_x(TAPS * group + TAPS - 2) + FINE_L + 0.38
         source, gate, drain = switch(x_source + 0.25 - COARSE_W / SWITCH_FINGERS, y, COARSE_W, COARSE_L,
                                      (f"group{group}", f"coarse_n{group}", "vref"),
                                      ("groups", "below", "groups"), gate_top=False, lying=True)
@@ -434,7 +435,7 @@ def trim_band(y):
         label(3, f"coarse_n{group}", gate[0], y - 1.2)
 
     # well and its tie
-    x_left = joint_x(3) - STRIP - 1.5
+    x_left = joint_x(0) - STRIP - 1.5
     x_right = joint_x(len(nodes) - 2) + switch_length(FINE_L) + 1.0
     y_tie = y_fine - 3.2
     device("ntap1", x_left, y_tie, w=f"{x_right - x_left:.2f}u", l="1u")
@@ -451,11 +452,12 @@ def trim_band(y):
 # ------------------------------------------------------------------------------
 # nb takes the track next to its row with a free track beyond it, and the
 # resistor arrays put RLB at the riser end. Wiring on nb, much more than on na,
-# costs loop phase margin and slows the start-up at slow_cold.
+# costs loop phase margin and slows the start-up at slow_cold. An odd RSb chain
+# ends at the bottom of the resistor row, so ns takes the outermost track below it.
 coarse_selects = " ".join(f"coarse_n{group}" for group in range(GROUPS))
 y = row(0.0, BAND, [coarse_selects], ["rsb", "vss"], trim_band) + 1.0
-y = row(y, R_LENGTH, ["r1 la", "rs lb", "vss"],
-        ["nb", "na", "g", "r1 la", "rs lb", "vss", "ns1", "rsb", "ns"], resistors) + 1.0
+y = row(y, R_LENGTH, ["r1 la", "rs lb", "vss", "ns"],
+        ["nb", "na", "g", "r1 la", "rs lb", "vss", "ns1", "rsb"], resistors) + 1.0
 y = row(y, DT_L + 3.2, ["vss"], ["ns"], dtmos_row) + 1.0
 for index, pattern in enumerate(PAIR):
     if set(pattern) == {"d"}:
