@@ -425,6 +425,77 @@ The extracted runs took 1 min 31 s for the power-up bench and 11 min 40 s for th
 
 The first drawing of the switches (commit a9fe4d8) joined the source strips of a switch by a Metal1 bar at the end of the diffusion. With one finger, as drawn, it was clean, but a core with two fingers a switch, tried in a scratch copy, failed DRC with 72 M1.b violations, one a switch, and LVS found vref shorted to string taps and to switch terminals. The bar lay where the drain strips end, so it touched each of them. The source and drain bars now stand 0.2 um beyond the strip ends, reached by the strips of their own net, and the gate bar moves out by as much (commit 4809100). Two and four fingers then draw clean and match (note 1.9).
 
+1.11 Drawn core with 4.5 um trim segments
+-----------------------------------------
+
+layout/core.py draws the trim string of the trim cell, 64 segments of 1.2u/4.5u, at the 2.1 um pitch of note 1.9, with a dummy at both ends and no fixed segments. Tap 0 is rsb, so the fine switch of tap 0 stands under the gap between the left dummy and the first segment, joined to the top of that segment by a Metal1 stub that stops short of the dummy. The switches, buses and n-well keep their places under the taps, so the band is 1.3 um taller and, with three segments fewer, 6.3 um narrower than in note 1.9.
+
+The resistor row holds the 23 RSb units and the ten R1 units in 33 places between two dummies. One RSb unit stands in the centre, and the order on each side is mirrored about it, so the centroids of R1 and RSb coincide on the centre unit. The row is shown below from left to right, with r for R1, s for RSb, d for a dummy and the centre unit in brackets.
+
+::
+
+    d s s r s s r s s r s s r s s r s [s] s r s s r s s r s s r s s r s s d
+
+An odd RSb chain ends at the bottom of the row, so ns takes the outermost track of the channel below the row, in place of its track above it (note 1.12). t32 is now a net of the core, and the extracted netlist names it t32, so benches probe it as xcore.t32. It keeps its Metal2 label, and every other label is placed as in note 1.9.
+
+The table below gives the checks of ``signoff run signoff/core.toml --only drc,lvs,pex -j 3`` and ``python3 layout/rules.py build/layout/core.gds`` on commit 3fbb797. The wiring of each net counts its coupling capacitors in full. The two planted faults were checked with the same command in a scratch worktree of commit 108f528, whose layout script is the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, kit deck
+     - no violation
+   * - LVS
+     - 222 devices and 24 ports match
+   * - Area (core.area_um2)
+     - 20959 um2, 148.4 by 141.3 um
+   * - Extracted wiring (core.wiring_fF)
+     - 1171 fF, of which g 185 fF, vtop 115 fF, ns1 69 fF, nb 65 fF, na 63 fF, vcp 33 fF, vref 30 fF, vgp 30 fF, ns 30 fF, and 24 to 39 fF on each fine select
+   * - LU.b, worst distance to a substrate tie
+     - 17.2 um (at most 20)
+   * - Wide-metal spacing violations
+     - 0
+   * - Planted fault, one R1 unit left out
+     - caught by LVS, which finds R1 at 270 um against 300 um
+   * - Planted fault, two RSb units shorted
+     - LVS matches, because the fault shorts the schematic and the layout alike
+
+The wiring of g, nb, na, vcp and vgp is that of note 1.9 within its rounding.
+
+The table below gives the power-up bench with the core, OTA and start-up block extracted, from ``signoff sim signoff/vref.toml startup --corner typical --samples 0`` on commit 3fbb797. The trim decoder is simulated as the kit cells' SPICE, and signoff therefore marks the rows "met on the schematic".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - 1.2 V
+     - 0.9 V
+   * - Output voltage
+     - 0.45 to 0.60 V
+     - 0.53891 V
+     - 0.53861 V
+   * - Settling after a 10 us ramp
+     - at most 50 us
+     - 9.95 us
+     - 12.24 us
+   * - Supply current
+     - at most 8 uA
+     - 6.312 uA
+     - 6.076 uA
+
+1.12 ns end below the resistor row
+----------------------------------
+
+The first run of the redrawn script stopped before writing the layout, because the ns end of the RSb chain had no track. The chain turns at alternate ends, so with 23 units it ends at the bottom of the row, and only the channel above the row held ns. The ns track moved to the outermost place of the channel below the row, which keeps the row's height.
+
+1.13 vtop tapped on the t63 joint
+---------------------------------
+
+The first drawing with 64 segments was clean in DRC, but LVS found vtop joined to t63 and the top end of the last segment open. vtop was still tapped at the bottom of the last segment, where the t63 joint now lies. The vtop tap now takes the end of the last segment that its joint leaves free.
+
 2 OTA
 =====
 
