@@ -733,6 +733,42 @@ def test_minsupply_voids_its_figures_on_a_dead_core():
     assert set(figures) == {"i_core_ua"}
 
 
+MUX_COLUMNS = ["frequency", "vr1", "shift", "vref_re", "vref_im", "tap_re", "tap_im"]
+
+
+def mux_row(ron=11e3, shift=-3e-6, source=230e3, vr1=0.078):
+    """One 1 Hz point: the tap sees the source impedance, vref adds ron on top."""
+    return [(1.0, vr1, shift, source + ron, -4.0, source, -3.8)]
+
+
+def test_mux_resistance_and_leakage_of_either_sign():
+    for shift in (-3e-6, 2e-6):
+        code, figures = run_main("mux", write_table(MUX_COLUMNS, mux_row(shift=shift)))
+        assert code == 0
+        close(figures["ron_kohm"], 11.0, 1e-4)
+        close(figures["leak_uv"], shift * 1e6, 1e-6)
+        close(figures["leak_pa"], shift / 11e3 * 1e12, 1e-3)
+
+
+def test_mux_with_vref_below_its_tap_fails():
+    rows = [(1.0, 0.078, -3e-6, 230e3, -4.0, 241e3, -3.8)]
+    code, figures = run_main("mux", write_table(MUX_COLUMNS, rows))
+    assert code != 0 and not figures
+
+
+def test_mux_without_the_tap_probe_fails():
+    columns = [name for name in MUX_COLUMNS if not name.startswith("tap")]
+    rows = [row[:5] for row in mux_row()]
+    code, figures = run_main("mux", write_table(columns, rows))
+    assert code != 0 and not figures
+
+
+def test_mux_voids_its_figures_on_a_dead_core():
+    code, figures = run_main("mux", write_table(MUX_COLUMNS, mux_row(vr1=0.005)))
+    assert code == 0
+    assert set(figures) == {"i_core_ua"}
+
+
 # ------------------------------------------------------------------------------
 # Noise
 # ------------------------------------------------------------------------------
