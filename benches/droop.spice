@@ -15,7 +15,7 @@ Ren   vdd  en   10k
 Xdut  vdd  en   vref 0 0 0 0 0 0 0 vref
 Cload vref 0    10p
 
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4 klu rshunt=1e12
 .save v(vref) v(xdut.xcore.ns1)
 .tran 20n 250u 0 50n
 

@@ -13,7 +13,7 @@ Cload   vref 0 10p
 
 .nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.22 v(xdut.vcp)=0.3 v(xdut.vgp)=0.8
 
-.option reltol=1e-4 klu
+.option reltol=1e-4 klu rshunt=1e12
 
 * Where Newton fails, ngspice falls back to a transient operating point of
 * 10 us by default, too short for the self-biased core and the 10 pF load.

@@ -36,7 +36,7 @@ Iprobe 0       vgp dc 0 ac 0
 .nodeset v(na)=0.3 v(nb)=0.3 v(g)=0.22 v(vcp)={vdd-0.6} v(vgp)={vdd-0.5}
 +        v(vref)=0.55 v(xcore.ns1)=0.06
 
-.option reltol=1e-4 klu
+.option reltol=1e-4 klu rshunt=1e12
 
 * Where Newton fails, ngspice falls back to a transient operating point of
 * 10 us by default, too short for the self-biased core and the 10 pF load.

@@ -260,7 +260,7 @@ OPTRAN = "optran 1 1 1 1u 1m 0"
 
 # KLU, because the default solver fills in around the extracted core's many
 # small coupling capacitors and runs several times slower
-SOLVER = ".option klu"
+SOLVER = ".option klu rshunt=1e12"
 
 
 def deck(title, body, stimulus, control, trim="0 0 0 0 0 0", bench="model"):

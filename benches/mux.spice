@@ -18,7 +18,7 @@ Iprobe  0 vref dc 0 ac 1
 .nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.24 v(xdut.vcp)={vdd-0.6} v(xdut.vgp)={vdd-0.45}
 +        v(vref)=0.55 v(xdut.xcore.ns1)=0.06
 
-.option reltol=1e-4 klu
+.option reltol=1e-4 klu rshunt=1e12
 
 * Code 0 selects tap t32 through XF40 and XC4. The drop from vref to t32
 * under the test current is the on-resistance of the pair, and the DC drop

@@ -16,7 +16,7 @@ Cload   vref 0 10p
 .nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.22 v(xdut.vcp)={vdd-0.6} v(xdut.vgp)={vdd-0.5}
 +        v(vref)=0.55 v(xdut.xcore.ns1)=0.06
 
-.option reltol=1e-4 klu
+.option reltol=1e-4 klu rshunt=1e12
 
 * Where Newton fails, ngspice falls back to a transient operating point of
 * 10 us by default, too short for the self-biased core and the 10 pF load.
