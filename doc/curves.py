@@ -52,14 +52,18 @@ CURVES = {
     "startup": ("startup", "startup.png"),
     "noise":   ("noise",   "noise_density.png"),
     "model":   ("model",   "model_error.png"),
+    "trim":    ("trim",    "vref_trim.png"),
 }
 
 # The startup bench also runs the 30-sample mismatch rows, which take minutes
 # and have no part in the curve, so --samples 0 leaves them out.
-OPTIONS = {"startup": ["--samples", "0"]}
+OPTIONS = {"startup": ["--samples", "0"], "trim": ["--samples", "0"]}
 
 # The drift rows run the temp bench at 0.9 V and 0.8 V, each in its own folder.
-RUN_FOLDERS = {"temp": f"{{corner}}_vdd_{DRIFT_SUPPLY:g}"}
+RUN_FOLDERS = {"temp": f"{{corner}}_vdd_{DRIFT_SUPPLY:g}", "trim": f"{{corner}}_vdd_{DRIFT_SUPPLY:g}"}
+
+# tables of a run, the first one is the curve's own
+TABLES = {"trim": ("untrimmed", "trimmed")}
 
 HEADER = re.compile(r"^\* run at (\w+), ([\d.]+) V, (-?[\d.]+) C(?:, res (\w+))?")
 CORE_CURRENT = re.compile(r"i_core_ua=([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)(?![\d.])")
@@ -70,8 +74,9 @@ class CurveError(Exception):
 
 
 class Run:
-    def __init__(self, table, process, supply, temperature, passives, source):
-        self.table = table
+    def __init__(self, tables, process, supply, temperature, passives, source):
+        self.tables = tables
+        self.table = next(iter(tables.values()))
         self.process = process
         self.supply = supply
         self.temperature = temperature
@@ -231,11 +236,13 @@ def simulate(bench, corner, schematic):
         raise CurveError(f"{text} did not name its run folder, see {log}")
     spec_folder = os.path.join(ROOT, match.group(1))
     folder = os.path.join(spec_folder, bench, RUN_FOLDERS.get(bench, "{corner}").format(corner=corner))
-    try:
-        table = read_table(os.path.join(folder, bench + ".dat"))
-    except MeasureError as error:
-        raise CurveError(f"{bench} at {corner}: {error}")
-    return Run(table, *run_header(folder), netlist_source(spec_folder))
+    tables = {}
+    for name in TABLES.get(bench, (bench,)):
+        try:
+            tables[name] = read_table(os.path.join(folder, name + ".dat"))
+        except MeasureError as error:
+            raise CurveError(f"{bench} at {corner}: {error}")
+    return Run(tables, *run_header(folder), netlist_source(spec_folder))
 
 
 def simulate_corners(bench, schematic):
@@ -392,7 +399,24 @@ def plot_model(pyplot, runs, commit):
     save(pyplot, figure, "model", "Real-number model against the transistors", runs, commit)
 
 
-PLOTS = {"model": plot_model, "temp": plot_temp, "line": plot_line, "psrr": plot_psrr,
+def plot_trim(pyplot, runs, commit):
+    figure, (axes,) = new_figure(pyplot)
+    for corner, run in runs.items():
+        if abs(run.supply - DRIFT_SUPPLY) > 1e-9:
+            raise CurveError(f"the trim run at {corner} ran at {run.supply:g} V, not {DRIFT_SUPPLY:g} V")
+        for name, style in (("untrimmed", "--"), ("trimmed", "-")):
+            table = run.tables[name]
+            temps = column(table, "temp-sweep")
+            vref = column(table, "vref")
+            drift = box_drift_ppm(vref, max(temps) - min(temps))
+            label = f"{corner_label(corner, run, supply=False, temperature=False)}, {name}, {drift:.0f} ppm/C"
+            axes.plot(temps, [value * 1e3 for value in vref], color=COLOURS[corner], linestyle=style, label=label)
+    finish_axes(axes, "Temperature (C)", "vref (mV)", headroom=0.5)
+    save(pyplot, figure, "trim", f"Output voltage against temperature at code 0 and trimmed, VDD {DRIFT_SUPPLY:g} V",
+         runs, commit)
+
+
+PLOTS = {"trim": plot_trim, "model": plot_model, "temp": plot_temp, "line": plot_line, "psrr": plot_psrr,
          "loop": plot_loop, "startup": plot_startup, "noise": plot_noise}
 
 
