@@ -200,3 +200,45 @@ The built reference, with every block drawn and extracted, was reviewed once mor
      - Rows kick_arm, kick_arm_mismatch and kick_hysteresis of signoff/startup.toml: arming level 0.178 to 0.304 V, 0.175 V in the lowest of 60 mismatch samples, hysteresis 45 to 65 mV (design notes, section 3.17). The dip bench restarts the core after a dip to 0.3 V with en tied to vdd: the core restarted in 11.9, 16.2 and 11.2 us at typical, slow_cold and fast_hot (``signoff sim signoff/vref.toml minsupply noise enable pulldown dip -j 2`` on commit 52cb626) and in 11.5 to 16.2 us at the eight crossings, while a dip to 0.6 V did not stop it (Crossings of the voltage reference, section 5).
 
 The four minor findings of the same review are handled as follows. The legs o1 and o2 carry 1.5 I, M2's current and RLB's together, and o3 carries I, two thirds of it (the model's K = 2/3), and row supply_current reads 6.31 uA at typical (at most 8 uA). Row mismatch, whose samples include the mismatch of the level-shift units, reads 0.74 % sigma over mean over 30 samples (at most 2 %); the share of Rls in it was not run on its own. The sense leg's ratio was set again, with its load on g: row kick_sense of signoff/startup.toml reads 0.255 to 0.342 of the operating leg current (limit 0.05 to 0.4, ``signoff run signoff/startup.toml`` on commit 5671562); at the crossing ss, -40 C, 1.32 V, passives bcs, it reads 0.514, which stands in signoff/pending as kick_sense_crossing (design notes, section 3.18). rhigh's flicker noise concerns the curvature correction, which is not built; the noise bench ran on the circuit without it (datasheet, section 4.2).
+
+6 Review of the trim and the curvature correction
+=================================================
+
+The plan for the one-time trim of the PTAT ratio and for the curvature correction was reviewed by reading and hand calculation, before either was built. The trim is now built. T1 and T2 concern the curvature correction, which is not built, so they have no fix and no run here. Figures come from transistors with the core, the OTA and the start-up block extracted and the decoder as the kit's standard-cell netlist, unless the schematic is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result now
+   * - T1
+     - Curvature correction in R1 lowers the untrimmed output by about 40 mV, towards the bottom of the window at fast_hot.
+     - Serious
+     - None here: the curvature correction is later work and is not built.
+     - Not run.
+   * - T2
+     - rhigh in RS adds a second cap to the bow.
+     - Serious
+     - None here: the curvature correction is later work and is not built.
+     - Not run.
+   * - T3
+     - The trim range did not cover the ff, wcs crossing.
+     - Serious
+     - 64 segments in a string above RSb, with vref taken from tap 32 + code through a PMOS mux. The built circuit moves the slope by about 2.9 uV/C per kOhm of RS, not the plan's 4.0, because the level-shifted pair's V(R1) rises by about 0.21 mV/C, so 0.75 kOhm segments gave 2.0 to 2.3 uV/C a code and left the crossing's samples at the end of the range. The segments are 1.03 kOhm (1.2 x 4.5 um) and RSb 23 units (design notes, section 9.3).
+     - The trim bench at the ff, wcs crossing and 0.9 V chose codes 17 to 23 over 30 samples, on the schematic (``signoff sim runs/crossings.toml trim --corner ff_hot_wcs_0v9 --samples 30 --schematic`` on commit aca3908); the extracted run at both crossings is in the record Trim of the PTAT ratio, section 2. A code at either end of the range fails the bench.
+   * - T4
+     - A 27 and 85 C chord with a fixed target and the design's step does not give the best code.
+     - Serious
+     - Two insertions at -40 and 85 C and 0.9 V, each at codes 0 and +31, so each part's own step is measured; the code sets the chord from -40 to 85 C to zero.
+     - Project row trim_regret (at most 5.7 ppm/C) holds the chosen code's box against the flattest code's, from sweeps at codes -32 and +31 (record Trim of the PTAT ratio, section 1).
+   * - T5
+     - A 2 mV model band passes a slope error of about 60 ppm/C.
+     - Serious
+     - The model computes vref(code) from the string's design constants, with the resistors' body and contact temperature terms of the kit's rppd model, and the model bench compares it with the transistors at codes -32, 0 and +31. The datasheet states that the kit's resistor models have one TC at every corner and no TC mismatch (section 9).
+     - Project row model_slope (chord slope from -40 to 85 C, at most 2 uV/C) and row model_agreement over the three codes: 0.27, 1.61 and 0.26 uV/C and 0.29, 0.52 and 1.12 mV at typical, slow_cold and fast_hot (``signoff sim signoff/vref.toml model trim --samples 0 -j 2`` on commit 59fcd10). The sensitivity run with rhigh's TC1 moved belongs to the curvature correction and was not run.
+
+The minor findings of the same review are handled as follows. The mux bench prints the on-resistance of the selected fine and coarse switch in series, 10.97 kOhm at slow_cold, -40 C and 0.9 V (at most 50 kOhm), and the shift of vref by leakage against tap 32 probed directly, -3.6 uV at fast_hot and 85 C (at most 0.1 mV), from 477 pA into the output node (``signoff sim signoff/vref.toml mux --corner CORNER`` on commit 89ab760). Code 0 holds 23 RSb units and 32 segments, 0.3 kOhm above the 28 units of the untrimmed design. The segments' contacts take 6 % of a segment against 1 % of a unit, and at code 0 the temp bench reads 49.2, 57.3 and 73.0 ppm/C at 0.9 V, 0.3, 2.2 and 0.7 ppm/C above the core before the trim (``signoff sim signoff/vref.toml temp line psrr loop droop -j 3`` on commit 59fcd10). The decoder netlist connects the cells' VDD and VSS inside Yosys (design notes, section 8.2). The simulation time is measured and recorded in the README.
