@@ -16,7 +16,7 @@ Cload   vref 0 10p
 * are read from 0.9 V down.
 .nodeset v(xdut.na)=0.3 v(xdut.nb)=0.3 v(xdut.g)=0.22 v(xdut.vcp)=0.3 v(xdut.vgp)={vdd-0.45}
 
-.option reltol=1e-4
+.option reltol=1e-4 klu rshunt=1e12
 
 * 1 mV steps keep the interpolation error of the drop-out point far below the
 * spread between corners.

@@ -286,6 +286,22 @@ def deck(title, body, stimulus, control, trim="0 0 0 0 0 0", bench="model"):
 
 
 def run_deck(folder, name, text, error=None):
+    result, log = run_ngspice(folder, name, text)
+
+    # KLU can stop on a singular matrix where Sparse, slower, goes on, so a
+    # deck that KLU fails is solved once more with Sparse.
+    if result.returncode != 0 and SOLVER in text:
+        print(f"{name}.sp: ngspice exited with {result.returncode} under KLU, solved again with Sparse",
+              file=sys.stderr)
+        result, log = run_ngspice(folder, name + "_sparse", text.replace(SOLVER + "\n", ""))
+        name += "_sparse"
+    if result.returncode != 0:
+        raise (error or ModelError)(f"ngspice exited with {result.returncode} on {name}.sp")
+    check_log(name, log, error)
+    return log
+
+
+def run_ngspice(folder, name, text):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -293,10 +309,7 @@ def run_deck(folder, name, text, error=None):
     log = result.stdout + result.stderr
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(log)
-    if result.returncode != 0:
-        raise (error or ModelError)(f"ngspice exited with {result.returncode} on {name}.sp")
-    check_log(name, log, error)
-    return log
+    return result, log
 
 
 def check_log(name, log, error=None):

@@ -26,7 +26,7 @@ XP1   o1 0 o2 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 XP2   o2 0 o3 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 XP3   o3 0 0  0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu rshunt=1e12
 
 .control
 tran 20n 150u

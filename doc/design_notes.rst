@@ -1068,7 +1068,7 @@ The trim string, its mux and the decoder roughly triple the power-up bench's run
 7.5 Sparse solver on the extracted blocks
 -----------------------------------------
 
-With the string and the mux drawn, one power-up run at slow_cold, -40 C and 0.9 V took 105 s in plain ngspice on the deck that signoff wrote, against about 19 s on the schematic. Both made the same number of time points and iterations (1821 and 4834), so the time went into the linear solver. The extracted core carries 1920 capacitors, 965 of them couplings under 0.1 fF between distant nets, and ngspice's default Sparse 1.3 solver fills the matrix in around them: the same deck with those couplings deleted took 31 s. KLU took 27 s on the whole extracted deck and printed the same figures to the last digit (``.option klu``, a scratch copy of commit 78c8c28 with the core of the trim layout, on a machine loaded with other runs). The startup, temp, line, psrr, loop and droop benches now solve with KLU. At typical the five DC, AC and droop benches took 122 s in place of 590 s with every figure unchanged (``signoff sim signoff/vref.toml temp line psrr loop droop --corner typical --samples 0 -j 2``). The noise bench keeps the Sparse solver, because KLU breaks ngspice's noise analysis. With the core of 4.5 um trim segments drawn, the temp bench at slow_cold and 0.8 V and the loop bench at slow_cold lost the time step in their 1 ms transient operating point under KLU, after warnings of a singular matrix at the internal noise node of a PSP transistor in the decoder, a node that no DC current reaches. Sparse ran both decks to their end, in 157 s and 378 s. A shunt of 1e12 Ohm from every node to ground (``.option rshunt=1e12``) removes the singular node, and KLU then ran them in 24 s and 75 s with tc_ppm 78.593 against 78.588 ppm/C and pm_deg 67.903 against 67.902 deg (plain ngspice on the decks of ``signoff sim signoff/vref.toml temp loop`` on commit 995056b). The shunt draws 0.6 pA at the output, a few tenths of a microvolt through its source impedance. Every bench that solves with KLU now sets it, and at the three corners the startup, temp, line, psrr, loop, droop, model and trim benches ran to their end with every row met (``signoff sim signoff/vref.toml startup model trim --samples 0`` and ``temp line psrr loop droop``, the same commit with the option).
+With the string and the mux drawn, one power-up run at slow_cold, -40 C and 0.9 V took 105 s in plain ngspice on the deck that signoff wrote, against about 19 s on the schematic. Both made the same number of time points and iterations (1821 and 4834), so the time went into the linear solver. The extracted core carries 1920 capacitors, 965 of them couplings under 0.1 fF between distant nets, and ngspice's default Sparse 1.3 solver fills the matrix in around them: the same deck with those couplings deleted took 31 s. KLU took 27 s on the whole extracted deck and printed the same figures to the last digit (``.option klu``, a scratch copy of commit 78c8c28 with the core of the trim layout, on a machine loaded with other runs). The startup, temp, line, psrr, loop and droop benches now solve with KLU. At typical the five DC, AC and droop benches took 122 s in place of 590 s with every figure unchanged (``signoff sim signoff/vref.toml temp line psrr loop droop --corner typical --samples 0 -j 2``). The noise bench keeps the Sparse solver, because KLU breaks ngspice's noise analysis. With the core of 4.5 um trim segments drawn, the temp bench at slow_cold and 0.8 V and the loop bench at slow_cold lost the time step in their 1 ms transient operating point under KLU, after warnings of a singular matrix at the internal noise node of a PSP transistor in the decoder, a node that no DC current reaches. Sparse ran both decks to their end, in 157 s and 378 s. A shunt of 1e12 Ohm from every node to ground (``.option rshunt=1e12``) removes the singular node, and KLU then ran them in 24 s and 75 s with tc_ppm 78.593 against 78.588 ppm/C and pm_deg 67.903 against 67.902 deg (plain ngspice on the decks of ``signoff sim signoff/vref.toml temp loop`` on commit 995056b). The shunt draws 0.6 pA at the output, a few tenths of a microvolt through its source impedance. Every bench that solves with KLU now sets it, and at the three corners the startup, temp, line, psrr, loop, droop, model and trim benches ran to their end with every row met (``signoff sim signoff/vref.toml startup model trim --samples 0`` and ``temp line psrr loop droop``, the same commit with the option). In the CI run of commit afc561d the planted fault rs_two_units_short went uncaught, because the model bench's supply deck of the faulted core at slow_cold stopped under KLU with a singular matrix at a contact node of the looped RSb unit, and a run that gives no value does not count as a fail. The model bench, and the trim bench through it, now solves a deck that KLU stops once more with Sparse and says so in its log; with the fault applied the supply and dropout decks at slow_cold then ran under Sparse and the bench missed model_agreement with 14.9 mV and model_slope with 41.1 uV/C (``signoff sim signoff/vref.toml model --corner slow_cold`` in a scratch worktree of commit 89ab760 with the fault and the fallback).
 
 7.6 Operating points of the temperature sweeps
 -----------------------------------------------

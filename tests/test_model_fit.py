@@ -432,3 +432,48 @@ def test_command_refuses_to_run_outside_signoff():
     result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "model.py")],
                             capture_output=True, text=True, env=environment, cwd=ROOT)
     assert result.returncode != 0
+
+
+# ------------------------------------------------------------------------------
+# Solver fallback
+# ------------------------------------------------------------------------------
+# A stand-in ngspice on the PATH fails every deck that asks for KLU, and with
+# "fail everything" in the deck fails Sparse too.
+FAKE_NGSPICE = """#!/bin/sh
+if grep -q 'option klu' "$2" || grep -q 'fail everything' "$2"; then
+  echo "doAnalyses: Timestep too small"; exit 1
+fi
+echo "solved $2"
+"""
+
+
+def with_fake_ngspice(function):
+    folder = os.path.join(ROOT, "build", "test_model_fit", "fake")
+    os.makedirs(folder, exist_ok=True)
+    fake = os.path.join(folder, "ngspice")
+    with open(fake, "w") as handle:
+        handle.write(FAKE_NGSPICE)
+    os.chmod(fake, 0o755)
+    saved = os.environ["PATH"]
+    os.environ["PATH"] = folder + os.pathsep + saved
+    try:
+        return function(folder)
+    finally:
+        os.environ["PATH"] = saved
+
+
+def test_deck_that_klu_stops_is_solved_with_sparse():
+    def run(folder):
+        text = f"title\n{model.SOLVER}\nR1 a 0 1\n.end\n"
+        log = model.run_deck(folder, "probe", text)
+        assert "solved" in log and "probe_sparse.sp" in log, log
+        with open(os.path.join(folder, "probe_sparse.sp")) as handle:
+            assert "klu" not in handle.read()
+    with_fake_ngspice(run)
+
+
+def test_deck_that_sparse_stops_too_fails():
+    def run(folder):
+        text = f"title fail everything\n{model.SOLVER}\nR1 a 0 1\n.end\n"
+        raises(model.run_deck, folder, "probe", text)
+    with_fake_ngspice(run)
