@@ -499,3 +499,89 @@ The output is untrimmed. Mismatch spreads it by 0.74 % (one sigma) at typical, s
 With en low the supply current at fast_hot is 0.19 uA, through subthreshold leakage of long NMOS whose gates sit at vss (the OTA second stage, the OTA bias and the vcp sink). The specification sets no limit on it.
 
 After a supply dip with en tied to vdd the start-up block restarts the core once the sense leg has lost its current: a dip from 1.2 V to 0.3 V restarts it, while a dip to 0.6 V does not stop it (dip bench, section 4.2). A user who needs a restart after a shallower brown-out must pulse en low.
+
+9 One-time trim
+===============
+
+9.1 Circuit and code
+--------------------
+
+The summing resistor is a fixed part RSb of 23 rppd units and a string of 64 segments of 1.2 x 4.5 um (1.02 kOhm at typical). The output leg's current enters the top of the string at vtop, and vref is taken from tap 32 + code through a two-level PMOS mux, eight coarse switches (8u/0.3u) over eight groups of eight fine switches (4u/0.3u), whose n-well sits at vtop. The mux carries no DC current, so the string current does not depend on the code and vref is linear in it up to the segments' mismatch. The decoder (rtl/trim_decoder.sv) turns trim[5:0] into one active-low coarse and one active-low fine select. It holds no register, so an unprogrammed word reads 0, the untrimmed part, and every row of section 4 is judged at code 0. The table below gives the code and its step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 35 20
+
+   * - Parameter
+     - Value
+     - Unit
+   * - Code
+     - -32 to +31, two's complement, 0 untrimmed
+     -
+   * - Slope step, every sample at the three corners, 0.9 V
+     - 3.00 to 3.12
+     - uV/C a code
+   * - Slope range
+     - about -98 to +95
+     - uV/C
+   * - vtop above vref at code 0
+     - 32 segments, about 26 mV at typical
+     -
+   * - On-resistance of the selected switch pair, slow_cold, -40 C, 0.9 V
+     - 10.97
+     - kOhm
+   * - Output shift by the off switches' leakage, fast_hot, 85 C
+     - -3.6
+     - uV
+
+The step comes from the trim bench in the CI run of commit afc561d, the on-resistance and the leakage from ``signoff sim signoff/vref.toml mux --corner CORNER`` on commit 89ab760, all with the core, the OTA and the start-up block extracted.
+
+9.2 Procedure
+-------------
+
+The trim takes two insertions at vdd 0.9 V, at -40 C and at 85 C. At each, vref is read at codes 0 and +31. The part's own step is the difference of the two chords over 31 codes, and the code programmed is the one that brings the chord from -40 to 85 C to zero, rounded to the nearest code. A part whose code falls at -32 or +31 fails. For a bow with one peak a zero chord equalises the ends of the box, so the code is also the flattest one, and no design target enters.
+
+9.3 Trimmed drift
+-----------------
+
+The trim bench (benches/trim.py) follows the procedure for the nominal part and 30 fixed-seed mismatch samples at each corner, then sweeps the part from -40 to 85 C every 5 C at the chosen code. From sweeps at codes -32 and +31 it finds the flattest code, and the regret is the chosen code's box over the flattest one's. The table below gives the CI run of commit afc561d (``signoff run signoff/vref.toml``), with every block extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, 31 parts a corner
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Chosen code
+     - -1 to +2
+     - +3 to +6
+     - -2 to +3
+   * - Untrimmed drift (ppm/C)
+     - 48.4 to 56.0
+     - 54.0 to 63.6
+     - 69.6 to 84.4
+   * - Trimmed drift (ppm/C)
+     - 48.4 to 50.5
+     - 43.8 to 45.7
+     - 66.8 to 76.2
+   * - Regret (ppm/C)
+     - 0
+     - 0
+     - 0
+   * - Bow of the trimmed curve (uV/C^2)
+     - -0.84 to -0.82
+     - -0.81 to -0.79
+     - -1.15 to -1.03
+
+Row trim_regret (at most one step, 5.7 ppm/C) is met. Row trim_drift (at most 40 ppm/C in every sample) is missed at every corner and stands open in signoff/pending. A cap of quadratic coefficient c leaves a box of c (62.5 C)^2 at a zero chord, 48, 43 and 68 ppm/C for the nominal parts, so the bow of VSG,DT alone keeps every corner above 40 ppm/C until the curvature correction. At the crossings ff, 85 C, passives wcs and ss, -40 C, passives bcs the chosen codes stay inside the range (record Trim of the PTAT ratio, section 2). The kit's rppd model has one TC1 and TC2 at every corner and no TC mismatch, so the trimmed figures contain no spread of resistor TC, and any such spread in silicon adds to the drift after trim.
+
+.. figure:: figures/vref_trim.png
+
+   Output against temperature at 0.9 V, at code 0 and at the chosen code, for the nominal part at each corner. The nominal parts at typical and fast_hot choose code 0.
+
+9.4 Decoder
+-----------
+
+The decoder is synthesised, placed and routed by the stock OpenROAD flow for ihp-sg13g2 (flow/), and cells/trim_decoder.spice, written by Yosys from the routed netlist, puts its 24 standard cells (108 MOS, 206.8 um2 of cell area) between trim[5:0] and the core's selects in every bench. Signoff simulates those cells from the kit's SPICE netlist, with no layout extracted, so its rows read "met on the schematic" even where the core, the OTA and the start-up block are extracted. The routed decoder has no DRC violation and 10.55 and 8.65 ns of setup and hold slack at the slow Liberty corner, and 11.39 and 8.27 ns at the fast one, under a 5 % derate and a 20 ns virtual clock. At slow_cold, -40 C and 0.9 V every select sits within 0.001 mV of its rail at codes -32, 0 and +31 (``signoff sim signoff/vref.toml selects``). The flow's 200 x 200 um die is a test frame, and the decoder is not yet placed beside the core.
