@@ -494,7 +494,7 @@ The output is unbuffered. It is driven by a cascoded current source into RS (28 
 
 The output noise is dominated by flicker noise of the mirror and the PTAT pair up to about 10 kHz. A circuit that needs less noise below 10 Hz must filter the output or average it (section 4.2).
 
-The output is untrimmed. Mismatch spreads it by 0.74 % (one sigma) at typical, so the process corners and mismatch together span 0.490 to 0.577 V.
+The output is untrimmed at code 0. Mismatch spreads it by 0.99 % (one sigma) at typical, so the process corners and mismatch together span 0.487 to 0.582 V (CI run of commit afc561d).
 
 With en low the supply current at fast_hot is 0.19 uA, through subthreshold leakage of long NMOS whose gates sit at vss (the OTA second stage, the OTA bias and the vcp sink). The specification sets no limit on it.
 
@@ -525,7 +525,7 @@ The summing resistor is a fixed part RSb of 23 rppd units and a string of 64 seg
      - about -98 to +95
      - uV/C
    * - vtop above vref at code 0
-     - 32 segments, about 26 mV at typical
+     - 32 segments
      -
    * - On-resistance of the selected switch pair, slow_cold, -40 C, 0.9 V
      - 10.97
