@@ -96,7 +96,7 @@ The reference is specified under the conditions in the table below. The three si
 4.1 Rows of the specification
 -----------------------------
 
-The table below gives each row of the specification at the three corners. Every figure comes from transistors with the core, the OTA and the start-up block extracted from their drawn layouts (capacitance only), made by ``signoff run signoff/vref.toml`` in the CI run of commit b9654f3 (record Sign-off tables). The model rows compare the real-number model with the same circuit. The supply current at slow_cold and fast_hot is the idd_ua figure of the same run's startup bench at the corner's own supply, which no row limits.
+The table below gives each row of the specification at the three corners. Every figure comes from transistors at trim code 0 with the core, the OTA and the start-up block extracted from their drawn layouts (capacitance only) and the trim decoder's standard cells from the kit's SPICE netlist, made by ``signoff run signoff/vref.toml`` in the CI run of commit afc561d (record Sign-off tables). The model rows compare the real-number model with the same circuit. The supply current at slow_cold and fast_hot is the idd_ua figure of the same run's startup bench at the corner's own supply, which no row limits.
 
 .. list-table::
    :header-rows: 1
@@ -110,70 +110,76 @@ The table below gives each row of the specification at the three corners. Every 
      - Unit
    * - Output voltage
      - 0.45 to 0.60
-     - 0.5386
-     - 0.5705
-     - 0.4987
+     - 0.5389
+     - 0.5706
+     - 0.4991
      - V
    * - Temperature drift, box method, -40 to 85 C, vdd 0.9 V
      - at most 200
-     - 48.9
-     - 55.1
-     - 72.3
+     - 49.2
+     - 57.3
+     - 73.0
      - ppm/C
    * - Temperature drift at vdd 0.8 V (stretch)
      - at most 200
-     - 52.0
-     - 63.5
-     - 75.1
+     - 60.0
+     - 78.6
+     - 79.0
      - ppm/C
    * - Line regulation, 0.9 to 1.32 V
      - at most 2
-     - 0.165
-     - 0.123
-     - 0.304
+     - 0.177
+     - 0.127
+     - 0.359
      - %/V
    * - Supply rejection at 1 kHz
      - at least 30
-     - 62.1
-     - 59.5
-     - 58.4
+     - 58.6
+     - 57.3
+     - 54.8
      - dB
    * - Settling to 1 % after a 10 us ramp to 0.9 V
      - at most 50
-     - 10.1
-     - 13.7
-     - 6.00
+     - 12.2
+     - 16.9
+     - 7.50
      - us
    * - Supply current at the corner's supply
      - at most 8 at typical
      - 6.31
      - 4.23
-     - 8.53
+     - 8.60
      - uA
    * - OTA loop phase margin
      - at least 45
      - 64.8
      - 67.9
-     - 62.0
+     - 61.9
      - deg
    * - Output dip, supply falling from 1.32 to 0.9 V in 10 us (own row)
      - at most 2
-     - 0.847
-     - 1.44
-     - 0.636
+     - 1.14
+     - 1.75
+     - 0.992
      - %
    * - Model against transistors, -40 to 85 C
      - at most 2
-     - 0.67
-     - 0.53
-     - 0.90
+     - 0.29
+     - 0.52
+     - 1.12
      - mV
    * - Model minimum supply against transistors, -40 and 85 C (own row)
      - at most 2
-     - 0.36
-     - 0.42
-     - 0.83
+     - 0.38
+     - 0.50
+     - 1.08
      - mV
+   * - Model chord slope against transistors, -40 to 85 C, codes -32, 0 and +31 (own row)
+     - at most 2
+     - 0.27
+     - 1.61
+     - 0.26
+     - uV/C
 
 The mismatch rows ran 30 samples with fixed seeds at each of their conditions in the same run, as given in the table below.
 
@@ -186,18 +192,18 @@ The mismatch rows ran 30 samples with fixed seeds at each of their conditions in
      - Result
    * - Output sigma over mean, typical, 27 C, vdd 0.9 V
      - at most 2 %
-     - 0.74 %
+     - 0.99 %
    * - Output of every sample, slow_cold and fast_hot, -40 and 85 C, 0.9 and 1.32 V
      - 0.45 to 0.60 V
-     - 0.490 to 0.577 V (240 samples)
+     - 0.487 to 0.582 V (240 samples)
    * - Settling of every sample, slow_cold and fast_hot, -40 and 85 C, 0.9 V (own row settle_mismatch)
      - at most 25 us
-     - 5.85 to 14.08 us (120 samples)
+     - 7.28 to 17.43 us (120 samples)
 
 4.2 Figures without a limit
 ---------------------------
 
-The specification asks the datasheet for the minimum operating supply, the output noise and the area, and a user also needs the behaviour with en low and after a supply dip. The figures in the table below come from the design benches minsupply, noise, enable, pulldown and dip, run by ``signoff sim signoff/vref.toml minsupply noise enable pulldown dip -j 2`` on commit 52cb626 and, for minsupply, ``signoff sim signoff/vref.toml minsupply -j 3`` on commit b9654f3, with the core, the OTA and the start-up block extracted. The minimum supply at -40 and 85 C is the transistors' figure of the model bench (``signoff sim signoff/vref.toml model psrr loop temp line -j 6`` on commit 409154b), which finds it in the same way. runs/datasheet-benches.md gives every command.
+The specification asks the datasheet for the minimum operating supply, the output noise and the area, and a user also needs the behaviour with en low and after a supply dip. The figures in the table below come from the design benches minsupply, noise, enable, pulldown and dip at trim code 0, run by ``signoff sim signoff/vref.toml minsupply noise enable pulldown dip --samples 0 -j 2`` on commit 89ab760 with the KLU solver that commit 6cea1c5 gives minsupply, pulldown and dip, with the core, the OTA and the start-up block extracted. The enable bench lost its time step at fast_hot at en's rise, under KLU and under Sparse alike, so its fast_hot column is not given (signoff/pending). The minimum supply at -40 and 85 C is the transistors' figure of the model bench in the CI run of commit afc561d, which finds it in the same way. runs/datasheet-benches.md gives every command.
 
 .. list-table::
    :header-rows: 1
@@ -209,29 +215,29 @@ The specification asks the datasheet for the minimum operating supply, the outpu
      - fast_hot
      - Unit
    * - Minimum operating supply at the corner's temperature (27, -40, 85 C)
-     - 0.669
-     - 0.668
-     - 0.666
+     - 0.699
+     - 0.689
+     - 0.702
      - V
    * - Minimum operating supply at -40 C
-     - 0.634
-     - 0.668
-     - 0.601
+     - 0.657
+     - 0.689
+     - 0.624
      - V
    * - Minimum operating supply at 85 C
-     - 0.696
-     - 0.724
-     - 0.666
+     - 0.731
+     - 0.759
+     - 0.702
      - V
    * - Output noise, 0.1 to 10 Hz
-     - 70.9
-     - 63.8
+     - 71.0
+     - 63.9
      - 77.7
      - uV rms
    * - Output noise, 10 Hz to 100 kHz
-     - 143
-     - 129
-     - 158
+     - 141
+     - 127
+     - 156
      - uV rms
    * - Noise density at 1 kHz
      - 1.12
@@ -239,37 +245,37 @@ The specification asks the datasheet for the minimum operating supply, the outpu
      - 1.22
      - uV/sqrt(Hz)
    * - Supply current with en low
-     - 0.0097
-     - 0.0002
-     - 0.191
+     - 0.012
+     - 0.0005
+     - not run
      - uA
    * - Output with en low
      - under 0.01
      - under 0.01
-     - under 0.01
+     - not run
      - mV
    * - Settling to 1 % after en rises
-     - 16.7
-     - 25.5
-     - 13.6
+     - 18.6
+     - 29.0
+     - not run
      - us
    * - Output below 10 mV after en falls
-     - 1.01
-     - 1.80
-     - 0.97
+     - 1.02
+     - 1.79
+     - not run
      - us
    * - Output shift by the leakage of the off pull-down, en high
-     - 0.16
-     - 0.00
-     - 13.2
+     - 0.29
+     - 0.14
+     - 13.9
      - uV
    * - Restart after a supply dip to 0.3 V for 200 us, en tied to vdd
-     - 11.9
-     - 16.2
-     - 11.2
+     - 11.6
+     - 18.1
+     - 10.4
      - us
 
-The minimum operating supply is the highest supply below 0.9 V at which vref leaves a band of 1 % around its value at 0.9 V, found by a DC sweep in 1 mV steps from the corner's supply (1.32 V in the model bench) down to 0.5 V at the corner's process and passives. The noise comes from ``.noise`` with the 10 pF load. The rppd resistors, whose noise the bench checks before it quotes a figure, make 10.3 to 10.6 % of the noise power from 10 Hz to 100 kHz, and flicker noise of the transistors makes most of the rest. The power-down current is the average from 1.0 to 1.1 ms after en falls. The output pull-down is three minimum-length lv NMOS in series, and its leakage with en high is measured by the pulldown bench, which powers two equal references and adds one more off stack to one of them. The difference of their outputs is the shift that one stack causes (68 pA of leakage into about 194 kOhm at fast_hot). The stack's own mismatch was not simulated in that bench. The dip bench lowers the supply from the corner's vdd to 0.3 V and back with en tied to vdd through 10 kOhm; restart_us is the settling time of vref counted from the end of the dip at 310 us, when the output still held 0.275 V at typical, and the core's current fell to 10 % of its settled value during the dip. A dip to 0.6 V does not stop the core (Crossings of the voltage reference, section 5).
+The minimum operating supply is the highest supply below 0.9 V at which vref leaves a band of 1 % around its value at 0.9 V, found by a DC sweep in 1 mV steps from the corner's supply (1.32 V in the model bench) down to 0.5 V at the corner's process and passives. The noise comes from ``.noise`` with the 10 pF load. The rppd resistors, whose noise the bench checks before it quotes a figure, make 10.1 to 10.4 % of the noise power from 10 Hz to 100 kHz, and flicker noise of the transistors makes most of the rest. The power-down current is the average from 1.0 to 1.1 ms after en falls. The output pull-down is three minimum-length lv NMOS in series, and its leakage with en high is measured by the pulldown bench, which powers two equal references and adds one more off stack to one of them. The difference of their outputs is the shift that one stack causes (69 pA of leakage into about 202 kOhm at fast_hot). The stack's own mismatch was not simulated in that bench. The dip bench lowers the supply from the corner's vdd to 0.3 V and back with en tied to vdd through 10 kOhm; restart_us is the settling time of vref counted from the end of the dip at 310 us, when the output still held 0.274 V at typical, and the core's current fell to 10 % of its settled value during the dip. A dip to 0.6 V does not stop the core (Crossings of the voltage reference, section 5).
 
 5 Curves
 ========
