@@ -1,6 +1,6 @@
 # Aitlow voltage reference
 
-Aitlow is a MOS-only voltage reference for the always-on domain of a power-management chip on IHP SG13G2. It delivers about 0.54 V from a 0.9 to 1.32 V supply, untrimmed, with no junction in its signal path, so it keeps working as the 1.2 V rail droops. A dynamic-threshold PMOS, whose n-well is tied to its gate, gives a source-gate voltage that falls with temperature. A PTAT current from two weakly inverted NMOS at a current-density ratio of 8 adds a rising drop across a summing resistor, and the two slopes cancel. Both devices share one gate node, which sits a level shift below their drains, so that M2 keeps its drain-source voltage at 85 C. A two-stage Miller OTA holds the PTAT pair's drain nodes equal through a low-voltage cascode PMOS mirror. The circuit is hand-written SPICE on sg13_lv devices, rppd resistors and cap_cmim capacitors, and draws about 6 uA. A real-number SystemVerilog model, fitted at each corner, serves chip simulations. doc/datasheet.rst is the datasheet. The three blocks, the core (PTAT pair, mirror, summing resistor and DTMOS), the OTA and the start-up block, are each drawn by one KLayout script with the kit's cells, and every binding run simulates their extracted netlists.
+Aitlow is a MOS-only voltage reference for the always-on domain of a power-management chip on IHP SG13G2. It delivers about 0.54 V from a 0.9 to 1.32 V supply, untrimmed, with no junction in its signal path, so it keeps working as the 1.2 V rail droops. A dynamic-threshold PMOS, whose n-well is tied to its gate, gives a source-gate voltage that falls with temperature. A PTAT current from two weakly inverted NMOS at a current-density ratio of 8 adds a rising drop across a summing resistor, and the two slopes cancel. Both devices share one gate node, which sits a level shift below their drains, so that M2 keeps its drain-source voltage at 85 C. A two-stage Miller OTA holds the PTAT pair's drain nodes equal through a low-voltage cascode PMOS mirror. The circuit is hand-written SPICE on sg13_lv devices, rppd resistors and cap_cmim capacitors, and draws about 6 uA. A real-number SystemVerilog model, fitted at each corner, serves chip simulations. doc/datasheet.rst is the datasheet. The three blocks, the core (PTAT pair, mirror, summing resistor with its trim string and tap mux, and DTMOS), the OTA and the start-up block, are each drawn by one KLayout script with the kit's cells, and every binding run simulates their extracted netlists. A one-time trim of the PTAT ratio, a mode beyond the specification, takes a 6-bit code through a standard-cell decoder; code 0 is the untrimmed part.
 
 ## 1 Block diagram
 
@@ -11,11 +11,11 @@ The diagram below shows the signal flow. Net names are those of the netlists.
           |  mirror: three cascoded PMOS legs, gate vgp, cascode gate vcp
           |   o1 (1.5 I)      o2 (1.5 I)          o3 (I)      |
           +------+---------------+--------------------+-------+
-        vgp ^    |               |                    |
-            |    na --RLA-+-RLB--nb                   vref ---> output, 10 pF load
-     ota out|    |        g      |                    |
-            |    M1   Ms (diode) M2 (8 units)         RS (28 rppd units)
-            |    gates of M1, M2 and Ms on g          |
+        vgp ^    |               |                    vtop
+            |    na --RLA-+-RLB--nb                   string, 64 segments  --mux--> vref, 10 pF load
+     ota out|    |        g      |                    (taps 0 to 63)        tap 32 + code
+            |    M1   Ms (diode) M2 (8 units)         rsb                   (trim[5:0] through
+            |    gates of M1, M2 and Ms on g          RSb (23 rppd units)    the decoder)
     inn <---+--- na              |                    ns
     inp <----------------------- nb   R1 (10 units)   |
     bias <-- g                   |                    DTMOS 55u/2u, own n-well,
@@ -38,42 +38,51 @@ The reference has the ports in the table below.
 
 ## 3 Results
 
-The table below gives the worst figure of each row over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 0.9 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every figure comes from transistors with all three blocks extracted from their drawn layouts (capacitance only), made by `signoff run signoff/vref.toml` in the CI run of commit b9654f3 (runs/signoff-table.md). The two model rows compare the real-number model, fitted at each corner, with the same circuit. The table is signoff's own table of that run (build/signoff/vref/spec/table.md), copied unchanged.
+The table below gives the worst figure of each row over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 0.9 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs), at trim code 0. Every figure comes from transistors with the core, the OTA and the start-up block extracted from their drawn layouts (capacitance only), made by `signoff run signoff/vref.toml` in the CI run of commit afc561d (runs/signoff-table.md). The trim decoder's standard cells are simulated from the kit's SPICE netlist with no layout extracted, and signoff therefore marks the transistor rows "met on the schematic". The model rows compare the real-number model, fitted at each corner, with the same circuit, and the decoder rows come from its testbench and the stock flow. The table is signoff's own table of that run (build/signoff/vref/spec/table.md), copied unchanged. Row trim_drift, a project row of the trim mode, is missed and stands open in signoff/pending, because the bow of the output alone leaves 43 to 68 ppm/C after a perfect slope trim (datasheet, section 9.3).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output voltage, typical corner | at least 0.45, at most 0.6 | 0.53864 | V | typical | 0.53864 | 0.53864 | met |
-| Output voltage at every corner | at least 0.45, at most 0.6 | 0.57048 | V | slow_cold | 0.49866 | 0.57048 | met |
-| Temperature drift, box method, -40 to 85 C, VDD 0.9 V | at most 200 | 72.274 | ppm/C | fast_hot vdd=0.9 | 48.949 | 72.274 | met |
-| Temperature drift at VDD 0.8 V | at most 200 | 75.077 | ppm/C | fast_hot vdd=0.8 | 51.969 | 75.077 | met (stretch) |
-| Temperature drift at VDD 0.9 V, tight | at most 100 | 72.274 | ppm/C | fast_hot vdd=0.9 | 48.949 | 72.274 | met (stretch) |
-| Line regulation, VDD 0.9 to 1.32 V | at most 2 | 0.30392 | %/V | fast_hot | 0.12263 | 0.30392 | met |
-| Output sigma over mean, mismatch, 27 C, VDD 0.9 V | at most 0.02 | 0.0073721 |  | typical temp=27 vdd=0.9, sigma/mean of 30 samples | 0.0073721 | 0.0073721 | met |
-| Every mismatch sample starts, slow and fast, -40 and 85 C | at least 0.45, at most 0.6 | 0.57657 | V | slow_cold temp=-40 vdd=1.32 sample 25 | 0.4898 | 0.57657 | met |
-| Supply rejection at 1 kHz | at least 30 | 58.427 | dB | fast_hot | 58.427 | 62.131 | met |
-| Settling to 1 % after a 10 us ramp to 0.9 V | at most 50 | 13.715 | us | slow_cold vdd=0.9 | 6.0006 | 13.715 | met |
-| Supply current, typical, 1.2 V, 27 C | at most 8 | 6.3099 | uA | typical temp=27 vdd=1.2 | 6.3099 | 6.3099 | met |
-| OTA loop phase margin | at least 45 | 61.989 | deg | fast_hot | 61.989 | 67.935 | met |
-| Model against transistors over temperature | at most 2 | 0.90226 | mV | fast_hot | 0.52504 | 0.90226 | met |
-| Output dip, supply falling from 1.32 V to 0.9 V in 10 us | at most 2 | 1.4437 | % | slow_cold | 0.6357 | 1.4437 | met |
-| Settling of every mismatch sample after a 10 us ramp to 0.9 V, slow and fast, -40 and 85 C | at most 25 | 14.077 | us | slow_cold temp=-40 vdd=0.9 sample 4 | 5.85 | 14.077 | met |
-| Model minimum supply against transistors, -40 and 85 C | at most 2 | 0.83024 | mV | fast_hot | 0.36438 | 0.83024 | met |
+| Output voltage, typical corner | at least 0.45, at most 0.6 | 0.53889 | V | typical | 0.53889 | 0.53889 | met on the schematic |
+| Output voltage at every corner | at least 0.45, at most 0.6 | 0.57062 | V | slow_cold | 0.49914 | 0.57062 | met on the schematic |
+| Temperature drift, box method, -40 to 85 C, VDD 0.9 V | at most 200 | 73.037 | ppm/C | fast_hot vdd=0.9 | 49.174 | 73.037 | met on the schematic |
+| Temperature drift at VDD 0.8 V | at most 200 | 78.988 | ppm/C | fast_hot vdd=0.8 | 60.005 | 78.988 | met on the schematic (stretch) |
+| Temperature drift at VDD 0.9 V, tight | at most 100 | 73.037 | ppm/C | fast_hot vdd=0.9 | 49.174 | 73.037 | met on the schematic (stretch) |
+| Line regulation, VDD 0.9 to 1.32 V | at most 2 | 0.3587 | %/V | fast_hot | 0.12685 | 0.3587 | met on the schematic |
+| Output sigma over mean, mismatch, 27 C, VDD 0.9 V | at most 0.02 | 0.0099362 |  | typical temp=27 vdd=0.9, sigma/mean of 30 samples | 0.0099362 | 0.0099362 | met on the schematic |
+| Every mismatch sample starts, slow and fast, -40 and 85 C | at least 0.45, at most 0.6 | 0.58186 | V | slow_cold temp=-40 vdd=1.32 sample 22 | 0.48744 | 0.58186 | met on the schematic |
+| Supply rejection at 1 kHz | at least 30 | 54.83 | dB | fast_hot | 54.83 | 58.636 | met on the schematic |
+| Settling to 1 % after a 10 us ramp to 0.9 V | at most 50 | 16.92 | us | slow_cold vdd=0.9 | 7.5015 | 16.92 | met on the schematic |
+| Supply current, typical, 1.2 V, 27 C | at most 8 | 6.3118 | uA | typical temp=27 vdd=1.2 | 6.3118 | 6.3118 | met on the schematic |
+| OTA loop phase margin | at least 45 | 61.946 | deg | fast_hot | 61.946 | 67.903 | met on the schematic |
+| Model against transistors over temperature | at most 2 | 1.1233 | mV | fast_hot | 0.29262 | 1.1233 | met |
+| Output dip, supply falling from 1.32 V to 0.9 V in 10 us | at most 2 | 1.7469 | % | slow_cold | 0.99207 | 1.7469 | met on the schematic |
+| Settling of every mismatch sample after a 10 us ramp to 0.9 V, slow and fast, -40 and 85 C | at most 25 | 17.434 | us | slow_cold temp=-40 vdd=0.9 sample 10 | 7.2767 | 17.434 | met on the schematic |
+| Model minimum supply against transistors, -40 and 85 C | at most 2 | 1.0814 | mV | fast_hot | 0.38249 | 1.0814 | met |
+| Trim decoder testbench, every code | at least 0, at most 0 | 0 | failures | typical | 0 | 0 | met |
+| Trim decoder, routed DRC violations | at least 0, at most 0 | 0 |  | typical | 0 | 0 | met |
+| Trim decoder setup slack, slow Liberty corner, 5 % derate | at least 0 | 10.552 | ns | typical | 10.552 | 10.552 | met |
+| Trim decoder hold slack, slow Liberty corner, 5 % derate | at least 0 | 8.6464 | ns | typical | 8.6464 | 8.6464 | met |
+| Trim decoder setup slack, fast Liberty corner, 5 % derate | at least 0 | 11.393 | ns | typical | 11.393 | 11.393 | met |
+| Trim decoder hold slack, fast Liberty corner, 5 % derate | at least 0 | 8.2688 | ns | typical | 8.2688 | 8.2688 | met |
+| Model chord slope against transistors, -40 to 85 C, trim codes -32, 0 and +31 | at most 2 | 1.614 | uV/C | slow_cold | 0.26423 | 1.614 | met |
+| Trimmed drift, box method, -40 to 85 C, VDD 0.9 V, every mismatch sample | at most 40 | 76.2 | ppm/C | fast_hot vdd=0.9 sample 1 | 43.821 | 76.2 | missed |
+| Trimmed drift over that of the best code, VDD 0.9 V | at most 5.7 | 0 | ppm/C | typical vdd=0.9 | 0 | 0 | met |
 
-Each drawn block is judged by its own configuration, and the core configuration also runs the power-up bench with every block extracted (row vref_core). The table below gives their figures from `signoff run signoff/NAME.toml -j 2` on commit 5671562, whose cells and layouts the later commits keep, and from `make rules`.
+Each drawn block is judged by its own configuration, and the core configuration also runs the power-up bench with every block extracted (row vref_core). The table below gives their figures from the same CI run and from `make rules` (core on commit 3fbb797, whose layout script the later commits keep; ota and startup on commit 5671562).
 
 | Check | core | ota | startup |
 |---|---|---|---|
 | DRC, kit deck | no violation | no violation | no violation |
-| LVS | 91 devices, 8 ports | 14 devices, 7 ports | 49 devices, 9 ports |
-| Area (um2) | 14686 | 10195 | 5377 |
-| Extracted wiring (fF) | 782 | 355 | 295 |
-| LU.b, worst distance to a substrate tie (at most 20 um) | 17.2 um | 17.6 um | 11.6 um |
+| LVS | 222 devices, 24 ports | 14 devices, 7 ports | 49 devices, 9 ports |
+| Area (um2) | 20959 | 10195 | 5377 |
+| Extracted wiring (fF) | 1171 | 355 | 295 |
+| LU.b, worst distance to a substrate tie (at most 20 um) | 17.24 um | 17.6 um | 11.6 um |
 | Wide-metal spacing violations | 0 | 0 | 0 |
-| Own rows | vref_core, 0.499 to 0.570 V (limit 0.45 to 0.60 V) | gain at 1 kHz, 537 at worst (limit at least 200) | sense take-over 0.255 to 0.342 of the leg current (limit 0.05 to 0.4); arming level 0.178 to 0.304 V, 0.175 V in the lowest of 60 mismatch samples (limit 0.15 to 0.40 V); hysteresis 45 to 65 mV (at least 20) |
+| Own rows | vref_core, 0.499 to 0.571 V (limit 0.45 to 0.60 V) | gain at 1 kHz, 537 at worst (limit at least 200) | sense take-over 0.255 to 0.342 of the leg current (limit 0.05 to 0.4); arming level 0.178 to 0.304 V, 0.175 V in the lowest of 60 mismatch samples (limit 0.15 to 0.40 V); hysteresis 45 to 65 mV (at least 20) |
 | Planted layout fault | one R1 unit left out, caught by LVS | one input-pair finger on the other input, caught by LVS | one sense-load unit left out, caught by LVS |
 | Verdict | SIGNOFF PASS | SIGNOFF PASS | SIGNOFF PASS |
 
-In the same CI run `signoff run` ended in SIGNOFF PASS on vref (its four planted faults caught), core, ota and startup. Two items stood open in signoff/pending after that run, both from the crossings run outside CI: the kick bench's sense take-over share of 0.514 at ss, -40 C, 1.32 V, above the 0.4 of row kick_sense (design notes, section 3.18), and the ota bench's wrong operating point at three cold crossings (design notes, section 2.11). The item ptat_inversion, M1 of the diode-connected pair in moderate inversion, is closed by the level-shifted pair, whose M1 reads gm UT / ID of 0.633 at worst (fast_hot), with VDS2 of 4.25 UT there, on the schematic (``signoff sim signoff/vref.toml inversion stack --schematic -j 2`` on commit b9654f3; design notes, section 1.6).
+In that CI run core, ota and startup ended in SIGNOFF PASS, and vref in SIGNOFF FAIL on one planted fault: rs_two_units_short went uncaught because the model bench's supply deck of the faulted core stopped under the KLU solver at slow_cold, and commit 6cea1c5 solves such a deck once more with Sparse (design notes, section 7.5). CI_RESULT_6CEA1C5 Four items stand open in signoff/pending: the kick bench's sense take-over share of 0.514 at the crossing ss, -40 C, 1.32 V, above the 0.4 of row kick_sense (design notes, section 3.18), the ota bench's wrong operating point at three cold crossings (design notes, section 2.11), row trim_drift (datasheet, section 9.3) and the enable bench at fast_hot, which loses its time step at en's rise (datasheet, section 4.2).
 
 The trim decoder (rtl/trim_decoder.sv) is placed and routed by the stock OpenROAD flow, and every bench simulates its routed cells through cells/trim_decoder.spice, which holds 24 cells with 108 MOS and 206.8 um2 of cell area. The table below gives its figures from `signoff sim signoff/vref.toml decoder`, `flow` and `selects --corner CORNER` on commit 87ca6ba. The testbench runs the RTL with the real-number model, the slack comes from OpenSTA on the routed netlist with its extracted parasitics, and the select levels from the schematic of the kit's standard cells.
 
