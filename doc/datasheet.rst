@@ -375,11 +375,11 @@ The three cells add up to 36,531 um2, 6,273 um2 more than before the trim string
 7 Real-number model
 ===================
 
-model/vref_model.sv is a real-number SystemVerilog model for chip simulations. Its ports are vdd and temp_c (reals, in V and C), en and the real output vref. It computes
+model/vref_model.sv is a real-number SystemVerilog model for chip simulations. Its ports are vdd and temp_c (reals, in V and C), en, the trim code trim[5:0] and the real output vref. An unknown code counts as 0. It computes
 
     vref = VSG,DT(T) + K (RS / R1) (V(R1)(T) + R1_RLS Vls(T)) + LINE_SLOPE (vdd - VDD_FIT)
 
-with V(R1)(T) = UT ln N (VR1_G0 + VR1_G1 x + VR1_G2 x^2), Vls(T) = UT ln N (VLS_G0 + VLS_G1 x + VLS_G2 x^2), x = (T - T0) / T0, and VSG,DT(T) = VX (1 - T/T0) + VSG0 T/T0 - ETA UT ln(T/T0), temperatures in kelvin and T0 = 300.15 K. N = 8, RS/R1 = 28/10, K = 2/3 (the output leg over the M2 leg, in mirror units) and R1_RLS = 250/600 (R1 over one level-shift resistor, in squares) are design constants of the model and are never fitted, so that a slip in a resistor count or a mirror leg shows as model error. The equations changed with the circuit in one place only: the level-shifted pair sends the level-shift current through the M2 leg as well, so the PTAT term gained R1_RLS Vls(T), with its own three fitted terms, and K and RS/R1 took the new leg and resistor counts. vref is 0 V while en is low (an x or z counts as low) or while vdd is under the minimum supply at the present temperature,
+with V(R1)(T) = UT ln N (VR1_G0 + VR1_G1 x + VR1_G2 x^2), Vls(T) = UT ln N (VLS_G0 + VLS_G1 x + VLS_G2 x^2), x = (T - T0) / T0, and VSG,DT(T) = VX (1 - T/T0) + VSG0 T/T0 - ETA UT ln(T/T0), temperatures in kelvin and T0 = 300.15 K. N = 8, K = 2/3 (the output leg over the M2 leg, in mirror units) and the resistor ratios are design constants: RS/R1 is (23 units + (32 + code) segments) over 10 units, and R1_RLS is 10 units over 12 level units, each resistor computed at the temperature from its drawn size and the kit's rppd body and contact terms (body 260 Ohm/sq at +170 ppm/C and +0.4 ppm/C^2, contacts 35 Ohm um at -950 ppm/C). They are never fitted, so that a slip in a resistor count or a mirror leg shows as model error. The equations changed with the circuit in one place only: the level-shifted pair sends the level-shift current through the M2 leg as well, so the PTAT term gained R1_RLS Vls(T), with its own three fitted terms, and K and RS/R1 took the new leg and resistor counts. vref is 0 V while en is low (an x or z counts as low) or while vdd is under the minimum supply at the present temperature,
 
     VDD_MIN(T) = VDD_MIN + VDD_MIN_TC1 (T - T0) + VDD_MIN_TC2 (T - T0)^2
 
@@ -387,7 +387,7 @@ with T and T0 = 27 C in degrees Celsius. After en rises, or vdd comes above VDD_
 
 The model is event-driven. A change of en, vdd or temp_c updates vref at once. Timed updates run only while the output settles. The delay is waited out in one pause and the rise is drawn in 10 ns steps. After ten time constants the output is within 45 ppm of its final value (24 uV at typical), and vref is then set to that value and the steps stop. A settled model therefore wakes the simulator only when an input changes.
 
-The device terms of each corner were fitted by benches/model.py in ``signoff sim signoff/vref.toml model psrr loop temp line -j 6`` on commit 409154b, with the core, the OTA and the start-up block extracted. It probes V(R1) (net ns1), Vls (na less g) and VSG,DT (net ns) of the closed-loop circuit at -40, 27 and 85 C on one temperature sweep, takes the line slope from a supply sweep and the delay and time constant from a transient after en rises, and compares the model with a transistor sweep every 5 C. The dropout law is fitted to the minimum supply of the transistors at -25, 27 and 70 C, each found as the minsupply bench finds it (section 4.2), by a DC sweep from 1.32 V down in 1 mV steps read from 0.9 V down. The table below gives the fitted terms, and the parameter defaults of the model are those of typical.
+The device terms of each corner were fitted by benches/model.py at code 0 in the CI run of commit afc561d, with the core, the OTA and the start-up block extracted, and the model is compared with transistor sweeps at codes -32, 0 and +31. It probes V(R1) (net ns1), Vls (na less g) and VSG,DT (net ns) of the closed-loop circuit at -40, 27 and 85 C on one temperature sweep, takes the line slope from a supply sweep and the delay and time constant from a transient after en rises, and compares the model with a transistor sweep every 5 C. The dropout law is fitted to the minimum supply of the transistors at -25, 27 and 70 C, each found as the minsupply bench finds it (section 4.2), by a DC sweep from 1.32 V down in 1 mV steps read from 0.9 V down. The table below gives the fitted terms, and the parameter defaults of the model are those of typical.
 
 .. list-table::
    :header-rows: 1
@@ -399,29 +399,29 @@ The device terms of each corner were fitted by benches/model.py in ``signoff sim
      - fast_hot
      - Unit
    * - VR1_G0, VR1_G1, VR1_G2
-     - 1.156, -0.001, 0.108
+     - 1.156, -0.000, 0.110
      - 1.145, 0.002, 0.117
-     - 1.165, -0.013, 0.047
+     - 1.165, -0.012, 0.048
      -
    * - VLS_G0, VLS_G1, VLS_G2
-     - 1.303, -0.052, 0.103
-     - 1.290, -0.044, 0.141
-     - 1.314, -0.102, -0.127
+     - 1.299, -0.069, 0.072
+     - 1.284, -0.056, 0.133
+     - 1.309, -0.139, -0.234
      -
    * - VSG_VX, VSG_VSG0
      - 0.371, 0.368
-     - 0.408, 0.404
+     - 0.408, 0.403
      - 0.325, 0.331
      - V
    * - VSG_ETA
      - 6.49
-     - 6.58
+     - 6.59
      - 6.71
      -
    * - LINE_SLOPE
-     - 0.00089
-     - 0.00070
-     - 0.00152
+     - 0.00095
+     - 0.00072
+     - 0.00179
      - V/V
    * - VDD_FIT
      - 1.2
@@ -429,30 +429,35 @@ The device terms of each corner were fitted by benches/model.py in ``signoff sim
      - 1.32
      - V
    * - VDD_MIN
-     - 0.6691
      - 0.6989
-     - 0.6388
+     - 0.7278
+     - 0.6694
      - V
    * - VDD_MIN_TC1
-     - 0.497
-     - 0.451
-     - 0.525
+     - 0.598
+     - 0.558
+     - 0.622
      - mV/C
    * - VDD_MIN_TC2
-     - -0.43
-     - -0.13
-     - -0.72
+     - -0.55
+     - -0.35
+     - -0.80
      - uV/C^2
    * - DELAY_NS, TAU_NS
-     - 5346, 2391
-     - 8520, 4858
-     - 3376, 2060
+     - 5503, 2910
+     - 11128, 4950
+     - 3542, 2414
      - ns
-   * - Largest error, -40 to 85 C
-     - 0.67
-     - 0.53
-     - 0.90
+   * - Largest error, -40 to 85 C, codes -32, 0 and +31
+     - 0.29
+     - 0.52
+     - 1.12
      - mV
+   * - Largest chord-slope error, -40 to 85 C, codes -32, 0 and +31
+     - 0.27
+     - 1.61
+     - 0.26
+     - uV/C
 
 The model's minimum supply is compared with that of the transistors at -40 and 85 C, where the law extrapolates from its fit. The bench measures the model in the same way as the transistors, on supply sweeps of the compiled model from 0.9 V down in 0.1 mV steps. The table below gives both from the same runs. The project row model_dropout of signoff/vref.toml holds the difference to 2 mV.
 
@@ -466,32 +471,32 @@ The model's minimum supply is compared with that of the transistors at -40 and 8
      - fast_hot
      - Unit
    * - Transistors at -40 C
-     - 0.6342
-     - 0.6684
-     - 0.6007
+     - 0.6566
+     - 0.6892
+     - 0.6244
      - V
    * - Model at -40 C
-     - 0.6339
-     - 0.6682
-     - 0.6004
+     - 0.6564
+     - 0.6889
+     - 0.6242
      - V
    * - Transistors at 85 C
-     - 0.6961
-     - 0.7243
-     - 0.6661
+     - 0.7313
+     - 0.7585
+     - 0.7017
      - V
    * - Model at 85 C
-     - 0.6965
-     - 0.7247
-     - 0.6669
+     - 0.7317
+     - 0.7590
+     - 0.7028
      - V
    * - Largest difference
-     - 0.36
-     - 0.42
-     - 0.83
+     - 0.38
+     - 0.50
+     - 1.08
      - mV
 
-The testbench model/tb_vref_model.sv checks the model in Icarus (``make model``, 62 checks). Besides the output after enable, supply and temperature changes, it checks the dropout law of two sets of terms 0.5 mV either side of it at -40 and 85 C, and it counts the model's updates. The count must stay unchanged over 200 us of quiet after start-up, after a temperature step (which costs exactly one update), below the dropout and with en low.
+The testbench model/tb_vref_model.sv checks the model in Icarus (``make model``, 81 checks, the trim input among them). Besides the output after enable, supply and temperature changes, it checks the dropout law of two sets of terms 0.5 mV either side of it at -40 and 85 C, and it counts the model's updates. The count must stay unchanged over 200 us of quiet after start-up, after a temperature step (which costs exactly one update), below the dropout and with en low.
 
 8 Application notes
 ===================
