@@ -1,30 +1,25 @@
 # Trim of the PTAT ratio
 
-The trim bench (benches/trim.py) trims each part as its production test will: at 0.9 V it reads vref at -40 and 85 C at codes 0 and +31, takes the part's own step from the two chords, and picks the code that brings the chord to zero, rounded to the nearest code. It then sweeps the part from -40 to 85 C every 5 C at that code and prints the box drift. From sweeps at codes -32 and +31, which give every code's curve because vref is linear in the code, it prints the flattest code and the regret, the chosen code's box over the flattest one's. Every figure in this document comes from transistors with the core, the OTA and the start-up block as schematics, because the core's layout with the trim string was not yet drawn.
+The trim bench (benches/trim.py) trims each part as its production test will: at 0.9 V it reads vref at -40 and 85 C at codes 0 and +31, takes the part's own step from the two chords, and picks the code that brings the chord to zero, rounded to the nearest code. It then sweeps the part from -40 to 85 C every 5 C at that code and prints the box drift. From sweeps at codes -32 and +31, which give every code's curve because vref is linear in the code, it prints the flattest code and the regret, the chosen code's box over the flattest one's. Each table names its netlist: the extracted core, OTA and start-up block, or their schematics.
 
 ## 1 Sign-off corners
 
-The table below gives the figures of 30 fixed-seed mismatch samples and the nominal part at each corner, from `signoff sim signoff/vref.toml trim --schematic -j 3` on commit 41329c4 (93 runs). The corner sets process and passives, and the bench sweeps its own temperature at 0.9 V.
+The table below gives the figures of 30 fixed-seed mismatch samples and the nominal part at each corner, from the trim bench in `signoff run signoff/vref.toml` in the CI run of commit afc561d (93 runs), with the core, the OTA and the start-up block extracted and the decoder's cells from the kit's SPICE netlist. The string has 64 segments of 1.2 x 4.5 um above 23 RSb units. The corner sets process and passives, and the bench sweeps its own temperature at 0.9 V.
 
-| Figure                         | typical             | slow_cold           | fast_hot             |
-|--------------------------------|---------------------|---------------------|----------------------|
-| Chosen code, nominal           | 0                   | 7                   | 1                    |
-| Chosen code, range             | -2 to +3            | +5 to +9            | -3 to +4             |
-| Trimmed drift (ppm/C)          | 48.01 to 51.13      | 43.38 to 44.92      | 66.26 to 77.76       |
-| Worst trimmed drift, sample    | 13                  | 27                  | 13                   |
-| Trimmed drift, nominal (ppm/C) | 49.76               | 44.59               | 71.96                |
-| Untrimmed drift (ppm/C)        | 48.8 to 55.2        | 53.5 to 63.1        | 70.0 to 83.7         |
-| Worst regret (ppm/C)           | 0                   | 0                   | 0.364 (sample 9)     |
-| Chosen code not the flattest   | none                | none                | sample 9 (2 for 1)   |
-| vref at 27 C (V)               | 0.5275 to 0.5466    | 0.5656 to 0.5852    | 0.4934 to 0.5109     |
-| Step (uV/C a code)             | 2.225 to 2.262      | 2.204 to 2.242      | 2.184 to 2.234       |
-| Bow of the trimmed curve (uV/C^2) | -0.848 to -0.815 | -0.809 to -0.794    | -1.167 to -1.037     |
-| Largest distance of the trimmed sweep from the linear family (uV) | 76.2 | 62.3 | 82.1      |
-| Time a run (s)                 | 2.6 to 13.1, mean 6.8 | 2.9 to 12.5, mean 5.1 | 2.5 to 6.6, mean 3.5 |
+| Figure                            | typical          | slow_cold        | fast_hot         |
+|-----------------------------------|------------------|------------------|------------------|
+| Chosen code, range                | -1 to +2         | +3 to +6         | -2 to +3         |
+| Trimmed drift (ppm/C)             | 48.41 to 50.51   | 43.82 to 45.67   | 66.81 to 76.20   |
+| Worst trimmed drift, sample       | 4                | 2                | 1                |
+| Untrimmed drift (ppm/C)           | 48.4 to 56.0     | 54.0 to 63.6     | 69.6 to 84.4     |
+| Worst regret (ppm/C)              | 0                | 0                | 0                |
+| vref at 27 C (V)                  | 0.5278 to 0.5495 | 0.5664 to 0.5879 | 0.4931 to 0.5128 |
+| Step (uV/C a code)                | 3.072 to 3.122   | 3.057 to 3.111   | 3.003 to 3.080   |
+| Bow of the trimmed curve (uV/C^2) | -0.840 to -0.820 | -0.812 to -0.794 | -1.149 to -1.033 |
 
-Row trim_regret (at most 5.7 ppm/C) is met. Row trim_drift (at most 40 ppm/C) is missed by every sample at every corner. A cap of quadratic coefficient c leaves a box of c (62.5 C)^2 at a zero chord, which is 3.25 mV or 48 ppm/C for the nominal typical part, 43 ppm/C at slow_cold and 68 ppm/C at fast_hot, so the bow alone holds every corner above 40 ppm/C until the curvature correction (architecture, section 10). The distance from the linear family is the segments' mismatch, which moves a tap but hardly its slope.
+Row trim_regret (at most 5.7 ppm/C) is met. Row trim_drift (at most 40 ppm/C) is missed by every sample at every corner. A cap of quadratic coefficient c leaves a box of c (62.5 C)^2 at a zero chord, which is 3.25 mV or 48 ppm/C for the nominal typical part, 43 ppm/C at slow_cold and 68 ppm/C at fast_hot, so the bow alone holds every corner above 40 ppm/C until the curvature correction (architecture, section 10). The trimmed sweep departs from the line through the sweeps at codes -32 and +31 by the segments' mismatch, which moves a tap but hardly its slope.
 
-The time a run is the command's own time, from the start of the bench to the last table, with other simulations loading the 8 cores. Each run is one ngspice session with four temperature sweeps, each from its own operating point at 85 C. The whole run took 2 min 43 s with -j 3.
+The first string, 0.75 kOhm segments above 24 units and three fixed segments, gave a step of 2.18 to 2.26 uV/C and trimmed drifts of 48.01 to 51.13, 43.38 to 44.92 and 66.26 to 77.76 ppm/C on the schematic (`signoff sim signoff/vref.toml trim --schematic -j 3` on commit 41329c4).
 
 ## 2 Crossings
 
