@@ -120,7 +120,7 @@ The design benches inversion (gm UT / ID of the PTAT pair, M2's drain-source vol
 
 The trim decoder's flow bench, which CI runs with the vref configuration, took 56 s in `signoff sim signoff/vref.toml flow` on commit 87ca6ba with the flow on 3 threads, and its testbench bench 1 s.
 
-The whole of .ci/run, with `make test` inside it, took 47 min 9 s in a fresh clone of commit 8a6a399 with an empty HOME and no shared folder beside the clone (only the run's log), on an otherwise idle machine with 8 cores, against the 30-minute aim for CI; the vref configuration took 2265 s for its rows and 324 s for its faults. It ended with the model testbench at 62 passed, 0 failed, the project's tests at 130 passed, 0 failed, and core, ota, startup and vref at SIGNOFF PASS, and its vref table was the same, figure for figure, as that of the earlier CI run of commit b9654f3 quoted above, which took 57 min 46 s while other simulations loaded the machine. The previous CI run on record, of commit ed96898 on the CI machine, failed after 4373 s on two rows at slow_cold (design notes, section 7.2).
+CI_TIME_6CEA1C5
 
 ## 5 Repository
 
