@@ -1,26 +1,41 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# stack.py -- headroom of the OTA input stack
+# stack.py -- headroom of the OTA input stack and the output leg
 # ==============================================================================
 import functools
 import sys
 
 from table import MeasureError, column, core_at_supply, interpolate, run
 
-STACK_SUPPLY = 0.9       # supply at which the OTA tail headroom is reported
+STACK_SUPPLY = 0.9       # supply at which the headroom is reported
 
 
 def measure(table):
     supplies = column(table, "vsupply")
-    margins = [vsd - vsat for vsd, vsat in zip(column(table, "tail_vsd"), column(table, "tail_vsat"))]
     figures = {}
-    figures["stack_margin_mv"] = interpolate(supplies, margins, STACK_SUPPLY) * 1e3
-    lowest = zero_crossing(supplies, margins)
-    if lowest is None:
-        figures["stack_supply_below"] = min(supplies)
-    else:
-        figures["stack_supply_min"] = lowest
+    tail = margins(table, "tail")
+    figures["stack_margin_mv"] = interpolate(supplies, tail, STACK_SUPPLY) * 1e3
+    figures.update(closing(supplies, tail, "stack"))
+
+    # output leg, the worse of the mirror unit and its cascode
+    leg = [min(unit, cascode) for unit, cascode in zip(margins(table, "leg"), margins(table, "cas"))]
+    figures["leg_margin_mv"] = interpolate(supplies, leg, STACK_SUPPLY) * 1e3
+    figures.update(closing(supplies, leg, "leg"))
+    drop = [top - out for top, out in zip(column(table, "vtop"), column(table, "vref"))]
+    figures["vtop_vref_mv"] = interpolate(supplies, drop, STACK_SUPPLY) * 1e3
     return figures
+
+
+def margins(table, device):
+    return [vsd - vsat for vsd, vsat in zip(column(table, device + "_vsd"), column(table, device + "_vsat"))]
+
+
+def closing(supplies, margin, name):
+    """The supply at which the margin closes, or the sweep's floor if it never does."""
+    lowest = zero_crossing(supplies, margin)
+    if lowest is None:
+        return {f"{name}_supply_below": min(supplies)}
+    return {f"{name}_supply_min": lowest}
 
 
 def zero_crossing(xs, ys):

@@ -648,33 +648,65 @@ def test_inversion_with_a_missing_unit_fails():
     assert code != 0 and not figures
 
 
-def stack_rows(top=1.32, bottom=0.7, step=0.01):
+STACK_COLUMNS = ["v-sweep", "vsupply", "vr1", "vtop", "vref", "tail_vsd", "tail_vsat",
+                 "leg_vsd", "leg_vsat", "cas_vsd", "cas_vsat"]
+
+
+def stack_rows(top=1.32, bottom=0.7, step=0.01, leg_closes=0.75, cascode_closes=0.72):
+    """Margins that fall 1 V per V of supply: the tail closes at 0.8 V, the leg and cascode where given."""
     rows, supply = [], top
     while supply > bottom - 1e-9:
-        rows.append((supply, supply, 0.078, supply - 0.7, 0.1))
+        rows.append((supply, supply, 0.078, 0.56, 0.535, supply - 0.7, 0.1,
+                     supply - leg_closes + 0.12, 0.12, supply - cascode_closes + 0.08, 0.08))
         supply -= step
     return rows
 
 
+def run_stack(rows, columns=STACK_COLUMNS):
+    return run_main("stack", write_table(columns, rows))
+
+
 def test_stack_margin_and_lowest_supply_in_both_sweep_orders():
     for rows in (stack_rows(), stack_rows()[::-1]):
-        code, figures = run_main("stack", write_table(["v-sweep", "vsupply", "vr1", "tail_vsd", "tail_vsat"], rows))
+        code, figures = run_stack(rows)
         assert code == 0
         close(figures["stack_margin_mv"], 100.0, 1e-6)
         close(figures["stack_supply_min"], 0.8, 1e-9)
+        close(figures["vtop_vref_mv"], 25.0, 1e-6)
+
+
+def test_stack_output_leg_takes_the_worse_device():
+    for leg, cascode in ((0.75, 0.72), (0.72, 0.75)):
+        for rows in (stack_rows(leg_closes=leg, cascode_closes=cascode),
+                     stack_rows(leg_closes=leg, cascode_closes=cascode)[::-1]):
+            code, figures = run_stack(rows)
+            assert code == 0
+            close(figures["leg_margin_mv"], 150.0, 1e-6)
+            close(figures["leg_supply_min"], 0.75, 1e-9)
 
 
 def test_stack_margin_that_never_closes_reports_the_floor():
     for rows in (stack_rows(bottom=0.85), stack_rows(bottom=0.85)[::-1]):
-        code, figures = run_main("stack", write_table(["v-sweep", "vsupply", "vr1", "tail_vsd", "tail_vsat"], rows))
+        code, figures = run_stack(rows)
         assert code == 0
         close(figures["stack_supply_below"], 0.85, 1e-9)
-        assert "stack_supply_min" not in figures
+        close(figures["leg_supply_below"], 0.85, 1e-9)
+        assert "stack_supply_min" not in figures and "leg_supply_min" not in figures
 
 
 def test_stack_margin_closed_at_the_top_fails():
-    rows = [(supply, supply, 0.078, vsd - 1.0, vsat) for supply, _, _, vsd, vsat in stack_rows()]
-    code, figures = run_main("stack", write_table(["v-sweep", "vsupply", "vr1", "tail_vsd", "tail_vsat"], rows))
+    rows = [row[:5] + (row[5] - 1.0,) + row[6:] for row in stack_rows()]
+    code, figures = run_stack(rows)
+    assert code != 0 and not figures
+    rows = [row[:9] + (row[9] - 1.0,) + row[10:] for row in stack_rows()]
+    code, figures = run_stack(rows)
+    assert code != 0 and not figures
+
+
+def test_stack_without_the_output_leg_fails():
+    kept = [index for index, name in enumerate(STACK_COLUMNS) if not name.startswith("cas")]
+    rows = [tuple(row[index] for index in kept) for row in stack_rows()]
+    code, figures = run_stack(rows, [STACK_COLUMNS[index] for index in kept])
     assert code != 0 and not figures
 
 
