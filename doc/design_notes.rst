@@ -1145,4 +1145,4 @@ The step is 2.18 to 2.26 uV/C a code at the three corners and 2.04 to 2.10 uV/C 
 9.4 Drift at 0.8 V with the string above vref
 ---------------------------------------------
 
-The stretch row drift_0v8 rose at slow_cold from 63.5 ppm/C before the trim string to 78.6 ppm/C at code 0, and from 52.0 and 75.1 to 60.0 and 79.0 ppm/C at typical and fast_hot, while the drift at 0.9 V moved by at most 2.2 ppm/C (CI runs of commits b9654f3 and afc561d). The output leg now ends at vtop, 32 segments above vref, so it has less headroom at 0.8 V, which is below the specified supply range. The cause was not examined further, and the row stays met, well under its 200 ppm/C.
+The stretch row drift_0v8 rose at slow_cold from 63.5 ppm/C before the trim string to 78.6 ppm/C at code 0, and from 52.0 and 75.1 to 60.0 and 79.0 ppm/C at typical and fast_hot, while the drift at 0.9 V moved by at most 2.2 ppm/C (CI runs of commits b9654f3 and afc561d). The output leg now ends at vtop, 32 segments above vref, which leaves it less headroom at 0.8 V, a supply below the specified range. Whether that causes the rise was not examined, and the row stays met, well under its 200 ppm/C.
