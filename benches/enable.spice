@@ -15,7 +15,7 @@ Cen     en     0     50f
 Xdut  vdd en vref 0 0 0 0 0 0 0 vref
 Cload vref 0 10p
 
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 klu rshunt=1e12
 
 .control
 tran 50n 1.4m

@@ -23,19 +23,18 @@ The first string, 0.75 kOhm segments above 24 units and three fixed segments, ga
 
 ## 2 Crossings
 
-runs/crossings.toml now lists the trim string in the core's schematic, the kit's standard-cell netlist for the trim decoder and the trim bench. The table below gives the figures at the two crossings of the trim budget, from `signoff sim runs/crossings.toml trim --corner CORNER --schematic` (nominal part) and the same command with `--samples 30 -j 3`, both on commit 41329c4.
+runs/crossings.toml lists the trim string in the core's schematic, the kit's standard-cell netlist for the trim decoder and the trim bench. The table below gives the figures of 30 fixed-seed mismatch samples at the two crossings of the trim budget, from `signoff sim runs/crossings.toml trim --corner CORNER --samples 30 -j 2` on commit 1671e5a, with the core, the OTA and the start-up block extracted.
 
-| Figure                         | ff_hot_wcs_0v9          | ss_cold_bcs_0v9      |
-|--------------------------------|-------------------------|----------------------|
-| Chosen code, nominal           | 27 (27.49 unrounded)    | -13 (-12.93)         |
-| Unrounded code over 30 samples | 22.33 to 31.36, mean 27.49, sigma 2.22 | -14.40 to -10.72, mean -12.68, sigma 1.01 |
-| Chosen code over 30 samples    | 22 to 31                | -14 to -11           |
-| Samples at an end of the range | 5 and 13 (+31, runs failed) | none             |
-| Trimmed drift (ppm/C)          | 80.93 to 98.58, nominal 90.71 | 42.04 to 43.12, nominal 42.05 |
-| Untrimmed drift (ppm/C)        | 129.5 to 163.3, nominal 147.75 | 65.2 to 75.4, nominal 71.26 |
-| Worst regret (ppm/C)           | 0.452 (sample 12)       | 0                    |
-| vref at 27 C (V)               | 0.5004 to 0.5194, nominal 0.5110 | 0.5636 to 0.5817, nominal 0.5740 |
-| Step (uV/C a code)             | 2.041 to 2.098          | 2.310 to 2.348       |
-| Bow of the trimmed curve (uV/C^2) | -1.465 to -1.253, nominal -1.361 | -0.775 to -0.752, nominal -0.765 |
+| Figure                            | ff_hot_wcs_0v9     | ss_cold_bcs_0v9    |
+|-----------------------------------|--------------------|--------------------|
+| Unrounded code                    | 16.22 to 23.02     | -10.57 to -7.83    |
+| Chosen code                       | 16 to 23           | -11 to -8          |
+| Samples at an end of the range    | none               | none               |
+| Trimmed drift (ppm/C)             | 81.47 to 97.58     | 42.24 to 43.85     |
+| Untrimmed drift (ppm/C)           | 129.1 to 164.2     | 66.7 to 76.7       |
+| Worst regret (ppm/C)              | 0.368              | 0.012              |
+| vref at 27 C (V)                  | 0.5006 to 0.5218   | 0.5643 to 0.5850   |
+| Step (uV/C a code)                | 2.817 to 2.905     | 3.189 to 3.240     |
+| Bow of the trimmed curve (uV/C^2) | -1.446 to -1.250   | -0.788 to -0.757   |
 
-At the ff, wcs crossing the range does not hold the mismatch spread: two samples choose code +31 and the bench fails them. The step is 2.0 to 2.3 uV/C a code against the 3.0 uV/C of the trim budget, so the range spans about -71 to +68 uV/C (design notes, section 9.3).
+At the ff, wcs crossing the chosen codes stay eight codes short of +31. With the first string of 0.75 kOhm segments the step there was 2.04 to 2.10 uV/C, and two of 30 samples chose code +31 and failed (`signoff sim runs/crossings.toml trim --corner ff_hot_wcs_0v9 --samples 30 --schematic -j 3` on commit 41329c4; design notes, section 9.3). The bow at this crossing, -1.25 to -1.45 uV/C^2, leaves 81 to 98 ppm/C after the trim.
