@@ -23,7 +23,7 @@ The first string, 0.75 kOhm segments above 24 units and three fixed segments, ga
 
 ## 2 Crossings
 
-runs/crossings.toml lists the trim string in the core's schematic, the kit's standard-cell netlist for the trim decoder and the trim bench. The table below gives the figures of 30 fixed-seed mismatch samples at the two crossings of the trim budget, from `signoff sim runs/crossings.toml trim --corner CORNER --samples 30 -j 2` on commit 1671e5a, with the core, the OTA and the start-up block extracted.
+runs/crossings.toml lists the trim string in the core's schematic, the kit's standard-cell netlist for the trim decoder and the trim bench. The table below gives the figures of 30 fixed-seed mismatch samples at the two crossings of the trim budget, from `signoff sim runs/crossings.toml trim --corner CORNER --samples 30 -j 2` on the cells, layouts and benches of commit 6cea1c5, with the core, the OTA and the start-up block extracted.
 
 | Figure                            | ff_hot_wcs_0v9     | ss_cold_bcs_0v9    |
 |-----------------------------------|--------------------|--------------------|
