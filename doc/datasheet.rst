@@ -535,9 +535,12 @@ The summing resistor is a fixed part RSb of 23 rppd units and a string of 64 seg
    * - Slope range
      - about -98 to +95
      - uV/C
-   * - vtop above vref at code 0
-     - 32 segments
-     -
+   * - vtop above vref at code 0, slow_cold, 0.9 V (schematic)
+     - 23.8
+     - mV
+   * - Headroom of the output leg's cascode and of the OTA tail at 0.9 V, slow_cold (schematic)
+     - 28.2 and 112
+     - mV
    * - On-resistance of the selected switch pair, slow_cold, -40 C, 0.9 V
      - 10.97
      - kOhm
@@ -545,7 +548,7 @@ The summing resistor is a fixed part RSb of 23 rppd units and a string of 64 seg
      - -3.6
      - uV
 
-The step comes from the trim bench in the CI run of commit afc561d, the on-resistance and the leakage from ``signoff sim signoff/vref.toml mux --corner CORNER`` on commit 89ab760, all with the core, the OTA and the start-up block extracted.
+The step comes from the trim bench in the CI run of commit afc561d, the on-resistance and the leakage from ``signoff sim signoff/vref.toml mux --corner CORNER`` on commit 89ab760, both with the core, the OTA and the start-up block extracted, and the headroom from ``signoff sim signoff/vref.toml stack --corner slow_cold --schematic`` on commit 52ec43e, which also puts the lowest supply of the output leg at 0.808 V there.
 
 9.2 Procedure
 -------------

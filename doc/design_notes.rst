@@ -1140,7 +1140,7 @@ Trimmed to a zero chord, every part keeps the bow of VSG,DT. A cap of quadratic 
 9.3 Trim range at the ff, wcs crossing
 --------------------------------------
 
-The step is 2.18 to 2.26 uV/C a code at the three corners and 2.04 to 2.10 uV/C at the ff, wcs crossing, against the 3.0 uV/C of the trim budget, because the level-shifted pair's V(R1) rises by about 0.21 mV/C at typical, where the budget took the 0.31 mV/C of the diode-connected pair. The range is then about -71 to +68 uV/C. At the ff, wcs crossing (0.9 V) the nominal part needs code 27, and over 30 samples the unrounded code spans 22.3 to 31.4, so samples 5 and 13 choose +31 and fail (``signoff sim runs/crossings.toml trim --corner ff_hot_wcs_0v9 --samples 30 --schematic -j 3`` on commit 41329c4). The range must grow by at least four codes upwards, or the code-0 ratio move up, before the crossing closes. The segments are now 4.5 um long (1.024 kOhm at typical in the kit's model) and RSb is 23 units, so code 0 holds RS within 0.3 kOhm of 28 units and every code moves the slope by 3.01 to 3.13 uV/C at the sign-off corners and 2.83 to 2.89 uV/C at the ff, wcs crossing. There the 30 samples choose codes 17 to 23, eight codes short of the end of the range (``signoff sim runs/crossings.toml trim --corner ff_hot_wcs_0v9 --samples 30 --schematic -j 2`` and ``signoff sim signoff/vref.toml trim --schematic -j 2`` on commit aca3908). vtop sits 32 segments above vref at code 0, about 26 mV at typical by hand (32 segments times the output current), not measured.
+The step is 2.18 to 2.26 uV/C a code at the three corners and 2.04 to 2.10 uV/C at the ff, wcs crossing, against the 3.0 uV/C of the trim budget, because the level-shifted pair's V(R1) rises by about 0.21 mV/C at typical, where the budget took the 0.31 mV/C of the diode-connected pair. The range is then about -71 to +68 uV/C. At the ff, wcs crossing (0.9 V) the nominal part needs code 27, and over 30 samples the unrounded code spans 22.3 to 31.4, so samples 5 and 13 choose +31 and fail (``signoff sim runs/crossings.toml trim --corner ff_hot_wcs_0v9 --samples 30 --schematic -j 3`` on commit 41329c4). The range must grow by at least four codes upwards, or the code-0 ratio move up, before the crossing closes. The segments are now 4.5 um long (1.024 kOhm at typical in the kit's model) and RSb is 23 units, so code 0 holds RS within 0.3 kOhm of 28 units and every code moves the slope by 3.01 to 3.13 uV/C at the sign-off corners and 2.83 to 2.89 uV/C at the ff, wcs crossing. There the 30 samples choose codes 17 to 23, eight codes short of the end of the range (``signoff sim runs/crossings.toml trim --corner ff_hot_wcs_0v9 --samples 30 --schematic -j 2`` and ``signoff sim signoff/vref.toml trim --schematic -j 2`` on commit aca3908). vtop sits 32 segments above vref at code 0, 23.8 mV at slow_cold and 0.9 V (``signoff sim signoff/vref.toml stack --corner slow_cold --schematic`` on commit 52ec43e).
 
 9.4 Drift at 0.8 V with the string above vref
 ---------------------------------------------
