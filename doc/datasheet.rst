@@ -538,7 +538,7 @@ The summing resistor is a fixed part RSb of 23 rppd units and a string of 64 seg
    * - vtop above vref at code 0, slow_cold, 0.9 V (schematic)
      - 23.8
      - mV
-   * - Headroom of the output leg's cascode and of the OTA tail at 0.9 V, slow_cold (schematic)
+   * - Headroom of the output leg (the worse of its mirror unit and cascode) and of the OTA tail at 0.9 V, slow_cold (schematic)
      - 28.2 and 112
      - mV
    * - On-resistance of the selected switch pair, slow_cold, -40 C, 0.9 V
