@@ -203,7 +203,7 @@ The mismatch rows ran 30 samples with fixed seeds at each of their conditions in
 4.2 Figures without a limit
 ---------------------------
 
-The specification asks the datasheet for the minimum operating supply, the output noise and the area, and a user also needs the behaviour with en low and after a supply dip. The figures in the table below come from the design benches minsupply, noise, enable, pulldown and dip at trim code 0, run by ``signoff sim signoff/vref.toml minsupply noise enable pulldown dip --samples 0 -j 2`` on commit 89ab760 with the KLU solver that commit 6cea1c5 gives minsupply, pulldown and dip, with the core, the OTA and the start-up block extracted. The enable bench lost its time step at fast_hot at en's rise, under KLU and under Sparse alike, so its fast_hot column is not given (signoff/pending). The minimum supply at -40 and 85 C is the transistors' figure of the model bench in the CI run of commit afc561d, which finds it in the same way. runs/datasheet-benches.md gives every command.
+The specification asks the datasheet for the minimum operating supply, the output noise and the area, and a user also needs the behaviour with en low and after a supply dip. The figures in the table below come from the design benches minsupply, noise, enable, pulldown and dip at trim code 0, run by ``signoff sim signoff/vref.toml minsupply noise enable pulldown dip --samples 0 -j 2`` on commit 89ab760 with the KLU solver that commit 6cea1c5 gives minsupply, pulldown and dip, with the core, the OTA and the start-up block extracted. The enable bench lost its time step at fast_hot at en's rise under KLU, and at slow_cold it had not finished after 30 minutes under Sparse, so it now holds the truncation error tighter (trtol=1) as the startup bench does, and its figures come from ``signoff sim signoff/vref.toml enable --samples 0 -j 3`` on commit 52ec43e with that option. The minimum supply at -40 and 85 C is the transistors' figure of the model bench in the CI run of commit afc561d, which finds it in the same way. runs/datasheet-benches.md gives every command.
 
 .. list-table::
    :header-rows: 1
@@ -247,22 +247,22 @@ The specification asks the datasheet for the minimum operating supply, the outpu
    * - Supply current with en low
      - 0.012
      - 0.0005
-     - not run
+     - 0.256
      - uA
    * - Output with en low
      - under 0.01
      - under 0.01
-     - not run
+     - 0.016
      - mV
    * - Settling to 1 % after en rises
      - 18.6
      - 29.0
-     - not run
+     - 15.1
      - us
    * - Output below 10 mV after en falls
      - 1.02
-     - 1.79
-     - not run
+     - 1.80
+     - 0.99
      - us
    * - Output shift by the leakage of the off pull-down, en high
      - 0.29

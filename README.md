@@ -82,7 +82,7 @@ Each drawn block is judged by its own configuration, and the core configuration 
 | Planted layout fault | one R1 unit left out, caught by LVS | one input-pair finger on the other input, caught by LVS | one sense-load unit left out, caught by LVS |
 | Verdict | SIGNOFF PASS | SIGNOFF PASS | SIGNOFF PASS |
 
-In that CI run core, ota and startup ended in SIGNOFF PASS, and vref in SIGNOFF FAIL on one planted fault: rs_two_units_short went uncaught because the model bench's supply deck of the faulted core stopped under the KLU solver at slow_cold, and commit 6cea1c5 solves such a deck once more with Sparse (design notes, section 7.5). CI_RESULT_6CEA1C5 Four items stand open in signoff/pending: the kick bench's sense take-over share of 0.514 at the crossing ss, -40 C, 1.32 V, above the 0.4 of row kick_sense (design notes, section 3.18), the ota bench's wrong operating point at three cold crossings (design notes, section 2.11), row trim_drift (datasheet, section 9.3) and the enable bench at fast_hot, which loses its time step at en's rise (datasheet, section 4.2).
+In that CI run core, ota and startup ended in SIGNOFF PASS, and vref in SIGNOFF FAIL on one planted fault: rs_two_units_short went uncaught because the model bench's supply deck of the faulted core stopped under the KLU solver at slow_cold, and commit 6cea1c5 solves such a deck once more with Sparse (design notes, section 7.5). CI_RESULT_6CEA1C5 Three items stand open in signoff/pending: the kick bench's sense take-over share of 0.514 at the crossing ss, -40 C, 1.32 V, above the 0.4 of row kick_sense (design notes, section 3.18), the ota bench's wrong operating point at three cold crossings (design notes, section 2.11), and row trim_drift (datasheet, section 9.3).
 
 The trim decoder (rtl/trim_decoder.sv) is placed and routed by the stock OpenROAD flow, and every bench simulates its routed cells through cells/trim_decoder.spice, which holds 24 cells with 108 MOS and 206.8 um2 of cell area. The table below gives its figures from `signoff sim signoff/vref.toml decoder`, `flow` and `selects --corner CORNER` on commit 87ca6ba. The testbench runs the RTL with the real-number model, the slack comes from OpenSTA on the routed netlist with its extracted parasitics, and the select levels from the schematic of the kit's standard cells.
 
