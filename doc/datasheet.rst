@@ -203,7 +203,7 @@ The mismatch rows ran 30 samples with fixed seeds at each of their conditions in
 4.2 Figures without a limit
 ---------------------------
 
-The specification asks the datasheet for the minimum operating supply, the output noise and the area, and a user also needs the behaviour with en low and after a supply dip. The figures in the table below come from the design benches minsupply, noise, enable, pulldown and dip at trim code 0, run by ``signoff sim signoff/vref.toml minsupply noise enable pulldown dip --samples 0 -j 2`` on commit 89ab760 with the KLU solver that commit 6cea1c5 gives minsupply, pulldown and dip, with the core, the OTA and the start-up block extracted. The enable bench lost its time step at fast_hot at en's rise under KLU, and at slow_cold it had not finished after 30 minutes under Sparse, so it now holds the truncation error tighter (trtol=1) as the startup bench does, and its figures come from ``signoff sim signoff/vref.toml enable --samples 0 -j 3`` on commit 52ec43e with that option. The minimum supply at -40 and 85 C is the transistors' figure of the model bench in the CI run of commit afc561d, which finds it in the same way. runs/datasheet-benches.md gives every command.
+The specification asks the datasheet for the minimum operating supply, the output noise and the area, and a user also needs the behaviour with en low and after a supply dip. The figures in the table below come from the design benches minsupply, noise, enable, pulldown and dip at trim code 0, run by ``signoff sim signoff/vref.toml minsupply noise enable pulldown dip --samples 0 -j 2`` on commit 89ab760 with the KLU solver that commit 6cea1c5 gives minsupply, pulldown and dip, with the core, the OTA and the start-up block extracted. The enable bench lost its time step at fast_hot at en's rise under KLU, and at slow_cold it had not finished after 30 minutes under Sparse, so it now holds the truncation error tighter (trtol=1) as the startup bench does, and its figures come from ``signoff sim signoff/vref.toml enable --samples 0 -j 3`` on commit 52ec43e with that option. The minimum supply at -40 and 85 C is the transistors' figure of the model bench in the CI run of commit afc561d, which finds it in the same way. runs/datasheet-benches.md gives the commands of the runs before the trim.
 
 .. list-table::
    :header-rows: 1
@@ -507,7 +507,7 @@ The output noise is dominated by flicker noise of the mirror and the PTAT pair u
 
 The output is untrimmed at code 0. Mismatch spreads it by 0.99 % (one sigma) at typical, so the process corners and mismatch together span 0.487 to 0.582 V (CI run of commit afc561d).
 
-With en low the supply current at fast_hot is 0.19 uA, through subthreshold leakage of long NMOS whose gates sit at vss (the OTA second stage, the OTA bias and the vcp sink). The specification sets no limit on it.
+With en low the supply current at fast_hot is 0.26 uA, through subthreshold leakage of long NMOS whose gates sit at vss (the OTA second stage, the OTA bias and the vcp sink) and of the trim decoder's standard cells; before the decoder it was 0.19 uA. The specification sets no limit on it.
 
 After a supply dip with en tied to vdd the start-up block restarts the core once the sense leg has lost its current: a dip from 1.2 V to 0.3 V restarts it, while a dip to 0.6 V does not stop it (dip bench, section 4.2). A user who needs a restart after a shallower brown-out must pulse en low.
 
