@@ -507,7 +507,7 @@ The output noise is dominated by flicker noise of the mirror and the PTAT pair u
 
 The output is untrimmed at code 0. Mismatch spreads it by 0.99 % (one sigma) at typical, so the process corners and mismatch together span 0.487 to 0.582 V (CI run of commit afc561d).
 
-With en low the supply current at fast_hot is 0.26 uA, through subthreshold leakage of long NMOS whose gates sit at vss (the OTA second stage, the OTA bias and the vcp sink) and of the trim decoder's standard cells; before the decoder it was 0.19 uA. The specification sets no limit on it.
+With en low the supply current at fast_hot is 0.26 uA, through subthreshold leakage of long NMOS whose gates sit at vss (the OTA second stage, the OTA bias and the vcp sink); it was 0.19 uA before the trim decoder and mux were added, and which of the two adds the difference was not examined. The specification sets no limit on it.
 
 After a supply dip with en tied to vdd the start-up block restarts the core once the sense leg has lost its current: a dip from 1.2 V to 0.3 V restarts it, while a dip to 0.6 V does not stop it (dip bench, section 4.2). A user who needs a restart after a shallower brown-out must pulse en low.
 
