@@ -82,7 +82,7 @@ Each drawn block is judged by its own configuration, and the core configuration 
 | Planted layout fault | one R1 unit left out, caught by LVS | one input-pair finger on the other input, caught by LVS | one sense-load unit left out, caught by LVS |
 | Verdict | SIGNOFF PASS | SIGNOFF PASS | SIGNOFF PASS |
 
-In that CI run core, ota and startup ended in SIGNOFF PASS, and vref in SIGNOFF FAIL on one planted fault: rs_two_units_short went uncaught because the model bench's supply deck of the faulted core stopped under the KLU solver at slow_cold, and commit 6cea1c5 solves such a deck once more with Sparse (design notes, section 7.5). CI_RESULT_6CEA1C5 Three items stand open in signoff/pending: the kick bench's sense take-over share of 0.514 at the crossing ss, -40 C, 1.32 V, above the 0.4 of row kick_sense (design notes, section 3.18), the ota bench's wrong operating point at three cold crossings (design notes, section 2.11), and row trim_drift (datasheet, section 9.3).
+In that CI run core, ota and startup ended in SIGNOFF PASS, and vref in SIGNOFF FAIL on one planted fault: rs_two_units_short went uncaught because the model bench's supply deck of the faulted core stopped under the KLU solver at slow_cold, and commit 6cea1c5 solves such a deck once more with Sparse (design notes, section 7.5). The CI run of commit 6cea1c5 ended with core, ota and startup at SIGNOFF PASS and vref at SIGNOFF OPEN, its five planted faults caught and only row trim_drift open, with a vref table equal, figure for figure, to the one above. Three items stand open in signoff/pending: the kick bench's sense take-over share of 0.514 at the crossing ss, -40 C, 1.32 V, above the 0.4 of row kick_sense (design notes, section 3.18), the ota bench's wrong operating point at three cold crossings (design notes, section 2.11), and row trim_drift (datasheet, section 9.3).
 
 The trim decoder (rtl/trim_decoder.sv) is placed and routed by the stock OpenROAD flow, and every bench simulates its routed cells through cells/trim_decoder.spice, which holds 24 cells with 108 MOS and 206.8 um2 of cell area. The table below gives its figures from `signoff sim signoff/vref.toml decoder`, `flow` and `selects --corner CORNER` on commit 87ca6ba. The testbench runs the RTL with the real-number model, the slack comes from OpenSTA on the routed netlist with its extracted parasitics, and the select levels from the schematic of the kit's standard cells.
 
@@ -120,7 +120,7 @@ The design benches inversion (gm UT / ID of the PTAT pair, M2's drain-source vol
 
 The trim decoder's flow bench, which CI runs with the vref configuration, took 56 s in `signoff sim signoff/vref.toml flow` on commit 87ca6ba with the flow on 3 threads, and its testbench bench 1 s.
 
-CI_TIME_6CEA1C5
+The whole of .ci/run, with `make test` inside it, took 39 min 44 s in a fresh clone of commit 6cea1c5 with an empty HOME and no shared folder beside the clone, with exit 0 (the vref configuration took 1489 s for its rows and 561 s for its faults; the model testbench 81 passed, 0 failed, the project's tests 191 passed, 0 failed). The CI run of commit afc561d took 29 min 34 s (1268 s of rows, 267 s of faults). Both ran while other simulations of this work loaded the 8 cores, about two to five runs beside CI's eight, so the time on an idle machine was not measured; it is at or above the 30-minute aim for CI, against 47 min 9 s on an idle machine before the trim. The startup, temp, line, psrr, loop, droop, model and trim benches solve with KLU (design notes, section 7.5).
 
 ## 5 Repository
 
