@@ -120,7 +120,7 @@ The design benches inversion (gm UT / ID of the PTAT pair, M2's drain-source vol
 
 The trim decoder's flow bench, which CI runs with the vref configuration, took 56 s in `signoff sim signoff/vref.toml flow` on commit 87ca6ba with the flow on 3 threads, and its testbench bench 1 s.
 
-The whole of .ci/run, with `make test` inside it, took 39 min 44 s in a fresh clone of commit 6cea1c5 with an empty HOME and no shared folder beside the clone, with exit 0 (the vref configuration took 1489 s for its rows and 561 s for its faults; the model testbench 81 passed, 0 failed, the project's tests 191 passed, 0 failed). The CI run of commit afc561d took 29 min 34 s (1268 s of rows, 267 s of faults). Both ran while other simulations of this work loaded the 8 cores, about two to five runs beside CI's eight, so the time on an idle machine was not measured; it is at or above the 30-minute aim for CI, against 47 min 9 s on an idle machine before the trim. The startup, temp, line, psrr, loop, droop, model and trim benches solve with KLU (design notes, section 7.5).
+The whole of .ci/run, with `make test` inside it, took 39 min 44 s in a fresh clone of commit 6cea1c5 with an empty HOME and no shared folder beside the clone, with exit 0 (the vref configuration took 1489 s for its rows and 561 s for its faults; the model testbench 81 passed, 0 failed, the project's tests 191 passed, 0 failed). The CI run of commit afc561d took 29 min 34 s (1268 s of rows, 267 s of faults). Both ran while other simulations of this work loaded the 8 cores, about two to five runs beside CI's eight, so the time on an idle machine, to set against the 30-minute aim for CI and the 47 min 9 s of the idle run before the trim, was not measured. The startup, temp, line, psrr, loop, droop, model and trim benches solve with KLU (design notes, section 7.5).
 
 ## 5 Repository
 
