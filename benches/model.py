@@ -358,6 +358,13 @@ def code_lines(code):
     return lines
 
 
+def sweep_lines(name):
+    """Control lines of one hot-to-cold sweep, written to NAME.dat with the pins."""
+    pins = " ".join(f"v(trim{bit})" for bit in range(6))
+    return [HOT_TO_COLD, "let vr1 = v(xdut.xcore.ns1)", "set wr_vecnames", "set wr_singlescale",
+            f"wrdata {name}.dat vref vr1 {pins}"]
+
+
 def pin_code(table):
     """The code on the trim pins of a swept table, read back from their levels."""
     levels = [column(table, f"v(trim{bit})") for bit in range(6)]
@@ -412,9 +419,7 @@ def run_sweeps(folder):
     """Transistor temperature sweeps at COMPARE_CODES, {code: {temp: vref}}."""
     control = []
     for code in COMPARE_CODES:
-        control += code_lines(code)
-        control += [HOT_TO_COLD, "let vr1 = v(xdut.xcore.ns1)", "set wr_vecnames", "set wr_singlescale",
-                    f"wrdata {sweep_name(code)}.dat vref vr1 " + " ".join(f"v(trim{bit})" for bit in range(6))]
+        control += code_lines(code) + sweep_lines(sweep_name(code))
     run_deck(folder, "sweep", deck("temperature sweeps at three codes", LIVE, DC_SUPPLY + "\n" + TRIM_SOURCES,
                                    "\n".join(control), TRIM_PINS))
     sweeps = {}

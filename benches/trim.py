@@ -31,12 +31,6 @@ class TrimError(Exception):
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-def sweep_lines(name):
-    pins = " ".join(f"v(trim{bit})" for bit in range(6))
-    return [model.HOT_TO_COLD, "let vr1 = v(xdut.xcore.ns1)", "set wr_vecnames", "set wr_singlescale",
-            f"wrdata {name}.dat vref vr1 {pins}"]
-
-
 def control_block():
     """Sweeps at codes 0, +31 and -32, then at the code that the readings at
     codes 0 and +31 choose. Each sweep runs from hot to cold, so that the
@@ -45,7 +39,7 @@ def control_block():
     chosen_code repeats the rule on the tables."""
     lines = []
     for name, code in SWEEPS[:3]:
-        lines += model.code_lines(code) + sweep_lines(name)
+        lines += model.code_lines(code) + model.sweep_lines(name)
 
     lines += [
         "let chord_zero = dc1.vref[0] - dc1.vref[length(dc1.vref) - 1]",
@@ -54,7 +48,7 @@ def control_block():
         "let chosen = floor(target + 0.5)",
         f"if chosen > {CODE_HIGH}", f"  let chosen = {CODE_HIGH}", "end",
         f"if chosen < {CODE_LOW}", f"  let chosen = {CODE_LOW}", "end"]
-    lines += model.code_lines("chosen") + sweep_lines(SWEEPS[3][0])
+    lines += model.code_lines("chosen") + model.sweep_lines(SWEEPS[3][0])
     return "\n".join(lines)
 
 
