@@ -5,11 +5,13 @@
 """Fits the device terms of model/vref_model.sv at one corner, at trim code 0,
 and compares the model with transistor temperature sweeps of the same circuit
 at codes -32, 0 and +31, and its minimum supply with that of the transistors.
+The minimum supply of the model as shipped, with its parameter defaults, is
+compared with the transistors too.
 
 Run by signoff as a command bench: the decks include $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, so the core is the extracted one whenever it is drawn. The
 script prints error_mv and slope_error_uv (the worst of the three codes),
-vdd_min_error_mv and the fitted terms, and exits non-zero when a simulation,
+vdd_min_error_mv, defaults_vdd_min_error_mv and the fitted terms, and exits non-zero when a simulation,
 the fit or Icarus fails.
 """
 
@@ -58,12 +60,12 @@ class ModelError(Exception):
 # ------------------------------------------------------------------------------
 # Design constants, read from the model itself
 # ------------------------------------------------------------------------------
-def model_constants(path=MODEL):
-    """The design constants as the model's parameter defaults state them."""
+def model_constants(path=MODEL, names=CONSTANTS):
+    """The design constants, or other NAMES, as the model's parameter defaults state them."""
     with open(path) as handle:
         text = re.sub(r"//[^\n]*", "", handle.read())
     constants = {}
-    for name in CONSTANTS:
+    for name in names:
         match = re.search(r"\b(?:local)?parameter\s+(?:real|int)\s+" + name + r"\s*=", text)
         if not match:
             raise ModelError(f"{path} states no value for {name}")
@@ -496,14 +498,18 @@ def write_fit(folder, terms):
     return path
 
 
-def run_model(folder, fit_path):
-    binary = os.path.join(folder, "sweep_vref_model.vvp")
-    compile_command = ["iverilog", "-g2012", "-s", "sweep_vref_model", "-o", binary, fit_path, MODEL, SWEEP_TOP]
+def run_model(folder, fit_path=None):
+    """The model's sweeps with the terms of FIT_PATH, or with its parameter
+    defaults, as a chip simulation that sets no parameter gets them."""
+    name = "model" if fit_path else "model_defaults"
+    binary = os.path.join(folder, name + ".vvp")
+    sources = ([fit_path] if fit_path else []) + [MODEL, SWEEP_TOP]
+    compile_command = ["iverilog", "-g2012", "-s", "sweep_vref_model", "-o", binary] + sources
     result = subprocess.run(compile_command, capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError("iverilog failed: " + (result.stderr or result.stdout).strip()[:400])
     result = subprocess.run(["vvp", "-n", binary], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "model.log"), "w") as handle:
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise ModelError(f"vvp exited with {result.returncode}")
@@ -629,8 +635,10 @@ def main():
         terms.update(run_enable(folder, supply))
         transistors = run_sweeps(folder)
         model, model_dropouts = run_model(folder, write_fit(folder, terms))
+        _, default_dropouts = run_model(folder)
         errors = code_errors(model, transistors)
         dropout_error = dropout_error_mv(model_dropouts, dropouts)
+        default_dropout_error = dropout_error_mv(default_dropouts, dropouts)
         write_comparison(folder, model[0], transistors[0])
     except (ModelError, MeasureError, OSError) as error:
         print(f"model.py: {error}", file=sys.stderr)
@@ -647,6 +655,9 @@ def main():
         print(f"vdd_min_{DROPOUT_NAMES[temp]}_v = {dropouts[temp]:.6g}")
         print(f"model_vdd_min_{DROPOUT_NAMES[temp]}_v = {model_dropouts[temp]:.6g}")
     print(f"vdd_min_error_mv = {dropout_error:.6g}")
+    for temp in DROPOUT_CHECK_TEMPS:
+        print(f"defaults_vdd_min_{DROPOUT_NAMES[temp]}_v = {default_dropouts[temp]:.6g}")
+    print(f"defaults_vdd_min_error_mv = {default_dropout_error:.6g}")
     return 0
 
 

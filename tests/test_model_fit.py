@@ -427,6 +427,24 @@ def test_fit_file_compiles_into_the_sweep():
         assert law - 2e-6 <= dropouts[temp] <= law + 1e-4, (temp, dropouts[temp], law)
 
 
+def test_model_without_a_fit_runs_on_its_defaults():
+    # the model as shipped: no override list, so its own dropout defaults hold
+    folder = os.path.join(ROOT, "build", "test_model_fit")
+    os.makedirs(folder, exist_ok=True)
+    names = ("VDD_MIN", "VDD_MIN_TC1", "VDD_MIN_TC2")
+    cwd = os.getcwd()
+    os.chdir(ROOT)
+    try:
+        defaults = model.model_constants(model.MODEL, names)
+        _, dropouts = model.run_model(folder)
+    finally:
+        os.chdir(cwd)
+    assert os.path.exists(os.path.join(folder, "model_defaults.log"))
+    for temp in model.DROPOUT_CHECK_TEMPS:
+        law = model.dropout_law(defaults, CONSTANTS, temp)
+        assert law - 2e-6 <= dropouts[temp] <= law + 1e-4, (temp, dropouts[temp], law)
+
+
 def test_command_refuses_to_run_outside_signoff():
     environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "model.py")],
