@@ -387,7 +387,7 @@ with T and T0 = 27 C in degrees Celsius. After en rises, or vdd comes above VDD_
 
 The model is event-driven. A change of en, vdd or temp_c updates vref at once. Timed updates run only while the output settles. The delay is waited out in one pause and the rise is drawn in 10 ns steps. After ten time constants the output is within 45 ppm of its final value (24 uV at typical), and vref is then set to that value and the steps stop. A settled model therefore wakes the simulator only when an input changes.
 
-The device terms of each corner were fitted by benches/model.py at code 0 in the CI run of commit afc561d, with the core, the OTA and the start-up block extracted, and the model is compared with transistor sweeps at codes -32, 0 and +31. It probes V(R1) (net ns1), Vls (na less g) and VSG,DT (net ns) of the closed-loop circuit at -40, 27 and 85 C on one temperature sweep, takes the line slope from a supply sweep and the delay and time constant from a transient after en rises, and compares the model with a transistor sweep every 5 C. The dropout law is fitted to the minimum supply of the transistors at -25, 27 and 70 C, each found as the minsupply bench finds it (section 4.2), by a DC sweep from 1.32 V down in 1 mV steps read from 0.9 V down. The table below gives the fitted terms, and the parameter defaults of the model are those of typical.
+The device terms of each corner were fitted by benches/model.py at code 0 in the CI run of commit afc561d, with the core, the OTA and the start-up block extracted, and the model is compared with transistor sweeps at codes -32, 0 and +31. It probes V(R1) (net ns1), Vls (na less g) and VSG,DT (net ns) of the closed-loop circuit at -40, 27 and 85 C on one temperature sweep, takes the line slope from a supply sweep and the delay and time constant from a transient after en rises, and compares the model with a transistor sweep every 5 C. The dropout law is fitted to the minimum supply of the transistors at -25, 27 and 70 C, each found as the minsupply bench finds it (section 4.2), by a DC sweep from 1.32 V down in 1 mV steps read from 0.9 V down. The table below gives the fitted terms. The model's parameter defaults are the typical column to six significant digits, as the bench printed them in ``signoff sim signoff/vref.toml model --corner typical`` on commit 96bca0a, every block extracted, whose fitted terms and rows repeat that CI run, so a chip simulation that sets no parameter gets the typical part.
 
 .. list-table::
    :header-rows: 1
@@ -459,7 +459,7 @@ The device terms of each corner were fitted by benches/model.py at code 0 in the
      - 0.26
      - uV/C
 
-The model's minimum supply is compared with that of the transistors at -40 and 85 C, where the law extrapolates from its fit. The bench measures the model in the same way as the transistors, on supply sweeps of the compiled model from 0.9 V down in 0.1 mV steps. The table below gives both from the same runs. The project row model_dropout of signoff/vref.toml holds the difference to 2 mV.
+The model's minimum supply is compared with that of the transistors at -40 and 85 C, where the law extrapolates from its fit. The bench measures the model in the same way as the transistors, on supply sweeps of the compiled model from 0.9 V down in 0.1 mV steps. The table below gives both from the same runs. The project row model_dropout of signoff/vref.toml holds the difference to 2 mV, and the project row model_defaults_dropout holds the model as shipped, compiled with no parameter set, to the typical transistors in the same way.
 
 .. list-table::
    :header-rows: 1

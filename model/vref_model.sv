@@ -37,26 +37,28 @@ module vref_model #(
   // temperature of the fit
   parameter real T0_C           = 27.0,
 
-  // device terms, fitted per corner; defaults from the typical corner's fit
-  // (benches/model.py on commit 409154b, every block extracted, the level
-  // shift then read as na - g); VDD_MIN holds at T0_C, and its slopes are in
-  // V/C and V/C^2
-  parameter real VR1_G0         = 1.1557,
-  parameter real VR1_G1         = -0.00056,
-  parameter real VR1_G2         = 0.10846,
-  parameter real VLS_G0         = 1.3027,
-  parameter real VLS_G1         = -0.05218,
-  parameter real VLS_G2         = 0.10267,
-  parameter real VSG_VX         = 0.37141,
-  parameter real VSG_VSG0       = 0.36765,
-  parameter real VSG_ETA        = 6.4864,
-  parameter real LINE_SLOPE     = 0.000887,
+  // device terms, fitted per corner; the defaults are the typical corner's,
+  // as benches/model.py printed them in the run of
+  // "signoff sim signoff/vref.toml model --corner typical" on commit 96bca0a,
+  // with the core, the OTA and the start-up block extracted, whose fitted rows
+  // repeat the CI run of commit afc561d; VDD_MIN holds at T0_C, and its slopes
+  // are in V/C and V/C^2
+  parameter real VR1_G0         = 1.15570,
+  parameter real VR1_G1         = -2.57461e-4,
+  parameter real VR1_G2         = 0.109787,
+  parameter real VLS_G0         = 1.29901,
+  parameter real VLS_G1         = -0.0685130,
+  parameter real VLS_G2         = 0.0721376,
+  parameter real VSG_VX         = 0.371353,
+  parameter real VSG_VSG0       = 0.367651,
+  parameter real VSG_ETA        = 6.48855,
+  parameter real LINE_SLOPE     = 9.54221e-4,
   parameter real VDD_FIT        = 1.2,
-  parameter real VDD_MIN        = 0.66908,
-  parameter real VDD_MIN_TC1    = 4.971e-4,
-  parameter real VDD_MIN_TC2    = -4.267e-7,
-  parameter real DELAY_NS       = 5346.0,
-  parameter real TAU_NS         = 2390.0
+  parameter real VDD_MIN        = 0.698872,
+  parameter real VDD_MIN_TC1    = 5.97604e-4,
+  parameter real VDD_MIN_TC2    = -5.50815e-7,
+  parameter real DELAY_NS       = 5503.47,
+  parameter real TAU_NS         = 2909.75
 ) (
   input  real  vdd,
   input  real  temp_c,
