@@ -242,3 +242,21 @@ The plan for the one-time trim of the PTAT ratio and for the curvature correctio
      - Project row model_slope (chord slope from -40 to 85 C, at most 2 uV/C) and row model_agreement over the three codes: 0.27, 1.61 and 0.26 uV/C and 0.29, 0.52 and 1.12 mV at typical, slow_cold and fast_hot (``signoff sim signoff/vref.toml model trim --samples 0 -j 2`` on commit 59fcd10). The sensitivity run with rhigh's TC1 moved belongs to the curvature correction and was not run.
 
 The minor findings of the same review are handled as follows. The mux bench prints the on-resistance of the selected fine and coarse switch in series, 10.97 kOhm at slow_cold, -40 C and 0.9 V (at most 50 kOhm), and the shift of vref by leakage against tap 32 probed directly, -3.6 uV at fast_hot and 85 C (at most 0.1 mV), from 477 pA into the output node (``signoff sim signoff/vref.toml mux --corner CORNER`` on commit 89ab760). Code 0 holds 23 RSb units and 32 segments, 0.3 kOhm above the 28 units of the untrimmed design. The segments' contacts take 6 % of a segment against 1 % of a unit, and at code 0 the temp bench reads 49.2, 57.3 and 73.0 ppm/C at 0.9 V, 0.3, 2.2 and 0.7 ppm/C above the core before the trim (``signoff sim signoff/vref.toml temp line psrr loop droop -j 3`` on commit 59fcd10). The decoder netlist connects the cells' VDD and VSS inside Yosys (design notes, section 8.2). The simulation time is measured and recorded in the README.
+
+7 Faults found in the built reference
+=====================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result now
+   * - M1
+     - Model defaults were a pre-trim fit, 23 to 35 mV low on the minimum supply.
+     - Minor
+     - Defaults set to the typical corner's fit of the present circuit.
+     - Row model_defaults_dropout: 0.38 mV at typical (model bench, commit 334276b).

@@ -38,7 +38,7 @@ The reference has the ports in the table below.
 
 ## 3 Results
 
-The table below gives the worst figure of each row over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 0.9 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs), at trim code 0. Every figure comes from transistors with the core, the OTA and the start-up block extracted from their drawn layouts (capacitance only), made by `signoff run signoff/vref.toml` in the CI run of commit afc561d (runs/signoff-table.md). The trim decoder's standard cells are simulated from the kit's SPICE netlist with no layout extracted, and signoff therefore marks the transistor rows "met on the schematic". The model rows compare the real-number model, fitted at each corner, with the same circuit, and the decoder rows come from its testbench and the stock flow. The table is signoff's own table of that run (build/signoff/vref/spec/table.md), copied unchanged. Row trim_drift, a project row of the trim mode, is missed and stands open in signoff/pending, because the bow of the output alone leaves 43 to 68 ppm/C after a perfect slope trim (datasheet, section 9.3).
+The table below gives the worst figure of each row over the corners typical (tt, 1.2 V, 27 C), slow_cold (ss, 0.9 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs), at trim code 0. Every figure comes from transistors with the core, the OTA and the start-up block extracted from their drawn layouts (capacitance only), made by `signoff run signoff/vref.toml` in the CI run of commit afc561d (runs/signoff-table.md). The trim decoder's standard cells are simulated from the kit's SPICE netlist with no layout extracted, and signoff therefore marks the transistor rows "met on the schematic". The model rows compare the real-number model, fitted at each corner, with the same circuit, and the decoder rows come from its testbench and the stock flow. The table is signoff's own table of that run (build/signoff/vref/spec/table.md), copied unchanged. The project row model_defaults_dropout, which holds the model as shipped (its parameter defaults) to the typical transistors' minimum supply, was added after that run and is not in the table: it reads 0.38249 mV at typical, at most 2 mV (`signoff sim signoff/vref.toml model --corner typical` on commit 334276b, every block extracted). Row trim_drift, a project row of the trim mode, is missed and stands open in signoff/pending, because the bow of the output alone leaves 43 to 68 ppm/C after a perfect slope trim (datasheet, section 9.3).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
