@@ -11,8 +11,8 @@ compared with the transistors too.
 Run by signoff as a command bench: the decks include $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, so the core is the extracted one whenever it is drawn. The
 script prints error_mv and slope_error_uv (the worst of the three codes),
-vdd_min_error_mv, defaults_vdd_min_error_mv and the fitted terms, and exits non-zero when a simulation,
-the fit or Icarus fails.
+vdd_min_error_mv, defaults_vdd_min_error_mv and the fitted terms, and exits
+non-zero when a simulation, the fit or Icarus fails.
 """
 
 import ast

@@ -407,42 +407,41 @@ def test_code_lines_set_every_pin():
         assert level == [1, 0, 0, 1, 1, 1][bit]
 
 
-def test_fit_file_compiles_into_the_sweep():
-    # the override list that write_fit writes must compile and take effect
+def sweep_model(terms=None):
+    """The compiled model's sweeps from the project's root, with TERMS or, without them, its defaults."""
     folder = os.path.join(ROOT, "build", "test_model_fit")
     os.makedirs(folder, exist_ok=True)
-    terms = dict(TERMS, LINE_SLOPE=0.001, VDD_FIT=1.2, DELAY_NS=2000.0, TAU_NS=2300.0, **DROPOUT)
     cwd = os.getcwd()
     os.chdir(ROOT)
     try:
-        sweeps, dropouts = model.run_model(folder, model.write_fit(folder, terms))
+        return model.run_model(folder, model.write_fit(folder, terms) if terms else None)
     finally:
         os.chdir(cwd)
+
+
+def assert_dropout_follows(dropouts, law_terms):
+    # the model's sweeps step by 0.1 mV, so the edge reads up to a step high
+    for temp in model.DROPOUT_CHECK_TEMPS:
+        law = model.dropout_law(law_terms, CONSTANTS, temp)
+        assert law - 2e-6 <= dropouts[temp] <= law + 1e-4, (temp, dropouts[temp], law)
+
+
+def test_fit_file_compiles_into_the_sweep():
+    # the override list that write_fit writes must compile and take effect
+    terms = dict(TERMS, LINE_SLOPE=0.001, VDD_FIT=1.2, DELAY_NS=2000.0, TAU_NS=2300.0, **DROPOUT)
+    sweeps, dropouts = sweep_model(terms)
     for code in model.COMPARE_CODES:
         for temp in model.SWEEP_TEMPS:
             close(sweeps[code][temp], model.static_vref(terms, CONSTANTS, temp, code), 2e-9)
-    # the model's sweeps step by 0.1 mV, so the edge reads up to a step high
-    for temp in model.DROPOUT_CHECK_TEMPS:
-        law = model.dropout_law(DROPOUT, CONSTANTS, temp)
-        assert law - 2e-6 <= dropouts[temp] <= law + 1e-4, (temp, dropouts[temp], law)
+    assert_dropout_follows(dropouts, DROPOUT)
 
 
 def test_model_without_a_fit_runs_on_its_defaults():
     # the model as shipped: no override list, so its own dropout defaults hold
-    folder = os.path.join(ROOT, "build", "test_model_fit")
-    os.makedirs(folder, exist_ok=True)
-    names = ("VDD_MIN", "VDD_MIN_TC1", "VDD_MIN_TC2")
-    cwd = os.getcwd()
-    os.chdir(ROOT)
-    try:
-        defaults = model.model_constants(model.MODEL, names)
-        _, dropouts = model.run_model(folder)
-    finally:
-        os.chdir(cwd)
-    assert os.path.exists(os.path.join(folder, "model_defaults.log"))
-    for temp in model.DROPOUT_CHECK_TEMPS:
-        law = model.dropout_law(defaults, CONSTANTS, temp)
-        assert law - 2e-6 <= dropouts[temp] <= law + 1e-4, (temp, dropouts[temp], law)
+    defaults = model.model_constants(os.path.join(ROOT, model.MODEL), ("VDD_MIN", "VDD_MIN_TC1", "VDD_MIN_TC2"))
+    _, dropouts = sweep_model()
+    assert os.path.exists(os.path.join(ROOT, "build", "test_model_fit", "model_defaults.log"))
+    assert_dropout_follows(dropouts, defaults)
 
 
 def test_command_refuses_to_run_outside_signoff():
