@@ -5,7 +5,7 @@ Aitlow voltage reference: datasheet
 1 Description
 =============
 
-Aitlow is a MOS-only voltage reference for the always-on domain of a power-management chip on IHP SG13G2. It delivers 0.50 to 0.57 V untrimmed from a 0.9 to 1.32 V supply, drifts by at most 73 ppm/C from -40 to 85 C, and draws 6.3 uA at 1.2 V and 27 C. No junction sits in its signal path, so its output stays within 1 % down to a supply of 0.73 V at every corner and temperature (0.724 V at slow_cold and 85 C, section 4.2).
+Aitlow is a MOS-only voltage reference for the always-on domain of a power-management chip on IHP SG13G2. It delivers 0.50 to 0.57 V untrimmed from a 0.9 to 1.32 V supply and draws 6.3 uA at 1.2 V and 27 C. From -40 to 85 C at a 0.9 V supply and trim code 0 it drifts by at most 73 ppm/C at the three sign-off corners (section 4.1) and by at most 84.4 ppm/C over the nominal part and 30 mismatch samples at fast_hot (section 9.3). With fast transistors and wcs passives, a crossing of the specification's ranges that the sign-off corners leave out, 30 mismatch samples drift by 129.1 to 164.2 ppm/C (record Trim of the PTAT ratio, section 2), and the nominal part drifted by 145.5 ppm/C on the core before the trim string (record Crossings of the voltage reference, section 3). Each of these figures comes from transistors with the core, the OTA and the start-up block extracted, and each is within the specification's 200 ppm/C. No junction sits in its signal path, so its output stays within 1 % down to a supply of 0.73 V at every corner and temperature (0.724 V at slow_cold and 85 C, section 4.2).
 
 The output is the source-gate voltage of a dynamic-threshold PMOS (DTMOS), whose n-well is tied to its gate and which falls with temperature, plus the drop of a PTAT current across the summing resistor RS. The PTAT current comes from two weakly inverted NMOS at a current-density ratio N = 8 with R1 in the source of the sparser one, M2. M1 and M2 share a gate node g, which sits a level shift Vls below their drains na and nb: each drain reaches g through its own resistor (RLA, RLB) of R1's material, and Ms, a copy of M1, sinks both resistor currents. A two-stage Miller OTA holds na and nb equal through a low-voltage cascode PMOS mirror. The legs o1 and o2 carry 1.5 I, the pair's current and one level-shift current, and the third leg o3 carries I into the output branch. The output is
 

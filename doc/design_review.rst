@@ -260,3 +260,8 @@ The minor findings of the same review are handled as follows. The mux bench prin
      - Minor
      - Defaults set to the typical corner's fit of the present circuit.
      - Row model_defaults_dropout: 0.38 mV at typical (model bench, commit 334276b).
+   * - M2
+     - Datasheet drift bound of 73 ppm/C (section 1) had no conditions.
+     - Minor
+     - Conditions stated; mismatch and crossing figures added.
+     - Trim bench, extracted: up to 84.4 ppm/C at fast_hot (afc561d), 164.2 ppm/C at ff, wcs (6cea1c5).
